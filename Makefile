@@ -1,0 +1,55 @@
+# ----------------------------------------------------------------------------
+# Makefile   build, test and sign-off of tetrel-window
+# ----------------------------------------------------------------------------
+
+PYTHON   ?= python3
+VENV     := build/venv
+PYTEST   := $(VENV)/bin/python -m pytest
+CONFIGS  := $(wildcard signoff/*.toml)
+CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
+CORNER   ?= tt
+
+.PHONY: all build stimulus rtl venv unit signoff check tt clean
+
+all: build
+
+# ---------------------------------------------------------------- build
+build: stimulus rtl
+
+stimulus: benches/staircase_stimulus.inc
+
+benches/staircase_stimulus.inc: python/twbench/staircase.py
+	PYTHONPATH=python $(PYTHON) -m twbench.staircase --stimulus $@
+
+rtl: build/rtl/tw_debounce.vvp
+
+build/rtl/tw_debounce.vvp: rtl/tw_debounce.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ $<
+
+# ---------------------------------------------------------------- tests
+$(VENV)/bin/python:
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check pytest
+
+venv: $(VENV)/bin/python
+
+unit: venv build
+	PYTHONPATH=python $(PYTEST) -q tests/unit
+
+signoff: build
+	@set -e; for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config; done
+
+check: unit signoff
+	@echo "== signoff/pending"; cat signoff/pending
+
+# ---------------------------------------------------------------- design
+# The whole circuit at one corner, with its decisions and supply current.
+tt: build
+	signoff sim signoff/tetrel_window.toml top --corner $(CORNER)
+
+bench: build
+	signoff sim signoff/tetrel_window.toml $(BENCH) --corner $(CORNER)
+
+clean:
+	rm -rf build

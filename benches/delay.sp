@@ -1,0 +1,51 @@
+* delay.sp   decision delay at 5 mV after full opposite overdrive
+* ----------------------------------------------------------------------------
+* delay.sp   decision delay at 5 mV after full opposite overdrive
+* ----------------------------------------------------------------------------
+
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+.include ../analog/tw_preamp.sp
+.include ../analog/tw_latch.sp
+.include ../analog/tw_sr.sp
+.include ../analog/tw_core.sp
+.include ../analog/tw_bias.sp
+.include bench_supplies.inc
+.param vdd=1.2
+
+* ------------------------------------------------------------ stimulus
+VPD     PD  VSS 0
+* Signal: the supply for edges 0 to 3, 0 V for edges 5 to 8, and 5 mV
+* across the threshold for the judged edges 4 and 9. It steps 2 ns after
+* the edge before each judged one. The threshold moves at edge 5 and has
+* three periods behind 25 kOhm to settle.
+VSIG    SIG VSS PWL(0 {vdd} 72n {vdd} 72.1n 0 172n 0 172.1n {vdd-0.005})
+VTH     TH  VSS PWL(0 0.005 112n 0.005 112.1n {vdd-0.010})
+
+* ------------------------------------------------------------ HI-side core
+* signal on INP through 2 kOhm, threshold on INN through 25 kOhm
+RSH     SIG  INP_HI 2k
+RTH     TH   INN_HI 25k
+XHI     VDD VSS INP_HI INN_HI IBN_HI CLK PD OUT_HI tw_core
+CHI     OUT_HI VSS 20f
+
+* ------------------------------------------------------------ LO-side core
+* threshold on INP through 25 kOhm, signal on INN through 2 kOhm
+RTL     TH   INP_LO 25k
+RSL     SIG  INN_LO 2k
+XLO     VDD VSS INP_LO INN_LO IBN_LO CLK PD OUT_LO tw_core
+CLO     OUT_LO VSS 20f
+
+XBIAS   VDD VSS IBIAS PD IBN_HI IBN_LO tw_bias
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(clk) v(out_hi) v(out_lo)
+tran 10p 210n
+let clk = v(clk)
+let out_hi = v(out_hi)
+let out_lo = v(out_lo)
+wrdata delay.dat clk out_hi out_lo
+.endc

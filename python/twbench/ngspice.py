@@ -1,0 +1,70 @@
+# ----------------------------------------------------------------------------
+# ngspice.py   running one deck of a command testbench
+# ----------------------------------------------------------------------------
+
+import os
+import re
+import subprocess
+
+from .waves import MeasureError
+
+VALUE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+FAILURE = re.compile(r"(?im)^(?:.*\berror\b.*|.*timestep too small.*|.*simulation interrupted.*|.*singular matrix.*|.*measure .* failed.*)$")
+
+
+class Context:
+    """Header, netlist and run folder that the sign-off tool hands a command bench."""
+
+    def __init__(self, environment=os.environ):
+        try:
+            self.header = environment["SIGNOFF_HEADER"]
+            self.netlist = environment["SIGNOFF_NETLIST"]
+            self.folder = environment["SIGNOFF_DIR"]
+            self.vdd = float(environment["SIGNOFF_VDD"])
+        except KeyError as missing:
+            raise MeasureError(f"{missing.args[0]} is not set, so there is no circuit to simulate") from None
+        self.environment = environment
+        self.runs = 0
+
+    def parameter(self, name):
+        """A row parameter, where a formula may name vdd."""
+        text = self.environment.get(f"SIGNOFF_{name.upper()}")
+        if text is None:
+            raise MeasureError(f"the parameter {name} is not set")
+        return evaluate(text, self.vdd)
+
+
+def evaluate(text, vdd):
+    if not re.fullmatch(r"[\d.eE+\-*/ ()]*(vdd)?[\d.eE+\-*/ ()]*", text.strip()):
+        raise MeasureError(f"cannot read the value {text!r}")
+    try:
+        return float(eval(text, {"__builtins__": {}}, {"vdd": vdd}))
+    except Exception:
+        raise MeasureError(f"cannot read the value {text!r}") from None
+
+
+def run(context, body, name):
+    """Runs header, netlist and body. Returns the printed figures; any ngspice error raises."""
+    context.runs += 1
+    deck = os.path.join(context.folder, f"{name}.sp")
+    with open(deck, "w") as handle:
+        handle.write(f"* {name}\n.include \"{context.header}\"\n.include \"{context.netlist}\"\n{body}\n.end\n")
+    done = subprocess.run(["ngspice", "-b", deck], cwd=context.folder, stdout=subprocess.PIPE,
+                          stderr=subprocess.STDOUT, text=True, timeout=900)
+    with open(os.path.join(context.folder, f"{name}.log"), "w") as handle:
+        handle.write(done.stdout)
+    return figures(done.stdout, done.returncode, deck)
+
+
+def figures(text, returncode, deck="deck"):
+    failed = FAILURE.findall(text)
+    if returncode != 0 or failed:
+        raise MeasureError(f"ngspice failed on {deck}: {failed[0].strip() if failed else f'exit code {returncode}'}")
+    if "Transient op finished" in text:
+        raise MeasureError(f"the operating point of {deck} did not converge")
+    found = {}
+    for line in text.split("\n"):
+        match = VALUE.match(line)
+        if match:
+            found[match[1].lower()] = float(match[2])
+    return found

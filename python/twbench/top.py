@@ -1,0 +1,275 @@
+# ----------------------------------------------------------------------------
+# top.py   whole-circuit stimulus, expected outputs and supply current
+# ----------------------------------------------------------------------------
+
+import argparse
+import os
+import sys
+
+from .waves import MeasureError, crossings, level, read_table, value_at
+
+PERIOD     = 20e-9
+FIRST_EDGE = 10e-9
+CHANGE     = 2e-9
+RAMP       = 100e-12
+STROBE     = 15e-9
+RELEASE    = 5e-9
+LOAD       = 2e3
+SETTLE     = 3
+RUN_LENGTH = 8
+
+# ------------------------------------------------------------ schedule
+# One row a stretch of decisions: count, VIN, VREF, SEL_HI, SEL_LO, PD.
+# VIN is a threshold name and an offset ("lo", -0.005), or volts.
+# VREF is volts or a formula of vdd. Decisions right after PD or a
+# change of VREF or a select are not judged (see judged()).
+
+
+def schedule():
+    rows = []
+
+    def add(count, vin, vref=1.0, sel_hi=0, sel_lo=0, pd=0):
+        rows.append((count, vin, vref, sel_hi, sel_lo, pd))
+
+    # power-down and release with the input dark
+    add(3, 0.0, pd=1)
+    add(14, 0.0)
+
+    for vref in (1.0, 0.9):
+        # LOS clears in the window, a HI inside the count of LO decisions
+        add(10, ("lo", +0.005), vref)
+        add(4, ("lo", -0.005), vref)
+        add(1, ("hi", +0.005), vref)
+        add(9, ("lo", -0.005), vref)
+        add(10, ("hi", -0.005), vref)
+        add(3, ("hi", +0.005), vref)
+
+        # highest selects
+        add(3, ("lo", +0.005), vref, 7, 7)
+        for target in (("lo", -0.005), ("lo", +0.005), ("hi", -0.005), ("hi", +0.005)):
+            add(3, target, vref, 7, 7)
+
+    # overload at the highest allowed reference
+    add(4, "vdd", "vdd-0.05", 7, 7)
+    return rows
+
+
+def evaluate(value, vdd):
+    if isinstance(value, str):
+        return eval(value, {"__builtins__": {}}, {"vdd": vdd})
+    return value
+
+
+def thresholds(vref, sel_hi, sel_lo):
+    return vref * (9 + sel_hi) / 16, vref * (1 + sel_lo) / 16
+
+
+def decisions(vdd):
+    """Per decision: VIN, VREF, SEL_HI, SEL_LO, PD, judged."""
+    found, previous = [], None
+    since_change = 0
+    for count, vin, vref, sel_hi, sel_lo, pd in schedule():
+        for _ in range(count):
+            volts_ref = evaluate(vref, vdd)
+            th_hi, th_lo = thresholds(volts_ref, sel_hi, sel_lo)
+            if isinstance(vin, tuple):
+                volts_in = (th_hi if vin[0] == "hi" else th_lo) + vin[1]
+            else:
+                volts_in = evaluate(vin, vdd)
+            setting = (volts_ref, sel_hi, sel_lo, pd)
+            since_change = 0 if previous is None or setting != previous else since_change + 1
+            previous = setting
+            found.append({"vin": volts_in, "vref": volts_ref, "sel_hi": sel_hi, "sel_lo": sel_lo, "pd": pd,
+                          "th_hi": th_hi, "th_lo": th_lo, "settled": since_change >= SETTLE})
+    return found
+
+
+def edge(index):
+    return FIRST_EDGE + index * PERIOD
+
+
+def release_index(steps):
+    return next(index for index, step in enumerate(steps) if index and steps[index - 1]["pd"] and not step["pd"])
+
+
+def debounce(state, hi, lo):
+    """One decision of the debounce table on (LOS, count)."""
+    los, count = state
+    if hi:
+        return los, 0
+    if (lo and not los) or (not lo and los):
+        count += 1
+        return (1 - los, 0) if count == RUN_LENGTH else (los, count)
+    return los, 0
+
+
+def expected(vdd):
+    """Expected HI, LO and LOS after each decision, or None where not judged.
+
+    Decisions that are not judged still reach the debounce, so every outcome
+    of such a decision is followed, and LOS is judged only where all agree.
+    """
+    steps = decisions(vdd)
+    release = release_index(steps)
+    rows, states = [], {(1, 0)}
+    for index, step in enumerate(steps):
+        hi = int(step["vin"] > step["th_hi"])
+        lo = int(step["vin"] < step["th_lo"])
+        if step["pd"] or index < release + 12:
+            # PD clears HI and LO. The debounce holds LOS for ten decisions
+            # after the synchronised release, and the input stays dark past it.
+            states = {(1, 0)}
+            judged = bool(step["pd"]) and index > 0
+            rows.append((0 if judged else None, 0 if judged else None, 1))
+            continue
+        if step["settled"]:
+            states = {debounce(state, hi, lo) for state in states}
+        else:
+            states = {debounce(state, *guess) for state in states for guess in ((1, 0), (0, 1), (0, 0))}
+        levels = {los for los, _ in states}
+        los = levels.pop() if len(levels) == 1 else None
+        rows.append((hi, lo, los) if step["settled"] else (None, None, los))
+    return rows
+
+
+# ------------------------------------------------------------ stimulus
+def pwl_points(values, release=None):
+    points = [(0.0, values[0])]
+    for index in range(1, len(values)):
+        if values[index] != values[index - 1]:
+            start = edge(index - 1) + (RELEASE if release == index - 1 else CHANGE)
+            points += [(start, values[index - 1]), (start + RAMP, values[index])]
+    return points
+
+
+def write_stimulus(path):
+    """Writes the PWL sources of the top bench at every supply: VIN and VREF may follow vdd."""
+    symbolic = decisions_symbolic()
+    lines = [
+        "* " + "-" * 76,
+        "* top_stimulus.inc   photocurrent, reference, selects and power-down",
+        "* " + "-" * 76,
+        "* Generated by python/twbench/top.py (make stimulus); do not edit.",
+        "",
+    ]
+
+    def spice(value):
+        return f"{{{value}}}" if isinstance(value, str) else f"{value:.6g}"
+
+    sources = [("IPHOTO", "VSS PHOTO", [f"({value})/{LOAD:g}" if isinstance(value, str) else value / LOAD for value in symbolic["vin"]]),
+               ("VVREF", "VREF VSS", symbolic["vref"]),
+               ("VPDS", "PDS VSS", [f"{'vdd' if value else 0}" if value else 0 for value in symbolic["pd"]])]
+    for bit in range(3):
+        sources.append((f"VSELH{bit}", f"SEL_HI{bit} VSS", ["vdd" if (value >> bit) & 1 else 0 for value in symbolic["sel_hi"]]))
+        sources.append((f"VSELL{bit}", f"SEL_LO{bit} VSS", ["vdd" if (value >> bit) & 1 else 0 for value in symbolic["sel_lo"]]))
+    release = release_index([{"pd": value} for value in symbolic["pd"]]) - 1
+    for name, nodes, values in sources:
+        points = " ".join(f"{time * 1e9:.3f}n {spice(value)}" for time, value in pwl_points(values, release))
+        lines.append(f"{name} {nodes} PWL({points})")
+    lines += ["", f"* {len(symbolic['vin'])} decisions, last strobe at {(edge(len(symbolic['vin']) - 1) + STROBE) * 1e9:.0f} ns", ""]
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines))
+
+
+def decisions_symbolic():
+    """Stimulus values per decision, with the supply left as a formula."""
+    found = {"vin": [], "vref": [], "sel_hi": [], "sel_lo": [], "pd": []}
+    for count, vin, vref, sel_hi, sel_lo, pd in schedule():
+        for _ in range(count):
+            if isinstance(vin, tuple):
+                fraction = (9 + sel_hi) / 16 if vin[0] == "hi" else (1 + sel_lo) / 16
+                value = f"{vref}*{fraction}{vin[1]:+g}" if isinstance(vref, str) else round(vref * fraction + vin[1], 7)
+            else:
+                value = vin
+            found["vin"].append(value)
+            found["vref"].append(vref)
+            found["sel_hi"].append(sel_hi)
+            found["sel_lo"].append(sel_lo)
+            found["pd"].append(pd)
+    return found
+
+
+def stop_time():
+    return edge(len(decisions(1.2)) - 1) + PERIOD
+
+
+# ------------------------------------------------------------ judging
+def errors(table, vdd):
+    times = table["time"]
+    wrong = []
+    for index, (hi, lo, los) in enumerate(expected(vdd)):
+        when = edge(index) + STROBE
+        for name, wanted in (("hi", hi), ("lo", lo), ("los", los)):
+            if wanted is None:
+                continue
+            got = level(value_at(times, table[name], when), vdd)
+            if got != wanted:
+                wrong.append(f"{name} at decision {index} ({when * 1e9:.0f} ns) is {got}, not {wanted}")
+    return wrong
+
+
+def los_fell_while_dark(table, vdd):
+    """LOS must never fall between PD and the first in-window input."""
+    steps = decisions(vdd)
+    first_light = next(index for index, step in enumerate(steps) if step["vin"] > step["th_lo"])
+    times = table["time"]
+    return crossings(times, table["los"], vdd / 2, 0.0, edge(first_light) + CHANGE, rising=False)
+
+
+def supply_current(table, start, stop):
+    """Mean of I(VDD) + I(VREF) over [start, stop], in amperes drawn from the bench."""
+    times = table["time"]
+    total = 0.0
+    for index in range(1, len(times)):
+        left, right = max(times[index - 1], start), min(times[index], stop)
+        if right <= left:
+            continue
+        drawn = [-(table["ivdd"][i] + table["ivref"][i]) for i in (index - 1, index)]
+        span = times[index] - times[index - 1]
+        at_left = drawn[0] + (drawn[1] - drawn[0]) * (left - times[index - 1]) / span
+        at_right = drawn[0] + (drawn[1] - drawn[0]) * (right - times[index - 1]) / span
+        total += (at_left + at_right) / 2 * (right - left)
+    if stop <= start or times[0] > start or times[-1] < stop:
+        raise MeasureError("the current window lies outside the run")
+    return total / (stop - start)
+
+
+def current_window(vdd):
+    """Twenty active periods in the first in-window stretch at VREF = 1.0 V."""
+    steps = decisions(vdd)
+    first_light = next(index for index, step in enumerate(steps) if step["vin"] > step["th_lo"])
+    return edge(first_light), edge(first_light + 20)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Judges the whole-circuit bench.")
+    parser.add_argument("--data", default=os.path.join(os.environ.get("SIGNOFF_DIR", "."), "top.dat"))
+    parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
+    parser.add_argument("--ibias", type=float, default=5e-6)
+    parser.add_argument("--stimulus", help="write the PWL include to this path and stop")
+    arguments = parser.parse_args(argv)
+    if arguments.stimulus:
+        write_stimulus(arguments.stimulus)
+        return 0
+    try:
+        if not arguments.vdd > 0:
+            raise MeasureError("no supply voltage given")
+        table = read_table(arguments.data, ["clk", "hi", "lo", "los", "ivdd", "ivref"])
+        wrong = errors(table, arguments.vdd)
+        fell = los_fell_while_dark(table, arguments.vdd)
+        for line in wrong[:20]:
+            print(line, file=sys.stderr)
+        if fell:
+            print(f"LOS fell at {fell[0] * 1e9:.1f} ns with the input dark", file=sys.stderr)
+        start, stop = current_window(arguments.vdd)
+        current = supply_current(table, start, stop) + arguments.ibias
+        print(f"errors = {len(wrong) + len(fell)}")
+        print(f"idd_ua = {current * 1e6:.3f}")
+    except MeasureError as error:
+        print(f"top: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
