@@ -26,14 +26,14 @@ XCKB_P   CLKB  EVAL  VDD    VDD  sg13_lv_pmos w=2u    l=0.13u ng=2
 XTAIL    TAIL  CLKB  VDD    VDD  sg13_lv_pmos w=4u    l=0.13u ng=2
 
 * input pair, 2.2 mV um per device puts about 1.3 mV of offset here
-XIN_P    FN    INP   TAIL   VDD  sg13_lv_pmos w=10u   l=0.6u   ng=2
-XIN_N    FP    INN   TAIL   VDD  sg13_lv_pmos w=10u   l=0.6u   ng=2
+XIN_P    FN    INP   TAIL   VDD  sg13_lv_pmos w=16u   l=0.4u  ng=4
+XIN_N    FP    INN   TAIL   VDD  sg13_lv_pmos w=16u   l=0.4u  ng=4
 
 * cross-coupled pairs
-XCP_P    OUTP  OUTN  FP     VDD  sg13_lv_pmos w=2u    l=0.13u
-XCP_N    OUTN  OUTP  FN     VDD  sg13_lv_pmos w=2u    l=0.13u
-XCN_P    OUTP  OUTN  VSS    VSS  sg13_lv_nmos w=2u    l=0.13u
-XCN_N    OUTN  OUTP  VSS    VSS  sg13_lv_nmos w=2u    l=0.13u
+XCP_P    OUTP  OUTN  FP     VDD  sg13_lv_pmos w=2u    l=0.3u 
+XCP_N    OUTN  OUTP  FN     VDD  sg13_lv_pmos w=2u    l=0.3u 
+XCN_P    OUTP  OUTN  VSS    VSS  sg13_lv_nmos w=2u    l=0.5u 
+XCN_N    OUTN  OUTP  VSS    VSS  sg13_lv_nmos w=2u    l=0.5u 
 
 * reset to ground
 XRS_FP   FP    CLKB  VSS    VSS  sg13_lv_nmos w=0.5u  l=0.13u

@@ -11,33 +11,34 @@ XPDINN  PDB PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XPDOFF  IBN PDB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 
 * ------------------------------------------------------------ tail mirror
-* unit 4u/2u carries 2.5 uA; long L for output resistance under ripple
-XBIAS   IBN  IBN VDD VDD sg13_lv_pmos w=4u l=2u ng=2
+* unit 2u/1u carries 2.5 uA. The mirror gate must settle from VDD within
+* ten decisions after PD falls, on 2.5 uA, so its capacitance is kept
+* near 0.7 pF: sixteen tail units plus the gate capacitor.
+XBIAS   IBN  IBN VDD VDD sg13_lv_pmos w=2u l=1u ng=1
 
-* gate held to VDD so that Vsg follows supply ripple (2 x 1.75 pF)
-XCAPA   VDD IBN VDD VDD sg13_lv_pmos w=10u l=10u ng=2
-XCAPB   VDD IBN VDD VDD sg13_lv_pmos w=10u l=10u ng=2
+* gate held to VDD, with the tails' own Cgs, against supply ripple
+XCAP    VDD IBN VDD VDD sg13_lv_pmos w=3u l=3u ng=1
 
 * stage-1 tail, 8 units = 20 uA, so the 10 kOhm loads settle in 2.5 ns
-XT1A    CS1 IBN VDD VDD sg13_lv_pmos w=4u l=2u ng=2
-XT1B    CS1 IBN VDD VDD sg13_lv_pmos w=4u l=2u ng=2
-XT1C    CS1 IBN VDD VDD sg13_lv_pmos w=4u l=2u ng=2
-XT1D    CS1 IBN VDD VDD sg13_lv_pmos w=4u l=2u ng=2
-XT1E    CS1 IBN VDD VDD sg13_lv_pmos w=4u l=2u ng=2
-XT1F    CS1 IBN VDD VDD sg13_lv_pmos w=4u l=2u ng=2
-XT1G    CS1 IBN VDD VDD sg13_lv_pmos w=4u l=2u ng=2
-XT1H    CS1 IBN VDD VDD sg13_lv_pmos w=4u l=2u ng=2
+XT1A    CS1 IBN VDD VDD sg13_lv_pmos w=2u l=1u ng=1
+XT1B    CS1 IBN VDD VDD sg13_lv_pmos w=2u l=1u ng=1
+XT1C    CS1 IBN VDD VDD sg13_lv_pmos w=2u l=1u ng=1
+XT1D    CS1 IBN VDD VDD sg13_lv_pmos w=2u l=1u ng=1
+XT1E    CS1 IBN VDD VDD sg13_lv_pmos w=2u l=1u ng=1
+XT1F    CS1 IBN VDD VDD sg13_lv_pmos w=2u l=1u ng=1
+XT1G    CS1 IBN VDD VDD sg13_lv_pmos w=2u l=1u ng=1
+XT1H    CS1 IBN VDD VDD sg13_lv_pmos w=2u l=1u ng=1
 
 * stage-2 tail, 8 units = 20 uA, so that 30 kOhm loads recover from a
 * full-scale swing within one clock period
-XT2A    CS2 IBN VDD VDD sg13_lv_pmos w=4u l=2u ng=2
-XT2B    CS2 IBN VDD VDD sg13_lv_pmos w=4u l=2u ng=2
-XT2C    CS2 IBN VDD VDD sg13_lv_pmos w=4u l=2u ng=2
-XT2D    CS2 IBN VDD VDD sg13_lv_pmos w=4u l=2u ng=2
-XT2E    CS2 IBN VDD VDD sg13_lv_pmos w=4u l=2u ng=2
-XT2F    CS2 IBN VDD VDD sg13_lv_pmos w=4u l=2u ng=2
-XT2G    CS2 IBN VDD VDD sg13_lv_pmos w=4u l=2u ng=2
-XT2H    CS2 IBN VDD VDD sg13_lv_pmos w=4u l=2u ng=2
+XT2A    CS2 IBN VDD VDD sg13_lv_pmos w=2u l=1u ng=1
+XT2B    CS2 IBN VDD VDD sg13_lv_pmos w=2u l=1u ng=1
+XT2C    CS2 IBN VDD VDD sg13_lv_pmos w=2u l=1u ng=1
+XT2D    CS2 IBN VDD VDD sg13_lv_pmos w=2u l=1u ng=1
+XT2E    CS2 IBN VDD VDD sg13_lv_pmos w=2u l=1u ng=1
+XT2F    CS2 IBN VDD VDD sg13_lv_pmos w=2u l=1u ng=1
+XT2G    CS2 IBN VDD VDD sg13_lv_pmos w=2u l=1u ng=1
+XT2H    CS2 IBN VDD VDD sg13_lv_pmos w=2u l=1u ng=1
 
 * ------------------------------------------------------------ stage 1
 * Gates at VSS and wells as inputs. Each side is two 25 um2 units in

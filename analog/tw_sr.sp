@@ -1,24 +1,38 @@
 * ----------------------------------------------------------------------------
-* tw_sr.sp   NOR set-reset latch with output buffer
+* tw_sr.sp   set-reset latch with output buffer
 * ----------------------------------------------------------------------------
 
 .subckt tw_sr VDD VSS S R PD Q
 
+* ---------------------------------------------------------------- input inverters
+
+* Skewed low to catch the rising latch output early. The latch outputs
+* see only these equal inverters. Driving the set-reset
+* gates directly loaded them by the stored state and moved the trip point
+* by 0.8 mV with the previous decision.
+XSN_N    SN    S     VSS    VSS  sg13_lv_nmos w=1u    l=0.13u
+XSN_P    SN    S     VDD    VDD  sg13_lv_pmos w=0.5u  l=0.13u
+XRN_N    RN    R     VSS    VSS  sg13_lv_nmos w=1u    l=0.13u
+XRN_P    RN    R     VDD    VDD  sg13_lv_pmos w=0.5u  l=0.13u
+
+XPDN_N   PDN   PD    VSS    VSS  sg13_lv_nmos w=0.3u  l=0.13u
+XPDN_P   PDN   PD    VDD    VDD  sg13_lv_pmos w=0.3u  l=0.13u
+
 * ---------------------------------------------------------------- latch
 
-* QI = nor(R, QB, PD)
-XQI_P1   QIM1  R     VDD    VDD  sg13_lv_pmos w=2u    l=0.13u ng=2
-XQI_P2   QIM2  PD    QIM1   VDD  sg13_lv_pmos w=1u    l=0.13u
-XQI_P3   QI    QB    QIM2   VDD  sg13_lv_pmos w=1u    l=0.13u
-XQI_N1   QI    R     VSS    VSS  sg13_lv_nmos w=1u    l=0.13u
-XQI_N2   QI    PD    VSS    VSS  sg13_lv_nmos w=0.3u  l=0.13u
-XQI_N3   QI    QB    VSS    VSS  sg13_lv_nmos w=0.3u  l=0.13u
+* QI = nand(SN, QB)
+XQI_P1   QI    SN    VDD    VDD  sg13_lv_pmos w=2u    l=0.13u ng=2
+XQI_P2   QI    QB    VDD    VDD  sg13_lv_pmos w=0.5u  l=0.13u
+XQI_N1   QIM   SN    VSS    VSS  sg13_lv_nmos w=1u    l=0.13u
+XQI_N2   QI    QB    QIM    VSS  sg13_lv_nmos w=1u    l=0.13u
 
-* QB = nor(S, QI)
-XQB_P1   QBM   S     VDD    VDD  sg13_lv_pmos w=2u    l=0.13u ng=2
-XQB_P2   QB    QI    QBM    VDD  sg13_lv_pmos w=2u    l=0.13u ng=2
-XQB_N1   QB    S     VSS    VSS  sg13_lv_nmos w=1u    l=0.13u
-XQB_N2   QB    QI    VSS    VSS  sg13_lv_nmos w=0.3u  l=0.13u
+* QB = nand(RN, QI, PDN), low when set
+XQB_P1   QB    RN    VDD    VDD  sg13_lv_pmos w=2u    l=0.13u ng=2
+XQB_P2   QB    QI    VDD    VDD  sg13_lv_pmos w=0.5u  l=0.13u
+XQB_P3   QB    PDN   VDD    VDD  sg13_lv_pmos w=0.5u  l=0.13u
+XQB_N1   QBM1  RN    VSS    VSS  sg13_lv_nmos w=2u    l=0.13u ng=2
+XQB_N2   QBM2  PDN   QBM1   VSS  sg13_lv_nmos w=2u    l=0.13u ng=2
+XQB_N3   QB    QI    QBM2   VSS  sg13_lv_nmos w=2u    l=0.13u ng=2
 
 * ---------------------------------------------------------------- output
 

@@ -43,7 +43,7 @@ XBIAS   VDD VSS IBIAS PD IBN_HI IBN_LO tw_bias
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(out_hi) v(out_lo)
-tran 10p 210n
+tran 50p 210n
 let clk = v(clk)
 let out_hi = v(out_hi)
 let out_lo = v(out_lo)

@@ -33,7 +33,7 @@ CLO     LO  VSS 20f
 * ------------------------------------------------------------ ten periods
 .control
 save i(vvin)
-tran 20p 250n
+tran 0.1n 250n
 meas tran iin avg i(vvin) from=50n to=250n
 let iin_ua = abs(iin) * 1e6
 print iin_ua

@@ -20,6 +20,6 @@ RSPARE  IBN_SPARE VDD 200k
 * third rising edge at 50 ns, read at 65 ns
 .control
 save v(out)
-tran 20p 65n
+tran 50p 65n
 meas tran out find v(out) at=65n
 .endc

@@ -32,7 +32,7 @@ RSPARE  IBN_SPARE VDD 200k
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(out) v(inp) v(inn) v(xdut.xpre.d1) v(xdut.xpre.d2)
-tran 20p 1010n
+tran 0.1n 1010n
 let clk = v(clk)
 let out = v(out)
 let inp = v(inp)

@@ -35,10 +35,13 @@ CLO     LO  VSS 20f
 XDEB    CLK PD HI LO LOS VDD tw_debounce_cosim
 
 .control
+* XSPICE devices cut trtol from 7 to 1 for the whole deck, which makes the
+* transient about ten times longer. Keep the tolerance of every other bench.
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(hi) v(lo) v(los) i(vvdd) i(vvref)
-tran 20p 2510n
+tran 0.1n 2510n
 let clk = v(clk)
 let hi = v(hi)
 let lo = v(lo)

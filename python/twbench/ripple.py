@@ -115,7 +115,7 @@ CHI     OUT_HI VSS 20f
 CLO     OUT_LO VSS 20f
 .control
 save v(out_hi) v(out_lo)
-tran 20p {stop_time() * 1e9:.1f}n
+tran 50p {stop_time() * 1e9:.1f}n
 {strobes}
 .endc
 """
@@ -191,7 +191,7 @@ def with_ripple(trial, centres):
         answers = trial(middles["hi"], middles["lo"])
         for channel, bits in answers.items():
             for slot, bit in enumerate(bits):
-                intervals[channel][slot][1 - bit] = middles[channel][slot]
+                intervals[channel][slot][bit] = middles[channel][slot]
     return {channel: [(low + high) / 2 for low, high in intervals[channel]] for channel in intervals}
 
 

@@ -116,10 +116,12 @@ def expected(vdd):
         hi = int(step["vin"] > step["th_hi"])
         lo = int(step["vin"] < step["th_lo"])
         if step["pd"] or index < release + 12:
-            # PD clears HI and LO. The debounce holds LOS for ten decisions
-            # after the synchronised release, and the input stays dark past it.
+            # The debounce holds LOS for ten decisions after the synchronised
+            # release, and the input stays dark past it.
             states = {(1, 0)}
-            judged = bool(step["pd"]) and index > 0
+            # PD clears HI and LO until it falls, and the latch may evaluate
+            # once at the release, so only strobes inside PD are judged.
+            judged = bool(step["pd"]) and index > 0 and bool(steps[index + 1]["pd"])
             rows.append((0 if judged else None, 0 if judged else None, 1))
             continue
         if step["settled"]:

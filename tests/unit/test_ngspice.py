@@ -1,0 +1,43 @@
+# ----------------------------------------------------------------------------
+# test_ngspice.py   reading the output of one command-bench run
+# ----------------------------------------------------------------------------
+
+import pytest
+
+from twbench.ngspice import Context, evaluate, figures
+from twbench.waves import MeasureError
+
+
+def test_figures_read():
+    text = "Circuit: x\nout                 =  1.199000e+00\nhi3 = 2e-3\n"
+    assert figures(text, 0) == {"out": pytest.approx(1.199), "hi3": pytest.approx(2e-3)}
+
+
+@pytest.mark.parametrize("text", [
+    "Error: no such vector v(out)\nout = 1\n",
+    "doAnalyses: TRAN:  Timestep too small\n",
+    "Transient op finished successfully\nout = 1\n",
+])
+def test_failures_raise(text):
+    with pytest.raises(MeasureError):
+        figures(text, 0)
+
+
+def test_exit_code_raises():
+    with pytest.raises(MeasureError):
+        figures("out = 1\n", 1)
+
+
+def test_parameter_formula():
+    assert evaluate("vdd-0.0075", 1.08) == pytest.approx(1.0725)
+    assert evaluate("0.5025", 1.2) == pytest.approx(0.5025)
+
+
+def test_parameter_garbled():
+    with pytest.raises(MeasureError):
+        evaluate("__import__('os')", 1.2)
+
+
+def test_context_needs_the_tool_environment():
+    with pytest.raises(MeasureError):
+        Context({"SIGNOFF_DIR": "/tmp"})

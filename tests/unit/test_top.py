@@ -1,0 +1,85 @@
+# ----------------------------------------------------------------------------
+# test_top.py   whole-circuit expectations and supply current
+# ----------------------------------------------------------------------------
+
+from pathlib import Path
+
+import pytest
+
+from twbench import top
+from twbench.waves import MeasureError
+
+ROOT = Path(__file__).resolve().parents[2]
+
+
+def test_debounce_sets_on_eighth_lo():
+    state = (0, 0)
+    for step in range(7):
+        state = top.debounce(state, 0, 1)
+        assert state[0] == 0
+    assert top.debounce(state, 0, 1) == (1, 0)
+
+
+def test_hi_inside_count_restarts_it():
+    state = (0, 0)
+    for _ in range(5):
+        state = top.debounce(state, 0, 1)
+    state = top.debounce(state, 1, 0)
+    assert state == (0, 0)
+    state = top.debounce(state, 1, 1)
+    assert state == (0, 0)
+
+
+def test_window_clears_only_when_set():
+    assert top.debounce((0, 3), 0, 0) == (0, 0)
+    state = (1, 0)
+    for _ in range(8):
+        state = top.debounce(state, 0, 0)
+    assert state == (0, 0)
+
+
+def test_expected_los_never_falls_while_dark():
+    rows = top.expected(1.2)
+    steps = top.decisions(1.2)
+    first_light = next(index for index, step in enumerate(steps) if step["vin"] > step["th_lo"])
+    assert all(los == 1 for _, _, los in rows[:first_light + 7])
+    assert rows[first_light + 7][2] == 0
+
+
+def test_expected_outputs_follow_the_stimulus():
+    for step, (hi, lo, _) in zip(top.decisions(1.08), top.expected(1.08)):
+        if hi is not None and not step["pd"]:
+            assert hi == int(step["vin"] > step["th_hi"])
+            assert lo == int(step["vin"] < step["th_lo"])
+
+
+def test_overload_at_highest_reference():
+    last = top.decisions(1.08)[-1]
+    assert last["vref"] == pytest.approx(1.03)
+    assert last["th_hi"] == pytest.approx(1.03)
+    assert top.expected(1.08)[-1][0] == 1
+
+
+def test_committed_stimulus_is_current(tmp_path):
+    top.write_stimulus(tmp_path / "stimulus.inc")
+    assert (tmp_path / "stimulus.inc").read_text() == (ROOT / "benches/top_stimulus.inc").read_text()
+
+
+def test_supply_current_known_answer():
+    table = {"time": [0.0, 1e-9, 2e-9, 3e-9], "ivdd": [-10e-6, -30e-6, -10e-6, -30e-6], "ivref": [-20e-6] * 4}
+    assert top.supply_current(table, 0.0, 2e-9) == pytest.approx(40e-6)
+    table["ivdd"] = [-30e-6, -10e-6, -30e-6, -10e-6]
+    assert top.supply_current(table, 0.0, 2e-9) == pytest.approx(40e-6)
+    assert top.supply_current(table, 0.5e-9, 1.5e-9) == pytest.approx(35e-6)
+
+
+def test_current_window_outside_run_fails():
+    table = {"time": [0.0, 1e-9], "ivdd": [0.0, 0.0], "ivref": [0.0, 0.0]}
+    with pytest.raises(MeasureError):
+        top.supply_current(table, 0.0, 2e-9)
+
+
+def test_missing_los_column_fails(tmp_path):
+    path = tmp_path / "top.dat"
+    path.write_text("time clk hi lo ivdd ivref\n0 0 0 0 0 0\n1e-9 0 0 0 0 0\n")
+    assert top.main(["--data", str(path), "--vdd", "1.2"]) == 1

@@ -1,0 +1,37 @@
+# tetrel-window design notes
+
+## 1. Body effect of the input device
+
+The input side is two sg13_lv_pmos units (w = 25 um, l = 1 um, 5 fingers) at 10 uA, gate at 0 V and drain at 0.1 V. The operating point below comes from the body_effect bench (`make bench BENCH=body_effect CORNER=...`, schematic, nominal devices). The source voltage is the common-source node of stage 1.
+
+| Corner | Well (V) | gm/gmb | gm/I (1/V) | Source (V) |
+|---|---|---|---|---|
+| tt, 1.20 V, 27 C | 0 | 4.25 | 19.5 | 0.323 |
+| tt | 0.6 | 5.82 | 19.7 | 0.422 |
+| tt | 1.20 | 7.02 | 19.7 | 0.502 |
+| ss_cold, 1.08 V, -40 C | 0 | 4.49 | 23.5 | 0.392 |
+| ss_cold | 0.6 | 5.98 | 23.6 | 0.488 |
+| ss_cold | 1.08 | 6.92 | 23.6 | 0.552 |
+| ff_hot, 1.32 V, 105 C | 0 | 3.94 | 16.0 | 0.236 |
+| ff_hot | 0.6 | 5.62 | 16.6 | 0.338 |
+| ff_hot | 1.32 | 7.10 | 16.6 | 0.435 |
+
+The kit gives gm/gmb of 4 near ground and 7 near the supply, where the plan assumed 6 and 11 to 12. Every error behind the pair is therefore referred to the input with a factor of about 7 at worst, not 12, and the sizes below were chosen from these figures. The lowest common-source voltage (0.236 V at ff_hot with the well at 0 V) leaves 0.14 V across a pair device whose drain sits at 0.09 V.
+
+## 2. Design failures
+
+Each entry gives the run that showed the failure, its cause and the fix.
+
+### 2.1 Stage-2 recovery longer than a clock period
+
+The delay bench at tt (schematic) first gave no decision at all at the judged edges, so the figure was the whole period (20 ns). Stage 2 had 10 uA in 60 kOhm loads driving the latch inputs (about 130 fF), a time constant near 8 ns. After a full opposite overdrive its outputs swung 0.75 V apart and needed about 35 ns to come back to the sign of a 5 mV input. The stage-2 tail was doubled to 20 uA and the loads halved to 30 kOhm, which keeps the 0.3 V output common mode and halves the time constant. The delay at tt then became 1.17 ns.
+
+### 2.2 Threshold input settling behind 25 kOhm
+
+With 100 um2 of input device a side, the delay bench at ss_cold still missed both supply-side edges (20 ns). When the signal well stepped from 0 V to the supply, the common source rose by 0.13 V, and the source-to-well capacitance of the other side kicked the threshold well by 14 mV. Behind 25 kOhm and about 0.5 pF, that kick took longer than the 18 ns before the judged edge to fall below the 5 mV input. The input units were halved to 25 um2 (50 um2 a side), which halves the time constant. The delay at ss_cold became 1.99 ns. The cost is offset: the pair now refers about 3.1 mV instead of 2.2 mV near the supply.
+
+### 2.3 Bias too slow after power-down
+
+The top bench at tt (schematic) gave seven wrong outputs. With the input dark, LO was still low at the twelfth and thirteenth decisions after PD fell, and those in-window decisions cleared LOS four decisions early. PD holds the tail mirror gate at VDD, and after the release the 2.5 uA of IBN alone must pull it down by one Vsg. The gate carried 2.2 pF of tail devices (sixteen 8 um2 units) and 3.5 pF of bypass capacitor, which is about 1.5 us of slewing. The tail units were cut to 2 um2 (2u/1u, same current density) and the bypass capacitor to 9 um2, so the gate holds about 0.7 pF and settles in about 0.2 us. The tails' own gate capacitance to VDD now does most of the bypassing that the capacitor did.
+
+The same run showed that the latch evaluates once when PD falls while CLK is high. That decision is not judged, because the debounce ignores it, and the bench no longer expects HI and LO to be low at a strobe after the release.
