@@ -23,22 +23,34 @@ XCKB_P   CLKB  EVAL  VDD    VDD  sg13_lv_pmos w=2u    l=0.13u ng=2
 * ---------------------------------------------------------------- latch
 
 * tail
+* The tail node rises by about 0.6 V at the evaluate edge and the input gates
+* follow it through Cgs, so a 30 kOhm source sees a common-mode kick of about
+* 0.3 V that settles before the next decision.
 XTAIL    TAIL  CLKB  VDD    VDD  sg13_lv_pmos w=4u    l=0.13u ng=2
 
-* input pair, 2.2 mV um per device puts about 1.3 mV of offset here
+* input pair, about 1.2 mV of offset from 6.4 um2 each
 XIN_P    FN    INP   TAIL   VDD  sg13_lv_pmos w=16u   l=0.4u  ng=4
 XIN_N    FP    INN   TAIL   VDD  sg13_lv_pmos w=16u   l=0.4u  ng=4
 
-* cross-coupled pairs
-XCP_P    OUTP  OUTN  FP     VDD  sg13_lv_pmos w=2u    l=0.3u 
-XCP_N    OUTN  OUTP  FN     VDD  sg13_lv_pmos w=2u    l=0.3u 
-XCN_P    OUTP  OUTN  VSS    VSS  sg13_lv_nmos w=2u    l=0.5u 
-XCN_N    OUTN  OUTP  VSS    VSS  sg13_lv_nmos w=2u    l=0.5u 
+* cross-coupled pairs, lengths set by matching (about 1.1 mV each)
+XCP_P    OUTP  OUTN  FP     VDD  sg13_lv_pmos w=3u    l=0.3u
+XCP_N    OUTN  OUTP  FN     VDD  sg13_lv_pmos w=3u    l=0.3u
+XCN_P    OUTP  OUTN  VSS    VSS  sg13_lv_nmos w=2u    l=0.5u
+XCN_N    OUTN  OUTP  VSS    VSS  sg13_lv_nmos w=2u    l=0.5u
 
 * reset to ground
 XRS_FP   FP    CLKB  VSS    VSS  sg13_lv_nmos w=0.5u  l=0.13u
 XRS_FN   FN    CLKB  VSS    VSS  sg13_lv_nmos w=0.5u  l=0.13u
 XRS_OP   OUTP  CLKB  VSS    VSS  sg13_lv_nmos w=0.3u  l=0.13u
 XRS_ON   OUTN  CLKB  VSS    VSS  sg13_lv_nmos w=0.3u  l=0.13u
+
+* ---------------------------------------------------------------- wiring
+
+* estimated wire loads, equal on both sides
+CW_CLKB  CLKB  VSS   4f
+CW_FP    FP    VSS   1f
+CW_FN    FN    VSS   1f
+CW_OP    OUTP  VSS   1f
+CW_ON    OUTN  VSS   1f
 
 .ends tw_latch

@@ -13,32 +13,19 @@ XPDOFF  IBN PDB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 * ------------------------------------------------------------ tail mirror
 * unit 2u/1u carries 2.5 uA. The mirror gate must settle from VDD within
 * ten decisions after PD falls, on 2.5 uA, so its capacitance is kept
-* near 0.7 pF: sixteen tail units plus the gate capacitor.
+* near 0.7 pF: sixteen tail fingers plus the gate capacitor.
 XBIAS   IBN  IBN VDD VDD sg13_lv_pmos w=2u l=1u ng=1
 
 * gate held to VDD, with the tails' own Cgs, against supply ripple
 XCAP    VDD IBN VDD VDD sg13_lv_pmos w=3u l=3u ng=1
 
-* stage-1 tail, 8 units = 20 uA, so the 10 kOhm loads settle in 2.5 ns
-XT1A    CS1 IBN VDD VDD sg13_lv_pmos w=2u l=1u ng=1
-XT1B    CS1 IBN VDD VDD sg13_lv_pmos w=2u l=1u ng=1
-XT1C    CS1 IBN VDD VDD sg13_lv_pmos w=2u l=1u ng=1
-XT1D    CS1 IBN VDD VDD sg13_lv_pmos w=2u l=1u ng=1
-XT1E    CS1 IBN VDD VDD sg13_lv_pmos w=2u l=1u ng=1
-XT1F    CS1 IBN VDD VDD sg13_lv_pmos w=2u l=1u ng=1
-XT1G    CS1 IBN VDD VDD sg13_lv_pmos w=2u l=1u ng=1
-XT1H    CS1 IBN VDD VDD sg13_lv_pmos w=2u l=1u ng=1
+* stage-1 tail, 8 fingers of the bias unit = 20 uA, so that the 10 kOhm
+* loads settle in 2.5 ns
+XT1     CS1 IBN VDD VDD sg13_lv_pmos w=16u l=1u ng=8
 
-* stage-2 tail, 8 units = 20 uA, so that 30 kOhm loads recover from a
+* stage-2 tail, 8 fingers = 20 uA, so that 30 kOhm loads recover from a
 * full-scale swing within one clock period
-XT2A    CS2 IBN VDD VDD sg13_lv_pmos w=2u l=1u ng=1
-XT2B    CS2 IBN VDD VDD sg13_lv_pmos w=2u l=1u ng=1
-XT2C    CS2 IBN VDD VDD sg13_lv_pmos w=2u l=1u ng=1
-XT2D    CS2 IBN VDD VDD sg13_lv_pmos w=2u l=1u ng=1
-XT2E    CS2 IBN VDD VDD sg13_lv_pmos w=2u l=1u ng=1
-XT2F    CS2 IBN VDD VDD sg13_lv_pmos w=2u l=1u ng=1
-XT2G    CS2 IBN VDD VDD sg13_lv_pmos w=2u l=1u ng=1
-XT2H    CS2 IBN VDD VDD sg13_lv_pmos w=2u l=1u ng=1
+XT2     CS2 IBN VDD VDD sg13_lv_pmos w=16u l=1u ng=8
 
 * ------------------------------------------------------------ stage 1
 * Gates at VSS and wells as inputs. Each side is two 25 um2 units in

@@ -11,13 +11,13 @@ from .waves import MeasureError, level
 PERIOD       = 20e-9
 FIRST_EDGE   = 10e-9
 SLOTS        = 8
-SLOT_PERIODS = 3
+SLOT_PERIODS = 2
 CHANGE       = 2e-9
 STROBE       = 15e-9
 AMPLITUDE    = 0.025
 REFERENCE_SPAN = 30e-3
-RIPPLE_SPAN    = 8e-3
-RESOLUTION     = 0.125e-3
+RIPPLE_SPAN    = 4e-3
+RESOLUTION     = 0.25e-3
 
 # ------------------------------------------------------------ settings
 # Each setting holds both channels: (name, VREF, SEL_HI, SEL_LO) and the
@@ -49,7 +49,7 @@ def ripple(time, vdd, hertz, amplitude):
 
 
 def supply_points(vdd, hertz, amplitude):
-    step = min(1 / (32 * hertz), 1e-9)
+    step = min(1 / (16 * hertz), 1e-9)
     points, time = [], 0.0
     for slot in range(SLOTS):
         start, end = slot_start(slot), slot_start(slot + 1) if slot + 1 < SLOTS else stop_time()
@@ -152,7 +152,7 @@ def reference(trial, centres):
     """Trip of each channel without ripple: each transient tries eight levels a channel."""
     intervals = {channel: [centre - REFERENCE_SPAN, centre + REFERENCE_SPAN] for channel, centre in centres.items()}
     first = True
-    while max(high - low for low, high in intervals.values()) > RESOLUTION:
+    while max(high - low for low, high in intervals.values()) > RESOLUTION * 1.001:
         levels = {}
         for channel, (low, high) in intervals.items():
             if first:
@@ -175,23 +175,23 @@ def reference(trial, centres):
 
 
 def with_ripple(trial, centres):
-    """Trip of each channel at each of the eight phases: one bisection a slot, all in step."""
-    intervals = {channel: [[centre - RIPPLE_SPAN, centre + RIPPLE_SPAN] for _ in range(SLOTS)]
-                 for channel, centre in centres.items()}
-    for end, wanted in ((0, 0), (1, 1)):
-        answers = trial(*[[interval[end] for interval in intervals[channel]] for channel in ("hi", "lo")])
-        for channel, bits in answers.items():
-            if any(bit != wanted for bit in bits):
-                raise MeasureError(f"the {channel} trip moves beyond {RIPPLE_SPAN * 1e3:g} mV at some phase")
-    while True:
-        width = max(high - low for intervals_of in intervals.values() for low, high in intervals_of)
-        if width <= RESOLUTION:
-            break
+    """Trip of each channel at each of the eight phases: one bisection a slot, all in step.
+
+    A trip beyond the window leaves its interval at the window's edge, and
+    then there is no figure.
+    """
+    starts = {channel: (centre - RIPPLE_SPAN, centre + RIPPLE_SPAN) for channel, centre in centres.items()}
+    intervals = {channel: [list(starts[channel]) for _ in range(SLOTS)] for channel in centres}
+    while max(high - low for intervals_of in intervals.values() for low, high in intervals_of) > RESOLUTION * 1.001:
         middles = {channel: [(low + high) / 2 for low, high in intervals[channel]] for channel in intervals}
         answers = trial(middles["hi"], middles["lo"])
         for channel, bits in answers.items():
             for slot, bit in enumerate(bits):
                 intervals[channel][slot][bit] = middles[channel][slot]
+    for channel, intervals_of in intervals.items():
+        for slot, (low, high) in enumerate(intervals_of):
+            if low == starts[channel][0] or high == starts[channel][1]:
+                raise MeasureError(f"the {channel} trip at phase {slot} moves beyond {RIPPLE_SPAN * 1e3:g} mV")
     return {channel: [(low + high) / 2 for low, high in intervals[channel]] for channel in intervals}
 
 

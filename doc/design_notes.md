@@ -35,3 +35,7 @@ With 100 um2 of input device a side, the delay bench at ss_cold still missed bot
 The top bench at tt (schematic) gave seven wrong outputs. With the input dark, LO was still low at the twelfth and thirteenth decisions after PD fell, and those in-window decisions cleared LOS four decisions early. PD holds the tail mirror gate at VDD, and after the release the 2.5 uA of IBN alone must pull it down by one Vsg. The gate carried 2.2 pF of tail devices (sixteen 8 um2 units) and 3.5 pF of bypass capacitor, which is about 1.5 us of slewing. The tail units were cut to 2 um2 (2u/1u, same current density) and the bypass capacitor to 9 um2, so the gate holds about 0.7 pF and settles in about 0.2 us. The tails' own gate capacitance to VDD now does most of the bypassing that the capacitor did.
 
 The same run showed that the latch evaluates once when PD falls while CLK is high. That decision is not judged, because the debounce ignores it, and the bench no longer expects HI and LO to be low at a strobe after the release.
+
+### 2.4 Ripple shift at 250 MHz (attempt 1)
+
+The ripple bench at tt, 250 MHz (schematic) gave a worst shift of 2.56 mV against the limit of 2 mV. The channels on the middle taps of the string missed (HI on tap 9: 2.44 mV, LO on tap 8: 2.56 mV), the LO channel on tap 1 gave 1.56 mV and the HI channel on the top tap 0.06 mV. The shift grows with the source impedance of the threshold, so the ripple reaches the tap node through the selector. The transmission gates are 20 um wide, and the gates of the seven off PMOS devices and the on NMOS device sit at VDD, which puts roughly 0.1 pF from VDD onto a node of up to 12.5 kOhm. The row stays open with this figure. The next attempt is to take that capacitance off the tap node (narrower gates with their wells and gates referred to quiet nodes) without letting the source impedance pass 25 kOhm.
