@@ -1,6 +1,6 @@
-* ==========================================================================
-* tw_bias.sp : NMOS mirror sharing IBIAS between the two channels
-* ==========================================================================
+* ----------------------------------------------------------------------------
+* tw_bias.sp   NMOS mirror sharing IBIAS between the channels
+* ----------------------------------------------------------------------------
 
 * Every branch is a self-cascode: a long bottom device held near triode by
 * a wide top device on the same gate. A single long device moved 9 % over

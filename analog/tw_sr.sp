@@ -6,10 +6,10 @@
 
 * ---------------------------------------------------------------- input inverters
 
-* Skewed low to catch the rising latch output early. The latch outputs
-* see only these equal inverters. Driving the set-reset
-* gates directly loaded them by the stored state and moved the trip point
-* by 0.8 mV with the previous decision.
+* Skewed low to catch the rising latch output early. The latch outputs see
+* only these two equal inverters, because driving the set-reset gates
+* directly loaded them by the stored state and moved the trip point by
+* 0.8 mV with the previous decision.
 XSN_N    SN    S     VSS    VSS  sg13_lv_nmos w=1u    l=0.13u
 XSN_P    SN    S     VDD    VDD  sg13_lv_pmos w=0.5u  l=0.13u
 XRN_N    RN    R     VSS    VSS  sg13_lv_nmos w=1u    l=0.13u

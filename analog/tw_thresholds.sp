@@ -1,11 +1,11 @@
-* ==========================================================================
-* tw_thresholds.sp : reference string and two 8:1 tap selectors
-* ==========================================================================
+* ----------------------------------------------------------------------------
+* tw_thresholds.sp   reference string and two 8:1 tap selectors
+* ----------------------------------------------------------------------------
 
 * --------------------------------------------------------------------------
 * One decoded tap: NAND3 and inverter drive a transmission gate
 * --------------------------------------------------------------------------
-.subckt tw_thresholds_tap VDD VSS A B C IN OUT
+.subckt tw_thresholds_tap VDD VSS VREF A B C IN OUT
 
 * enable decode
 xna1  ENB    A   STACK1 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
@@ -21,14 +21,16 @@ xpi   EN     ENB VDD    VDD sg13_lv_pmos w=1u   l=0.13u ng=1
 * Both halves are near threshold for a tap around VDD/2 at ss, 1.08 V,
 * -40 C. This width keeps string plus gate at 20.4 kOhm there, under the
 * 25 kOhm limit. Wider gates add drain capacitance that slows settling.
+* The PMOS well sits on VREF, which no tap exceeds, so that its drain
+* junctions do not carry supply ripple onto the threshold.
 xnp   OUT    EN  IN     VSS sg13_lv_nmos w=20u  l=0.13u ng=10
-xpp   OUT    ENB IN     VDD sg13_lv_pmos w=20u  l=0.13u ng=10
+xpp   OUT    ENB IN     VREF sg13_lv_pmos w=20u  l=0.13u ng=10
 .ends tw_thresholds_tap
 
 * --------------------------------------------------------------------------
 * 8:1 selector, IN0 chosen by code 000
 * --------------------------------------------------------------------------
-.subckt tw_thresholds_mux VDD VSS S2 S1 S0 IN0 IN1 IN2 IN3 IN4 IN5 IN6 IN7 OUT
+.subckt tw_thresholds_mux VDD VSS VREF S2 S1 S0 IN0 IN1 IN2 IN3 IN4 IN5 IN6 IN7 OUT
 
 * select complements
 xn2 S2B S2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
@@ -39,14 +41,14 @@ xn0 S0B S0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 xp0 S0B S0 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
 
 * tap gates
-xt0 VDD VSS S2B S1B S0B IN0 OUT tw_thresholds_tap
-xt1 VDD VSS S2B S1B S0  IN1 OUT tw_thresholds_tap
-xt2 VDD VSS S2B S1  S0B IN2 OUT tw_thresholds_tap
-xt3 VDD VSS S2B S1  S0  IN3 OUT tw_thresholds_tap
-xt4 VDD VSS S2  S1B S0B IN4 OUT tw_thresholds_tap
-xt5 VDD VSS S2  S1B S0  IN5 OUT tw_thresholds_tap
-xt6 VDD VSS S2  S1  S0B IN6 OUT tw_thresholds_tap
-xt7 VDD VSS S2  S1  S0  IN7 OUT tw_thresholds_tap
+xt0 VDD VSS VREF S2B S1B S0B IN0 OUT tw_thresholds_tap
+xt1 VDD VSS VREF S2B S1B S0  IN1 OUT tw_thresholds_tap
+xt2 VDD VSS VREF S2B S1  S0B IN2 OUT tw_thresholds_tap
+xt3 VDD VSS VREF S2B S1  S0  IN3 OUT tw_thresholds_tap
+xt4 VDD VSS VREF S2  S1B S0B IN4 OUT tw_thresholds_tap
+xt5 VDD VSS VREF S2  S1B S0  IN5 OUT tw_thresholds_tap
+xt6 VDD VSS VREF S2  S1  S0B IN6 OUT tw_thresholds_tap
+xt7 VDD VSS VREF S2  S1  S0  IN7 OUT tw_thresholds_tap
 .ends tw_thresholds_mux
 
 * --------------------------------------------------------------------------
@@ -81,6 +83,6 @@ xppd PDB PD  VDD VDD sg13_lv_pmos w=1u   l=0.13u ng=1
 xnsw BOT PDB VSS VSS sg13_lv_nmos w=60u  l=0.13u ng=12
 
 * selectors
-xhi VDD VSS SEL_HI2 SEL_HI1 SEL_HI0 T9 T10 T11 T12 T13 T14 T15 VREF TH_HI tw_thresholds_mux
-xlo VDD VSS SEL_LO2 SEL_LO1 SEL_LO0 T1 T2  T3  T4  T5  T6  T7  T8   TH_LO tw_thresholds_mux
+xhi VDD VSS VREF SEL_HI2 SEL_HI1 SEL_HI0 T9 T10 T11 T12 T13 T14 T15 VREF TH_HI tw_thresholds_mux
+xlo VDD VSS VREF SEL_LO2 SEL_LO1 SEL_LO0 T1 T2  T3  T4  T5  T6  T7  T8   TH_LO tw_thresholds_mux
 .ends tw_thresholds

@@ -1,7 +1,7 @@
-check_bias: output currents of tw_bias
-* ==========================================================================
-* check_bias.sp : mirror output currents of tw_bias
-* ==========================================================================
+* check_bias.sp   mirror output currents of tw_bias
+* ----------------------------------------------------------------------------
+* check_bias.sp   mirror output currents of tw_bias
+* ----------------------------------------------------------------------------
 
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
@@ -9,8 +9,6 @@ check_bias: output currents of tw_bias
 .include ../analog/tw_bias.sp
 
 .param vdd = 1.2
-.temp 27
-.option reltol=1e-4 method=gear
 
 * supply, bias current and output voltages
 vdd  vdd    0 {vdd}

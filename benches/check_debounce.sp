@@ -1,7 +1,7 @@
-check_debounce: tw_debounce RTL in d_cosim, LOS sequences
-* ============================================================================
-* check_debounce.sp    LOS sequences of the debounce RTL in ngspice
-* ============================================================================
+* check_debounce.sp   LOS sequences of the debounce RTL
+* ----------------------------------------------------------------------------
+* check_debounce.sp   LOS sequences of the debounce RTL
+* ----------------------------------------------------------------------------
 
 .include debounce_cosim.inc
 

@@ -1,4 +1,4 @@
-tw_latch and tw_sr decision check
+* check_latch.sp   latch and SR delay, polarity and current
 * ----------------------------------------------------------------------------
 * check_latch.sp   latch and SR delay, polarity and current
 * ----------------------------------------------------------------------------
@@ -12,8 +12,6 @@ tw_latch and tw_sr decision check
 
 .param vdd = 1.2
 .param cm  = 0.3
-.temp 27
-.option reltol=1e-4 method=gear
 
 * ---------------------------------------------------------------- supplies
 
@@ -74,6 +72,8 @@ meas tran q_pd   find v(Q) at=139n
 meas tran q_rel  find v(Q) at=159n
 meas tran outp_pd max v(OUTP) from=125n to=140n
 meas tran outp_p5 find v(OUTP) at=39n
+meas tran outp_reset max v(OUTP) from=22n to=29n
+meas tran outn_reset max v(OUTN) from=22n to=29n
 meas tran outn_p5 find v(OUTN) at=39n
 
 let errors = 0
@@ -105,6 +105,9 @@ if q_rel < half
   let errors = errors + 1
 end
 if outp_p5 < 0.9 * vsupply or outn_p5 > 0.1 * vsupply
+  let errors = errors + 1
+end
+if outp_reset > 0.1 * vsupply or outn_reset > 0.1 * vsupply
   let errors = errors + 1
 end
 

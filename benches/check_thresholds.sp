@@ -1,7 +1,7 @@
-check_thresholds: tap errors, source impedance and string current of tw_thresholds
-* ==========================================================================
-* check_thresholds.sp : taps, source impedance and current of tw_thresholds
-* ==========================================================================
+* check_thresholds.sp   taps, source impedance and string current
+* ----------------------------------------------------------------------------
+* check_thresholds.sp   taps, source impedance and string current
+* ----------------------------------------------------------------------------
 
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
@@ -9,8 +9,6 @@ check_thresholds: tap errors, source impedance and string current of tw_threshol
 .include ../analog/tw_thresholds.sp
 
 .param vdd = 1.2
-.temp 27
-.option reltol=1e-4 method=gear
 
 * supplies and selects
 * The select sources step from code 0 to code 7 at 10 ns in the transient only.

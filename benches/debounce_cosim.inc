@@ -1,6 +1,6 @@
-* ============================================================================
-* debounce_cosim.inc    tw_debounce RTL in Icarus through d_cosim
-* ============================================================================
+* ----------------------------------------------------------------------------
+* debounce_cosim.inc   tw_debounce RTL in Icarus through d_cosim
+* ----------------------------------------------------------------------------
 
 * The RTL runs from a vvp built at the project root with
 *   iverilog -g2012 -o build/rtl/tw_debounce.vvp rtl/tw_debounce.sv

@@ -17,9 +17,9 @@ CLOAD   OUT VSS 20f
 RSPARE  IBN_SPARE VDD 200k
 
 * ------------------------------------------------------------ decision
-* third rising edge at 50 ns, read at 65 ns
+* second rising edge at 30 ns, read at 45 ns
 .control
 save v(out)
-tran 50p 65n
-meas tran out find v(out) at=65n
+tran 50p 45n
+meas tran out find v(out) at=45n
 .endc

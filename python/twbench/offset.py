@@ -12,7 +12,7 @@ from .waves import MeasureError, level
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 LOW, HIGH = -30e-3, 30e-3
-RESOLUTION = 0.05e-3
+RESOLUTION = 0.2e-3
 
 
 def body(cm, dvin):
