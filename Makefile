@@ -48,8 +48,9 @@ check: unit signoff
 tt: build
 	signoff sim signoff/tetrel_window.toml top --corner $(CORNER)
 
+# One bench at one corner, with the processor time of all its runs.
 bench: build
-	signoff sim signoff/tetrel_window.toml $(BENCH) --corner $(CORNER)
+	@bash -c 'TIMEFORMAT="cpu %U s user, %S s system, wall %R s"; time signoff sim signoff/tetrel_window.toml $(BENCH) --corner $(CORNER) $(SIMFLAGS)'
 
 clean:
 	rm -rf build

@@ -3,9 +3,6 @@
 * body_effect.sp   gm/gmb of one bulk-driven input side
 * ----------------------------------------------------------------------------
 
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.param vdd=1.2
-
 * ------------------------------------------------------------ one side
 * two 25 um2 units at 10 uA, gate at 0 V, drain held at 0.1 V
 XUA     D 0 S W sg13_lv_pmos w=25u l=1u ng=5
@@ -13,16 +10,44 @@ XUB     D 0 S W sg13_lv_pmos w=25u l=1u ng=5
 ITAIL   0 S 10u
 VDRAIN  D 0 0.1
 VWELL   W 0 0
+VSUPPLY VDD 0 {vdd}
 
+* ------------------------------------------------------------ well at ground, mid-supply and supply
 .control
-foreach well 0 0.6 1.08 1.2 1.32
-  alter vwell dc=$well
-  op
-  let gm = 2 * @n.xua.nsg13_lv_pmos[gm]
-  let gmb = 2 * @n.xua.nsg13_lv_pmos[gmb]
-  let ratio = gm / gmb
-  let gm_over_i = gm / 10u
-  let source = v(s)
-  echo "well $well: gm/gmb $&ratio gm/I $&gm_over_i source $&source"
-end
+op
+let supply_value = v(vdd)
+set supply = "$&supply_value"
+
+alter vwell dc = 0
+op
+let gm = 2 * @n.xua.nsg13_lv_pmos[gm]
+let gmb = 2 * @n.xua.nsg13_lv_pmos[gmb]
+let ratio = gm / gmb
+let gm_over_i = gm / 10u
+let source = v(s)
+echo "gm_gmb_well_ground = $&ratio"
+echo "gm_i_well_ground = $&gm_over_i"
+echo "source_v_well_ground = $&source"
+
+alter vwell dc = 0.6
+op
+let gm = 2 * @n.xua.nsg13_lv_pmos[gm]
+let gmb = 2 * @n.xua.nsg13_lv_pmos[gmb]
+let ratio = gm / gmb
+let gm_over_i = gm / 10u
+let source = v(s)
+echo "gm_gmb_well_mid = $&ratio"
+echo "gm_i_well_mid = $&gm_over_i"
+echo "source_v_well_mid = $&source"
+
+alter vwell dc = $supply
+op
+let gm = 2 * @n.xua.nsg13_lv_pmos[gm]
+let gmb = 2 * @n.xua.nsg13_lv_pmos[gmb]
+let ratio = gm / gmb
+let gm_over_i = gm / 10u
+let source = v(s)
+echo "gm_gmb_well_supply = $&ratio"
+echo "gm_i_well_supply = $&gm_over_i"
+echo "source_v_well_supply = $&source"
 .endc

@@ -28,7 +28,7 @@ The plan was reviewed before design by reviewers who had only the specification 
    * - D3
      - 50 mVpp ripple at 250 MHz swings the tail current 25 % through the mirror gate and shifts the trip by about 4 mV.
      - medium
-     - MOS capacitors from the tail gates to VDD (3.5 pF a channel).
+     - A MOS capacitor from the tail mirror gate to VDD. The plan's 3.5 pF made the bias too slow after power-down (design notes, section 2.3), so the capacitor is now 9 um2 and the tails' own gate capacitance to VDD does most of the bypassing, about 0.7 pF a channel in all.
      - ripple bench at 10 MHz and 250 MHz with the real thresholds block (exists)
    * - D4
      - The ripple search alone would take 2,500 to 7,300 CPU seconds, and faults and layout checks were not counted.
@@ -93,5 +93,5 @@ These cases were found by reading the plan and the specification. Each was then 
    * - R4
      - With VREF = VDD and SEL_HI = 7 the HI threshold equals the supply, so an overload at VIN = VDD is not reliably detected.
      - medium
-     - VREF is limited to VDD - 50 mV in the pin table and the datasheet.
+     - VREF is limited to 0.9 V to VDD - 50 mV in the pin table of the README. The datasheet, which is not written yet, takes the same range.
      - top bench with SEL_HI = 7, VREF = VDD - 0.05 V and VIN = VDD (exists)

@@ -14,11 +14,31 @@ VREF ── tw_thresholds                                            tw_debounce
 IBIAS ── tw_bias ── IBN_HI, IBN_LO       tw_core = tw_preamp + tw_latch + tw_sr
 ```
 
-## 1. Results
+## 1. Pins
+
+The pins of the IP are listed in the table below. The two channels, the thresholds and the bias form the analog part (`tw_top`), and `tw_debounce` is the logic behind it.
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 1.08 V to 1.32 V |
+| VIN | input | sense node, 0 V to VDD, driven through 2 kOhm |
+| VREF | input | top of the threshold string, 0.9 V to VDD - 50 mV |
+| IBIAS | input | 5 uA bias current into the NMOS mirror |
+| CLK | input | 50 MHz clock, decisions at the rising edge |
+| PD | input | power-down, high active. It turns off the tails, the string and the bias, holds the latches in reset, clears HI and LO and sets LOS |
+| SEL_HI[2:0] | input | HI threshold VREF x (9 + code) / 16 |
+| SEL_LO[2:0] | input | LO threshold VREF x (1 + code) / 16 |
+| HI | output | high while VIN lay above the HI threshold at the last rising edge of CLK |
+| LO | output | high while VIN lay below the LO threshold at the last rising edge of CLK |
+| LOS | output | set after eight consecutive decisions below LO, cleared after eight decisions inside the window. A decision above HI restarts the count, and HI with LO counts as above HI |
+
+VREF stays 50 mV below the supply, so that the top HI threshold lies below VDD and an input at the supply is still seen as an overload. After PD falls, the debounce synchronises the release in two periods of CLK and then ignores nine more decisions while the bias settles. LOS stays set until it has counted eight decisions inside the window after that.
+
+## 2. Results
 
 RESULTS_TABLE
 
-## 2. Set-up
+## 3. Set-up
 
 The project needs these tools, which this machine provides:
 
@@ -40,7 +60,7 @@ Two commands cover normal use:
 
 `make bench BENCH=delay CORNER=ss_cold` runs one bench at one corner while designing. `.ci/run` installs what is missing, checks that every tool is present, and runs `make check`.
 
-## 3. Layout of the project
+## 4. Layout of the project
 
 | Folder | Contents |
 |---|---|
@@ -52,6 +72,6 @@ Two commands cover normal use:
 | `tests/unit/` | tests of the measurement code |
 | `doc/` | design notes and the design review |
 
-## 4. Bench run times
+## 5. Bench run times
 
 BENCH_TIMES

@@ -36,6 +36,8 @@ The top bench at tt (schematic) gave seven wrong outputs. With the input dark, L
 
 The same run showed that the latch evaluates once when PD falls while CLK is high. That decision is not judged, because the debounce ignores it, and the bench no longer expects HI and LO to be low at a strobe after the release.
 
-### 2.4 Ripple shift at 250 MHz (attempt 1)
+### 2.4 Ripple shift at 250 MHz
 
 The ripple bench at tt, 250 MHz (schematic) gave a worst shift of 2.56 mV against the limit of 2 mV. The channels on the middle taps of the string missed (HI on tap 9: 2.44 mV, LO on tap 8: 2.56 mV), the LO channel on tap 1 gave 1.56 mV and the HI channel on the top tap 0.06 mV. The shift grows with the source impedance of the threshold, so the ripple reaches the tap node through the selector. The transmission gates are 20 um wide, and the gates of the seven off PMOS devices and the on NMOS device sit at VDD, which puts roughly 0.1 pF from VDD onto a node of up to 12.5 kOhm. The row stays open with this figure. The next attempt is to take that capacitance off the tap node (narrower gates with their wells and gates referred to quiet nodes) without letting the source impedance pass 25 kOhm.
+
+In the second attempt the wells of the transmission-gate PMOS devices were moved from VDD to VREF. No tap lies above VREF, so the drain and source junctions stay reversed, and their capacitance, the largest part of what the tap node sees, now returns to a quiet node. The gate widths were kept, because the check_thresholds bench at ss_cold (`signoff sim ... check_thresholds --corner ss_cold`, schematic) still gives a worst source impedance of 19.7 kOhm (tap 8, VREF at 1.08 V) against the 25 kOhm of the delay and offset benches. The ripple bench at tt, 250 MHz (`signoff sim ... ripple --corner tt --at ripple_hz=2.5e8`, schematic) then gave a worst shift of 1.875 mV (HI on tap 9: 1.625 mV, LO on tap 1: 1.125 mV, HI on tap 16: 0.125 mV, LO on tap 8: 1.875 mV), inside the limit with one step of the search's 0.25 mV resolution to spare.
