@@ -3,7 +3,7 @@
 * ----------------------------------------------------------------------------
 
 * --------------------------------------------------------------------------
-* One decoded tap: NAND3 and inverter drive a transmission gate
+* One decoded tap: NAND3 and two inverters drive a transmission gate
 * --------------------------------------------------------------------------
 .subckt tw_thresholds_tap VDD VSS VREF A B C IN OUT
 
@@ -17,6 +17,13 @@ xpa3  ENB    C   VDD    VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 xni   EN     ENB VSS    VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 xpi   EN     ENB VDD    VDD sg13_lv_pmos w=1u   l=0.13u ng=1
 
+* PMOS gate drive on VREF
+* The PMOS gate swings between 0 V and VREF, not VDD. VREF is above every
+* tap, so an off gate stays off, and the overlap of seven off gates on OUT
+* no longer couples supply ripple onto the threshold.
+xnr   ENR    EN  VSS    VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1
+xpr   ENR    EN  VREF   VREF sg13_lv_pmos w=1u   l=0.13u ng=1
+
 * pass gate
 * Both halves are near threshold for a tap around VDD/2 at ss, 1.08 V,
 * -40 C. This width keeps string plus gate at 20.4 kOhm there, under the
@@ -24,7 +31,7 @@ xpi   EN     ENB VDD    VDD sg13_lv_pmos w=1u   l=0.13u ng=1
 * The PMOS well sits on VREF, which no tap exceeds, so that its drain
 * junctions do not carry supply ripple onto the threshold.
 xnp   OUT    EN  IN     VSS sg13_lv_nmos w=20u  l=0.13u ng=10
-xpp   OUT    ENB IN     VREF sg13_lv_pmos w=20u  l=0.13u ng=10
+xpp   OUT    ENR IN     VREF sg13_lv_pmos w=20u  l=0.13u ng=10
 .ends tw_thresholds_tap
 
 * --------------------------------------------------------------------------

@@ -9,6 +9,11 @@ import subprocess
 from .waves import MeasureError
 
 VALUE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+# A singular matrix met during gmin or source stepping of the operating point
+# is one step of that search. Only a stepping run that ngspice reports as
+# completed is taken out before the output is checked for failures.
+RECOVERED = re.compile(r"(?is)note: starting (?:dynamic gmin|true gmin|gmin|source) stepping.*?"
+                       r"note: (?:dynamic gmin|true gmin|gmin|source) stepping completed")
 FAILURE = re.compile(r"(?im)^(?:.*\berror\b.*|.*timestep too small.*|.*simulation interrupted.*|.*singular matrix.*|.*measure .* failed.*)$")
 
 
@@ -57,7 +62,7 @@ def run(context, body, name):
 
 
 def figures(text, returncode, deck="deck"):
-    failed = FAILURE.findall(text)
+    failed = FAILURE.findall(RECOVERED.sub("", text))
     if returncode != 0 or failed:
         raise MeasureError(f"ngspice failed on {deck}: {failed[0].strip() if failed else f'exit code {returncode}'}")
     if "Transient op finished" in text:

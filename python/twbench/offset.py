@@ -11,7 +11,7 @@ from .waves import MeasureError, level
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-LOW, HIGH = -30e-3, 30e-3
+LOW, HIGH = -60e-3, 60e-3
 RESOLUTION = 0.2e-3
 
 

@@ -23,6 +23,25 @@ def test_failures_raise(text):
         figures(text, 0)
 
 
+STEPPING = ("Note: Starting dynamic gmin stepping\n"
+            "Warning: singular matrix:  check nodes a and b\n")
+
+
+def test_singular_matrix_inside_completed_stepping_is_read():
+    text = STEPPING + "Note: Dynamic gmin stepping completed\nout = 1.2\n"
+    assert figures(text, 0) == {"out": pytest.approx(1.2)}
+
+
+@pytest.mark.parametrize("text", [
+    STEPPING + "out = 1.2\n",
+    STEPPING + "Warning: Dynamic gmin stepping failed\nout = 1.2\n",
+    "Note: Dynamic gmin stepping completed\nWarning: singular matrix:  check nodes a and b\nout = 1.2\n",
+])
+def test_singular_matrix_outside_completed_stepping_raises(text):
+    with pytest.raises(MeasureError):
+        figures(text, 0)
+
+
 def test_exit_code_raises():
     with pytest.raises(MeasureError):
         figures("out = 1\n", 1)

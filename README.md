@@ -36,7 +36,23 @@ VREF stays 50 mV below the supply, so that the top HI threshold lies below VDD a
 
 ## 2. Results
 
-RESULTS_TABLE
+Every figure below was made on the schematic with `signoff sim signoff/tetrel_window.toml BENCH --corner CORNER` (the `make bench` target) on this revision of the sources. Offset is the sigma of 20 fixed-seed mismatch samples at each of the eight staircase common modes, and all other figures use nominal devices. No figure comes from an extracted layout or from the model yet, so rows that the specification states on the extracted core are met only on the schematic.
+
+| Row | Limit | tt | ss_cold | ff_hot | Bench | Status |
+|---|---|---|---|---|---|---|
+| Whole circuit, wrong decisions | 0 | 0 | 0 | 0 | top | met at every corner |
+| Staircase, wrong decisions at 50 MHz | 0 | 0 | 0 | 0 | staircase | met |
+| Decision delay at 5 mV, both rail-near common modes | 4 ns | 1.15 ns | 1.90 ns | 0.89 ns | delay | met |
+| Offset sigma, worst common mode | 8 mV | 6.60 mV | 3.71 mV | OFFSET_FF | offset | open at ff_hot |
+| Ripple shift, 50 mVpp at 10 MHz | 2 mV | RIP_TT10 | RIP_SS10 | RIP_FF10 | ripple | RIP10_STATUS |
+| Ripple shift, 50 mVpp at 250 MHz | 2 mV | RIP_TT250 | RIP_SS250 | RIP_FF250 | ripple | RIP250_STATUS |
+| Supply current, both channels, string and bias | 150 uA | 131.0 uA | (123.1 uA) | (140.8 uA) | top | met |
+| Input current at 0 V, 105 C (stretch) | 1 uA | 0.024 uA | 0.040 uA | 0.014 uA | input_current | met |
+| Staircase at a 1.0 V supply (stretch) | 0 | 0 | 0 | 0 | staircase | met |
+| Model trip point and delay against the transistors | 1 mV, 20 % | | | | | model not written |
+| Debounce bench, reset test and flow | | | | | | not built |
+
+The supply current is specified at tt alone, so the other corners are given in parentheses for information. The open rows and the parts not built yet are listed with their reasons in `signoff/pending`, which CI prints. The staircase bench also prints the excursion of the stage-1 drains and of the threshold-side well at the evaluate edge: 35.0 mV and 1.51 mV at tt, 14.2 mV and 0.74 mV at ss_cold, and 92.2 mV and 4.13 mV at ff_hot.
 
 ## 3. Set-up
 
