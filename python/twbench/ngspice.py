@@ -9,10 +9,12 @@ import subprocess
 from .waves import MeasureError
 
 VALUE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
-# A singular matrix met during gmin or source stepping of the operating point
-# is one step of that search. Only a stepping run that ngspice reports as
-# completed is taken out before the output is checked for failures.
-RECOVERED = re.compile(r"(?is)note: starting (?:dynamic gmin|true gmin|gmin|source) stepping.*?"
+# A singular matrix that sends the operating point into gmin or source
+# stepping, or that is met during the stepping, is one step of that search.
+# Only a stepping run that ngspice reports as completed is taken out before
+# the output is checked for failures.
+RECOVERED = re.compile(r"(?is)(?:warning: singular matrix[^\n]*\n\s*)*"
+                       r"note: starting (?:dynamic gmin|true gmin|gmin|source) stepping.*?"
                        r"note: (?:dynamic gmin|true gmin|gmin|source) stepping completed")
 FAILURE = re.compile(r"(?im)^(?:.*\berror\b.*|.*timestep too small.*|.*simulation interrupted.*|.*singular matrix.*|.*measure .* failed.*)$")
 

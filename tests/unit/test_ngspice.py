@@ -32,10 +32,17 @@ def test_singular_matrix_inside_completed_stepping_is_read():
     assert figures(text, 0) == {"out": pytest.approx(1.2)}
 
 
+def test_singular_matrix_before_completed_stepping_is_read():
+    text = ("Warning: singular matrix:  check nodes a and b\n\n" + STEPPING
+            + "Note: Dynamic gmin stepping completed\nout = 1.2\n")
+    assert figures(text, 0) == {"out": pytest.approx(1.2)}
+
+
 @pytest.mark.parametrize("text", [
     STEPPING + "out = 1.2\n",
     STEPPING + "Warning: Dynamic gmin stepping failed\nout = 1.2\n",
     "Note: Dynamic gmin stepping completed\nWarning: singular matrix:  check nodes a and b\nout = 1.2\n",
+    "Warning: singular matrix:  check nodes a and b\nout = 1.2\n",
 ])
 def test_singular_matrix_outside_completed_stepping_raises(text):
     with pytest.raises(MeasureError):

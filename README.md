@@ -43,9 +43,9 @@ Every figure below was made on the schematic with `signoff sim signoff/tetrel_wi
 | Whole circuit, wrong decisions | 0 | 0 | 0 | 0 | top | met at every corner |
 | Staircase, wrong decisions at 50 MHz | 0 | 0 | 0 | 0 | staircase | met |
 | Decision delay at 5 mV, both rail-near common modes | 4 ns | 1.15 ns | 1.90 ns | 0.89 ns | delay | met |
-| Offset sigma, worst common mode | 8 mV | 6.60 mV | 3.71 mV | OFFSET_FF | offset | open at ff_hot |
-| Ripple shift, 50 mVpp at 10 MHz | 2 mV | RIP_TT10 | RIP_SS10 | RIP_FF10 | ripple | RIP10_STATUS |
-| Ripple shift, 50 mVpp at 250 MHz | 2 mV | RIP_TT250 | RIP_SS250 | RIP_FF250 | ripple | RIP250_STATUS |
+| Offset sigma, worst common mode | 8 mV | 6.60 mV | 3.71 mV | 19.4 mV | offset | open at ff_hot |
+| Ripple shift, 50 mVpp at 10 MHz | 2 mV | 0.625 mV | 0.625 mV | 0.625 mV | ripple | met |
+| Ripple shift, 50 mVpp at 250 MHz | 2 mV | 0.625 mV | 0.375 mV | 0.875 mV | ripple | met |
 | Supply current, both channels, string and bias | 150 uA | 131.0 uA | (123.1 uA) | (140.8 uA) | top | met |
 | Input current at 0 V, 105 C (stretch) | 1 uA | 0.024 uA | 0.040 uA | 0.014 uA | input_current | met |
 | Staircase at a 1.0 V supply (stretch) | 0 | 0 | 0 | 0 | staircase | met |
@@ -90,4 +90,17 @@ Two commands cover normal use:
 
 ## 5. Bench run times
 
-BENCH_TIMES
+The table below gives the processor time of each bench at each corner, as printed by `make bench` for the runs behind the results above (one core a ngspice run, 8 cores in all). The offset figures at tt and ss_cold were measured with a search window of ±30 mV and the one at ff_hot with the present ±60 mV, which adds one run to each search.
+
+| Bench | Runs at one corner | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| staircase | 2 transients (nominal supply and 1.0 V) | 25 s | 26 s | 24 s |
+| delay | 1 transient | 6.5 s | 6.8 s | 8.5 s |
+| offset | 160 searches of 11 or 12 transients | 1,878 s | 1,620 s | 2,016 s |
+| ripple, 10 MHz | 16 transients | 577 s | 578 s | 585 s |
+| ripple, 250 MHz | 16 transients | 721 s | 630 s | 737 s |
+| top | 1 transient with the debounce in Icarus | 192 s | 185 s | 179 s |
+| input_current | 1 transient at 105 C | 17 s | 19 s | 18 s |
+| check_latch, check_thresholds, check_preamp, check_bias, body_effect | block checks | 46 s | 45 s | 38 s |
+
+The benches add up to about 10,200 s, or 170 minutes of processor time, for a whole `signoff run`. The offset and ripple benches take nine tenths of it. CI_TIME
