@@ -103,4 +103,4 @@ The table below gives the processor time of each bench at each corner, as printe
 | input_current | 1 transient at 105 C | 17 s | 19 s | 18 s |
 | check_latch, check_thresholds, check_preamp, check_bias, body_effect | block checks | 46 s | 45 s | 38 s |
 
-The benches add up to about 10,200 s, or 170 minutes of processor time, for a whole `signoff run`. The offset and ripple benches take nine tenths of it. CI_TIME
+The benches add up to about 10,200 s, or 170 minutes of processor time, for a whole `signoff run`. The offset and ripple benches take nine tenths of it. `.ci/run` prints its wall time when it ends.
