@@ -103,4 +103,4 @@ The table below gives the processor time of each bench at each corner, as printe
 | input_current | 1 transient at 105 C | 17 s | 19 s | 18 s |
 | check_latch, check_thresholds, check_preamp, check_bias, body_effect | block checks | 46 s | 45 s | 38 s |
 
-A whole `signoff run` runs the offset bench at tt alone, because its row is judged there, and none of the block checks, since no row reads them. That comes to about 6,400 s, or 107 minutes of processor time, of which the offset and ripple benches take nine tenths. `.ci/run` prints its wall time when it ends.
+A whole `signoff run` runs the offset bench at tt alone, because its row is judged there, and none of the block checks, since no row reads them. That comes to about 6,400 s, or 107 minutes of processor time, of which the offset and ripple benches take nine tenths. `.ci/run` prints its wall time when it ends. On a clean clone with 8 cores it took 943 s, about 16 minutes, of which the sign-off run took 937 s.
