@@ -11,11 +11,14 @@ from .waves import MeasureError
 VALUE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 # A singular matrix that sends the operating point into gmin or source
 # stepping, or that is met during the stepping, is one step of that search.
-# Only a stepping run that ngspice reports as completed is taken out before
-# the output is checked for failures.
-RECOVERED = re.compile(r"(?is)(?:warning: singular matrix[^\n]*\n\s*)*"
-                       r"note: starting (?:dynamic gmin|true gmin|gmin|source) stepping.*?"
-                       r"note: (?:dynamic gmin|true gmin|gmin|source) stepping completed")
+# Only a stepping run that ngspice reports as completed, and that holds
+# nothing but singular-matrix warnings, stepping notes and blank lines, is
+# taken out before the output is checked for failures.
+STEPPING = r"(?:dynamic gmin|true gmin|gmin|source) stepping"
+RECOVERED = re.compile(r"(?im)(?:^warning: singular matrix.*\n(?:[ \t]*\n)*)*"
+                       rf"^note: starting {STEPPING}.*\n"
+                       rf"(?:(?:[ \t]*|warning: singular matrix.*|.*{STEPPING}.*)\n)*?"
+                       rf"^note: {STEPPING} completed.*$")
 FAILURE = re.compile(r"(?im)^(?:.*\berror\b.*|.*timestep too small.*|.*simulation interrupted.*|.*singular matrix.*|.*measure .* failed.*)$")
 
 

@@ -43,6 +43,7 @@ def test_singular_matrix_before_completed_stepping_is_read():
     STEPPING + "Warning: Dynamic gmin stepping failed\nout = 1.2\n",
     "Note: Dynamic gmin stepping completed\nWarning: singular matrix:  check nodes a and b\nout = 1.2\n",
     "Warning: singular matrix:  check nodes a and b\nout = 1.2\n",
+    STEPPING + "doAnalyses: TRAN:  Timestep too small\nNote: Dynamic gmin stepping completed\nout = 1.2\n",
 ])
 def test_singular_matrix_outside_completed_stepping_raises(text):
     with pytest.raises(MeasureError):
