@@ -36,7 +36,7 @@ VREF stays 50 mV below the supply, so that the top HI threshold lies below VDD a
 
 ## 2. Results
 
-Every figure below was made on the schematic with `signoff sim signoff/tetrel_window.toml BENCH --corner CORNER` (the `make bench` target) on this revision of the sources. Offset is the sigma of 20 fixed-seed mismatch samples at each of the eight staircase common modes, and all other figures use nominal devices. No figure comes from an extracted layout or from the model yet, so rows that the specification states on the extracted core are met only on the schematic.
+Every figure below was made on the schematic with `signoff sim signoff/tetrel_window.toml BENCH --corner CORNER` (the `make bench` target) on this revision of the sources. Offset is the sigma of 20 fixed-seed mismatch samples at each of the eight staircase common modes, and all other figures use nominal devices. The offset at ss_cold was measured with the earlier search window of ±30 mV. The tt figure was measured with that window and again, in the CI run, with the present ±60 mV, and both runs gave 6.60 mV. No figure comes from an extracted layout or from the model yet, so rows that the specification states on the extracted core are met only on the schematic.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Status |
 |---|---|---|---|---|---|---|
