@@ -8,8 +8,12 @@ PYTEST   := $(VENV)/bin/python -m pytest
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER   ?= tt
+CORE_GDS := build/gds/tw_core.gds
 
-.PHONY: all build stimulus rtl venv unit signoff check tt clean
+# klayout is pinned to the Python module that the machine's KLayout carries
+VENV_PACKAGES := pytest klayout==0.30.12
+
+.PHONY: all build stimulus rtl venv unit rules signoff check tt bench clean
 
 all: build
 
@@ -28,15 +32,21 @@ build/rtl/tw_debounce.vvp: rtl/tw_debounce.sv
 	iverilog -g2012 -o $@ $<
 
 # ---------------------------------------------------------------- tests
-$(VENV)/bin/python:
-	$(PYTHON) -m venv $(VENV)
-	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check pytest
-
-venv: $(VENV)/bin/python
+# A venv made before klayout joined the list gets it on the next run.
+venv:
+	@test -x $(VENV)/bin/python || $(PYTHON) -m venv $(VENV)
+	@$(VENV)/bin/python -c "import pytest, klayout.db" 2>/dev/null || \
+	    $(VENV)/bin/python -m pip install --quiet --disable-pip-version-check --no-cache-dir $(VENV_PACKAGES)
 
 unit: venv build
 	PYTHONPATH=python $(PYTEST) -q tests/unit
 
+# ---------------------------------------------------------------- layout
+# LU.b and the wide-metal spacing, measured by the project's own script
+rules: venv
+	PYTHONPATH=python $(VENV)/bin/python -m twlayout.rules $(CORE_GDS) --top tw_core
+
+# ---------------------------------------------------------------- sign-off
 signoff: build
 	@set -e; for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config; done
 

@@ -84,6 +84,7 @@ Two commands cover normal use:
 | `rtl/` | the debounce in SystemVerilog |
 | `benches/` | ngspice testbenches and their generated stimulus files |
 | `python/twbench/` | measurement code of the benches (decision counts, delays, trip-point searches) |
+| `python/twlayout/` | the project's own measurement of layout rules on the GDS |
 | `signoff/` | the sign-off configuration, the locked limits and the list of open items (`signoff/pending`) |
 | `tests/unit/` | tests of the measurement code |
 | `doc/` | design notes and the design review |
@@ -104,3 +105,21 @@ The table below gives the processor time of each bench at each corner, as printe
 | check_latch, check_thresholds, check_preamp, check_bias, body_effect | block checks | 46 s | 45 s | 38 s |
 
 A whole `signoff run` runs the offset bench at tt alone, because its row is judged there, and none of the block checks, since no row reads them. That comes to about 6,400 s, or 107 minutes of processor time, of which the offset and ripple benches take nine tenths. `.ci/run` prints its wall time when it ends. On a clean clone with 8 cores it took 943 s, about 16 minutes, of which the sign-off run took 937 s.
+
+## 6. Layout rules
+
+Beside the kit's DRC, which the sign-off command runs, two of the kit's rules are measured on the core's layout by a script of the project's own. `make rules` runs it on `build/gds/tw_core.gds` (top cell `tw_core`), and it can be run on any GDS as `PYTHONPATH=python build/venv/bin/python -m twlayout.rules GDS [--top CELL]`. The target is not yet part of `make check`, because the layout is not drawn yet.
+
+The script prints one count a line, as `name = number`. Each count is the number of separate marker areas, so a space that breaks both rules of a layer, or two wide lines facing each other, counts once. The counts and the limits behind them are listed below.
+
+| Count | Rules | Limit |
+|---|---|---|
+| `lu_b_violations` | LU.b | every part of N+Activ inside PWell lies within 20 um of a substrate tie |
+| `metal1_wide_space_violations` | M1.e, M1.f | 0.22 um beside a line wider than 0.3 um over a parallel run above 1 um, and 0.6 um where width and run both exceed 10 um |
+| `metal2_wide_space_violations` to `metal5_wide_space_violations` | Mn.e, Mn.f | 0.24 um beside a line wider than 0.39 um over a parallel run above 1 um, and 0.6 um where width and run both exceed 10 um |
+| `topmetal2_wide_space_violations` | TM2.bR | 5 um beside a line wider than 5 um over a parallel run above 50 um, outside IND |
+| `metal_wide_space_violations` | | sum of the five metal counts above |
+
+The limits and the derived layers are those of the SG13G2 Layout Rules (sections 4.2, 5.16, 5.17, 5.25 and 7.2.2). N+Activ is Activ outside pSD and nSD:block, or under nSD:drawing. PWell is the area outside NWell and PWell:block, or under PWell:drawing. A substrate tie is Activ under pSD inside PWell. The wide part of a line and its parallel run are derived as in the kit's KLayout deck. The wide part is what survives shrinking and regrowing the metal by half the width limit, and the run is the projected length over which the space is short. LU.b is measured on every part of an N+ area, as the rule text says, where that deck passes a whole N+ shape if any of it is near a tie. The 20 um reach is a true distance in every direction, so the corner of a tie reaches 20 um along its diagonal too.
+
+The script exits with 0 when every count is zero and with 1 when any is above zero. It exits with 2 and prints no count when the layout cannot be measured: the file is missing or unreadable, the named top cell is missing, there is no single top cell and none is named, or the cell holds no Activ or no Metal1. A layout with N+Activ in PWell and no substrate tie at all gets a note, and all of its N+ areas count against LU.b.
