@@ -2,7 +2,7 @@
 * tw_latch.sp   PMOS-input StrongARM latch with clock buffer
 * ----------------------------------------------------------------------------
 
-.subckt tw_latch VDD VSS INP INN CLK PD OUTP OUTN
+.subckt tw_latch VDD VSS INP INN CLK PD OUTP OUTN CLKB
 
 * ---------------------------------------------------------------- clock buffer
 

@@ -2,64 +2,81 @@
 * tw_preamp.sp   bulk-driven PMOS preamplifier, two static stages
 * ----------------------------------------------------------------------------
 
-.subckt tw_preamp VDD VSS INP INN IBN PD OUTP OUTN
+.subckt tw_preamp VDD VSS INP INN IBN PD EQ OUTP OUTN
 
 * ------------------------------------------------------------ power-down
 * PD high pulls the mirror gate to VDD, which turns off every tail
-XPDINP  PDB PD VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
-XPDINN  PDB PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XPDOFF  IBN PDB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XPDINP  PDB  PD   VDD  VDD  sg13_lv_pmos w=0.6u l=0.13u ng=1
+XPDINN  PDB  PD   VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1
+XPDOFF  IBN  PDB  VDD  VDD  sg13_lv_pmos w=1u   l=0.13u ng=1
 
 * ------------------------------------------------------------ tail mirror
 * unit 2u/1u carries 2.5 uA. The mirror gate must settle from VDD within
-* ten decisions after PD falls, on 2.5 uA, so its capacitance is kept
+* a few decisions after PD falls, on 2.5 uA, so its capacitance is kept
 * near 0.7 pF: sixteen tail fingers plus the gate capacitor.
-XBIAS   IBN  IBN VDD VDD sg13_lv_pmos w=2u l=1u ng=1
+XBIAS   IBN  IBN  VDD  VDD  sg13_lv_pmos w=2u   l=1u   ng=1
 
 * gate held to VDD, with the tails' own Cgs, against supply ripple
-XCAP    VDD IBN VDD VDD sg13_lv_pmos w=3u l=3u ng=1
+XCAP    VDD  IBN  VDD  VDD  sg13_lv_pmos w=3u   l=3u   ng=1
 
-* stage-1 tail, 8 fingers of the bias unit = 20 uA, so that the 10 kOhm
-* loads settle in 2.5 ns
-XT1     CS1 IBN VDD VDD sg13_lv_pmos w=16u l=1u ng=8
+* stage-1 tail, 8 units = 20 uA
+XT1     CS1  IBN  VDD  VDD  sg13_lv_pmos w=16u  l=1u   ng=8
 
-* stage-2 tail, 8 fingers = 20 uA, so that 30 kOhm loads recover from a
-* full-scale swing within one clock period
-XT2     CS2 IBN VDD VDD sg13_lv_pmos w=16u l=1u ng=8
+* stage-2 tail, 8 units = 20 uA
+XT2     CS2  IBN  VDD  VDD  sg13_lv_pmos w=16u  l=1u   ng=8
 
 * ------------------------------------------------------------ stage 1
-* Gates at VSS and wells as inputs. Each side is two 25 um2 units in
-* wells of their own (ABBA). Larger units slow the recovery of a
-* threshold input behind 25 kOhm beyond one clock period.
-XM1A    D1 VSS CS1 INP sg13_lv_pmos w=25u l=1u ng=5
-XM2A    D2 VSS CS1 INN sg13_lv_pmos w=25u l=1u ng=5
-XM2B    D2 VSS CS1 INN sg13_lv_pmos w=25u l=1u ng=5
-XM1B    D1 VSS CS1 INP sg13_lv_pmos w=25u l=1u ng=5
+* Thick-oxide pair, gates at VSS and wells as inputs. Its body effect is
+* three times that of the thin-oxide device (gm/gmb 1.5 to 2.5), which
+* sets the gain from the wells. Each side is two 50 um2 units in wells of
+* their own (ABBA). The card takes fingers of 10 um at most.
+XM1A    D1   VSS  CS1  INP  sg13_hv_pmos w=50u  l=0.5u ng=5
+XM2A    D2   VSS  CS1  INN  sg13_hv_pmos w=50u  l=0.5u ng=5
+XM2B    D2   VSS  CS1  INN  sg13_hv_pmos w=50u  l=0.5u ng=5
+XM1B    D1   VSS  CS1  INP  sg13_hv_pmos w=50u  l=0.5u ng=5
 
-* loads 10 kOhm hold the drains near 0.1 V at 10 uA
-XR1     D1 VSS VSS rppd w=1u l=38u b=0
-XR2     D2 VSS VSS rppd w=1u l=38u b=0
+* loads 16 kOhm: drains at 0.16 V, at most 0.18 V at ff with wcs
+* resistors, where the pair is still saturated with its wells at 0 V
+XR1     D1   VSS  VSS  rppd w=1u l=60u b=0
+XR2     D2   VSS  VSS  rppd w=1u l=60u b=0
 
-* n-well to substrate, estimate per unit well (10 x 30 um)
-CWA1    INP VSS 30f
-CWA2    INP VSS 30f
-CWB1    INN VSS 30f
-CWB2    INN VSS 30f
+* drain clamps
+* A side that carries the whole tail rises to about 0.38 V with wcs
+* resistors. These diodes take the excess above about 0.3 V at 105 C, so
+* the drain-well junction of an input unit in full overdrive stays
+* reversed or nearly so. At the normal 0.16 V they carry under 1 % of
+* the load current.
+XC1     D1   D1   VSS  VSS  sg13_lv_nmos w=2u   l=0.5u ng=1
+XC2     D2   D2   VSS  VSS  sg13_lv_nmos w=2u   l=0.5u ng=1
+
+* equaliser
+* EQ is asserted only after the latch has decided and falls with CLK, so
+* both stages start every reset phase from balance and never have to
+* recover from a full swing.
+XEQ1    D1   EQ   D2   VSS  sg13_lv_nmos w=1u   l=0.13u ng=1
+
+* n-well to substrate, estimate per unit well (12 x 16 um)
+CWA1    INP  VSS  35f
+CWA2    INP  VSS  35f
+CWB1    INN  VSS  35f
+CWB2    INN  VSS  35f
 
 * ------------------------------------------------------------ stage 2
 * D2 is the positive stage-1 output: a higher well starves M1
-XM3     OUTN D2 CS2 VDD sg13_lv_pmos w=16u l=1u ng=4
-XM4     OUTP D1 CS2 VDD sg13_lv_pmos w=16u l=1u ng=4
+XM3     OUTN D2   CS2  VDD  sg13_lv_pmos w=12u  l=1u   ng=2
+XM4     OUTP D1   CS2  VDD  sg13_lv_pmos w=12u  l=1u   ng=2
 
-* loads 30 kOhm, output common mode near 0.3 V at 10 uA
-XR3     OUTN VSS VSS rppd w=0.5u l=57u b=0
-XR4     OUTP VSS VSS rppd w=0.5u l=57u b=0
+* loads 40 kOhm, output common mode near 0.4 V
+XR3     OUTN VSS  VSS  rppd w=0.5u l=75u b=0
+XR4     OUTP VSS  VSS  rppd w=0.5u l=75u b=0
+
+XEQ2    OUTP EQ   OUTN VSS  sg13_lv_nmos w=1u   l=0.13u ng=1
 
 * ------------------------------------------------------------ wiring estimate
-CW1     CS1  VSS 10f
-CW2     CS2  VSS 5f
-CW3     D1   VSS 5f
-CW4     D2   VSS 5f
-CW5     IBN  VSS 5f
+CW1     CS1  VSS  10f
+CW2     CS2  VSS  5f
+CW3     D1   VSS  5f
+CW4     D2   VSS  5f
+CW5     IBN  VSS  5f
 
 .ends tw_preamp

@@ -2,7 +2,7 @@
 * tw_sr.sp   set-reset latch with output buffer
 * ----------------------------------------------------------------------------
 
-.subckt tw_sr VDD VSS S R PD Q
+.subckt tw_sr VDD VSS S R PD CLKB Q EQ
 
 * ---------------------------------------------------------------- input inverters
 
@@ -39,5 +39,31 @@ XQB_N3   QB    QI    QBM2   VSS  sg13_lv_nmos w=2u    l=0.13u ng=2
 * 20 fF load
 XOUT_N   Q     QB    VSS    VSS  sg13_lv_nmos w=1.5u  l=0.13u
 XOUT_P   Q     QB    VDD    VDD  sg13_lv_pmos w=3u    l=0.13u ng=2
+
+* ---------------------------------------------------------------- equaliser enable
+
+* complements of the input inverters, equal load on both sides
+XSP_N    SP    SN    VSS    VSS  sg13_lv_nmos w=0.3u  l=0.13u
+XSP_P    SP    SN    VDD    VDD  sg13_lv_pmos w=0.5u  l=0.13u
+XRP_N    RP    RN    VSS    VSS  sg13_lv_nmos w=0.3u  l=0.13u
+XRP_P    RP    RN    VDD    VDD  sg13_lv_pmos w=0.5u  l=0.13u
+
+* SAME = xnor(SN, RN) = aoi22(SN RP, SP RN)
+* Both latch outputs rise together before one falls back, so "either
+* decided" would fire early. Only exactly one high output counts.
+XSA_P1   SAMEM SN    VDD    VDD  sg13_lv_pmos w=0.6u  l=0.13u
+XSA_P2   SAMEM RP    VDD    VDD  sg13_lv_pmos w=0.6u  l=0.13u
+XSA_P3   SAME  SP    SAMEM  VDD  sg13_lv_pmos w=0.6u  l=0.13u
+XSA_P4   SAME  RN    SAMEM  VDD  sg13_lv_pmos w=0.6u  l=0.13u
+XSA_N1   SAME  SN    SAN1   VSS  sg13_lv_nmos w=0.3u  l=0.13u
+XSA_N2   SAN1  RP    VSS    VSS  sg13_lv_nmos w=0.3u  l=0.13u
+XSA_N3   SAME  SP    SAN2   VSS  sg13_lv_nmos w=0.3u  l=0.13u
+XSA_N4   SAN2  RN    VSS    VSS  sg13_lv_nmos w=0.3u  l=0.13u
+
+* EQ = nor(CLKB, SAME): high once decided, low from the falling edge
+XEQ_P1   EQM   CLKB  VDD    VDD  sg13_lv_pmos w=0.6u  l=0.13u
+XEQ_P2   EQ    SAME  EQM    VDD  sg13_lv_pmos w=0.6u  l=0.13u
+XEQ_N1   EQ    CLKB  VSS    VSS  sg13_lv_nmos w=0.3u  l=0.13u
+XEQ_N2   EQ    SAME  VSS    VSS  sg13_lv_nmos w=0.3u  l=0.13u
 
 .ends tw_sr

@@ -3,9 +3,6 @@
 * check_latch.sp   latch and SR delay, polarity and current
 * ----------------------------------------------------------------------------
 
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 
 .include ../analog/tw_latch.sp
 .include ../analog/tw_sr.sp
@@ -38,8 +35,8 @@ Rinn     SRCN  INN   30k
 
 * ---------------------------------------------------------------- device
 
-Xlatch   VDD VSS INP INN CLK PD OUTP OUTN tw_latch
-Xsr      VDD VSS OUTP OUTN PD Q tw_sr
+Xlatch   VDD VSS INP INN CLK PD OUTP OUTN CLKB tw_latch
+Xsr      VDD VSS OUTP OUTN PD CLKB Q EQ tw_sr
 Cq       Q     0     20f
 
 .control

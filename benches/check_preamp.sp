@@ -3,9 +3,6 @@
 * check_preamp.sp   preamp operating point and gain ahead of the latch
 * ----------------------------------------------------------------------------
 
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .include ../analog/tw_preamp.sp
 .include ../analog/tw_latch.sp
 .include ../analog/tw_bias.sp
@@ -32,8 +29,8 @@ Rinn     SRCN  INN   2k
 * input gates as it does before each evaluation.
 XBIAS    VDD VSS IBIAS PD IBN IBN_SPARE tw_bias
 Rspare   IBN_SPARE VDD 200k
-XPRE     VDD VSS INP INN IBN PD AMPP AMPN tw_preamp
-XLATCH   VDD VSS AMPP AMPN VSS PD SET RESET tw_latch
+XPRE     VDD VSS INP INN IBN PD VSS AMPP AMPN tw_preamp
+XLATCH   VDD VSS AMPP AMPN VSS PD SET RESET CLKB tw_latch
 
 * ---------------------------------------------------------------- gain at three common modes
 .control
@@ -49,6 +46,8 @@ let out_v_ground = v(ampp)
 echo "drain_v_ground = $&drain_v_ground"
 echo "source_v_ground = $&source_v_ground"
 echo "out_v_ground = $&out_v_ground"
+let stage1_vsd_ground = source_v_ground - drain_v_ground
+echo "stage1_vsd_ground = $&stage1_vsd_ground"
 ac lin 1 1k 1k
 let stage1_gain_ground = mag(v(xpre.d1) - v(xpre.d2))
 let preamp_gain_ground = mag(v(ampp) - v(ampn))
@@ -78,4 +77,16 @@ let stage1_gain_supply = mag(v(xpre.d1) - v(xpre.d2))
 let preamp_gain_supply = mag(v(ampp) - v(ampn))
 echo "stage1_gain_supply = $&stage1_gain_supply"
 echo "preamp_gain_supply = $&preamp_gain_supply"
+
+* ---------------------------------------------------------------- full overdrive
+* INP at 0 V and INN at the supply: D1 carries the whole tail, which the
+* drain clamp must hold down so that the input wells draw no junction current
+let half_supply = $supply / 2
+alter vcm dc = $&half_supply
+alter vdiff dc = -$supply
+op
+let drain_full_v = v(xpre.d1)
+let drain_idle_v = v(xpre.d2)
+echo "drain_full_v = $&drain_full_v"
+echo "drain_idle_v = $&drain_idle_v"
 .endc

@@ -3,9 +3,6 @@
 * delay.sp   decision delay at 5 mV after full opposite overdrive
 * ----------------------------------------------------------------------------
 
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .include ../analog/tw_preamp.sp
 .include ../analog/tw_latch.sp
 .include ../analog/tw_sr.sp
@@ -20,8 +17,14 @@ VPD     PD  VSS 0
 * across the threshold for the judged edges 4 and 9. It steps 2 ns after
 * the edge before each judged one. The threshold moves at edge 5 and has
 * three periods behind 25 kOhm to settle.
-VSIG    SIG VSS PWL(0 {vdd} 72n {vdd} 72.1n 0 172n 0 172.1n {vdd-0.005})
-VTH     TH  VSS PWL(0 0.005 112n 0.005 112.1n {vdd-0.010})
+* Then the threshold moves to the middle of the string (0.5 V) at edge 10,
+* and the signal comes from 0 V for edge 14 and from the supply for edge
+* 19. The full swing of the wells kicks the threshold's 25 kOhm through
+* the pair's common source.
+VSIG    SIG VSS PWL(0 {vdd} 72n {vdd} 72.1n 0 172n 0 172.1n {vdd-0.005}
++               212n {vdd-0.005} 212.1n 0 272n 0 272.1n 0.505
++               292n 0.505 292.1n {vdd} 372n {vdd} 372.1n 0.495)
+VTH     TH  VSS PWL(0 0.005 112n 0.005 112.1n {vdd-0.010} 212n {vdd-0.010} 212.1n 0.5)
 
 * ------------------------------------------------------------ HI-side core
 * signal on INP through 2 kOhm, threshold on INN through 25 kOhm
@@ -43,7 +46,7 @@ XBIAS   VDD VSS IBIAS PD IBN_HI IBN_LO tw_bias
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(out_hi) v(out_lo)
-tran 50p 210n
+tran 50p 410n
 let clk = v(clk)
 let out_hi = v(out_hi)
 let out_lo = v(out_lo)

@@ -3,9 +3,6 @@
 * top.sp   whole circuit with the debounce, photodiode input
 * ----------------------------------------------------------------------------
 
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .include ../analog/tw_preamp.sp
 .include ../analog/tw_latch.sp
 .include ../analog/tw_sr.sp

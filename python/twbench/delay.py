@@ -20,6 +20,10 @@ CASES = [
     ("lo_ground", "out_lo", 4, 1),
     ("hi_supply", "out_hi", 9, 1),
     ("lo_supply", "out_lo", 9, 0),
+    ("hi_mid_rise", "out_hi", 14, 1),
+    ("lo_mid_rise", "out_lo", 14, 0),
+    ("hi_mid_fall", "out_hi", 19, 0),
+    ("lo_mid_fall", "out_lo", 19, 1),
 ]
 
 

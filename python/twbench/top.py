@@ -14,6 +14,10 @@ CHANGE     = 2e-9
 RAMP       = 100e-12
 STROBE     = 15e-9
 RELEASE    = 5e-9
+
+# The debounce takes two periods to synchronise the release and ignores nine
+# more decisions, so the eleventh decision after PD falls is its first count.
+FIRST_COUNTED = 11
 LOAD       = 2e3
 SETTLE     = 3
 RUN_LENGTH = 8
@@ -218,6 +222,26 @@ def los_fell_while_dark(table, vdd):
     return crossings(times, table["los"], vdd / 2, 0.0, edge(first_light) + CHANGE, rising=False)
 
 
+def wakeup(table, vdd):
+    """Decisions after PD falls until HI and LO are right for the rest of the dark stretch.
+
+    The first decision after the release is number 1.
+    """
+    steps = decisions(vdd)
+    release = release_index(steps)
+    first_light = next(index for index, step in enumerate(steps) if step["vin"] > step["th_lo"])
+    times = table["time"]
+    right = []
+    for index in range(release, first_light):
+        when = edge(index) + STROBE
+        right.append(level(value_at(times, table["hi"], when), vdd) == 0
+                     and level(value_at(times, table["lo"], when), vdd) == 1)
+    if not right or not right[-1]:
+        raise MeasureError("HI and LO are still wrong at the last decision before the input is lit")
+    wrong = [number for number, good in enumerate(right, start=1) if not good]
+    return max(wrong, default=0) + 1
+
+
 def supply_current(table, start, stop):
     """Mean of I(VDD) + I(VREF) over [start, stop], in amperes drawn from the bench."""
     times = table["time"]
@@ -265,7 +289,10 @@ def main(argv=None):
             print(f"LOS fell at {fell[0] * 1e9:.1f} ns with the input dark", file=sys.stderr)
         start, stop = current_window(arguments.vdd)
         current = supply_current(table, start, stop) + arguments.ibias
+        woken = wakeup(table, arguments.vdd)
         print(f"errors = {len(wrong) + len(fell)}")
+        print(f"wakeup_decisions = {woken}")
+        print(f"wakeup_margin_decisions = {FIRST_COUNTED - woken}")
         print(f"idd_ua = {current * 1e6:.3f}")
     except MeasureError as error:
         print(f"top: {error}", file=sys.stderr)

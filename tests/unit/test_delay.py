@@ -12,7 +12,7 @@ SUPPLY = 1.2
 
 def table_with(delays, wrong=()):
     """A 50 ps grid with the bench clock; each output flips at its judged edge after the given delay."""
-    times = [index * 50e-12 for index in range(int(delay.edge(10) / 50e-12) + 300)]
+    times = [index * 50e-12 for index in range(int(delay.edge(max(case[2] for case in delay.CASES) + 1) / 50e-12))]
 
     def clock(time):
         phase = (time - delay.FIRST_EDGE) % delay.PERIOD

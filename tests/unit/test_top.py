@@ -83,3 +83,31 @@ def test_missing_los_column_fails(tmp_path):
     path = tmp_path / "top.dat"
     path.write_text("time clk hi lo ivdd ivref\n0 0 0 0 0 0\n1e-9 0 0 0 0 0\n")
     assert top.main(["--data", str(path), "--vdd", "1.2"]) == 1
+
+
+def dark_table(right_from):
+    """HI low throughout, LO high from the given decision after the release (number 1 is the first)."""
+    steps = top.decisions(1.2)
+    release = top.release_index(steps)
+    times, lo = [], []
+    for index in range(len(steps)):
+        times += [top.edge(index) + 1e-9, top.edge(index) + top.STROBE + 1e-9]
+        value = 1.2 if index - release + 1 >= right_from else 0.0
+        lo += [value, value]
+    return {"time": times, "hi": [0.0] * len(times), "lo": lo}
+
+
+@pytest.mark.parametrize("right_from", [1, 4, 10])
+def test_wakeup_counts_decisions_after_release(right_from):
+    assert top.wakeup(dark_table(right_from), 1.2) == right_from
+
+
+def test_wakeup_never_right_fails():
+    with pytest.raises(MeasureError):
+        top.wakeup(dark_table(99), 1.2)
+
+
+def test_first_counted_matches_debounce():
+    text = (ROOT / "rtl/tw_debounce.sv").read_text()
+    skip = int(text.split("SETTLE_SKIP")[1].split("=")[1].split(";")[0])
+    assert top.FIRST_COUNTED == 2 + skip
