@@ -13,7 +13,7 @@ CORE_GDS := build/gds/tw_core.gds
 # klayout is pinned to the Python module that the machine's KLayout carries
 VENV_PACKAGES := pytest klayout==0.30.12
 
-.PHONY: all build stimulus rtl venv unit rules signoff check tt bench clean
+.PHONY: all build stimulus rtl venv unit rules signoff check tt bench crossings clean
 
 all: build
 
@@ -61,6 +61,23 @@ tt: build
 # One bench at one corner, with the processor time of all its runs.
 bench: build
 	@bash -c 'TIMEFORMAT="cpu %U s user, %S s system, wall %R s"; time signoff sim signoff/tetrel_window.toml $(BENCH) --corner $(CORNER) $(SIMFLAGS)'
+
+# ---------------------------------------------------------------- crossings
+# Once-only runs outside CI, where the ranges cross: slow hot and slow at the
+# high supply, fast cold and fast at the low supply, and passives against
+# transistors. Every bench runs; the target fails if any of them failed.
+CROSSINGS        := ss_cold:temp=105 ss_cold:vdd=1.32 ff_hot:temp=-40 ff_hot:vdd=1.08 ss_res_bcs: ff_res_wcs:
+CROSSING_BENCHES := staircase delay top input_current check_preamp check_thresholds check_bias
+CROSSING_JOBS    ?= 2
+
+crossings: build
+	@failed=0; for crossing in $(CROSSINGS); do \
+	    corner=$${crossing%%:*}; at=$${crossing#*:}; \
+	    out=build/crossings/$$corner$${at:+_$$at}; \
+	    echo "== crossing $$corner $$at"; \
+	    signoff sim crossings/crossings.toml $(CROSSING_BENCHES) -j $(CROSSING_JOBS) --corner $$corner $${at:+--at $$at} --out $$out \
+	        || failed=1; \
+	done; exit $$failed
 
 clean:
 	rm -rf build

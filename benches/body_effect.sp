@@ -4,11 +4,11 @@
 * ----------------------------------------------------------------------------
 
 * ------------------------------------------------------------ one side
-* two 25 um2 units at 10 uA, gate at 0 V, drain held at 0.1 V
-XUA     D 0 S W sg13_lv_pmos w=25u l=1u ng=5
-XUB     D 0 S W sg13_lv_pmos w=25u l=1u ng=5
+* two thick-oxide 25 um2 units at 10 uA, gate at 0 V, drain held at 0.15 V
+XUA     D 0 S W sg13_hv_pmos w=50u l=0.5u ng=5
+XUB     D 0 S W sg13_hv_pmos w=50u l=0.5u ng=5
 ITAIL   0 S 10u
-VDRAIN  D 0 0.1
+VDRAIN  D 0 0.15
 VWELL   W 0 0
 VSUPPLY VDD 0 {vdd}
 
@@ -20,8 +20,8 @@ set supply = "$&supply_value"
 
 alter vwell dc = 0
 op
-let gm = 2 * @n.xua.nsg13_lv_pmos[gm]
-let gmb = 2 * @n.xua.nsg13_lv_pmos[gmb]
+let gm = 2 * @n.xua.nsg13_hv_pmos[gm]
+let gmb = 2 * @n.xua.nsg13_hv_pmos[gmb]
 let ratio = gm / gmb
 let gm_over_i = gm / 10u
 let source = v(s)
@@ -31,8 +31,8 @@ echo "source_v_well_ground = $&source"
 
 alter vwell dc = 0.6
 op
-let gm = 2 * @n.xua.nsg13_lv_pmos[gm]
-let gmb = 2 * @n.xua.nsg13_lv_pmos[gmb]
+let gm = 2 * @n.xua.nsg13_hv_pmos[gm]
+let gmb = 2 * @n.xua.nsg13_hv_pmos[gmb]
 let ratio = gm / gmb
 let gm_over_i = gm / 10u
 let source = v(s)
@@ -42,8 +42,8 @@ echo "source_v_well_mid = $&source"
 
 alter vwell dc = $supply
 op
-let gm = 2 * @n.xua.nsg13_lv_pmos[gm]
-let gmb = 2 * @n.xua.nsg13_lv_pmos[gmb]
+let gm = 2 * @n.xua.nsg13_hv_pmos[gm]
+let gmb = 2 * @n.xua.nsg13_hv_pmos[gmb]
 let ratio = gm / gmb
 let gm_over_i = gm / 10u
 let source = v(s)

@@ -33,17 +33,24 @@ XDEB    CLK PD HI LO LOS VDD tw_debounce_cosim
 
 .control
 * XSPICE devices cut trtol from 7 to 1 for the whole deck, which makes the
-* transient about ten times longer. Keep the tolerance of every other bench.
+* transient about ten times longer, so trtol is set back to 7.
 set xtrtol=7
+
+* The whole circuit runs 2.5 us. A 1 ns step limit and a relative
+* tolerance of 5e-4 keep it near 150 CPU s at ss_cold, where 0.1 ns and
+* 1e-4 took 330 s, and they moved the supply current by under 0.05 %.
+option reltol=5e-4
 set wr_singlescale
 set wr_vecnames
-save v(clk) v(hi) v(lo) v(los) i(vvdd) i(vvref)
-tran 0.1n 2510n
+save v(clk) v(hi) v(lo) v(los) i(vvdd) i(vvref) v(xtop.ibnh) v(xtop.ibnl)
+tran 0.1n 2510n 0 1n
 let clk = v(clk)
 let hi = v(hi)
 let lo = v(lo)
 let los = v(los)
 let ivdd = i(vvdd)
 let ivref = i(vvref)
-wrdata top.dat clk hi lo los ivdd ivref
+let ibnh = v(xtop.ibnh)
+let ibnl = v(xtop.ibnl)
+wrdata top.dat clk hi lo los ivdd ivref ibnh ibnl
 .endc

@@ -18,6 +18,10 @@ RELEASE    = 5e-9
 # The debounce takes two periods to synchronise the release and ignores nine
 # more decisions, so the eleventh decision after PD falls is its first count.
 FIRST_COUNTED = 11
+
+# A tail mirror gate within this of its value at the end of the dark
+# stretch counts as settled (about 6 % of the tail current).
+GATE_SETTLED = 5e-3
 LOAD       = 2e3
 SETTLE     = 3
 RUN_LENGTH = 8
@@ -222,14 +226,19 @@ def los_fell_while_dark(table, vdd):
     return crossings(times, table["los"], vdd / 2, 0.0, edge(first_light) + CHANGE, rising=False)
 
 
-def wakeup(table, vdd):
+def dark_stretch(vdd):
+    steps = decisions(vdd)
+    release = release_index(steps)
+    first_light = next(index for index, step in enumerate(steps) if step["vin"] > step["th_lo"])
+    return release, first_light
+
+
+def wakeup_outputs(table, vdd):
     """Decisions after PD falls until HI and LO are right for the rest of the dark stretch.
 
     The first decision after the release is number 1.
     """
-    steps = decisions(vdd)
-    release = release_index(steps)
-    first_light = next(index for index, step in enumerate(steps) if step["vin"] > step["th_lo"])
+    release, first_light = dark_stretch(vdd)
     times = table["time"]
     right = []
     for index in range(release, first_light):
@@ -240,6 +249,27 @@ def wakeup(table, vdd):
         raise MeasureError("HI and LO are still wrong at the last decision before the input is lit")
     wrong = [number for number, good in enumerate(right, start=1) if not good]
     return max(wrong, default=0) + 1
+
+
+def wakeup_bias(table, vdd):
+    """Number of the first decision from which both tail mirror gates stay settled.
+
+    An unbiased latch can give the right answer by chance, so the outputs
+    alone understate the wake-up.
+    """
+    release, first_light = dark_stretch(vdd)
+    times = table["time"]
+    number = 0
+    for name in ("ibnh", "ibnl"):
+        final = value_at(times, table[name], edge(first_light))
+        if final > vdd - 0.2:
+            raise MeasureError(f"{name} never leaves the supply, so its tails carry no current")
+        for index in range(release, first_light):
+            if abs(value_at(times, table[name], edge(index)) - final) > GATE_SETTLED:
+                number = max(number, index - release + 2)
+    if number > first_light - release:
+        raise MeasureError("a tail mirror gate is still moving at the end of the dark stretch")
+    return max(number, 1)
 
 
 def supply_current(table, start, stop):
@@ -280,7 +310,7 @@ def main(argv=None):
     try:
         if not arguments.vdd > 0:
             raise MeasureError("no supply voltage given")
-        table = read_table(arguments.data, ["clk", "hi", "lo", "los", "ivdd", "ivref"])
+        table = read_table(arguments.data, ["clk", "hi", "lo", "los", "ivdd", "ivref", "ibnh", "ibnl"])
         wrong = errors(table, arguments.vdd)
         fell = los_fell_while_dark(table, arguments.vdd)
         for line in wrong[:20]:
@@ -289,8 +319,11 @@ def main(argv=None):
             print(f"LOS fell at {fell[0] * 1e9:.1f} ns with the input dark", file=sys.stderr)
         start, stop = current_window(arguments.vdd)
         current = supply_current(table, start, stop) + arguments.ibias
-        woken = wakeup(table, arguments.vdd)
+        outputs, bias = wakeup_outputs(table, arguments.vdd), wakeup_bias(table, arguments.vdd)
+        woken = max(outputs, bias)
         print(f"errors = {len(wrong) + len(fell)}")
+        print(f"wakeup_outputs_decisions = {outputs}")
+        print(f"wakeup_bias_decisions = {bias}")
         print(f"wakeup_decisions = {woken}")
         print(f"wakeup_margin_decisions = {FIRST_COUNTED - woken}")
         print(f"idd_ua = {current * 1e6:.3f}")

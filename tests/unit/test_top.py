@@ -85,29 +85,51 @@ def test_missing_los_column_fails(tmp_path):
     assert top.main(["--data", str(path), "--vdd", "1.2"]) == 1
 
 
-def dark_table(right_from):
-    """HI low throughout, LO high from the given decision after the release (number 1 is the first)."""
+def dark_table(right_from, settled_from=1):
+    """HI low throughout, LO high from one decision after the release and the gates settled from another.
+
+    Decision number 1 is the first after the release. A gate moves until
+    just before the edge of its first settled decision.
+    """
     steps = top.decisions(1.2)
     release = top.release_index(steps)
-    times, lo = [], []
+    times, lo, gate = [], [], []
     for index in range(len(steps)):
-        times += [top.edge(index) + 1e-9, top.edge(index) + top.STROBE + 1e-9]
-        value = 1.2 if index - release + 1 >= right_from else 0.0
-        lo += [value, value]
-    return {"time": times, "hi": [0.0] * len(times), "lo": lo}
+        number = index - release + 1
+        for when in (top.edge(index) - 1e-9, top.edge(index), top.edge(index) + top.STROBE + 1e-9):
+            times.append(when)
+            lo.append(1.2 if number >= right_from else 0.0)
+            gate.append(0.69 if number >= settled_from else 1.2)
+    return {"time": times, "hi": [0.0] * len(times), "lo": lo, "ibnh": gate, "ibnl": list(gate)}
 
 
 @pytest.mark.parametrize("right_from", [1, 4, 10])
 def test_wakeup_counts_decisions_after_release(right_from):
-    assert top.wakeup(dark_table(right_from), 1.2) == right_from
+    assert top.wakeup_outputs(dark_table(right_from), 1.2) == right_from
 
 
 def test_wakeup_never_right_fails():
     with pytest.raises(MeasureError):
-        top.wakeup(dark_table(99), 1.2)
+        top.wakeup_outputs(dark_table(99), 1.2)
 
 
 def test_first_counted_matches_debounce():
     text = (ROOT / "rtl/tw_debounce.sv").read_text()
     skip = int(text.split("SETTLE_SKIP")[1].split("=")[1].split(";")[0])
     assert top.FIRST_COUNTED == 2 + skip
+
+
+@pytest.mark.parametrize("settled_from", [1, 3, 9])
+def test_wakeup_bias_counts_settled_gates(settled_from):
+    assert top.wakeup_bias(dark_table(1, settled_from), 1.2) == settled_from
+
+
+def test_wakeup_bias_still_moving_fails():
+    release, first_light = top.dark_stretch(1.2)
+    with pytest.raises(MeasureError):
+        top.wakeup_bias(dark_table(1, first_light - release + 1), 1.2)
+
+
+def test_wakeup_bias_gate_stuck_at_supply_fails():
+    with pytest.raises(MeasureError):
+        top.wakeup_bias(dark_table(1, 99), 1.2)
