@@ -95,3 +95,63 @@ These cases were found by reading the plan and the specification. Each was then 
      - medium
      - VREF is limited to 0.9 V to VDD - 50 mV in the pin table of the README. The datasheet, which is not written yet, takes the same range.
      - top bench with SEL_HI = 7, VREF = VDD - 0.05 V and VIN = VDD (exists)
+
+3. Review of the first build
+----------------------------
+
+The first build was measured against the specification on the schematic, and the routes of the revised plan were read by one fresh reviewer who had only the specification and the revised plan. That reviewer checked each case with short operating-point and transient runs of single devices and small probe circuits on the kit's cards. Cases P1 to P4 come from the measurements, and E1 to E5 from the reviewer. Each was then run on the bench named in the last column, on the schematic of the second build.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - The gain from the wells to the latch inputs was 1.68 near ground and 1.03 near VDD at tt, and 1.06 and 0.64 at ff_hot, with a stage-1 gain of 0.21 to 0.45. The latch's offset reached the input almost undivided, and the offset bench gave 19.4 mV at ff_hot against 8 mV. With loads to VSS the stage-1 gain is (gm/I)(I R)/(gm/gmb), and I R is capped by the common source, so a thin-oxide pair cannot pass about 0.3 near VDD at any current.
+     - high
+     - A thick-oxide input pair (gm/gmb 1.6 to 2.7), stage-1 loads of 16 kOhm, and both stages equalised while the latch holds its decision (design notes, 2.5). The gain to the latch became 7.2 and 5.0 at tt and 3.7 and 2.6 at ff_hot.
+     - check_preamp at tt, ss_cold and ff_hot; offset_sigma at tt, ss_cold and ff_hot (design notes, section 3)
+   * - P2
+     - The preamp had no drain clamps, although the plan has them. With VIN at 0 V both channels are in full overdrive, and the drain of the VIN side sets the forward bias of its drain-well junction.
+     - medium
+     - NMOS diode clamps on both stage-1 drains. The drain of a side that carries the whole tail sits at 0.24 V at ff_hot.
+     - check_preamp prints that drain (drain_full_v) at every corner; input_current at 105 C (4.4 nA at ff_hot)
+   * - P3
+     - The ripple search at 250 MHz ran 15 transients of about 110 s each in sequence and hit the sign-off command's 30-minute limit at all three corners on a busy host. CI took 15,200 CPU s and failed, and passed in 941 s only on an idle 8-core host, so a 2-core machine had no margin.
+     - high
+     - Each search runs inside one ngspice process, and every bench run is held to 300 CPU s by count of steps and trials, not by time-outs. The top bench's step limit and tolerance were relaxed (design notes, 2.8).
+     - CPU time of each bench and of the whole run in the README
+   * - P4
+     - After PD fell, LO was wrong for the first nine decisions at tt (VIN at 0 V) and the debounce counts from the eleventh, so the wake-up margin was one decision, and two at ff_hot.
+     - medium
+     - The bias mirror's gate area was cut from 768 um2 to about 100 um2 (design notes, 2.7). The top bench prints the wake-up from the outputs and from the tail mirror gates.
+     - top bench at every corner, and the crossings (design notes, sections 3 and 4)
+   * - E1
+     - Drains at 0.2 V to 0.3 V put a thick-oxide pair near triode at ff_hot with the wells at 0 V (common source 0.33 V), where the gain falls from 1.49 at 0.20 V to 0.45 at 0.30 V, and the rppd spread moves a 0.30 V target to 0.27 V to 0.34 V.
+     - high
+     - Drains at about 0.16 V (16 kOhm at 10 uA). The stage-1 source-drain voltage at ff_hot with the wells at 0 V is 0.15 V.
+     - check_preamp prints stage1_vsd_ground and the stage-1 gain at every corner
+   * - E2
+     - Larger stage-1 loads slow the recovery from full overdrive. 20 ns after VIN stepped from 1.2 V to 5 mV below a 0.5 V threshold behind 25 kOhm, the stage-1 difference still had the wrong sign.
+     - high
+     - Both stages are equalised in the hold window, and the thick-oxide units were shortened to 0.5 um (design notes, 2.6).
+     - delay bench with steps from 0 V and from VDD to 5 mV either side of 0.5 V behind 25 kOhm, at every corner (1.07 ns to 2.17 ns)
+   * - E3
+     - At VIN = 0 V the VIN device carries the whole tail, and unclamped loads put its drain near 0.46 V, where the drain-well junction draws 0.18 uA to 0.64 uA a well at ff_hot. The PSP card has no parasitic PNP to the substrate, so that share of the current is never simulated.
+     - medium
+     - Drain clamps and 16 kOhm loads hold that drain at or below 0.35 V at ff_hot (0.24 V). The parasitic PNP current is not modelled, and the datasheet will say so.
+     - input_current at 105 C; check_preamp drain_full_v
+   * - E4
+     - An equaliser driven by CLK alone overlaps the latch's integration, and "either latch output high" fires too early, because both outputs rise together before one falls.
+     - high
+     - EQ is high only while CLK is high and exactly one latch output is high (an XNOR of the buffered outputs and a NOR with the inverted clock in tw_sr), and falls with CLK.
+     - delay bench at 5 mV; offset bench; check_latch
+   * - E5
+     - The thick-oxide card accepts fingers of 0.3 um to 10 um only.
+     - low
+     - Each 50 um unit has five fingers of 10 um.
+     - netlist reading; DRC and LVS of the drawn core

@@ -2,21 +2,21 @@
 
 ## 1. Body effect of the input device
 
-The input side is two sg13_lv_pmos units (w = 25 um, l = 1 um, 5 fingers) at 10 uA, gate at 0 V and drain at 0.1 V. The operating point below comes from the body_effect bench (`make bench BENCH=body_effect CORNER=...`, schematic, nominal devices). The source voltage is the common-source node of stage 1.
+Each side of the stage-1 pair is two thick-oxide sg13_hv_pmos units (w = 50 um, l = 0.5 um, 5 fingers) at 10 uA, gate at 0 V and drain at 0.15 V. The operating point below comes from the body_effect bench (`make bench BENCH=body_effect CORNER=...`, schematic, nominal devices). The source voltage is the common-source node of stage 1.
 
 | Corner | Well (V) | gm/gmb | gm/I (1/V) | Source (V) |
 |---|---|---|---|---|
-| tt, 1.20 V, 27 C | 0 | 4.25 | 19.5 | 0.323 |
-| tt | 0.6 | 5.82 | 19.7 | 0.422 |
-| tt | 1.20 | 7.02 | 19.7 | 0.502 |
-| ss_cold, 1.08 V, -40 C | 0 | 4.49 | 23.5 | 0.392 |
-| ss_cold | 0.6 | 5.98 | 23.6 | 0.488 |
-| ss_cold | 1.08 | 6.92 | 23.6 | 0.552 |
-| ff_hot, 1.32 V, 105 C | 0 | 3.94 | 16.0 | 0.236 |
-| ff_hot | 0.6 | 5.62 | 16.6 | 0.338 |
-| ff_hot | 1.32 | 7.10 | 16.6 | 0.435 |
+| tt, 1.20 V, 27 C | 0 | 1.62 | 18.1 | 0.397 |
+| tt | 0.6 | 2.13 | 19.3 | 0.605 |
+| tt | 1.20 | 2.54 | 19.9 | 0.784 |
+| ss_cold, 1.08 V, -40 C | 0 | 1.63 | 21.5 | 0.488 |
+| ss_cold | 0.6 | 2.11 | 22.6 | 0.696 |
+| ss_cold | 1.08 | 2.42 | 23.1 | 0.843 |
+| ff_hot, 1.32 V, 105 C | 0 | 1.58 | 14.9 | 0.289 |
+| ff_hot | 0.6 | 2.14 | 16.3 | 0.496 |
+| ff_hot | 1.32 | 2.66 | 17.0 | 0.707 |
 
-The kit gives gm/gmb of 4 near ground and 7 near the supply, where the plan assumed 6 and 11 to 12. Every error behind the pair is therefore referred to the input with a factor of about 7 at worst, not 12, and the sizes below were chosen from these figures. The lowest common-source voltage (0.236 V at ff_hot with the well at 0 V) leaves 0.14 V across a pair device whose drain sits at 0.09 V.
+The thin-oxide sg13_lv_pmos of the first build (two units of w = 25 um, l = 1 um a side, drain at 0.1 V, the same bench in its earlier revision) gave gm/gmb of 3.9 to 4.5 with the well at 0 V and 6.9 to 7.1 with the well at the supply, so the thick-oxide device has about three times its body effect. The lowest common source (0.289 V at ff_hot with the well at 0 V) leaves 0.14 V across a pair device whose drain sits at 0.15 V. The highest (0.843 V at ss_cold with the well at 1.08 V) leaves 0.24 V for the tail.
 
 ## 2. Design failures
 
@@ -49,3 +49,25 @@ In the third attempt each tap has a second inverter, on VREF, that drives the PM
 The offset bench at ff_hot (`signoff sim ... offset --corner ff_hot`, schematic, 20 fixed-seed mismatch samples at each of the eight common modes) gave a sigma of 11.3 mV near ground and 13.4 mV at 0.3025 V against the limit of 8 mV. Six of its 160 searches gave no figure: five trip points lay beyond the search window of ±30 mV, and one run stopped on a singular matrix. The same samples give 4.05 to 6.60 mV at tt and 2.41 to 3.71 mV at ss_cold, and sample by sample the ff_hot offsets are 2.1 to 2.7 times the tt ones. One group of mismatch terms is therefore referred to the input through a gain that falls at ff_hot.
 
 The check_preamp bench (`signoff sim ... check_preamp --corner CORNER`, schematic, nominal devices) gives that gain, from the wells to the latch inputs, as 1.68 near ground and 1.03 near the supply at tt, 2.56 and 1.67 at ss_cold, and 1.06 and 0.64 at ff_hot. The latch's own offset, from cross-coupled devices of 0.9 um2 and 1 um2 and input devices of 6.4 um2, thus reaches the input almost undivided, and multiplied by 1.6 at ff_hot near the supply. The search window was then widened to ±60 mV. The run at ff_hot with the wider window gave a sigma of 11.3 mV near ground rising to 19.4 mV at VDD - 7.5 mV, and at 0.5025 V one sample still gave no figure, because the measurement code took a singular matrix that ngspice met and passed during gmin stepping of the operating point as a failure. That warning is now read as part of the stepping when ngspice reports the stepping as completed. The first attempt was an analysis at ff_hot and 0.3025 V, made with one-off copies of the offset deck that are not kept in the project. With the mismatch of the latch's devices switched off, sample 8 moved from +20.6 mV to +0.4 mV, while the preamp's own output offset stayed the same, so the latch's mismatch dominates. With nominal devices and 10 mV in series with one gate of the latch, the trip point moved by 21 mV for an input device, 12 mV for a cross-coupled PMOS device, 10 mV for a cross-coupled NMOS device and not at all for the reset devices. At the instant of decision the preamp therefore passes only about 0.5 V/V to the latch at ff_hot. Three changes were then tried on copies of the core. Against a sigma of 13.4 mV for the 20 samples, cross-coupled devices of four times the area gave 15.9 mV, and latch input devices of twice the width gave 10.8 mV. A stage-2 load of 45 kOhm, stage-2 devices three times as wide, or both, gave no decision at the judged edges of the delay bench at ss_cold, because stage 2 no longer recovered from full opposite overdrive within a period. No change closes the gap, so the design is unchanged. The sign-off command judges the offset row on its samples at tt alone, where it is met, so the figure at ff_hot is kept as an open item of the project's own list. The next attempt needs more gain ahead of the latch without a longer recovery, for example stage-2 outputs that are equalised while the latch is in reset, so that a larger load never has to recover from a full swing.
+
+The second attempt follows the revised plan, which one fresh reviewer read before it was built (design review, section 3). Stage 1 is now four thick-oxide units, and each stage has an NMOS switch across its outputs that the SR stage turns on once the latch has decided and off when CLK falls, so that both stages start every evaluation from balance. Stage-1 loads of about 16 kOhm (rppd, w = 1 um, l = 60 um) hold the drains near 0.16 V, where the pair stays saturated at ff_hot with its wells at 0 V (stage-1 source-drain voltage 0.15 V in the check_preamp bench). NMOS diode clamps (w = 2 um, l = 0.5 um) hold the drain of a side that carries the whole tail at 0.24 V at ff_hot, 0.29 V at tt and 0.33 V at ss_cold. Stage 2 is a pair of sg13_lv_pmos (w = 12 um, l = 1 um) with 40 kOhm loads. The check_preamp bench (schematic, nominal devices) gives the gains below, from the wells.
+
+| Corner | Stage 1, well near 0 V | Stage 1, well near VDD | To the latch, near 0 V | To the latch, near VDD |
+|---|---|---|---|---|
+| tt | 1.70 | 1.17 | 7.23 | 4.99 |
+| ss_cold | 2.19 | 1.52 | 11.5 | 8.00 |
+| ff_hot | 1.09 | 0.78 | 3.70 | 2.64 |
+
+The gain ahead of the latch is four to five times that of the first build at every corner. The offset bench at ff_hot (`signoff sim signoff/tetrel_window.toml offset --corner ff_hot --samples 20`, schematic, 20 samples at each common mode) then gave a sigma of 2.95 mV to 4.17 mV, the worst at VDD - 7.5 mV. The figures at every corner are in section 3.
+
+### 2.6 Thick-oxide units and the threshold kick
+
+The first thick-oxide units were w = 50 um and l = 1 um, as in the plan. The delay bench (`signoff sim ... delay --corner CORNER`, schematic) met the ground-side edges (1.1 ns at tt, 2.14 ns at ss_cold, 0.79 ns at ff_hot) but gave no decision at the supply-side edges. When the signal well steps from 0 V to the supply, the common source rises, and the source-to-well capacitance of the threshold side kicks its well, which lies behind 25 kOhm, past the 5 mV input. The units were shortened to l = 0.5 um, which halves that capacitance, and the supply-side delay became 1.15 ns at tt, 2.21 ns at ss_cold and 0.82 ns at ff_hot. The same runs cover the steps from full overdrive to 5 mV either side of a threshold of 0.5 V behind 25 kOhm (1.07 ns to 1.12 ns at tt, 2.07 ns to 2.17 ns at ss_cold, 0.75 ns to 0.80 ns at ff_hot).
+
+### 2.7 Wake-up margin after PD
+
+The top bench at tt (schematic) of the first build gave HI and LO right from the tenth decision after PD fell, while the debounce counts from the eleventh, so the margin was one decision. A one-off transient of the bias and one preamp (not kept in the project) showed where the time went. The NMOS mirror of tw_bias held 768 um2 of gate on IBIAS, which the 5 uA input current took about 100 ns to charge before any output current flowed, and only then did the 2.5 uA of IBN start to pull the tail mirror gate down from VDD. The bias devices were scaled to a quarter of their length and width (bottom devices 2 um by 8 um, top devices 8 um by 1 um, the same ratios), about 100 um2 in all. The output currents still move by under 1.6 % from 0.3 V to 0.9 V at every corner (check_bias bench). The top bench now prints the wake-up twice: the first decision from which HI and LO stay right, and the first from which both tail mirror gates stay within 5 mV of their final value, because an unbiased latch can give the right answer by chance. The later of the two is the wake-up, and the margin is counted against the debounce's first counted decision. The figures are in section 3.
+
+### 2.8 Run time of the top bench
+
+With the thick-oxide core the top bench took 296 CPU s at tt and 333 CPU s at ss_cold (`make bench BENCH=top`, schematic), over the 300 s that one run of a bench may take. The step limit was raised from 0.1 ns to 1 ns and the relative tolerance of that deck alone from 1e-4 to 5e-4. The run at ss_cold then took 157 CPU s, the decisions were unchanged, and the supply current moved by 0.1 % at most (144.03 uA against 143.89 uA at ff_hot).
