@@ -9,16 +9,17 @@ CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER   ?= tt
 CORE_GDS := build/gds/tw_core.gds
+KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 # klayout is pinned to the Python module that the machine's KLayout carries
 VENV_PACKAGES := pytest klayout==0.30.12
 
-.PHONY: all build stimulus rtl venv unit rules signoff check tt bench clean
+.PHONY: all build stimulus rtl gds venv unit rules signoff check tt bench clean
 
 all: build
 
 # ---------------------------------------------------------------- build
-build: stimulus rtl
+build: stimulus rtl gds
 
 stimulus: benches/staircase_stimulus.inc
 
@@ -42,15 +43,20 @@ unit: venv build
 	PYTHONPATH=python $(PYTEST) -q tests/unit
 
 # ---------------------------------------------------------------- layout
+gds: $(CORE_GDS)
+
+$(CORE_GDS): layout/tw_core.py
+	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -r layout/tw_core.py
+
 # LU.b and the wide-metal spacing, measured by the project's own script
-rules: venv
+rules: venv gds
 	PYTHONPATH=python $(VENV)/bin/python -m twlayout.rules $(CORE_GDS) --top tw_core
 
 # ---------------------------------------------------------------- sign-off
 signoff: build
 	@set -e; for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config; done
 
-check: unit signoff
+check: unit rules signoff
 	@echo "== signoff/pending"; cat signoff/pending
 
 # ---------------------------------------------------------------- design

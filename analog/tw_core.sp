@@ -6,11 +6,4 @@
 XPRE    VDD VSS INP INN IBN PD EQ AMPP AMPN tw_preamp
 XLATCH  VDD VSS AMPP AMPN CLK PD SET RESET CLKB tw_latch
 XSR     VDD VSS SET RESET PD CLKB OUT EQ tw_sr
-
-* wiring estimate
-CWP     AMPP  VSS 3f
-CWN     AMPN  VSS 3f
-CWS     SET   VSS 2f
-CWR     RESET VSS 2f
-CWE     EQ    VSS 3f
 .ends tw_core

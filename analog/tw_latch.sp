@@ -44,13 +44,4 @@ XRS_FN   FN    CLKB  VSS    VSS  sg13_lv_nmos w=0.5u  l=0.13u
 XRS_OP   OUTP  CLKB  VSS    VSS  sg13_lv_nmos w=0.3u  l=0.13u
 XRS_ON   OUTN  CLKB  VSS    VSS  sg13_lv_nmos w=0.3u  l=0.13u
 
-* ---------------------------------------------------------------- wiring
-
-* estimated wire loads, equal on both sides
-CW_CLKB  CLKB  VSS   4f
-CW_FP    FP    VSS   1f
-CW_FN    FN    VSS   1f
-CW_OP    OUTP  VSS   1f
-CW_ON    OUTN  VSS   1f
-
 .ends tw_latch

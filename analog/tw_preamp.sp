@@ -55,12 +55,6 @@ XC2     D2   D2   VSS  VSS  sg13_lv_nmos w=2u   l=0.5u ng=1
 * recover from a full swing.
 XEQ1    D1   EQ   D2   VSS  sg13_lv_nmos w=1u   l=0.13u ng=1
 
-* n-well to substrate, estimate per unit well (12 x 16 um)
-CWA1    INP  VSS  35f
-CWA2    INP  VSS  35f
-CWB1    INN  VSS  35f
-CWB2    INN  VSS  35f
-
 * ------------------------------------------------------------ stage 2
 * D2 is the positive stage-1 output: a higher well starves M1
 XM3     OUTN D2   CS2  VDD  sg13_lv_pmos w=12u  l=1u   ng=2
@@ -71,12 +65,5 @@ XR3     OUTN VSS  VSS  rppd w=0.5u l=75u b=0
 XR4     OUTP VSS  VSS  rppd w=0.5u l=75u b=0
 
 XEQ2    OUTP EQ   OUTN VSS  sg13_lv_nmos w=1u   l=0.13u ng=1
-
-* ------------------------------------------------------------ wiring estimate
-CW1     CS1  VSS  10f
-CW2     CS2  VSS  5f
-CW3     D1   VSS  5f
-CW4     D2   VSS  5f
-CW5     IBN  VSS  5f
 
 .ends tw_preamp

@@ -31,6 +31,7 @@ LAYER = {
     "ThickGateOx": (44, 0),
 }
 
+GRID      = 0.005
 CUT       = 0.16     # Cont
 CUT_SPACE = 0.18
 VIA       = 0.19     # Via1, Via2
@@ -41,6 +42,10 @@ PAD_X     = 0.29     # Metal1 under a Via1, end caps across the line
 PAD_Y     = 0.21
 GAP       = 0.50     # Activ to Activ inside a row
 
+class LayoutError(Exception):
+    pass
+
+
 layout = pya.Layout()
 layout.dbu = 0.001
 layout.technology_name = "sg13g2"
@@ -48,7 +53,12 @@ top = layout.create_cell("tw_core")
 layers = {name: layout.layer(*number) for name, number in LAYER.items()}
 
 
+def snap(value):
+    return round(value / GRID) * GRID
+
+
 def rect(layer, x1, y1, x2, y2):
+    x1, y1, x2, y2 = snap(x1), snap(y1), snap(x2), snap(y2)
     top.shapes(layers[layer]).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
 
 
@@ -163,14 +173,15 @@ class Channel:
     def add(self, pins):
         for pin in pins:
             if pin.net not in self.pins:
-                raise SystemExit(f"{self.name}: no track for {pin.net}")
+                raise LayoutError(f"{self.name}: no track for {pin.net}")
             self.pins[pin.net].append(pin)
 
     def span(self, net):
         xs = [pin.x for pin in self.pins[net]] + self.columns[net]
         if not xs:
-            raise SystemExit(f"{self.name}: {net} has no pin")
-        return min(xs) - 0.145, max(xs) + 0.145
+            raise LayoutError(f"{self.name}: {net} has no pin")
+        middle, half = (min(xs) + max(xs)) / 2, max((max(xs) - min(xs)) / 2 + 0.145, 0.38)
+        return middle - half, middle + half
 
     def draw(self):
         for net in self.nets:
@@ -179,11 +190,17 @@ class Channel:
             for other in self.nets:
                 if other != net and self.track[other] == self.track[net]:
                     if not (self.span(other)[0] > right + 0.21 or self.span(other)[1] < left - 0.21):
-                        raise SystemExit(f"{self.name}: {net} and {other} overlap on one track")
+                        raise LayoutError(f"{self.name}: {net} and {other} overlap on one track")
             rect("Metal2", left, y - TRACK / 2, right, y + TRACK / 2)
-            for pin in self.pins[net]:
+            last = None
+            for pin in sorted(self.pins[net], key=lambda pin: pin.x):
                 rect("Metal1", pin.x - LINE / 2, pin.y, pin.x + LINE / 2, y)
+                # Pins of one net closer than a via pitch share one via.
+                if last is not None and pin.x - last < 0.5:
+                    rect("Metal1", last, y - PAD_Y / 2, pin.x, y + PAD_Y / 2)
+                    continue
                 via1(pin.x, y)
+                last = pin.x
         self.check()
 
     def check(self):
@@ -193,9 +210,9 @@ class Channel:
                 if upper.net == lower.net or abs(upper.x - lower.x) > 0.48:
                     continue
                 if upper.toward < 0 < lower.toward and self.y(upper.net) <= self.y(lower.net):
-                    raise SystemExit(f"{self.name}: {upper.net} at {upper.x:.2f} crosses {lower.net}")
+                    raise LayoutError(f"{self.name}: {upper.net} at {upper.x:.2f} crosses {lower.net}")
                 if upper.toward == lower.toward and abs(upper.x - lower.x) < 0.46:
-                    raise SystemExit(f"{self.name}: {upper.net} and {lower.net} too close at {upper.x:.2f}")
+                    raise LayoutError(f"{self.name}: {upper.net} and {lower.net} too close at {upper.x:.2f}")
 
 
 def column(net, x, channels):
@@ -410,7 +427,7 @@ UNIT_NETS = [
 RING_BELOW = 0.60    # Activ of a unit to its n+ ring, bottom and sides
 RING_ABOVE = 0.80    # room for the gate bar
 RING       = 0.36
-WELL       = 0.31    # n+ ring to its well edge
+WELL       = 0.62    # n+ ring to its well edge, NW.e1 inside ThickGateOx
 LADDER_GAP = 0.64    # well to p+ ladder, over NW.f1 inside ThickGateOx
 RUNG       = 0.56
 
@@ -482,25 +499,28 @@ def load(x, y, w, length, segments, spacing, nets):
 # channel 1, row A, channel 0, input quad and loads, top channel.
 
 # Tracks from the bottom; nets that share a track are joined by a slash.
-CH3 = Channel("ch3", "PD/QB PDB/CLKB/QI/PDN VDD/SP/SAME RESET/RP SET/SN CLK/EVAL/RN CLKN")
-CH2 = Channel("ch2", "VDD PDB/IBN/SP/QB D1/EQM/PDN TAIL D2/SAMEM/QI FP FN CLK/EVAL/SN "
-                     "CLKN/EVMID/RP/OUT PD VSS/SAME SET EQ RN CLKB RESET")
-CH1 = Channel("ch1", "VSS PDB/D1/RP/RN/SAN1/SAN2/QI/QBM1/OUT D2/FP AMPN CLKN/CLKB/SN/EQ/PDN/QB "
-                     "CS1/SET/SP/SAME/QIM/QBM2 AMPP EVAL/RESET/FN VDD IBN/CS2/TAIL")
-CH0 = Channel("ch0", "IBN/AMPP CS1/AMPN D2 VDD D1 VSS")
+CH3 = Channel("ch3", "PD/QB PDB/CLKB/QI/PDN VDD/SP/SAME RESET/RP SET/SN "
+                     "CLK/EVAL/RN CLKN")
+CH2 = Channel("ch2", "VDD PDB/IBN/SP/QB D1/PDN TAIL D2/SAMEM/EQM/QI FP FN "
+                     "CLK/EVAL/SN CLKN/EVMID/RP/OUT PD VSS/SAME SET EQ RN CLKB "
+                     "RESET")
+CH1 = Channel("ch1", "VSS PDB/D1/SAME/QI/QBM1/OUT D2/SN/EQ/PDN/QB AMPP "
+                     "CLKN/CLKB/SP/RP/RN/SAN1/SAN2/QIM/QBM2 CS1/SET/FN AMPN "
+                     "EVAL/RESET/TAIL VDD IBN/CS2 FP")
+CH0 = Channel("ch0", "IBN/AMPP D2/AMPN CS1 VSS VDD D1")
 CHT = Channel("top", "VSS INP INN")
 CHANNELS = [CH3, CH2, CH1, CH0, CHT]
 
 # Metal3 columns between the channels of one net
 COLUMNS = {
-    "VDD":   25.07,   "VSS":   24.23,   "PDB":    1.95,   "CLKB":  23.375,
-    "RESET": 19.93,   "SET":   18.89,   "CLKN":  12.31,   "EVAL":  15.44,
-    "SN":    30.115,  "RN":    33.04,   "SP":    29.26,   "RP":    31.68,
-    "SAME":  33.84,   "QB":    43.02,   "QI":    40.145,  "PDN":   41.9,
-    "IBN":   14.57,   "D1":    30.66,   "D2":    21.38,   "PD":    13.53,
-    "CLK":   11.765,  "TAIL":  53.42,   "FP":    52.64,   "FN":    50.28,
-    "EQ":    31.16,   "OUT":   51.99,   "AMPP":  49.58,   "AMPN":  51.49,
-    "CS1":   14.06,
+    "VDD":    25.07,   "VSS":    23.62,   "PDB":     1.95,   "CLKB":   24.12,
+    "RESET":  19.93,   "SET":    18.89,   "CLKN":   12.31,   "EVAL":   15.44,
+    "SN":     30.11,   "RN":     33.04,   "SP":     29.26,   "RP":     31.68,
+    "SAME":   33.84,   "QB":     43.02,   "QI":     40.15,   "PDN":    41.90,
+    "IBN":    14.57,   "D1":     32.37,   "D2":     22.62,   "PD":     13.53,
+    "CLK":    11.77,   "TAIL":   53.42,   "FP":     52.64,   "FN":     50.28,
+    "EQ":     30.96,   "OUT":    51.99,   "AMPP":   49.58,   "AMPN":   51.49,
+    "CS1":    14.03,
 }
 
 # Port labels on Metal2, each on its own track near this x
@@ -521,10 +541,10 @@ CH0.place(CH1.top + 0.30 + a_height + 0.65)
 
 BAND = CH0.top + 2.77
 quad_down, quad_up, oxide = quad(LEFT + 2.77, BAND)
-r12_pins, r12_box = load(oxide.right + 0.8, CH0.top + 0.9, "1u", "15u", 4, "1.8u", "D1 VSS")
-r12b_pins, r12b_box = load(r12_box.right + 0.4, CH0.top + 0.9, "1u", "15u", 4, "1.8u", "D2 VSS")
-r34_pins, r34_box = load(r12b_box.right + 0.4, CH0.top + 0.9, "0.5u", "12.5u", 6, "1.3u", "AMPN VSS")
-r34b_pins, r34b_box = load(r34_box.right + 0.4, CH0.top + 0.9, "0.5u", "12.5u", 6, "1.3u", "AMPP VSS")
+r12_pins, r12_box = load(oxide.right + 0.8, CH0.top + 0.9, "1u", "15u", 4, "2u", "D1 VSS")
+r12b_pins, r12b_box = load(r12_box.right + 0.8, CH0.top + 0.9, "1u", "15u", 4, "2u", "D2 VSS")
+r34_pins, r34_box = load(r12b_box.right + 0.8, CH0.top + 0.9, "0.5u", "12.5u", 6, "1.5u", "AMPN VSS")
+r34b_pins, r34b_box = load(r34_box.right + 0.8, CH0.top + 0.9, "0.5u", "12.5u", 6, "1.5u", "AMPP VSS")
 CHT.place(max(oxide.top, r12_box.top) + 0.3)
 
 if os.environ.get("TW_DUMP"):
