@@ -197,7 +197,7 @@ class Channel:
                 rect("Metal1", pin.x - LINE / 2, pin.y, pin.x + LINE / 2, y)
                 # Pins of one net closer than a via pitch share one via.
                 if last is not None and pin.x - last < 0.5:
-                    rect("Metal1", last, y - PAD_Y / 2, pin.x, y + PAD_Y / 2)
+                    rect("Metal1", last - PAD_X / 2, y - PAD_Y / 2, pin.x + PAD_X / 2, y + PAD_Y / 2)
                     continue
                 via1(pin.x, y)
                 last = pin.x
@@ -258,10 +258,19 @@ def upright(x, y1, y2):
 
 
 def row(entries, x, y, sd):
-    """Devices and ties left to right, Activ bottoms at y."""
+    """Devices and ties left to right, Activ bottoms at y. The strips of a
+    device in FLIPPED leave on the gate side of the row and its gate on
+    the other, and its pins join the other channel."""
     gate_side = "up" if sd == "down" else "down"
     sd_pins, gate_pins, devices = [], [], {}
     for name, kind, w, l, ng, nets, gate in entries:
+        if name in FLIPPED:
+            device = mos(kind, w, l, ng, x, y)
+            gate_pins += device.sd(nets, gate_side)
+            sd_pins.append(device.gate(gate, sd))
+            devices[name] = device
+            x = device.activ.right + GAP
+            continue
         if kind == "space":
             x += float(w)
             continue
@@ -285,6 +294,10 @@ def row(entries, x, y, sd):
 # list the nets of the source and drain strips from the left.
 
 DUMMY = "VDD VDD"
+
+# Stage 2 sends its outputs up into channel 0, which carries no clocked
+# net, so that nothing switching lies beside the latch inputs.
+FLIPPED = {"DM1", "XM3A", "XM4A", "XM4B", "XM3B", "DM2"}
 
 ROW_A = [
     # name      kind    w       l       ng  strips                                  gate
@@ -316,11 +329,6 @@ ROW_A = [
 ROW_N = [
     # name      kind    w       l       ng  strips                                  gate
     ("P1",     "ptap", "1.0",  "0.6",  0,  "VSS",                                  None),
-    ("XPDINN", "nmos", "0.3u", "0.13u", 1, "PDB VSS",                              "PD"),
-    ("XC1",    "nmos", "2u",   "0.5u", 1,  "D1 VSS",                               "D1"),
-    ("XEQ1",   "nmos", "1u",   "0.13u", 1, "D1 D2",                                "EQ"),
-    ("XC2",    "nmos", "2u",   "0.5u", 1,  "VSS D2",                               "D2"),
-    ("XEQ2",   "nmos", "1u",   "0.13u", 1, "AMPP AMPN",                            "EQ"),
     ("XCKIN",  "nmos", "0.5u", "0.13u", 1, "CLKN VSS",                             "CLK"),
     ("XEVN1",  "nmos", "0.5u", "0.13u", 1, "EVAL VSS",                             "CLKN"),
     ("XEVN2",  "nmos", "0.5u", "0.13u", 1, "VSS EVAL",                             "PD"),
@@ -335,6 +343,12 @@ ROW_N = [
     ("XRSON",  "nmos", "0.3u", "0.13u", 1, "VSS RESET",                            "CLKB"),
     ("XRSFN",  "nmos", "0.5u", "0.13u", 1, "VSS FN",                               "CLKB"),
     ("P3",     "ptap", "1.0",  "0.6",  0,  "VSS",                                  None),
+    ("XPDINN", "nmos", "0.3u", "0.13u", 1, "PDB VSS",                              "PD"),
+    ("XC1",    "nmos", "2u",   "0.5u", 1,  "D1 VSS",                               "D1"),
+    ("XEQ1",   "nmos", "1u",   "0.13u", 1, "D1 D2",                                "EQ"),
+    ("XC2",    "nmos", "2u",   "0.5u", 1,  "VSS D2",                               "D2"),
+    ("XEQ2",   "nmos", "1u",   "0.13u", 1, "AMPP AMPN",                            "EQ"),
+    ("P4",     "ptap", "1.0",  "0.6",  0,  "VSS",                                  None),
     ("XSNN",   "nmos", "1u",   "0.13u", 1, "SN VSS",                               "SET"),
     ("XSPN",   "nmos", "0.3u", "0.13u", 1, "SP VSS",                               "SN"),
     ("XRPN",   "nmos", "0.3u", "0.13u", 1, "VSS RP",                               "RN"),
@@ -345,7 +359,6 @@ ROW_N = [
     ("XSAN3",  "nmos", "0.3u", "0.13u", 1, "SAN2 SAME",                            "SP"),
     ("XEQN2",  "nmos", "0.3u", "0.13u", 1, "EQ VSS",                               "SAME"),
     ("XEQN1",  "nmos", "0.3u", "0.13u", 1, "VSS EQ",                               "CLKB"),
-    ("P4",     "ptap", "1.0",  "0.6",  0,  "VSS",                                  None),
     ("XPDNN",  "nmos", "0.3u", "0.13u", 1, "PDN VSS",                              "PD"),
     ("XQIN1",  "nmos", "1u",   "0.13u", 1, "VSS QIM",                              "SN"),
     ("XQIN2",  "nmos", "1u",   "0.13u", 1, "QIM QI",                               "QB"),
@@ -499,28 +512,27 @@ def load(x, y, w, length, segments, spacing, nets):
 # channel 1, row A, channel 0, input quad and loads, top channel.
 
 # Tracks from the bottom; nets that share a track are joined by a slash.
-CH3 = Channel("ch3", "PD/QB PDB/CLKB/QI/PDN VDD/SP/SAME RESET/RP SET/SN "
-                     "CLK/EVAL/RN CLKN")
-CH2 = Channel("ch2", "VDD PDB/IBN/SP/QB D1/PDN TAIL D2/SAMEM/EQM/QI FP FN "
-                     "CLK/EVAL/SN CLKN/EVMID/RP/OUT PD VSS/SAME SET EQ RN CLKB "
-                     "RESET")
-CH1 = Channel("ch1", "VSS PDB/D1/SAME/QI/QBM1/OUT D2/SN/EQ/PDN/QB AMPP "
-                     "CLKN/CLKB/SP/RP/RN/SAN1/SAN2/QIM/QBM2 CS1/SET/FN AMPN "
-                     "EVAL/RESET/TAIL VDD IBN/CS2 FP")
-CH0 = Channel("ch0", "IBN/AMPP D2/AMPN CS1 VSS VDD D1")
+CH3 = Channel("ch3", "PD/QB PDB/CLKB/QI/PDN VDD/SP/SAME RESET/RP SET/SN CLKN/RN "
+                     "CLK/EVAL")
+CH2 = Channel("ch2", "VDD PDB/TAIL CLK/EVMID/SAMEM/EQM/PDN IBN/RN CLKN/D2/QI "
+                     "EVAL/RP/QB SET/OUT PD FP VSS/D1 FN RESET CLKB SP SAME EQ SN")
+CH1 = Channel("ch1", "VSS CLKN/RESET/AMPP/SN/RP/RN/SAN1/SAN2/QI/QBM1/OUT "
+                     "EVAL/D1/PDN/QB PDB/D2/QIM/QBM2 CLKB/FN CS1/FP SET/CS2/TAIL "
+                     "IBN/AMPN/EQ SP/SAME VDD")
+CH0 = Channel("ch0", "IBN/AMPP D2 VDD AMPN VSS CS2 CS1 D1")
 CHT = Channel("top", "VSS INP INN")
 CHANNELS = [CH3, CH2, CH1, CH0, CHT]
 
 # Metal3 columns between the channels of one net
 COLUMNS = {
-    "VDD":    25.07,   "VSS":    23.62,   "PDB":     1.95,   "CLKB":   24.12,
-    "RESET":  19.93,   "SET":    18.89,   "CLKN":   12.31,   "EVAL":   15.44,
-    "SN":     30.11,   "RN":     33.04,   "SP":     29.26,   "RP":     31.68,
-    "SAME":   33.84,   "QB":     43.02,   "QI":     40.15,   "PDN":    41.90,
-    "IBN":    14.57,   "D1":     32.37,   "D2":     22.62,   "PD":     13.53,
-    "CLK":    11.77,   "TAIL":   53.42,   "FP":     52.64,   "FN":     50.28,
-    "EQ":     30.96,   "OUT":    51.99,   "AMPP":   49.58,   "AMPN":   51.49,
-    "CS1":    14.03,
+    "VDD":    25.07,   "VSS":    21.77,   "PDB":     3.56,   "CLKB":   17.17,
+    "RESET":  12.64,   "SET":    11.60,   "CLKN":   11.06,   "EVAL":   15.44,
+    "SN":     31.02,   "RN":     33.94,   "SP":     30.16,   "RP":     31.98,
+    "SAME":   34.74,   "QB":     43.02,   "QI":     40.15,   "PDN":    41.90,
+    "IBN":    14.57,   "D1":     32.52,   "D2":     26.45,   "PD":     20.91,
+    "CLK":    13.16,   "TAIL":   53.42,   "FP":     52.64,   "FN":     50.28,
+    "EQ":     29.66,   "OUT":    51.99,   "AMPP":   26.94,   "AMPN":   27.45,
+    "CS1":    14.03,   "CS2":    37.00,
 }
 
 # Port labels on Metal2, each on its own track near this x
