@@ -559,14 +559,6 @@ r34_pins, r34_box = load(r12b_box.right + 0.8, CH0.top + 0.9, "0.5u", "12.5u", 6
 r34b_pins, r34b_box = load(r34_box.right + 0.8, CH0.top + 0.9, "0.5u", "12.5u", 6, "1.5u", "AMPP VSS")
 CHT.place(max(oxide.top, r12_box.top) + 0.3)
 
-if os.environ.get("TW_DUMP"):
-    import json
-    groups = {"ch3": c_gates, "ch2": c_sd + n_gates, "ch1": n_sd + a_sd,
-              "ch0": a_gates + quad_down + r12_pins + r12b_pins + r34_pins + r34b_pins, "top": quad_up}
-    json.dump({name: [(pin.net, round(pin.x, 3), pin.toward) for pin in pins] for name, pins in groups.items()},
-              open(os.environ["TW_DUMP"], "w"), indent=0)
-    raise SystemExit(0)
-
 CH3.add(c_gates)
 CH2.add(c_sd + n_gates)
 CH1.add(n_sd + a_sd)
