@@ -14,7 +14,7 @@ KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 # klayout is pinned to the Python module that the machine's KLayout carries
 VENV_PACKAGES := pytest klayout==0.30.12
 
-.PHONY: all build stimulus rtl gds venv unit rules signoff check tt bench clean
+.PHONY: all build stimulus rtl gds png venv unit rules signoff check tt bench clean
 
 all: build
 
@@ -47,6 +47,10 @@ gds: $(CORE_GDS)
 
 $(CORE_GDS): layout/tw_core.py
 	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -r layout/tw_core.py
+
+# The picture in doc/ is generated and committed.
+png: gds
+	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -r layout/tw_core_png.py
 
 # LU.b and the wide-metal spacing, measured by the project's own script
 rules: venv gds

@@ -63,6 +63,7 @@ The project needs these tools, which this machine provides:
 | `signoff` | the project's sign-off command. It runs every bench at the locked corners and holds each figure to its limit. Only a run that ends in SIGNOFF PASS is signed off. |
 | ngspice 45 with XSPICE and d_cosim | every bench |
 | Icarus Verilog | the debounce inside the whole-circuit bench |
+| KLayout 0.30 | the core layout and its picture, from the kit's PCells |
 | Yosys with read_slang | synthesis checks of the debounce |
 | IHP SG13G2 under `PDK_ROOT` | device models |
 | Python 3 | measurement code of the benches and its tests (pytest, installed into `build/venv`) |
@@ -81,12 +82,14 @@ Two commands cover normal use:
 | Folder | Contents |
 |---|---|
 | `analog/` | one hand-written SPICE subcircuit a block |
+| `layout/` | the KLayout script that draws the core, and the one that draws its picture |
 | `rtl/` | the debounce in SystemVerilog |
 | `benches/` | ngspice testbenches and their generated stimulus files |
 | `python/twbench/` | measurement code of the benches (decision counts, delays, trip-point searches) |
 | `python/twlayout/` | the project's own measurement of layout rules on the GDS |
 | `signoff/` | the sign-off configuration, the locked limits and the list of open items (`signoff/pending`) |
 | `tests/unit/` | tests of the measurement code |
+| `tests/cases/` | the planted layout fault |
 | `doc/` | design notes and the design review |
 
 ## 5. Bench run times
@@ -108,7 +111,7 @@ A whole `signoff run` runs the offset bench at tt alone, because its row is judg
 
 ## 6. Layout rules
 
-Beside the kit's DRC, which the sign-off command runs, two of the kit's rules are measured on the core's layout by a script of the project's own. `make rules` runs it on `build/gds/tw_core.gds` (top cell `tw_core`), and it can be run on any GDS as `PYTHONPATH=python build/venv/bin/python -m twlayout.rules GDS [--top CELL]`. The target is not yet part of `make check`, because the layout is not drawn yet.
+Beside the kit's DRC, which the sign-off command runs, two of the kit's rules are measured on the core's layout by a script of the project's own. `make rules` runs it on `build/gds/tw_core.gds` (top cell `tw_core`), and it can be run on any GDS as `PYTHONPATH=python build/venv/bin/python -m twlayout.rules GDS [--top CELL]`. `make check` runs it, and the drawn core gives zero on every count.
 
 The script prints one count a line, as `name = number`. Each count is the number of separate marker areas, so a space that breaks both rules of a layer, or two wide lines facing each other, counts once. The counts and the limits behind them are listed below.
 
@@ -123,3 +126,22 @@ The script prints one count a line, as `name = number`. Each count is the number
 The limits and the derived layers are those of the SG13G2 Layout Rules (sections 4.2, 5.16, 5.17, 5.25 and 7.2.2). N+Activ is Activ outside pSD and nSD:block, or under nSD:drawing. PWell is the area outside NWell and PWell:block, or under PWell:drawing. A substrate tie is Activ under pSD inside PWell. The wide part of a line and its parallel run are derived as in the kit's KLayout deck. The wide part is what survives shrinking and regrowing the metal by half the width limit, and the run is the projected length over which the space is short. LU.b is measured on every part of an N+ area, as the rule text says, where that deck passes a whole N+ shape if any of it is near a tie. The 20 um reach is a true distance in every direction, so the corner of a tie reaches 20 um along its diagonal too.
 
 The script exits with 0 when every count is zero and with 1 when any is above zero. It exits with 2 and prints no count when the layout cannot be measured: the file is missing or unreadable, the named top cell is missing, there is no single top cell and none is named, or the cell holds no Activ or no Metal1. A layout with N+Activ in PWell and no substrate tie at all gets a note, and all of its N+ areas count against LU.b.
+
+## 7. Core layout
+
+The channel core `tw_core` is drawn by `layout/tw_core.py` from the kit's PCells, and `make gds` writes `build/gds/tw_core.gds` from it. The four thick-oxide input units sit in a row (XM1A, XM2A, XM2B, XM1B), each in its own n-well tied by an n+ ring, inside a p+ ladder. Below them lie three rows of devices (tails and matched PMOS groups, every NMOS device, and the small PMOS devices of the latch and the set-reset stage) with Metal2 channels between them. Stage 2 is common-centroid with end dummies, the latch input pair is common-centroid in two-finger units, and each cross-coupled pair has a dummy at both ends. `signoff/tw_core.toml` checks the cell alone (DRC, LVS and a capacitance-only extraction) and runs the core bench on the extracted netlist. The bench makes eight decisions at 5 mV, at four common modes, with the signal behind 2 kOhm, the threshold behind 25 kOhm and an ideal 2.5 uA drawn from IBN.
+
+The figures of `signoff run signoff/tw_core.toml` are listed below.
+
+| Figure | Value |
+|---|---|
+| Area (`tw_core.area_um2`) | 3,653 um2 |
+| Wiring capacitance (`tw_core.wiring_fF`) | 463 fF |
+| Wiring capacitance on INP, extracted | 25.4 fF (17.4 fF to VSS) |
+| Wiring capacitance on INN, extracted | 17.8 fF (9.9 fF to VSS) |
+| Core bench, wrong decisions of 8, extracted | 0 at tt, 0 at ss_cold, 2 at ff_hot |
+| Core bench, wrong decisions of 8, schematic | 0 at every corner |
+
+The misses at ff_hot are -5 mV decisions at 0.6 V and just under the supply, where OUT stays high. They stand in `signoff/pending`. The extraction carries no n-well to substrate junction, because the kit's Magic rules give no capacitance between an n-well and the substrate and the kit has no device for that junction that Magic extracts. The schematic's estimates of that junction (35 fF a well) were removed with the wiring estimates, since LVS refuses ideal capacitors, so neither view holds it now.
+
+`tests/cases/quad_well_on_wrong_input.patch` is the planted layout fault. It joins the well of XM1B to INN, and LVS must find the mismatch. The picture `doc/tw_core_layout.png` is generated by `make png` (`layout/tw_core_png.py`) and committed.
