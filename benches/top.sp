@@ -38,7 +38,7 @@ set xtrtol=7
 
 * The whole circuit runs 2.5 us. A 1 ns step limit and a relative
 * tolerance of 5e-4 keep it near 150 CPU s at ss_cold, where 0.1 ns and
-* 1e-4 took 330 s, and they moved the supply current by under 0.05 %.
+* 1e-4 took 330 s, and they moved the supply current by 0.1 % at most.
 option reltol=5e-4
 set wr_singlescale
 set wr_vecnames
