@@ -71,3 +71,29 @@ The top bench at tt (schematic) of the first build gave HI and LO right from the
 ### 2.8 Run time of the top bench
 
 With the thick-oxide core the top bench took 296 CPU s at tt and 333 CPU s at ss_cold (`make bench BENCH=top`, schematic), over the 300 s that one run of a bench may take. The step limit was raised from 0.1 ns to 1 ns and the relative tolerance of that deck alone from 1e-4 to 5e-4. The run at ss_cold then took 157 CPU s, the decisions were unchanged, and the supply current moved by 0.1 % at most (144.03 uA against 143.89 uA at ff_hot).
+
+## 4. Crossings
+
+The locked corners pair slow devices with the cold end, the low supply and wcs passives, and fast devices with the hot end, the high supply and bcs passives. The runs below cross them once, outside CI, with `make crossings`, which runs the staircase, delay, top, input_current, check_preamp, check_thresholds and check_bias benches at each crossing through the configuration crossings/crossings.toml. That configuration includes the project's own and adds two corners, ss_res_bcs (slow devices at -40 C and 1.08 V with bcs resistors and capacitors) and ff_res_wcs (fast devices at 105 C and 1.32 V with wcs ones). The other four crossings move one setting of a locked corner with `--at`. Every figure is from the schematic of the second build, with nominal devices, before the core was drawn. The input_current row always runs at 105 C, so its figure at the cold crossing is taken at -40 C.
+
+| Crossing | Staircase errors (nominal, 1.0 V) | Top errors | Wake-up, margin (decisions) | Delay (ns) | Supply current (uA) | Input current (uA) |
+|---|---|---|---|---|---|---|
+| ss_cold at 105 C (1.08 V) | 0, 0 | 0 | 7, 4 | 2.02 | 124.9 | 0.023 |
+| ss_cold at 1.32 V (-40 C) | 0, 0 | 0 | 6, 5 | 1.09 | 132.0 | 0.024 |
+| ff_hot at -40 C (1.32 V) | 0, 0 | 0 | 6, 5 | 0.68 | 141.6 | 0.0001 |
+| ff_hot at 1.08 V (105 C) | 0, 0 | 0 | 7, 4 | 1.18 | 134.8 | 0.0044 |
+| ss_res_bcs | 0, 0 | 0 | 6, 5 | 1.79 | 128.5 | 0.022 |
+| ff_res_wcs | 0, 0 | 0 | 7, 4 | 0.85 | 138.0 | 0.0046 |
+
+Every row of the specification that these benches carry is met at every crossing. At ff_hot at -40 C the sign-off command printed the input current (86 pA) but did not judge it, because a figure that small looks to it like one with a missing unit prefix. The block checks give the figures below at the same crossings.
+
+| Crossing | Stage-1 source-drain, wells at 0 V (V) | Full-overdrive drain (V) | Preamp gain near VDD | Worst tap error (mV) | Worst tap impedance (kOhm) | Bias output change, 0.3 V to 0.9 V (%) |
+|---|---|---|---|---|---|---|
+| ss_cold at 105 C | 0.184 | 0.309 | 4.60 | 0.28 | 14.8 | 1.97 |
+| ss_cold at 1.32 V | 0.316 | 0.341 | 7.97 | 0.14 | 14.1 | 1.54 |
+| ff_hot at -40 C | 0.275 | 0.274 | 5.18 | 0.18 | 11.3 | 1.31 |
+| ff_hot at 1.08 V | 0.153 | 0.239 | 2.72 | 2.78 | 11.6 | 1.49 |
+| ss_res_bcs | 0.350 | 0.276 | 5.50 | 0.25 | 17.3 | 1.54 |
+| ff_res_wcs | 0.128 | 0.266 | 3.21 | 3.31 | 14.0 | 1.49 |
+
+Nothing failed. Two figures are the weakest of the table. The stage-1 source-drain voltage at ff_res_wcs (0.128 V, wells at 0 V) is the least of all runs, because wcs resistors raise the drains while fast devices lower the common source, so the pair is closest to triode there, but its gain from the wells is still 3.2 to the latch. The tap error at 105 C with fast devices (2.8 mV to 3.3 mV, against 0.2 mV to 0.5 mV elsewhere; 2.75 mV in the check_thresholds bench at ff_hot itself) is largest at tap 8, the top of the LO selector. It comes with a leakage of the selectors from VDD of 205 nA in that bench (3.6 nA at ss_cold at 105 C), which points to subthreshold leakage of the off transmission gates, but its path was not traced. No row of the specification bounds the tap error, and the datasheet will state it.
