@@ -72,6 +72,26 @@ The top bench at tt (schematic) of the first build gave HI and LO right from the
 
 With the thick-oxide core the top bench took 296 CPU s at tt and 333 CPU s at ss_cold (`make bench BENCH=top`, schematic), over the 300 s that one run of a bench may take. The step limit was raised from 0.1 ns to 1 ns and the relative tolerance of that deck alone from 1e-4 to 5e-4. The run at ss_cold then took 157 CPU s, the decisions were unchanged, and the supply current moved by 0.1 % at most (144.03 uA against 143.89 uA at ff_hot).
 
+## 3. Offset and wake-up of the second build
+
+The offset bench (`signoff sim signoff/tetrel_window.toml offset --corner CORNER --samples 20`, schematic with the estimated wire loads, before the core was drawn) gives the sigma of 20 fixed-seed samples at each common mode below. Every search gave a figure.
+
+| Common mode (V) | 0.0025 | 0.1025 | 0.2025 | 0.3025 | 0.5025 | 0.8025 | 0.9975 | VDD - 0.0075 |
+|---|---|---|---|---|---|---|---|---|
+| tt (mV) | 1.62 | 1.71 | 1.80 | 1.90 | 2.09 | 2.38 | 2.55 | 2.75 |
+| ss_cold (mV) | 1.52 | 1.63 | 1.71 | 1.79 | 1.98 | 2.27 | 2.45 | 2.52 |
+| ff_hot (mV) | 2.95 | 3.00 | 3.08 | 3.19 | 3.39 | 3.67 | 3.86 | 4.17 |
+
+The worst figure, 4.17 mV at ff_hot, is about half the specification's 8 mV, so the row holds even if the true sigma lies 16 % above the figure of 20 samples. Each corner took about 3,300 CPU s with the search of that revision, one ngspice process a trial.
+
+The top bench (`signoff sim ... top --corner CORNER`, schematic) counts the wake-up from the fall of PD with the input dark. The first decision after the release is number 1, and the debounce counts from number 11.
+
+| Corner | HI and LO right from | Tail mirror gates settled from | Wake-up | Margin |
+|---|---|---|---|---|
+| tt | 4 | 7 | 7 | 4 |
+| ss_cold | 4 | 6 | 6 | 5 |
+| ff_hot | 4 | 7 | 7 | 4 |
+
 ## 4. Crossings
 
 The locked corners pair slow devices with the cold end, the low supply and wcs passives, and fast devices with the hot end, the high supply and bcs passives. The runs below cross them once, outside CI, with `make crossings`, which runs the staircase, delay, top, input_current, check_preamp, check_thresholds and check_bias benches at each crossing through the configuration crossings/crossings.toml. That configuration includes the project's own and adds two corners, ss_res_bcs (slow devices at -40 C and 1.08 V with bcs resistors and capacitors) and ff_res_wcs (fast devices at 105 C and 1.32 V with wcs ones). The other four crossings move one setting of a locked corner with `--at`. Every figure is from the schematic of the second build, with nominal devices, before the core was drawn. The input_current row always runs at 105 C, so its figure at the cold crossing is taken at -40 C.
