@@ -9,17 +9,20 @@ CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER   ?= tt
 CORE_GDS := build/gds/tw_core.gds
+CORE_WELLS := build/gds/tw_core_wells.txt
+CORE_PEX := build/extracted/tw_core.spice
+CORE_NETLIST := build/extracted/tw_core_wells.spice
 KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 # klayout is pinned to the Python module that the machine's KLayout carries
 VENV_PACKAGES := pytest klayout==0.30.12
 
-.PHONY: all build stimulus rtl gds png venv unit rules signoff check tt bench crossings clean
+.PHONY: all build stimulus rtl gds wells png venv unit rules signoff check tt bench crossings clean
 
 all: build
 
 # ---------------------------------------------------------------- build
-build: stimulus rtl gds
+build: stimulus rtl gds wells
 
 stimulus: benches/staircase_stimulus.inc
 
@@ -45,8 +48,19 @@ unit: venv build
 # ---------------------------------------------------------------- layout
 gds: $(CORE_GDS)
 
-$(CORE_GDS): layout/tw_core.py
+# The layout script writes the record of the input wells beside the GDS.
+$(CORE_GDS) $(CORE_WELLS) &: layout/tw_core.py
 	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -r layout/tw_core.py
+
+# Magic's netlist of the core with the junctions of the input wells, which
+# its rules leave out. signoff/tw_core.toml simulates this netlist.
+wells: $(CORE_NETLIST)
+
+$(CORE_PEX): $(CORE_GDS) $(wildcard analog/*.sp) signoff/tw_core.toml
+	signoff extract signoff/tw_core.toml tw_core -D core_netlist=
+
+$(CORE_NETLIST): $(CORE_PEX) $(CORE_WELLS) python/twlayout/wells.py
+	PYTHONPATH=python $(PYTHON) -m twlayout.wells $(CORE_PEX) $(CORE_WELLS) -o $@
 
 # The picture in doc/ is generated and committed.
 png: gds
