@@ -839,7 +839,7 @@ def load(x, y, w, length, segments, spacing, nets):
 # clocked net. Every differential pair runs on two neighbouring tracks of
 # equal length between two shields of one net.
 
-CHT = Channel("top", "VSS(INP+INN) INP INN VSS'(INP+INN)", pairs=[("INP", "INN")])
+CHT = Channel("top", "VSS(INP+INN) INP VSS'(INP+INN) INN VSS''(INP+INN)", pairs=[("INP", "INN")])
 CH0 = Channel("ch0", "IBN/VDD CS2 VSS(AMPP+AMPN) AMPP AMPN VSS'(AMPP+AMPN+D2+D1) D2 D1 "
                      "VSS''(D2+D1) CS1",
               pairs=[("AMPP", "AMPN"), ("D2", "D1")])
