@@ -86,7 +86,7 @@ Two commands cover normal use:
 | `rtl/` | the debounce in SystemVerilog |
 | `benches/` | ngspice testbenches and their generated stimulus files |
 | `python/twbench/` | measurement code of the benches (decision counts, delays, trip-point searches) |
-| `python/twlayout/` | the project's own measurement of layout rules on the GDS |
+| `python/twlayout/` | the project's own measurement of layout rules on the GDS, and the input-well junctions added to the extracted core |
 | `signoff/` | the sign-off configuration, the locked limits and the list of open items (`signoff/pending`) |
 | `tests/unit/` | tests of the measurement code |
 | `tests/cases/` | the planted layout fault |
@@ -129,19 +129,43 @@ The script exits with 0 when every count is zero and with 1 when any is above ze
 
 ## 7. Core layout
 
-The channel core `tw_core` is drawn by `layout/tw_core.py` from the kit's PCells, and `make gds` writes `build/gds/tw_core.gds` from it. The four thick-oxide input units sit in a row (XM1A, XM2A, XM2B, XM1B), each in its own n-well tied by an n+ ring, inside a p+ ladder. Below them lie three rows of devices (tails and matched PMOS groups, every NMOS device, and the small PMOS devices of the latch and the set-reset stage) with Metal2 channels between them. Stage 2 is common-centroid with end dummies, the latch input pair is common-centroid in two-finger units, and each cross-coupled pair has a dummy at both ends. `signoff/tw_core.toml` checks the cell alone (DRC, LVS and a capacitance-only extraction) and runs the core bench on the extracted netlist. The bench makes eight decisions at 5 mV, at four common modes, with the signal behind 2 kOhm, the threshold behind 25 kOhm and an ideal 2.5 uA drawn from IBN.
+The channel core `tw_core` is drawn by `layout/tw_core.py` from the kit's PCells, and `make gds` writes `build/gds/tw_core.gds` from it. The four thick-oxide input units sit in a row (XM1A, XM2A, XM2B, XM1B), each in its own n-well tied by an n+ ring, inside a p+ ladder, and the rppd loads lie beside them. Below them lie row A (tails, stage 2 and the latch input pair, with the clamps and equalisers of the preamp at its end), row N (NMOS) and row C (PMOS), with Metal2 channels between the rows. Stage 2 is common-centroid with end dummies, the latch input pair is common-centroid in two-finger units, and each cross-coupled pair has a dummy at both ends.
 
-The figures of `signoff run signoff/tw_core.toml` are listed below.
+The routing is built around the differential pairs. The stage-1 drains and the stage-2 outputs run in the channel above row A and in the upper half of the channel below it, where no clocked net runs, and each pair lies on two neighbouring tracks of equal length between two shields of one supply. The latch and its reset devices form mirror-image blocks in rows N and C, centred under the latch input pair, with the set-reset input inverters at their ends, and FP, FN, SET and RESET run as mirrored pairs between shields in the same way. SET and RESET keep one empty track from each other and from their shields, because the capacitance of the latch outputs sets most of the decision time. INP and INN lie in the top channel with a VSS shield between them, so that the full swing of the signal through 2 kOhm does not couple into the threshold behind 25 kOhm. The nets of the set-reset logic and the clock buffer are placed on the open tracks of each channel by the script.
+
+`signoff/tw_core.toml` checks the cell alone (DRC, LVS and a capacitance-only extraction) and runs the core bench on the extracted netlist. The bench makes eight decisions at 5 mV, at four common modes, with the signal behind 2 kOhm, the threshold behind 25 kOhm and an ideal 2.5 uA drawn from IBN.
+
+### 7.1 Input-well junctions
+
+The MOS model holds no junction between the n-well of a bulk-driven device and the substrate, and the kit's Magic rules extract no capacitance there. The netlist that `signoff/tw_core.toml` simulates is therefore Magic's netlist with one capacitor from INP or INN to VSS for each input well. `make wells`, which `make build` runs, writes it to `build/extracted/tw_core_wells.spice`. The layout script records the net, area and perimeter of each input well in `build/gds/tw_core_wells.txt`, and `python/twlayout/wells.py` sizes each capacitor at the zero-bias junction of the kit's n-well to substrate model (doutcaparea_mod of ddnwpsub at xd = 0, in the kit's diode model library), 0.0701 fF/um2 of area and 0.471 fF/um of perimeter. Each well is 105.0 um2 with a perimeter of 42.44 um, which gives 27.35 fF a well and 54.7 fF on each input. Note that the kit's model also has a corner term (doutcapcorner_mod, about 5.6 fF a well at zero bias), which these capacitors leave out.
+
+### 7.2 Figures
+
+The figures of `signoff run signoff/tw_core.toml` and of the two extracted netlists are listed below.
 
 | Figure | Value |
 |---|---|
-| Area (`tw_core.area_um2`) | 3,653 um2 |
-| Wiring capacitance (`tw_core.wiring_fF`) | 463 fF |
-| Wiring capacitance on INP, extracted | 25.4 fF (17.4 fF to VSS) |
-| Wiring capacitance on INN, extracted | 17.8 fF (9.9 fF to VSS) |
-| Core bench, wrong decisions of 8, extracted | 0 at tt, 0 at ss_cold, 2 at ff_hot |
+| Area (`tw_core.area_um2`) | 4,073 um2 (74.3 um by 54.9 um) |
+| Wiring capacitance of the simulated netlist (`tw_core.wiring_fF`) | 593.5 fF |
+| Wiring capacitance of Magic's netlist alone | 484.1 fF |
+| Input-well junction | 27.35 fF a well, 4 wells |
+| Wiring capacitance on INP and on INN, Magic | 29.0 fF and 29.2 fF (24.6 fF and 24.8 fF to VSS) |
+| Core bench, wrong decisions of 8, with the well junctions | 0 at tt, ss_cold and ff_hot |
+| Core bench, wrong decisions of 8, Magic's netlist alone | 0 at tt, ss_cold and ff_hot |
 | Core bench, wrong decisions of 8, schematic | 0 at every corner |
 
-The misses at ff_hot are -5 mV decisions at 0.6 V and just under the supply, where OUT stays high. They stand in `signoff/pending`. The extraction carries no n-well to substrate junction, because the kit's Magic rules give no capacitance between an n-well and the substrate and the kit has no device for that junction that Magic extracts. The schematic's estimates of that junction (35 fF a well) were removed with the wiring estimates, since LVS refuses ideal capacitors, so neither view holds it now.
+The pairs balance as follows in Magic's netlist, where the capacitance between two nets is the sum of the capacitors between them.
+
+| Pair | Totals | Between the two | Largest difference to one third net |
+|---|---|---|---|
+| INP, INN | 29.0 fF, 29.2 fF | 0.08 fF | 2.07 fF (D1) |
+| D1, D2 | 48.7 fF, 49.0 fF | 16.6 fF | 2.07 fF (INP) |
+| AMPP, AMPN | 22.2 fF, 22.2 fF | 9.4 fF | 0.36 fF (D2) |
+| FP, FN | 12.0 fF, 12.1 fF | 3.3 fF | 0.38 fF (SET) |
+| SET, RESET | 12.7 fF, 12.8 fF | 3.0 fF | 0.39 fF (FP) |
+
+Every difference above 0.25 fF lies inside the devices and is mirrored on the other side of the pair. The strips of D1 cross the INP wells as those of D2 cross the INN wells, and each output strip of stage 2 and of the cross-coupled pairs lies beside its own gate. The stage-1 drains couple at most 0.04 fF to any switching net (EQ). The stage-2 outputs couple 0.34 fF to FN or FP and 0.27 fF to the latch tail, all of it inside the latch input devices that they drive.
+
+The first drawing missed two decisions of the core bench at ff_hot, because each decision after a +5 mV one needed more than 5 mV the other way. In a one-off copy of the core bench, not kept in the project, with the second input at each common mode placed closer to the threshold, that decision now turns at +0.5 mV to +1.0 mV at ff_hot on both netlists. The offset bench with nominal devices, run once on the simulated netlist at ff_hot, gives 0.64 mV to 0.76 mV at 0.1 V, 0.6 V and VDD - 7.5 mV, so the earlier decision no longer moves the next one. A one-off run of the delay bench on the simulated netlist, from a configuration outside the project, gave 1.67 ns at tt, 3.14 ns at ss_cold and 1.19 ns at ff_hot. With INP and INN on neighbouring tracks (7.8 fF between them) the same run gave no decision at the supply-side edge at any corner, which is why they are shielded from each other.
 
 `tests/cases/quad_well_on_wrong_input.patch` is the planted layout fault. It joins the well of XM1B to INN, and LVS must find the mismatch. The picture `doc/tw_core_layout.png` is generated by `make png` (`layout/tw_core_png.py`) and committed.
