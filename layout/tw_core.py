@@ -437,7 +437,7 @@ def column(net, x, stops):
 
 def columns_for_the_rest(channels, keep_out):
     """One column for each net whose wires in several channels no column
-    joins yet, near the middle of its pins."""
+    joins yet, near the pins of the smallest unjoined part."""
     nets = sorted({base(key) for channel in channels for key in channel.pins})
     for net in nets:
         nodes = [(channel, key) for channel in channels for key in channel.pins if base(key) == net]
@@ -449,7 +449,7 @@ def columns_for_the_rest(channels, keep_out):
             while group[node] != node:
                 node = group[node]
             return node
-        for _, _, joined in COLUMNS + [(net, None, nodes) for net, nodes in JOINED]:
+        for _, _, joined in COLUMNS + [(other, None, members) for other, members in JOINED]:
             joined = [node for node in joined if node in group]
             for node in joined[1:]:
                 group[find(node)] = find(joined[0])
