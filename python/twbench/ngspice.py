@@ -2,6 +2,7 @@
 # ngspice.py   running one deck of a command testbench
 # ----------------------------------------------------------------------------
 
+import math
 import os
 import re
 import subprocess
@@ -55,6 +56,15 @@ def evaluate(text, vdd):
 
 def run(context, body, name):
     """Runs header, netlist and body. Returns the printed figures; any ngspice error raises."""
+    return figures(*simulate(context, body, name))
+
+
+def session(context, body, name):
+    """Runs header, netlist and body, a whole search in one process. Returns what ngspice printed."""
+    return checked(*simulate(context, body, name))
+
+
+def simulate(context, body, name):
     context.runs += 1
     deck = os.path.join(context.folder, f"{name}.sp")
     with open(deck, "w") as handle:
@@ -63,18 +73,44 @@ def run(context, body, name):
                           stderr=subprocess.STDOUT, text=True, timeout=900)
     with open(os.path.join(context.folder, f"{name}.log"), "w") as handle:
         handle.write(done.stdout)
-    return figures(done.stdout, done.returncode, deck)
+    return done.stdout, done.returncode, deck
 
 
-def figures(text, returncode, deck="deck"):
+def checked(text, returncode, deck="deck"):
     failed = FAILURE.findall(RECOVERED.sub("", text))
     if returncode != 0 or failed:
         raise MeasureError(f"ngspice failed on {deck}: {failed[0].strip() if failed else f'exit code {returncode}'}")
     if "Transient op finished" in text:
         raise MeasureError(f"the operating point of {deck} did not converge")
+    return text
+
+
+def figures(text, returncode, deck="deck"):
     found = {}
-    for line in text.split("\n"):
+    for line in checked(text, returncode, deck).split("\n"):
         match = VALUE.match(line)
         if match:
             found[match[1].lower()] = float(match[2])
+    return found
+
+
+def records(text, tag, size):
+    """Lines that begin with tag, each a running index and size - 1 numbers.
+
+    A line of the tag that cannot be read, or an index out of order, raises.
+    """
+    found = []
+    for line in text.split("\n"):
+        words = line.split()
+        if not words or words[0] != tag:
+            continue
+        try:
+            values = [float(word) for word in words[1:]]
+        except ValueError:
+            raise MeasureError(f"cannot read the line {line.strip()!r}") from None
+        if len(values) != size or not all(map(math.isfinite, values)):
+            raise MeasureError(f"cannot read the line {line.strip()!r}")
+        if values[0] != len(found):
+            raise MeasureError(f"{tag} {values[0]:g} follows {len(found)} records")
+        found.append(values[1:])
     return found

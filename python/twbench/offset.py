@@ -5,43 +5,134 @@
 import os
 import sys
 
-from .ngspice import Context, run
-from .search import bisect_trip
+from .ngspice import Context, records, session
+from .search import Recorded, bisect_trip
 from .waves import MeasureError, level
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-LOW, HIGH = -60e-3, 60e-3
-RESOLUTION = 0.2e-3
+LOW, HIGH   = -60e-3, 60e-3
+RESOLUTION  = 0.2e-3
+TRIAL_LIMIT = 16
+TOLERANCE   = 1e-6
+
+# ------------------------------------------------------------ trial timing
+# Each trial starts from its own operating point, so the 25 kOhm input has
+# settled exactly, and decides at the first rising edge of CLK (0.2 ns).
+# OUT is read 6 ns later, before the latch resets: it resolves in about
+# 2 ns at 5 mV and needs only T ln(Va/dVin) more at smaller overdrive.
+EDGE     = 0.2e-9
+READ     = EDGE + 6e-9
+STEP     = 50e-12
+MAX_STEP = 1e-9
 
 
-def body(cm, dvin):
-    """The bench around the core for one input difference (INP - INN)."""
+def control(cm, vdd):
+    """One whole bisection in the control language, which prints every trial."""
+    clock = f"0 {vdd!r} {EDGE!r} 100e-12 100e-12 9.9e-9 20e-9"
+    return f"""
+.control
+save v(out)
+* every operating point of this bench goes to gmin stepping, so the plain
+* Newton attempt is skipped
+option noopiter
+alter @vclk[pulse] = [ {clock} ]
+
+let lower = {LOW!r}
+let upper = {HIGH!r}
+let trial = 0
+let going = 1
+let dvin = 0
+let level = 0
+let bit = 0
+let first = 0
+
+while going gt 0
+  if trial eq 0
+    let dvin = lower
+  else
+    if trial eq 1
+      let dvin = upper
+    else
+      let dvin = (lower + upper) / 2
+    end
+  end
+  alter vsp dc = {cm!r} + dvin / 2
+  alter vsn dc = {cm!r} - dvin / 2
+  tran {STEP!r} {READ!r} 0 {MAX_STEP!r}
+  let level = v(out)[length(v(out)) - 1]
+  echo offset_trial $&trial $&dvin $&level
+  destroy all
+
+  let bit = -1
+  if level ge {0.7 * vdd!r}
+    let bit = 1
+  end
+  if level le {0.3 * vdd!r}
+    let bit = 0
+  end
+
+  * both ends run before either is judged
+  if trial eq 0
+    let first = bit
+  end
+  if trial eq 1
+    if first ne 0
+      let going = 0
+    end
+    if bit ne 1
+      let going = 0
+    end
+  end
+  if trial gt 1
+    if bit eq 1
+      let upper = dvin
+    end
+    if bit eq 0
+      let lower = dvin
+    end
+    if bit lt 0
+      let going = 0
+    end
+  end
+  if upper - lower le {RESOLUTION!r}
+    let going = 0
+  end
+
+  let trial = trial + 1
+  if trial ge {TRIAL_LIMIT}
+    let going = 0
+  end
+end
+.endc
+"""
+
+
+def body(cm, vdd):
     with open(os.path.join(ROOT, "benches", "offset_step.cir")) as handle:
         circuit = handle.read()
-    return (f".include \"{ROOT}/benches/bench_supplies.inc\"\n{circuit}\n"
-            f".param cm={cm:.6f} dvin={dvin:.7f}\n")
+    return f".include \"{ROOT}/benches/bench_supplies.inc\"\n{circuit}\n{control(cm, vdd)}"
 
 
-def decide_with(context, cm):
-    def decide(dvin):
-        found = run(context, body(cm, dvin), f"offset{context.runs:02d}")
-        if "out" not in found:
-            raise MeasureError("the offset deck printed no output level")
-        return level(found["out"], context.vdd)
-    return decide
+def trip_from(text, vdd):
+    """Trip point and trial count from the printed trials, replayed through the bisection."""
+    trials = [((dvin,), level(out, vdd)) for dvin, out in records(text, "offset_trial", 3)]
+    recorded = Recorded(trials, TOLERANCE)
+    trip = bisect_trip(lambda dvin: recorded.take([dvin]), LOW, HIGH, RESOLUTION)
+    recorded.close()
+    return trip, len(trials)
 
 
 def main():
     try:
         context = Context()
         cm = context.parameter("cm")
-        trip = bisect_trip(decide_with(context, cm), LOW, HIGH, RESOLUTION)
+        trip, trials = trip_from(session(context, body(cm, context.vdd), "offset"), context.vdd)
     except MeasureError as error:
         print(f"offset: {error}", file=sys.stderr)
         return 1
     print(f"offset_mv = {trip * 1e3:.4f}")
-    print(f"offset_runs = {context.runs}")
+    print(f"offset_trials = {trials}")
     return 0
 
 

@@ -26,3 +26,29 @@ def bisect_trip(decide, low, high, resolution):
         else:
             raise MeasureError(f"no clear decision at {middle:g}")
     return (low + high) / 2
+
+
+class Recorded:
+    """Trials that one ngspice process ran, handed back in the order a search asks for them.
+
+    Each trial is (inputs, answer). The search must ask for exactly the
+    inputs that were run, to within tolerance, and for every trial.
+    """
+
+    def __init__(self, trials, tolerance):
+        self.trials = list(trials)
+        self.tolerance = tolerance
+        self.used = 0
+
+    def take(self, wanted):
+        if self.used >= len(self.trials):
+            raise MeasureError(f"ngspice stopped after {len(self.trials)} trials, before the search had its figure")
+        inputs, answer = self.trials[self.used]
+        if len(inputs) != len(wanted) or any(abs(ran - asked) > self.tolerance for ran, asked in zip(inputs, wanted)):
+            raise MeasureError(f"trial {self.used} ran at {list(inputs)}, where the search asks for {list(wanted)}")
+        self.used += 1
+        return answer
+
+    def close(self):
+        if self.used != len(self.trials):
+            raise MeasureError(f"ngspice ran {len(self.trials)} trials, where the search needs {self.used}")

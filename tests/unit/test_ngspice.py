@@ -68,3 +68,48 @@ def test_parameter_garbled():
 def test_context_needs_the_tool_environment():
     with pytest.raises(MeasureError):
         Context({"SIGNOFF_DIR": "/tmp"})
+
+
+# ------------------------------------------------------------ records of one process
+
+from twbench.ngspice import checked, records  # noqa: E402
+
+
+def test_records_read_in_order():
+    text = ("Circuit: x\nNo. of Data Rows : 120\ntrial 0 -0.06 7.49959E-08\nhi_out_0 = 1.2\n"
+            "trial 1 0.06 1.2\n")
+    assert records(text, "trial", 3) == [[-0.06, pytest.approx(7.49959e-08)], [0.06, 1.2]]
+
+
+def test_records_none_is_empty():
+    assert records("Circuit: x\nout = 1\n", "trial", 3) == []
+
+
+@pytest.mark.parametrize("line", [
+    "trial 0 -0.06",
+    "trial 0 -0.06 1.2 0.5",
+    "trial 0 -0.06 high",
+    "trial 0 nan 1.2",
+    "trial 1 -0.06 1.2",
+])
+def test_records_unparsed_line_raises(line):
+    with pytest.raises(MeasureError):
+        records(line + "\n", "trial", 3)
+
+
+def test_records_index_gap_raises():
+    with pytest.raises(MeasureError):
+        records("trial 0 -0.06 0\ntrial 2 0.06 1.2\n", "trial", 3)
+
+
+def test_failure_between_trials_raises():
+    text = ("trial 0 -0.06 0\ndoAnalyses: TRAN:  Timestep too small\n"
+            "Error: no such vector v(out)\ntrial 1 0.06 1.2\n")
+    with pytest.raises(MeasureError):
+        checked(text, 0)
+
+
+def test_recovered_steppings_of_many_trials_are_read():
+    trial = "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\ntrial {} 0.0 1.2\n"
+    text = "".join(trial.format(index) for index in range(3))
+    assert len(records(checked(text, 0), "trial", 3)) == 3
