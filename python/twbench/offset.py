@@ -18,12 +18,13 @@ TOLERANCE   = 1e-6
 
 # ------------------------------------------------------------ trial timing
 # Each trial starts from its own operating point, so the 25 kOhm input has
-# settled exactly, and decides at the first rising edge of CLK (0.2 ns).
-# OUT is read 6 ns later, before the latch resets: it resolves in about
-# 2 ns at 5 mV and needs only T ln(Va/dVin) more at smaller overdrive.
+# settled exactly. CLK rises at 0.2 ns and again 20 ns later, and OUT is read
+# 6 ns after the second edge, before the latch resets. The first decision
+# stays in: its kickback is still settling at the second edge and moved one
+# ff_hot trip point by 0.47 mV, more than the resolution.
 EDGE     = 0.2e-9
-READ     = EDGE + 6e-9
-STEP     = 50e-12
+READ     = EDGE + 20e-9 + 6e-9
+STEP     = 0.5e-9
 MAX_STEP = 1e-9
 
 
