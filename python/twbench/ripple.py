@@ -5,19 +5,26 @@
 import math
 import sys
 
-from .ngspice import Context, run
+from .ngspice import Context, records, session
+from .search import Recorded
 from .waves import MeasureError, level
 
-PERIOD       = 20e-9
-FIRST_EDGE   = 10e-9
-SLOTS        = 8
-SLOT_PERIODS = 2
-CHANGE       = 2e-9
-STROBE       = 15e-9
-AMPLITUDE    = 0.025
+PERIOD         = 20e-9
+FIRST_EDGE     = 10e-9
+SLOTS          = 8
+LEAD_PERIODS   = 1
+SLOT_PERIODS   = 2
+CHANGE         = 2e-9
+STROBE         = 15e-9
+AMPLITUDE      = 0.025
 REFERENCE_SPAN = 30e-3
 RIPPLE_SPAN    = 4e-3
 RESOLUTION     = 0.25e-3
+STEP           = 50e-12
+MAX_STEP       = 1e-9
+
+# ngspice prints each level of a trial to six digits
+TOLERANCE      = 1e-5
 
 # ------------------------------------------------------------ settings
 # Each setting holds both channels: (name, VREF, SEL_HI, SEL_LO) and the
@@ -27,10 +34,13 @@ SETTINGS = [
     ("mid_and_ground", "1.0", 0, 0, {"hi": "string middle", "lo": "near ground"}),
     ("supply_and_mid", "vdd-0.05", 7, 7, {"hi": "near supply", "lo": "string middle"}),
 ]
+CHANNELS = ("hi", "lo")
 
+
+# ------------------------------------------------------------ stimulus
 
 def judged_edge(slot):
-    return FIRST_EDGE + (SLOT_PERIODS * (slot + 1) - 1) * PERIOD
+    return FIRST_EDGE + (LEAD_PERIODS + SLOT_PERIODS * slot) * PERIOD
 
 
 def slot_start(slot):
@@ -48,18 +58,17 @@ def ripple(time, vdd, hertz, amplitude):
     return vdd + amplitude * math.sin(phase)
 
 
-def supply_points(vdd, hertz, amplitude):
-    step = min(1 / (16 * hertz), 1e-9)
-    points, time = [], 0.0
-    for slot in range(SLOTS):
-        start, end = slot_start(slot), slot_start(slot + 1) if slot + 1 < SLOTS else stop_time()
-        time = start
-        while time < end - 1e-15:
-            points.append((time, ripple(time, vdd, hertz, amplitude)))
-            time += step
-        if slot + 1 < SLOTS:
-            points.append((end - 1e-12, ripple(end - 1e-12, vdd, hertz, amplitude)))
-    points.append((stop_time(), ripple(stop_time(), vdd, hertz, amplitude)))
+def slot_phase(slot, hertz):
+    """Phase of the ripple against sin(2 pi f t) in one slot, so that the slot meets phase slot/8 at its edge."""
+    return 2 * math.pi * (slot / SLOTS - hertz * judged_edge(slot))
+
+
+def weight_points(hertz, part):
+    """PWL of cos (part = math.cos) or sin of the slot phase, stepping in 1 ps at each slot start."""
+    points = [(0.0, part(slot_phase(0, hertz)))]
+    for slot in range(1, SLOTS):
+        start = slot_start(slot)
+        points += [(start - 1e-12, part(slot_phase(slot - 1, hertz))), (start, part(slot_phase(slot, hertz)))]
     return points
 
 
@@ -86,66 +95,221 @@ def pwl(points):
     return " ".join(f"{time * 1e9:.4f}n {value:.7f}" for time, value in points)
 
 
-def body(vdd, vref, sel_hi, sel_lo, hertz, amplitude, hi_levels, lo_levels):
-    def bits(prefix, value):
-        return "\n".join(f"V{prefix}{bit} {prefix}{bit} VSS {vdd if (value >> bit) & 1 else 0}" for bit in range(3))
+def exact(points):
+    return " ".join(f"{time!r} {value!r}" for time, value in points)
 
-    strobes = "\n".join(f"meas tran hi{slot} find v(out_hi) at={(judged_edge(slot) + STROBE) * 1e9:.3f}n\n"
-                        f"meas tran lo{slot} find v(out_lo) at={(judged_edge(slot) + STROBE) * 1e9:.3f}n"
-                        for slot in range(SLOTS))
+
+def thresholds(vref, sel_hi, sel_lo):
+    return vref * (9 + sel_hi) / 16, vref * (1 + sel_lo) / 16
+
+
+def vref_of(text, vdd):
+    return float(eval(text, {"__builtins__": {}}, {"vdd": vdd}))
+
+
+# ------------------------------------------------------------ trial counts
+# Both searches shrink their intervals by fixed factors, so the number of
+# transients is known before the first one runs.
+
+def reference_trials():
+    width, count = 2 * REFERENCE_SPAN, 0
+    while width > RESOLUTION * 1.001:
+        width /= (SLOTS - 1) if count == 0 else (SLOTS + 1)
+        count += 1
+    return count
+
+
+def ripple_trials():
+    width, count = 2 * RIPPLE_SPAN, 0
+    while width > RESOLUTION * 1.001:
+        width /= 2
+        count += 1
+    return count
+
+
+# ------------------------------------------------------------ deck
+
+def circuit(vdd, hertz):
+    """Both channels, the string and the bias. The control section sets every source it needs."""
+    def bits(prefix):
+        return "\n".join(f"{'V' + prefix + str(bit):<11} {prefix + str(bit):<10} VSS        0" for bit in range(3))
+
+    signal = pwl(level_points([0.0] * SLOTS))
     return f"""
-VVDD    VDD   0   PWL({pwl(supply_points(vdd, hertz, amplitude))})
-VVSS    VSS   0   0
-IIBIAS  VSS   IBIAS 5u
-VCLK    CLKS  VSS PULSE(0 {vdd} 10n 100p 100p 9.9n 20n)
-RCLK    CLKS  CLK 200
-VPD     PD    VSS 0
-VVREF   VREF  VSS {vref}
-{bits("SELH", sel_hi)}
-{bits("SELL", sel_lo)}
-VSIGH   SIGH  VSS PWL({pwl(level_points(hi_levels))})
-VSIGL   SIGL  VSS PWL({pwl(level_points(lo_levels))})
-RSH     SIGH  INP_H 2k
-RSL     SIGL  INN_L 2k
-XHI     VDD VSS INP_H THH IBNH CLK PD OUT_HI tw_core
-XLO     VDD VSS THL INN_L IBNL CLK PD OUT_LO tw_core
-XTH     VDD VSS VREF PD SELH2 SELH1 SELH0 SELL2 SELL1 SELL0 THH THL tw_thresholds
-XBIAS   VDD VSS IBIAS PD IBNH IBNL tw_bias
-CHI     OUT_HI VSS 20f
-CLO     OUT_LO VSS 20f
-.control
-save v(out_hi) v(out_lo)
-tran 50p {stop_time() * 1e9:.1f}n
-{strobes}
-.endc
+* The ripple is amplitude x sin(2 pi f t + phase of the slot). A behavioural
+* source makes it without the breakpoints that a PWL of the sine would set
+* every few hundred picoseconds. VAMPLITUDE is 0 V for the reference trials.
+VVDD        VDD        RIPPLE     {vdd!r}
+BRIPPLE     RIPPLE     0          V = v(amplitude) * (v(cosine) * sin({2 * math.pi * hertz!r} * time) + v(sine) * cos({2 * math.pi * hertz!r} * time))
+VAMPLITUDE  AMPLITUDE  0          0
+VCOSINE     COSINE     0          PWL({exact(weight_points(hertz, math.cos))})
+VSINE       SINE       0          PWL({exact(weight_points(hertz, math.sin))})
+VVSS        VSS        0          0
+IIBIAS      VSS        IBIAS      5u
+VCLK        CLKS       VSS        PULSE(0 {vdd!r} 10n 100p 100p 9.9n 20n)
+RCLK        CLKS       CLK        200
+VPD         PD         VSS        0
+VVREF       VREF       VSS        0
+{bits("SELH")}
+{bits("SELL")}
+VSIGH       SIGH       VSS        PWL({signal})
+VSIGL       SIGL       VSS        PWL({signal})
+RSH         SIGH       INP_H      2k
+RSL         SIGL       INN_L      2k
+XHI         VDD VSS INP_H THH IBNH CLK PD OUT_HI tw_core
+XLO         VDD VSS THL INN_L IBNL CLK PD OUT_LO tw_core
+XTH         VDD VSS VREF PD SELH2 SELH1 SELH0 SELL2 SELL1 SELL0 THH THL tw_thresholds
+XBIAS       VDD VSS IBIAS PD IBNH IBNL tw_bias
+CHI         OUT_HI     VSS        20f
+CLO         OUT_LO     VSS        20f
 """
 
 
-class Trial:
-    """One transient: eight judged levels for each channel, returns the decisions."""
+def max_step(hertz):
+    """Largest step of a rippled trial: sixteen a ripple period, and MAX_STEP at 10 MHz."""
+    return min(MAX_STEP, 1 / (16 * hertz))
 
-    def __init__(self, context, vref, sel_hi, sel_lo, hertz, amplitude):
-        self.context, self.setting = context, (vref, sel_hi, sel_lo, hertz, amplitude)
 
-    def __call__(self, hi_levels, lo_levels):
-        vref, sel_hi, sel_lo, hertz, amplitude = self.setting
-        vdd = self.context.vdd
-        found = run(self.context, body(vdd, vref, sel_hi, sel_lo, hertz, amplitude, hi_levels, lo_levels),
-                    f"ripple{self.context.runs:02d}")
-        decisions = {}
-        for channel in ("hi", "lo"):
-            bits = []
+def numbers(values):
+    return " ".join(repr(float(value)) for value in values)
+
+
+def signal_vectors():
+    """PWL of the signal as a base of times plus one mask of value positions per slot."""
+    points = level_points(list(range(SLOTS)))
+    base = [number for time, _ in points for number in (time, 0.0)]
+    lines = [f"compose signal_base values {numbers(base)}"]
+    for slot in range(SLOTS):
+        mask = [number for _, index in points for number in (0.0, float(index == slot))]
+        lines.append(f"compose signal_mask_{slot} values {numbers(mask)}")
+    return "\n".join(lines)
+
+
+def trial_block(index, vdd, step):
+    """One transient: set both signals, run, strobe every slot, print the trial, decide."""
+    lines = []
+    for channel in CHANNELS:
+        terms = " + ".join(f"signal_mask_{slot} * {channel}_level_{slot}" for slot in range(SLOTS))
+        lines.append(f"alter @vsig{channel[0]}[pwl] = signal_base + {terms}")
+    lines.append(f"tran {STEP!r} {stop_time()!r} 0 {step!r}")
+    for channel in CHANNELS:
+        for slot in range(SLOTS):
+            lines.append(f"meas tran {channel}_out_{slot} find v(out_{channel}) at={judged_edge(slot) + STROBE!r}")
+    printed = [f"$&{channel}_level_{slot}" for channel in CHANNELS for slot in range(SLOTS)]
+    printed += [f"$&{channel}_out_{slot}" for channel in CHANNELS for slot in range(SLOTS)]
+    lines.append(f"echo ripple_trial {index} " + " ".join(printed))
+
+    # LO is high below its threshold: turn it round so that both rise with the signal
+    for channel in CHANNELS:
+        above, below = ("1", "0") if channel == "hi" else ("0", "1")
+        for slot in range(SLOTS):
+            name = f"{channel}_bit_{slot}"
+            lines += [f"let {name} = -1",
+                      f"if {channel}_out_{slot} ge {0.7 * vdd!r}", f"  let {name} = {above}", "end",
+                      f"if {channel}_out_{slot} le {0.3 * vdd!r}", f"  let {name} = {below}", "end",
+                      f"if {name} lt 0", "  let going = 0", "end"]
+    lines.append("destroy all")
+    return lines
+
+
+def reference_block(index, first, vdd):
+    lines = []
+    for channel in CHANNELS:
+        for slot in range(SLOTS):
+            share = f"{slot} / {SLOTS - 1}" if first else f"({slot} + 1) / {SLOTS + 1}"
+            lines.append(f"let {channel}_level_{slot} = {channel}_low + ({channel}_high - {channel}_low) * {share}")
+    lines += trial_block(index, vdd, MAX_STEP)
+    for channel in CHANNELS:
+        if first:
+            lines += [f"if {channel}_bit_0 ne 0", "  let going = 0", "end",
+                      f"if {channel}_bit_{SLOTS - 1} ne 1", "  let going = 0", "end"]
+        for slot in range(SLOTS - 1):
+            lines += [f"if {channel}_bit_{slot} gt {channel}_bit_{slot + 1}", "  let going = 0", "end"]
+        for slot in range(SLOTS):
+            lines += [f"if {channel}_bit_{slot} eq 0", f"  let {channel}_low = {channel}_level_{slot}", "end"]
+        for slot in reversed(range(SLOTS)):
+            lines += [f"if {channel}_bit_{slot} eq 1", f"  let {channel}_high = {channel}_level_{slot}", "end"]
+    return lines
+
+
+def ripple_block(index, vdd, hertz):
+    lines = []
+    for channel in CHANNELS:
+        for slot in range(SLOTS):
+            lines.append(f"let {channel}_level_{slot} = ({channel}_low_{slot} + {channel}_high_{slot}) / 2")
+    lines += trial_block(index, vdd, max_step(hertz))
+    for channel in CHANNELS:
+        for slot in range(SLOTS):
+            lines += [f"if {channel}_bit_{slot} eq 1", f"  let {channel}_high_{slot} = {channel}_level_{slot}", "end",
+                      f"if {channel}_bit_{slot} eq 0", f"  let {channel}_low_{slot} = {channel}_level_{slot}", "end"]
+    return lines
+
+
+def guarded(lines):
+    return ["if going gt 0", *(f"  {line}" for line in lines), "end"]
+
+
+def control(vdd, hertz):
+    """Both settings, each a reference search without ripple and then one with it, unrolled."""
+    names = [f"{channel}_{name}" for channel in CHANNELS for name in ("low", "high", "still")]
+    names += [f"{channel}_{name}_{slot}" for channel in CHANNELS
+              for name in ("level", "bit", "low", "high") for slot in range(SLOTS)]
+    lines = [".control", "save v(out_hi) v(out_lo)",
+             "* Every operating point of this bench goes to gmin stepping, so the plain",
+             "* Newton attempt is skipped. trtol is doubled from 7 because reltol is",
+             "* already ten times tighter than the default, and every trip point at tt",
+             "* came out the same as with 7.",
+             "option noopiter trtol=14",
+             signal_vectors()]
+    lines += [f"let {name} = 0" for name in names]
+    lines.append("let going = 1")
+
+    index = 0
+    for name, vref_text, sel_hi, sel_lo, _ in SETTINGS:
+        vref = vref_of(vref_text, vdd)
+        centres = dict(zip(CHANNELS, thresholds(vref, sel_hi, sel_lo)))
+        lines += ["", f"* ---- {name}", f"alter vvref dc = {vref!r}"]
+        for prefix, code in (("selh", sel_hi), ("sell", sel_lo)):
+            lines += [f"alter v{prefix}{bit} dc = {vdd if (code >> bit) & 1 else 0.0!r}" for bit in range(3)]
+
+        lines.append("alter vamplitude dc = 0")
+        for channel, centre in centres.items():
+            lines += [f"let {channel}_low = {centre - REFERENCE_SPAN!r}", f"let {channel}_high = {centre + REFERENCE_SPAN!r}"]
+        for count in range(reference_trials()):
+            lines += guarded(reference_block(index, count == 0, vdd))
+            index += 1
+
+        lines.append(f"alter vamplitude dc = {AMPLITUDE!r}")
+        for channel in CHANNELS:
+            lines.append(f"let {channel}_still = ({channel}_low + {channel}_high) / 2")
             for slot in range(SLOTS):
-                name = f"{channel}{slot}"
-                if name not in found:
-                    raise MeasureError(f"the ripple deck printed no {name}")
-                bit = level(found[name], vdd)
-                if bit is None:
-                    raise MeasureError(f"{name} is neither high nor low")
-                # LO is high below its threshold: turn it round so that both rise with the signal
-                bits.append(bit if channel == "hi" else 1 - bit)
-            decisions[channel] = bits
-        return decisions
+                lines += [f"let {channel}_low_{slot} = {channel}_still - {RIPPLE_SPAN!r}",
+                          f"let {channel}_high_{slot} = {channel}_still + {RIPPLE_SPAN!r}"]
+        for count in range(ripple_trials()):
+            lines += guarded(ripple_block(index, vdd, hertz))
+            index += 1
+    lines.append(".endc")
+    return "\n".join(lines) + "\n"
+
+
+def body(vdd, hertz):
+    return circuit(vdd, hertz) + control(vdd, hertz)
+
+
+# ------------------------------------------------------------ searches
+
+def decisions(outputs, vdd):
+    """Decisions of both channels from the sixteen strobed outputs, both rising with the signal."""
+    found = {}
+    for number, channel in enumerate(CHANNELS):
+        bits = []
+        for slot, value in enumerate(outputs[number * SLOTS:(number + 1) * SLOTS]):
+            bit = level(value, vdd)
+            if bit is None:
+                raise MeasureError(f"{channel} output of slot {slot} is neither high nor low ({value:g} V)")
+            bits.append(bit if channel == "hi" else 1 - bit)
+        found[channel] = bits
+    return found
 
 
 def reference(trial, centres):
@@ -195,8 +359,23 @@ def with_ripple(trial, centres):
     return {channel: [(low + high) / 2 for low, high in intervals[channel]] for channel in intervals}
 
 
-def thresholds(vref, sel_hi, sel_lo):
-    return vref * (9 + sel_hi) / 16, vref * (1 + sel_lo) / 16
+def shifts_from(text, vdd):
+    """Worst shift of each setting and channel, replayed from the printed trials."""
+    trials = [(values[:2 * SLOTS], values[2 * SLOTS:]) for values in records(text, "ripple_trial", 1 + 4 * SLOTS)]
+    recorded = Recorded(trials, TOLERANCE)
+
+    def trial(hi_levels, lo_levels):
+        return decisions(recorded.take(list(hi_levels) + list(lo_levels)), vdd)
+
+    shifts = {}
+    for name, vref_text, sel_hi, sel_lo, _ in SETTINGS:
+        centres = dict(zip(CHANNELS, thresholds(vref_of(vref_text, vdd), sel_hi, sel_lo)))
+        still = reference(trial, centres)
+        moved = with_ripple(trial, still)
+        for channel, trips in moved.items():
+            shifts[f"{name}_{channel}"] = max(abs(trip - still[channel]) for trip in trips)
+    recorded.close()
+    return shifts, len(trials)
 
 
 def main():
@@ -206,21 +385,14 @@ def main():
         phases = phases_at_edges(context.vdd, hertz, AMPLITUDE)
         if len(set(phases)) != SLOTS:
             raise MeasureError(f"the judged edges do not meet eight distinct ripple phases: {phases}")
-        worst = 0.0
-        for name, vref_text, sel_hi, sel_lo, labels in SETTINGS:
-            vref = float(eval(vref_text, {"__builtins__": {}}, {"vdd": context.vdd}))
-            th_hi, th_lo = thresholds(vref, sel_hi, sel_lo)
-            still = reference(Trial(context, vref, sel_hi, sel_lo, hertz, 0.0), {"hi": th_hi, "lo": th_lo})
-            moved = with_ripple(Trial(context, vref, sel_hi, sel_lo, hertz, AMPLITUDE), still)
-            for channel, trips in moved.items():
-                shift = max(abs(trip - still[channel]) for trip in trips)
-                print(f"shift_{name}_{channel}_mv = {shift * 1e3:.4f}")
-                worst = max(worst, shift)
+        shifts, trials = shifts_from(session(context, body(context.vdd, hertz), "ripple"), context.vdd)
     except MeasureError as error:
         print(f"ripple: {error}", file=sys.stderr)
         return 1
-    print(f"shift_mv = {worst * 1e3:.4f}")
-    print(f"ripple_runs = {context.runs}")
+    for name, shift in shifts.items():
+        print(f"shift_{name}_mv = {shift * 1e3:.4f}")
+    print(f"shift_mv = {max(shifts.values()) * 1e3:.4f}")
+    print(f"ripple_trials = {trials}")
     return 0
 
 

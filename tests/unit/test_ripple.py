@@ -13,6 +13,23 @@ def test_eight_distinct_phases(hertz):
     assert len(set(ripple.phases_at_edges(1.2, hertz, ripple.AMPLITUDE))) == ripple.SLOTS
 
 
+@pytest.mark.parametrize("hertz", [1e7, 2.5e8])
+def test_behavioural_ripple_is_the_stepped_phase_sine(hertz):
+    import math
+    cosine, sine = ripple.weight_points(hertz, math.cos), ripple.weight_points(hertz, math.sin)
+
+    def held(points, time):
+        return [value for when, value in points if when <= time][-1]
+
+    for step in range(4000):
+        time = ripple.stop_time() * (step + 0.5) / 4000
+        if min(abs(time - ripple.slot_start(slot)) for slot in range(ripple.SLOTS)) < 2e-12:
+            continue
+        wave = 2 * math.pi * hertz * time
+        built = ripple.AMPLITUDE * (held(cosine, time) * math.sin(wave) + held(sine, time) * math.cos(wave))
+        assert built == pytest.approx(ripple.ripple(time, 0.0, hertz, ripple.AMPLITUDE), abs=1e-9)
+
+
 def test_plain_sine_at_250_mhz_meets_one_phase():
     # the case the slot shift exists for: 250 MHz is five cycles a clock period
     import math
@@ -59,3 +76,99 @@ def test_shift_beyond_window_fails():
 def test_reference_outside_window_fails():
     with pytest.raises(MeasureError):
         ripple.reference(Comparator([0.7] * 8, [0.0625] * 8), {"hi": 0.5625, "lo": 0.0625})
+
+
+# ------------------------------------------------------------ one ngspice process
+
+SUPPLY = 1.2
+
+
+def printed(still, shifts, unclear=None):
+    """Trial lines as the control section prints them, for both settings in turn.
+
+    still holds the trip of each setting and channel without ripple, shifts
+    the move of each slot under ripple. unclear = (trial, position) puts a
+    mid-rail output there.
+    """
+    lines = []
+
+    def run(name, rippled):
+        def trial(hi_levels, lo_levels):
+            outputs = []
+            for channel, levels in (("hi", hi_levels), ("lo", lo_levels)):
+                for slot, signal in enumerate(levels):
+                    trip = still[name][channel] + (shifts[channel][slot] if rippled else 0.0)
+                    above = signal > trip
+                    outputs.append(SUPPLY if above == (channel == "hi") else 2e-7)
+            if unclear and unclear[0] == len(lines):
+                outputs[unclear[1]] = 0.55
+            words = [f"{value:G}" for value in list(hi_levels) + list(lo_levels) + outputs]
+            lines.append(f"ripple_trial {len(lines)} " + " ".join(words))
+            return ripple.decisions(outputs, SUPPLY)
+        return trial
+
+    try:
+        for name, vref_text, sel_hi, sel_lo, _ in ripple.SETTINGS:
+            centres = dict(zip(ripple.CHANNELS, ripple.thresholds(ripple.vref_of(vref_text, SUPPLY), sel_hi, sel_lo)))
+            found = ripple.reference(run(name, False), centres)
+            ripple.with_ripple(run(name, True), found)
+    except MeasureError:
+        pass
+    return "\n".join(lines) + "\n"
+
+
+STILL = {"mid_and_ground": {"hi": 0.5644, "lo": 0.0631}, "supply_and_mid": {"hi": 1.1457, "lo": 0.5727}}
+SHIFTS = {"hi": [0.0, 0.6e-3, -1.4e-3, 0.3e-3, 0.0, -0.2e-3, 1.1e-3, 0.0],
+          "lo": [0.2e-3, -0.9e-3, 0.0, 1.9e-3, 0.0, 0.4e-3, -0.5e-3, 0.0]}
+
+
+def test_shifts_from_printed_trials():
+    shifts, trials = ripple.shifts_from(printed(STILL, SHIFTS), SUPPLY)
+    assert trials == 2 * (ripple.reference_trials() + ripple.ripple_trials())
+    for name in STILL:
+        assert shifts[f"{name}_hi"] == pytest.approx(1.4e-3, abs=ripple.RESOLUTION)
+        assert shifts[f"{name}_lo"] == pytest.approx(1.9e-3, abs=ripple.RESOLUTION)
+
+
+def test_unclear_output_raises():
+    with pytest.raises(MeasureError):
+        ripple.shifts_from(printed(STILL, SHIFTS, unclear=(5, 11)), SUPPLY)
+
+
+def test_stopped_run_raises():
+    lines = printed(STILL, SHIFTS).splitlines()
+    with pytest.raises(MeasureError):
+        ripple.shifts_from("\n".join(lines[:-1]), SUPPLY)
+
+
+def test_unparsed_line_raises():
+    text = printed(STILL, SHIFTS).replace("ripple_trial 4 ", "ripple_trial 4 0.5 ")
+    with pytest.raises(MeasureError):
+        ripple.shifts_from(text, SUPPLY)
+
+
+def test_reference_beyond_window_in_printed_run_raises():
+    still = dict(STILL, supply_and_mid={"hi": 1.1457 + 2 * ripple.REFERENCE_SPAN, "lo": 0.5727})
+    with pytest.raises(MeasureError):
+        ripple.shifts_from(printed(still, SHIFTS), SUPPLY)
+
+
+def test_no_trials_raise():
+    with pytest.raises(MeasureError):
+        ripple.shifts_from("Note: Simulation executed from .control section\n", SUPPLY)
+
+
+def test_control_runs_as_many_transients_as_the_searches_need():
+    script = ripple.control(SUPPLY, 1e7)
+    trials = 2 * (ripple.reference_trials() + ripple.ripple_trials())
+    assert trials == len(printed(STILL, SHIFTS).splitlines())
+    assert script.count("\n  tran ") == trials
+    echoes = [line.split() for line in script.splitlines() if line.strip().startswith("echo ripple_trial")]
+    assert [int(words[2]) for words in echoes] == list(range(trials))
+    assert all(len(words) == 3 + 4 * ripple.SLOTS for words in echoes)
+
+
+def test_control_turns_lo_round():
+    script = ripple.control(SUPPLY, 1e7)
+    assert f"if lo_out_3 ge {0.7 * SUPPLY!r}\n    let lo_bit_3 = 0" in script
+    assert f"if hi_out_3 ge {0.7 * SUPPLY!r}\n    let hi_bit_3 = 1" in script
