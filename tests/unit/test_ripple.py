@@ -172,3 +172,17 @@ def test_control_turns_lo_round():
     script = ripple.control(SUPPLY, 1e7)
     assert f"if lo_out_3 ge {0.7 * SUPPLY!r}\n    let lo_bit_3 = 0" in script
     assert f"if hi_out_3 ge {0.7 * SUPPLY!r}\n    let hi_bit_3 = 1" in script
+
+
+def test_no_figure_when_the_search_fails(monkeypatch, capsys):
+    class Context:
+        vdd = SUPPLY
+
+        def parameter(self, name):
+            return 2.5e8
+
+    lines = printed(STILL, SHIFTS).splitlines()
+    monkeypatch.setattr(ripple, "Context", Context)
+    monkeypatch.setattr(ripple, "session", lambda context, body, name: "\n".join(lines[:-3]))
+    assert ripple.main() == 1
+    assert "shift" not in capsys.readouterr().out
