@@ -15,6 +15,7 @@ SLOTS          = 8
 LEAD_PERIODS   = 1
 SLOT_PERIODS   = 2
 CHANGE         = 2e-9
+RAMP           = 100e-12
 STROBE         = 15e-9
 AMPLITUDE      = 0.025
 REFERENCE_SPAN = 30e-3
@@ -64,11 +65,11 @@ def slot_phase(slot, hertz):
 
 
 def weight_points(hertz, part):
-    """PWL of cos (part = math.cos) or sin of the slot phase, stepping in 1 ps at each slot start."""
+    """PWL of cos (part = math.cos) or sin of the slot phase, changing with the signal at each slot start."""
     points = [(0.0, part(slot_phase(0, hertz)))]
     for slot in range(1, SLOTS):
         start = slot_start(slot)
-        points += [(start - 1e-12, part(slot_phase(slot - 1, hertz))), (start, part(slot_phase(slot, hertz)))]
+        points += [(start, part(slot_phase(slot - 1, hertz))), (start + RAMP, part(slot_phase(slot, hertz)))]
     return points
 
 
@@ -87,7 +88,7 @@ def level_points(levels):
     points = [(0.0, levels[0])]
     for slot in range(1, SLOTS):
         start = slot_start(slot)
-        points += [(start, levels[slot - 1]), (start + 100e-12, levels[slot])]
+        points += [(start, levels[slot - 1]), (start + RAMP, levels[slot])]
     return points
 
 

@@ -23,7 +23,7 @@ def test_behavioural_ripple_is_the_stepped_phase_sine(hertz):
 
     for step in range(4000):
         time = ripple.stop_time() * (step + 0.5) / 4000
-        if min(abs(time - ripple.slot_start(slot)) for slot in range(ripple.SLOTS)) < 2e-12:
+        if any(-2e-12 < time - ripple.slot_start(slot) < ripple.RAMP + 2e-12 for slot in range(1, ripple.SLOTS)):
             continue
         wave = 2 * math.pi * hertz * time
         built = ripple.AMPLITUDE * (held(cosine, time) * math.sin(wave) + held(sine, time) * math.cos(wave))
