@@ -36,14 +36,14 @@ VREF stays 50 mV below the supply, so that the top HI threshold lies below VDD a
 
 ## 2. Results
 
-Every figure below was made on the schematic with `signoff sim signoff/tetrel_window.toml BENCH --corner CORNER` (the `make bench` target) on this revision of the sources. Offset is the sigma of 20 fixed-seed mismatch samples at each of the eight staircase common modes, and all other figures use nominal devices. The offset at ss_cold was measured with the earlier search window of ±30 mV. The tt figure was measured with that window and again, in the CI run, with the present ±60 mV, and both runs gave 6.60 mV. No figure comes from an extracted layout or from the model yet, so rows that the specification states on the extracted core are met only on the schematic.
+Every figure below was made on the schematic with `signoff sim signoff/tetrel_window.toml BENCH --corner CORNER` (the `make bench` target) on this revision of the sources. Offset is the sigma of 20 fixed-seed mismatch samples at each of the eight staircase common modes, and all other figures use nominal devices. The offset and ripple figures come from the present searches, which run each search in one ngspice process (design notes, section 3), with the offset window of ±60 mV. No figure comes from an extracted layout or from the model yet, so rows that the specification states on the extracted core are met only on the schematic.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Status |
 |---|---|---|---|---|---|---|
 | Whole circuit, wrong decisions | 0 | 0 | 0 | 0 | top | met at every corner |
 | Staircase, wrong decisions at 50 MHz | 0 | 0 | 0 | 0 | staircase | met |
 | Decision delay at 5 mV, both rail-near common modes | 4 ns | 1.15 ns | 1.90 ns | 0.89 ns | delay | met |
-| Offset sigma, worst common mode | 8 mV | 6.60 mV | 3.71 mV | 19.4 mV | offset | met at tt, where the row is judged; open at ff_hot |
+| Offset sigma, worst common mode | 8 mV | 6.61 mV | 3.71 mV | 19.5 mV | offset | met at tt and ss_cold; missed at ff_hot |
 | Ripple shift, 50 mVpp at 10 MHz | 2 mV | 0.625 mV | 0.625 mV | 0.625 mV | ripple | met |
 | Ripple shift, 50 mVpp at 250 MHz | 2 mV | 0.625 mV | 0.375 mV | 0.875 mV | ripple | met |
 | Supply current, both channels, string and bias | 150 uA | 131.0 uA | (123.1 uA) | (140.8 uA) | top | met |
@@ -52,7 +52,7 @@ Every figure below was made on the schematic with `signoff sim signoff/tetrel_wi
 | Model trip point and delay against the transistors | 1 mV, 20 % | | | | | model not written |
 | Debounce bench, reset test and flow | | | | | | not built |
 
-The sign-off command judges the offset row on its mismatch samples at tt alone. The offset at ff_hot misses the specification's 8 mV and is listed as an open item, with its cause in the design notes, section 2.5. The supply current is specified at tt alone, so the other corners are given in parentheses for information. The open rows and the parts not built yet are listed with their reasons in `signoff/pending`, which CI prints. The staircase bench also prints the excursion of the stage-1 drains and of the threshold-side well at the evaluate edge: 35.0 mV and 1.51 mV at tt, 14.2 mV and 0.74 mV at ss_cold, and 92.2 mV and 4.13 mV at ff_hot.
+The offset row names tt, ss_cold and ff_hot, and the offset at ff_hot misses the specification's 8 mV, with its cause in the design notes, section 2.5. `signoff/pending` lists that miss as an open item of the project's own, not as a row that the sign-off command reads. The supply current is specified at tt alone, so the other corners are given in parentheses for information. The open rows and the parts not built yet are listed with their reasons in `signoff/pending`, which CI prints. The staircase bench also prints the excursion of the stage-1 drains and of the threshold-side well at the evaluate edge: 35.0 mV and 1.51 mV at tt, 14.2 mV and 0.74 mV at ss_cold, and 92.2 mV and 4.13 mV at ff_hot.
 
 ## 3. Set-up
 
@@ -91,20 +91,20 @@ Two commands cover normal use:
 
 ## 5. Bench run times
 
-The table below gives the processor time of each bench at each corner, as printed by `make bench` for the runs behind the results above (one core a ngspice run, 8 cores in all). The offset figures at tt and ss_cold were measured with a search window of ±30 mV and the one at ff_hot with the present ±60 mV, which adds one run to each search.
+The table below gives the processor time (user and system) of each bench at each corner for the runs behind the results above, with one core a ngspice run. The offset and ripple rows were measured with `time signoff sim signoff/tetrel_window.toml BENCH --corner CORNER -j 1`, after each of their searches moved into one ngspice process, and the other rows are as printed by `make bench`. The machine was shared with other work, and the same ripple run at ss_cold and 250 MHz took 230 s and 257 s at two different times.
 
 | Bench | Runs at one corner | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | staircase | 2 transients (nominal supply and 1.0 V) | 25 s | 26 s | 24 s |
 | delay | 1 transient | 6.5 s | 6.8 s | 8.5 s |
-| offset | 160 searches of 11 or 12 transients | 1,878 s | 1,620 s | 2,016 s |
-| ripple, 10 MHz | 16 transients | 577 s | 578 s | 585 s |
-| ripple, 250 MHz | 16 transients | 721 s | 630 s | 737 s |
+| offset | 160 searches, each one ngspice process of 12 transients | 818 s | 812 s | 820 s |
+| ripple, 10 MHz | one ngspice process of 16 transients | 252 s | 203 s | 225 s |
+| ripple, 250 MHz | one ngspice process of 16 transients | 251 s | 230 s | 251 s |
 | top | 1 transient with the debounce in Icarus | 192 s | 185 s | 179 s |
 | input_current | 1 transient at 105 C | 17 s | 19 s | 18 s |
 | check_latch, check_thresholds, check_preamp, check_bias, body_effect | block checks | 46 s | 45 s | 38 s |
 
-A whole `signoff run` runs the offset bench at tt alone, because its row is judged there, and none of the block checks, since no row reads them. That comes to about 6,400 s, or 107 minutes of processor time, of which the offset and ripple benches take nine tenths. `.ci/run` prints its wall time when it ends. On a clean clone with 8 cores it took 943 s, about 16 minutes, of which the sign-off run took 937 s.
+A whole `signoff run` runs the offset bench at all three corners, because its row names them, and none of the block checks, since no row reads them. That comes to about 4,570 s, or 76 minutes of processor time, of which the offset and ripple benches take 85 %. `.ci/run` prints its wall time when it ends. It was last timed before the searches ran in one process, when the offset bench ran at tt alone: on a clean clone with 8 cores it took 943 s, about 16 minutes, of which the sign-off run took 937 s.
 
 ## 6. Layout rules
 

@@ -49,3 +49,67 @@ In the third attempt each tap has a second inverter, on VREF, that drives the PM
 The offset bench at ff_hot (`signoff sim ... offset --corner ff_hot`, schematic, 20 fixed-seed mismatch samples at each of the eight common modes) gave a sigma of 11.3 mV near ground and 13.4 mV at 0.3025 V against the limit of 8 mV. Six of its 160 searches gave no figure: five trip points lay beyond the search window of ±30 mV, and one run stopped on a singular matrix. The same samples give 4.05 to 6.60 mV at tt and 2.41 to 3.71 mV at ss_cold, and sample by sample the ff_hot offsets are 2.1 to 2.7 times the tt ones. One group of mismatch terms is therefore referred to the input through a gain that falls at ff_hot.
 
 The check_preamp bench (`signoff sim ... check_preamp --corner CORNER`, schematic, nominal devices) gives that gain, from the wells to the latch inputs, as 1.68 near ground and 1.03 near the supply at tt, 2.56 and 1.67 at ss_cold, and 1.06 and 0.64 at ff_hot. The latch's own offset, from cross-coupled devices of 0.9 um2 and 1 um2 and input devices of 6.4 um2, thus reaches the input almost undivided, and multiplied by 1.6 at ff_hot near the supply. The search window was then widened to ±60 mV. The run at ff_hot with the wider window gave a sigma of 11.3 mV near ground rising to 19.4 mV at VDD - 7.5 mV, and at 0.5025 V one sample still gave no figure, because the measurement code took a singular matrix that ngspice met and passed during gmin stepping of the operating point as a failure. That warning is now read as part of the stepping when ngspice reports the stepping as completed. The first attempt was an analysis at ff_hot and 0.3025 V, made with one-off copies of the offset deck that are not kept in the project. With the mismatch of the latch's devices switched off, sample 8 moved from +20.6 mV to +0.4 mV, while the preamp's own output offset stayed the same, so the latch's mismatch dominates. With nominal devices and 10 mV in series with one gate of the latch, the trip point moved by 21 mV for an input device, 12 mV for a cross-coupled PMOS device, 10 mV for a cross-coupled NMOS device and not at all for the reset devices. At the instant of decision the preamp therefore passes only about 0.5 V/V to the latch at ff_hot. Three changes were then tried on copies of the core. Against a sigma of 13.4 mV for the 20 samples, cross-coupled devices of four times the area gave 15.9 mV, and latch input devices of twice the width gave 10.8 mV. A stage-2 load of 45 kOhm, stage-2 devices three times as wide, or both, gave no decision at the judged edges of the delay bench at ss_cold, because stage 2 no longer recovered from full opposite overdrive within a period. No change closes the gap, so the design is unchanged. The sign-off command judges the offset row on its samples at tt alone, where it is met, so the figure at ff_hot is kept as an open item of the project's own list. The next attempt needs more gain ahead of the latch without a longer recovery, for example stage-2 outputs that are equalised while the latch is in reset, so that a larger load never has to recover from a full swing.
+
+## 3. Trip-point searches
+
+The offset and ripple benches find trip points by repeated transients, and each search runs in one ngspice process. The measurement code writes a control section that runs the whole search and prints one line for each trial, with its inputs and the output levels it read. Python then replays the search from those lines through its own bisection. A figure is printed only when every trial that the search asks for was run at the same inputs (to six printed digits), every output is clearly high or low, and no trial is left over. Any ngspice error, an operating point that fell back to a transient one, or a trial line that cannot be read means no figure. The sources are changed with `alter` between transients, so the circuit is read once and the mismatch sample stays the same for every trial.
+
+### 3.1 Offset
+
+Each trial starts from its own operating point at the trial's input, so the threshold input behind 25 kOhm has settled exactly. CLK rises at 0.2 ns and again 20 ns later, and OUT is read 6 ns after the second edge. The largest time step is 1 ns, where the earlier search, with one ngspice process a trial, used 50 ps. A trial that judged the first edge alone took half the time, but it moved the trip point of sample 2 at ff_hot and 0.3025 V from -2.285 mV to -1.816 mV, because the kickback of the first decision is still settling at the second edge. The first decision therefore stays in.
+
+The table below compares the two searches on the schematic (`signoff sim signoff/tetrel_window.toml offset --corner CORNER --at cm=... --samples 2`, and `--seed 7` for the last four rows at tt). The resolution is 0.2 mV, and the last interval of the bisection is 0.117 mV wide.
+
+| Corner | Common mode (V) | Sample | Earlier search (mV) | One process (mV) |
+|---|---|---|---|---|
+| tt | 0.0025 | 1 | -0.9961 | -0.9961 |
+| tt | 0.0025 | 2 | -0.4102 | -0.4102 |
+| tt | 0.3025 | 1 | -1.1133 | -1.1133 |
+| tt | 0.3025 | 2 | -0.5273 | -0.5273 |
+| tt | 0.5025 | 1 | -1.2305 | -1.2305 |
+| tt | 0.5025 | 2 | -0.5273 | -0.5273 |
+| tt | 0.9975 | 1 | -1.4648 | -1.5820 |
+| tt | 0.9975 | 2 | -0.7617 | -0.6445 |
+| tt | VDD - 0.0075 | 1 | -1.5820 | -1.5820 |
+| tt | VDD - 0.0075 | 2 | -0.7617 | -0.7617 |
+| tt | 0.1025 | seed 7, 1 | -1.1133 | -1.1133 |
+| tt | 0.1025 | seed 7, 2 | 1.9336 | 1.9336 |
+| tt | 0.8025 | seed 7, 1 | -1.5820 | -1.5820 |
+| tt | 0.8025 | seed 7, 2 | 2.5195 | 2.5195 |
+| ss_cold | 0.3025 | 1 | -0.6445 | -0.6445 |
+| ss_cold | 0.3025 | 2 | -0.6445 | -0.6445 |
+| ss_cold | VDD - 0.0075 | 1 | -0.7617 | -0.7617 |
+| ss_cold | VDD - 0.0075 | 2 | -0.8789 | -0.8789 |
+| ff_hot | 0.3025 | 1 | -0.5273 | -0.5273 |
+| ff_hot | 0.3025 | 2 | -2.2852 | -2.2852 |
+| ff_hot | VDD - 0.0075 | 1 | -0.7617 | -0.7617 |
+| ff_hot | VDD - 0.0075 | 2 | -3.4570 | -3.4570 |
+
+Twenty of the 22 trip points are the same, and the two at 0.9975 V differ by one last interval, inside the resolution. Over these runs a search took 16 s to 23 s of processor time before and 4.9 s to 6.2 s now, with the sign-off command's own time shared out. That is above the 3 s aimed at, because every trial keeps the first decision and the reset after it, and pays for an operating point that needs gmin stepping.
+
+### 3.2 Ripple
+
+Each transient holds eight slots of two clock periods, as before, and the ripple phase steps at the start of each slot, 38 ns before the judged edge. The control section sets the signal of all eight slots with one `alter` of each signal PWL, strobes both outputs 15 ns after each judged edge, and runs both settings, each with three reference transients without ripple and then five with it. The ripple comes from a behavioural source, amplitude x (cos p sin 2πft + sin p cos 2πft), where cos p and sin p are PWL sources that change once a slot. The earlier PWL of the sine had a point every 0.25 ns at 250 MHz and every 1 ns at 10 MHz, and ngspice cuts its step to a tenth after every breakpoint. The step is now bounded by 1/16 of the ripple period at 250 MHz, and by 1 ns at 10 MHz and in the reference transients, with trtol raised from 7 to 14. The ripple phase now changes over the same 100 ps as the signal level at each slot start, where the earlier bench stepped it in 1 ps, so that the two share their breakpoints. A bound of 1/8 of the period at 250 MHz saved a seventh of the time points at ss_cold but moved five of the 32 phase trips by one step, so it was not kept.
+
+Slots of one clock period were tried as well. The bench then differs in two ways: the phase step at the slot start is smaller at 10 MHz (0.075 of a ripple period instead of 0.275), and each judged decision follows one made at another level. At tt and 10 MHz this moved the trips at phases 5 and 6 by 0.25 mV, and the shift of the LO channel on the string middle fell from 0.625 mV to 0.375 mV, so the slots stay two periods long.
+
+The table below compares the worst shift of each channel with the earlier bench at tt (schematic, nominal devices, `signoff sim signoff/tetrel_window.toml ripple --corner tt --at ripple_hz=...`).
+
+| Setting and channel | 10 MHz, earlier (mV) | 10 MHz, one process (mV) | 250 MHz, earlier (mV) | 250 MHz, one process (mV) |
+|---|---|---|---|---|
+| mid_and_ground, HI on tap 9 | 0.625 | 0.625 | 0.375 | 0.375 |
+| mid_and_ground, LO on tap 1 | 0.125 | 0.125 | 0.375 | 0.375 |
+| supply_and_mid, HI on tap 16 | 0.125 | 0.125 | 0.125 | 0.125 |
+| supply_and_mid, LO on tap 8 | 0.625 | 0.625 | 0.625 | 0.625 |
+
+At 10 MHz all 32 phase trips and the four reference trips are the same as before. At 250 MHz one phase trip moved by one step of the resolution (HI on tap 9, phase 0, from -0.125 mV to +0.125 mV against its reference), and no worst shift changed. The worst shifts at ss_cold (0.625 mV at 10 MHz, 0.375 mV at 250 MHz) and at ff_hot (0.625 mV and 0.875 mV) are also those that the earlier bench gave.
+
+The processor time of one run, one ngspice process of 16 transients, is given below. The earlier bench took 645 s at 10 MHz and 880 s at 250 MHz at tt on the same machine.
+
+| Corner | 10 MHz | 250 MHz |
+|---|---|---|
+| tt | 252 s | 251 s |
+| ss_cold | 203 s | 230 s |
+| ff_hot | 225 s | 251 s |
+
+The aim of 150 s is not met. A transient of 16 clock periods still takes about 1,850 time points at 10 MHz and 2,300 at 250 MHz, most of them at the clock edges, where both latches evaluate and reset, and every time point evaluates the 207 transistors of the threshold block as well as the 100 of the two cores.
