@@ -19,9 +19,10 @@ TOLERANCE   = 1e-6
 # ------------------------------------------------------------ trial timing
 # Each trial starts from its own operating point, so the 25 kOhm input has
 # settled exactly. CLK rises at 0.2 ns and again 20 ns later, and OUT is read
-# 6 ns after the second edge, before the latch resets. The first decision
-# stays in: its kickback is still settling at the second edge and moved one
-# ff_hot trip point by 0.47 mV, more than the resolution.
+# 6 ns after the second edge, before the latch resets, which is three times
+# the slowest decision delay at 5 mV. The first decision stays in: its
+# kickback is still settling at the second edge and moved one ff_hot trip
+# point by 0.47 mV, more than the resolution.
 EDGE     = 0.2e-9
 READ     = EDGE + 20e-9 + 6e-9
 STEP     = 0.5e-9
@@ -34,8 +35,8 @@ def control(cm, vdd):
     return f"""
 .control
 save v(out)
-* every operating point of this bench goes to gmin stepping, so the plain
-* Newton attempt is skipped
+* Every operating point of this bench goes to gmin stepping, so the plain
+* Newton attempt is skipped.
 option noopiter
 alter @vclk[pulse] = [ {clock} ]
 
