@@ -4,7 +4,7 @@
 
 import pytest
 
-from twbench.ngspice import Context, evaluate, figures
+from twbench.ngspice import Context, checked, evaluate, figures, records
 from twbench.waves import MeasureError
 
 
@@ -71,8 +71,6 @@ def test_context_needs_the_tool_environment():
 
 
 # ------------------------------------------------------------ records of one process
-
-from twbench.ngspice import checked, records  # noqa: E402
 
 
 def test_records_read_in_order():

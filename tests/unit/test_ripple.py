@@ -2,6 +2,8 @@
 # test_ripple.py   ripple phases and the parallel searches
 # ----------------------------------------------------------------------------
 
+import math
+
 import pytest
 
 from twbench import ripple
@@ -15,7 +17,6 @@ def test_eight_distinct_phases(hertz):
 
 @pytest.mark.parametrize("hertz", [1e7, 2.5e8])
 def test_behavioural_ripple_is_the_stepped_phase_sine(hertz):
-    import math
     cosine, sine = ripple.weight_points(hertz, math.cos), ripple.weight_points(hertz, math.sin)
 
     def held(points, time):
@@ -32,7 +33,6 @@ def test_behavioural_ripple_is_the_stepped_phase_sine(hertz):
 
 def test_plain_sine_at_250_mhz_meets_one_phase():
     # the case the slot shift exists for: 250 MHz is five cycles a clock period
-    import math
     phases = {round(math.sin(2 * math.pi * 2.5e8 * ripple.judged_edge(slot)), 6) for slot in range(ripple.SLOTS)}
     assert len(phases) == 1
 

@@ -4,7 +4,7 @@
 
 import pytest
 
-from twbench.search import bisect_trip
+from twbench.search import Recorded, bisect_trip
 from twbench.waves import MeasureError
 
 
@@ -35,8 +35,6 @@ def test_bad_range_fails():
 
 
 # ------------------------------------------------------------ recorded trials
-
-from twbench.search import Recorded  # noqa: E402
 
 
 def recorded_run(trip, low=-25e-3, high=25e-3, resolution=0.05e-3):
