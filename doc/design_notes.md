@@ -117,3 +117,67 @@ Every row of the specification that these benches carry is met at every crossing
 | ff_res_wcs | 0.128 | 0.266 | 3.21 | 3.31 | 14.0 | 1.49 |
 
 Nothing failed. Two figures are the weakest of the table. The stage-1 source-drain voltage at ff_res_wcs (0.128 V, wells at 0 V) is the least of all runs, because wcs resistors raise the drains while fast devices lower the common source, so the pair is closest to triode there, but its gain from the wells is still 3.2 to the latch. The tap error at 105 C with fast devices (2.8 mV to 3.3 mV, against 0.2 mV to 0.5 mV elsewhere; 2.75 mV in the check_thresholds bench at ff_hot itself) is largest at tap 8, the top of the LO selector. It comes with a leakage of the selectors from VDD of 205 nA in that bench (3.6 nA at ss_cold at 105 C), which points to subthreshold leakage of the off transmission gates, but its path was not traced. No row of the specification bounds the tap error, and the datasheet will state it.
+
+## 5. Trip-point searches
+
+The offset and ripple benches find trip points by repeated transients, and each search runs in one ngspice process. The measurement code writes a control section that runs the whole search and prints one line for each trial, with its inputs and the output levels it read. Python then replays the search from those lines through its own bisection. A figure is printed only when every trial that the search asks for was run at the same inputs (to six printed digits), every output is clearly high or low, and no trial is left over. Any ngspice error, an operating point that fell back to a transient one, or a trial line that cannot be read means no figure. The sources are changed with `alter` between transients, so the circuit is read once and the mismatch sample stays the same for every trial.
+
+### 5.1 Offset
+
+Each trial starts from its own operating point at the trial's input, so the threshold input behind 25 kOhm has settled exactly. CLK rises at 0.2 ns and again 20 ns later, and OUT is read 6 ns after the second edge. The largest time step is 1 ns, where the earlier search, with one ngspice process a trial, used 50 ps. A trial that judged the first edge alone took half the time, but it moved the trip point of sample 2 at ff_hot and 0.3025 V from -2.285 mV to -1.816 mV, because the kickback of the first decision is still settling at the second edge. The first decision therefore stays in.
+
+The table below compares the two searches on the schematic of the first build, with its thin-oxide pair (`signoff sim signoff/tetrel_window.toml offset --corner CORNER --at cm=... --samples 2`, and `--seed 7` for the last four rows at tt). The resolution is 0.2 mV, and the last interval of the bisection is 0.117 mV wide.
+
+| Corner | Common mode (V) | Sample | Earlier search (mV) | One process (mV) |
+|---|---|---|---|---|
+| tt | 0.0025 | 1 | -0.9961 | -0.9961 |
+| tt | 0.0025 | 2 | -0.4102 | -0.4102 |
+| tt | 0.3025 | 1 | -1.1133 | -1.1133 |
+| tt | 0.3025 | 2 | -0.5273 | -0.5273 |
+| tt | 0.5025 | 1 | -1.2305 | -1.2305 |
+| tt | 0.5025 | 2 | -0.5273 | -0.5273 |
+| tt | 0.9975 | 1 | -1.4648 | -1.5820 |
+| tt | 0.9975 | 2 | -0.7617 | -0.6445 |
+| tt | VDD - 0.0075 | 1 | -1.5820 | -1.5820 |
+| tt | VDD - 0.0075 | 2 | -0.7617 | -0.7617 |
+| tt | 0.1025 | seed 7, 1 | -1.1133 | -1.1133 |
+| tt | 0.1025 | seed 7, 2 | 1.9336 | 1.9336 |
+| tt | 0.8025 | seed 7, 1 | -1.5820 | -1.5820 |
+| tt | 0.8025 | seed 7, 2 | 2.5195 | 2.5195 |
+| ss_cold | 0.3025 | 1 | -0.6445 | -0.6445 |
+| ss_cold | 0.3025 | 2 | -0.6445 | -0.6445 |
+| ss_cold | VDD - 0.0075 | 1 | -0.7617 | -0.7617 |
+| ss_cold | VDD - 0.0075 | 2 | -0.8789 | -0.8789 |
+| ff_hot | 0.3025 | 1 | -0.5273 | -0.5273 |
+| ff_hot | 0.3025 | 2 | -2.2852 | -2.2852 |
+| ff_hot | VDD - 0.0075 | 1 | -0.7617 | -0.7617 |
+| ff_hot | VDD - 0.0075 | 2 | -3.4570 | -3.4570 |
+
+Twenty of the 22 trip points are the same, and the two at 0.9975 V differ by one last interval, inside the resolution. Over these runs a search took 16 s to 23 s of processor time before and 4.9 s to 6.2 s now, with the sign-off command's own time shared out. That is above the 3 s aimed at, because every trial keeps the first decision and the reset after it, and pays for an operating point that needs gmin stepping.
+
+### 5.2 Ripple
+
+Each transient holds eight slots of two clock periods, as before, and the ripple phase steps at the start of each slot, 38 ns before the judged edge. The control section sets the signal of all eight slots with one `alter` of each signal PWL, strobes both outputs 15 ns after each judged edge, and runs both settings, each with three reference transients without ripple and then five with it. The ripple comes from a behavioural source, amplitude x (cos p sin 2πft + sin p cos 2πft), where cos p and sin p are PWL sources that change once a slot. The earlier PWL of the sine had a point every 0.25 ns at 250 MHz and every 1 ns at 10 MHz, and ngspice cuts its step to a tenth after every breakpoint. The step is now bounded by 1/16 of the ripple period at 250 MHz, and by 1 ns at 10 MHz and in the reference transients, with trtol raised from 7 to 14. The ripple phase now changes over the same 100 ps as the signal level at each slot start, where the earlier bench stepped it in 1 ps, so that the two share their breakpoints. A bound of 1/8 of the period at 250 MHz saved a seventh of the time points at ss_cold but moved five of the 32 phase trips by one step, so it was not kept.
+
+Slots of one clock period were tried as well. The bench then differs in two ways: the phase step at the slot start is smaller at 10 MHz (0.075 of a ripple period instead of 0.275), and each judged decision follows one made at another level. At tt and 10 MHz this moved the trips at phases 5 and 6 by 0.25 mV, and the shift of the LO channel on the string middle fell from 0.625 mV to 0.375 mV, so the slots stay two periods long.
+
+The table below compares the worst shift of each channel with the earlier bench at tt (schematic of the first build, nominal devices, `signoff sim signoff/tetrel_window.toml ripple --corner tt --at ripple_hz=...`).
+
+| Setting and channel | 10 MHz, earlier (mV) | 10 MHz, one process (mV) | 250 MHz, earlier (mV) | 250 MHz, one process (mV) |
+|---|---|---|---|---|
+| mid_and_ground, HI on tap 9 | 0.625 | 0.625 | 0.375 | 0.375 |
+| mid_and_ground, LO on tap 1 | 0.125 | 0.125 | 0.375 | 0.375 |
+| supply_and_mid, HI on tap 16 | 0.125 | 0.125 | 0.125 | 0.125 |
+| supply_and_mid, LO on tap 8 | 0.625 | 0.625 | 0.625 | 0.625 |
+
+At 10 MHz all 32 phase trips and the four reference trips are the same as before. At 250 MHz one phase trip moved by one step of the resolution (HI on tap 9, phase 0, from -0.125 mV to +0.125 mV against its reference), and no worst shift changed. The worst shifts at ss_cold (0.625 mV at 10 MHz, 0.375 mV at 250 MHz) and at ff_hot (0.625 mV and 0.875 mV) are also those that the earlier bench gave.
+
+The processor time of one run, one ngspice process of 16 transients, is given below. The earlier bench took 645 s at 10 MHz and 880 s at 250 MHz at tt on the same machine.
+
+| Corner | 10 MHz | 250 MHz |
+|---|---|---|
+| tt | 252 s | 251 s |
+| ss_cold | 203 s | 230 s |
+| ff_hot | 225 s | 251 s |
+
+The aim of 150 s is not met. A transient of 16 clock periods still takes about 1,850 time points at 10 MHz and 2,300 at 250 MHz, most of them at the clock edges, where both latches evaluate and reset, and every time point evaluates the 207 transistors of the threshold block as well as the 100 of the two cores.
