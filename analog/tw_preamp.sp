@@ -19,15 +19,15 @@ XBIAS   IBN  IBN  VDD  VDD  sg13_lv_pmos w=2u   l=1u   ng=1
 * gate held to VDD, with the tails' own Cgs, against supply ripple
 XCAP    VDD  IBN  VDD  VDD  sg13_lv_pmos w=3u   l=3u   ng=1
 
-* stage-1 tail, 8 units = 20 uA
-XT1     CS1  IBN  VDD  VDD  sg13_lv_pmos w=16u  l=1u   ng=8
+* stage-1 tail, 6 units = 15 uA
+XT1     CS1  IBN  VDD  VDD  sg13_lv_pmos w=12u  l=1u   ng=6
 
 * stage-2 tail, 8 units = 20 uA
 XT2     CS2  IBN  VDD  VDD  sg13_lv_pmos w=16u  l=1u   ng=8
 
 * ------------------------------------------------------------ stage 1
 * Thick-oxide pair, gates at VSS and wells as inputs. Its body effect is
-* three times that of the thin-oxide device (gm/gmb 1.5 to 2.5), which
+* three times that of the thin-oxide device (gm/gmb 1.6 to 2.7), which
 * sets the gain from the wells. Each side is two 50 um2 units in wells of
 * their own (ABBA). The card takes fingers of 10 um at most.
 XM1A    D1   VSS  CS1  INP  sg13_hv_pmos w=50u  l=0.5u ng=5
@@ -35,10 +35,11 @@ XM2A    D2   VSS  CS1  INN  sg13_hv_pmos w=50u  l=0.5u ng=5
 XM2B    D2   VSS  CS1  INN  sg13_hv_pmos w=50u  l=0.5u ng=5
 XM1B    D1   VSS  CS1  INP  sg13_hv_pmos w=50u  l=0.5u ng=5
 
-* loads 16 kOhm: drains at 0.16 V, at most 0.18 V at ff with wcs
-* resistors, where the pair is still saturated with its wells at 0 V
-XR1     D1   VSS  VSS  rppd w=1u l=60u b=0
-XR2     D2   VSS  VSS  rppd w=1u l=60u b=0
+* loads 21 kOhm at 7.5 uA a side: drains at 0.16 V, at most 0.18 V at ff
+* with wcs resistors, where the pair is still saturated with its wells
+* at 0 V. The stage-1 tail is 15 uA to keep the supply current in budget.
+XR1     D1   VSS  VSS  rppd w=1u l=80u b=0
+XR2     D2   VSS  VSS  rppd w=1u l=80u b=0
 
 * drain clamps
 * A side that carries the whole tail rises to about 0.38 V with wcs

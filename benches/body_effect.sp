@@ -4,10 +4,10 @@
 * ----------------------------------------------------------------------------
 
 * ------------------------------------------------------------ one side
-* two thick-oxide 25 um2 units at 10 uA, gate at 0 V, drain held at 0.15 V
+* two thick-oxide 25 um2 units at 7.5 uA, gate at 0 V, drain held at 0.15 V
 XUA     D 0 S W sg13_hv_pmos w=50u l=0.5u ng=5
 XUB     D 0 S W sg13_hv_pmos w=50u l=0.5u ng=5
-ITAIL   0 S 10u
+ITAIL   0 S 7.5u
 VDRAIN  D 0 0.15
 VWELL   W 0 0
 VSUPPLY VDD 0 {vdd}
@@ -23,7 +23,7 @@ op
 let gm = 2 * @n.xua.nsg13_hv_pmos[gm]
 let gmb = 2 * @n.xua.nsg13_hv_pmos[gmb]
 let ratio = gm / gmb
-let gm_over_i = gm / 10u
+let gm_over_i = gm / 7.5u
 let source = v(s)
 echo "gm_gmb_well_ground = $&ratio"
 echo "gm_i_well_ground = $&gm_over_i"
@@ -34,7 +34,7 @@ op
 let gm = 2 * @n.xua.nsg13_hv_pmos[gm]
 let gmb = 2 * @n.xua.nsg13_hv_pmos[gmb]
 let ratio = gm / gmb
-let gm_over_i = gm / 10u
+let gm_over_i = gm / 7.5u
 let source = v(s)
 echo "gm_gmb_well_mid = $&ratio"
 echo "gm_i_well_mid = $&gm_over_i"
@@ -45,7 +45,7 @@ op
 let gm = 2 * @n.xua.nsg13_hv_pmos[gm]
 let gmb = 2 * @n.xua.nsg13_hv_pmos[gmb]
 let ratio = gm / gmb
-let gm_over_i = gm / 10u
+let gm_over_i = gm / 7.5u
 let source = v(s)
 echo "gm_gmb_well_supply = $&ratio"
 echo "gm_i_well_supply = $&gm_over_i"

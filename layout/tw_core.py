@@ -617,7 +617,7 @@ DUMMY = "VDD VDD"
 ROW_A = [
     # name      kind    w       l       ng  strips                                  gate
     ("T1",     "ntap", "2.0",  "0.8",  0,  "VDD",                                  None),
-    ("XT1",    "pmos", "16u",  "1u",   8,  "VDD CS1 VDD CS1 VDD CS1 VDD CS1 VDD",  "IBN"),
+    ("XT1",    "pmos", "12u",  "1u",   6,  "VDD CS1 VDD CS1 VDD CS1 VDD",          "IBN"),
     ("XBIAS",  "pmos", "2u",   "1u",   1,  "VDD IBN",                              "IBN"),
     ("XCAP",   "pmos", "3u",   "3u",   1,  "VDD VDD",                              "IBN"),
     ("XT2",    "pmos", "16u",  "1u",   8,  "VDD CS2 VDD CS2 VDD CS2 VDD CS2 VDD",  "IBN"),
@@ -894,8 +894,8 @@ for gate in g_gates:
 
 BAND = CH0.top + 2.77
 quad_down, quad_up, oxide, unit_wells = quad(LEFT + 2.37, BAND)
-r1_pins, r1_box = load(oxide.right + 0.8, CH0.top + 0.9, "1u", "15u", 4, "2u", "D1 VSS")
-r2_pins, r2_box = load(r1_box.right + 0.8, CH0.top + 0.9, "1u", "15u", 4, "2u", "D2 VSS")
+r1_pins, r1_box = load(oxide.right + 0.8, CH0.top + 0.9, "1u", "20u", 4, "2u", "D1 VSS")
+r2_pins, r2_box = load(r1_box.right + 0.8, CH0.top + 0.9, "1u", "20u", 4, "2u", "D2 VSS")
 r3_pins, r3_box = load(r2_box.right + 0.8, CH0.top + 0.9, "0.5u", "12.5u", 6, "1.5u", "AMPN VSS")
 r4_pins, r4_box = load(r3_box.right + 0.8, CH0.top + 0.9, "0.5u", "12.5u", 6, "1.5u", "VSS AMPP")
 CHT.place(max(oxide.top, r1_box.top) + 0.3)
