@@ -72,6 +72,16 @@ The top bench at tt (schematic) of the first build gave HI and LO right from the
 
 With the thick-oxide core the top bench took 296 CPU s at tt and 333 CPU s at ss_cold (`make bench BENCH=top`, schematic), over the 300 s that one run of a bench may take. The step limit was raised from 0.1 ns to 1 ns and the relative tolerance of that deck alone from 1e-4 to 5e-4. The run at ss_cold then took 157 CPU s, the decisions were unchanged, and the supply current moved by 0.1 % at most (144.03 uA against 143.89 uA at ff_hot).
 
+### 2.9 Coupling in the first drawing of the core
+
+The first drawing passed DRC and LVS, but the core bench on its extraction (`signoff sim signoff/tw_core.toml core --corner ff_hot`) got two of its eight decisions wrong, the -5 mV ones at 0.6 V and just under the supply. The schematic got all of them right. A decision that followed a +5 mV one needed 5 mV to 8 mV the other way, so the drawing added offset that depended on the previous decision. The extraction showed the stage-1 drains, which sit behind 16 kOhm, coupled to switching nets (4.0 fF from the latch node FN to D2 and 2.4 fF to D1, 2.2 fF from FP to D1, and about 1 fF from nets of the SR stage), and the latch inputs unequal (AMPP 15.3 fF, AMPN 20.7 fF, with 6.7 fF from AMPP to D2). Every coupling from a switching net into a stage-1 drain brings the latch's kick into stage 1, unequally. The core was redrawn with the stage-1 drains and the stage-2 outputs in tracks of their own between VSS shields, every pair on neighbouring tracks of equal length, and the latch and its reset devices in mirror-image blocks. The stage-1 drains now couple at most 0.04 fF to any switching net, and the members of each pair match within 0.25 fF in their coupling to every third net. The core bench then got every decision right at tt, ss_cold and ff_hot, and the decision after a +5 mV one turned at +0.5 mV to +1.0 mV, close to the static offset of 0.64 mV to 0.76 mV that the offset bench gives at ff_hot with nominal devices.
+
+With the junctions of the input wells added to the extraction (27.35 fF a well, README section 7) and the INP and INN tracks side by side (7.8 fF between them), the delay bench made no decision at the supply-side judged edges at every corner. INP swings from rail to rail through 2 kOhm while INN sits behind 25 kOhm, so the coupling between them kicks the threshold. A VSS track now runs between them, and 0.08 fF remains.
+
+### 2.10 Supply current of the extracted core
+
+With every bench on the extracted core, the top bench gave a supply current of 149.5 uA at tt (`signoff sim signoff/tetrel_window.toml top --corner tt`), against 132.6 uA on the schematic and a limit of 150 uA. The wiring of the drawn latch and SR stage adds about 8 uA a channel of switching current at 50 MHz. The stage-1 tail was cut from eight units to six (20 uA to 15 uA) and its loads lengthened from 60 um to 80 um, so that the drains stay at 0.16 V and the gain from the wells stays the same. The figures after that change are in the README.
+
 ## 3. Offset and wake-up of the second build
 
 The offset bench (`signoff sim signoff/tetrel_window.toml offset --corner CORNER --samples 20`, schematic with the estimated wire loads, before the core was drawn) gives the sigma of 20 fixed-seed samples at each common mode below. Every search gave a figure.
