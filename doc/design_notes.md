@@ -2,21 +2,21 @@
 
 ## 1. Body effect of the input device
 
-Each side of the stage-1 pair is two thick-oxide sg13_hv_pmos units (w = 50 um, l = 0.5 um, 5 fingers) at 10 uA, gate at 0 V and drain at 0.15 V. The operating point below comes from the body_effect bench (`make bench BENCH=body_effect CORNER=...`, schematic, nominal devices). The source voltage is the common-source node of stage 1.
+Each side of the stage-1 pair is two thick-oxide sg13_hv_pmos units (w = 50 um, l = 0.5 um, 5 fingers) at 7.5 uA, gate at 0 V and drain at 0.15 V. The operating point below comes from the body_effect bench (`make bench BENCH=body_effect CORNER=...`, schematic, nominal devices). The source voltage is the common-source node of stage 1.
 
 | Corner | Well (V) | gm/gmb | gm/I (1/V) | Source (V) |
 |---|---|---|---|---|
-| tt, 1.20 V, 27 C | 0 | 1.62 | 18.1 | 0.397 |
-| tt | 0.6 | 2.13 | 19.3 | 0.605 |
-| tt | 1.20 | 2.54 | 19.9 | 0.784 |
-| ss_cold, 1.08 V, -40 C | 0 | 1.63 | 21.5 | 0.488 |
-| ss_cold | 0.6 | 2.11 | 22.6 | 0.696 |
-| ss_cold | 1.08 | 2.42 | 23.1 | 0.843 |
-| ff_hot, 1.32 V, 105 C | 0 | 1.58 | 14.9 | 0.289 |
-| ff_hot | 0.6 | 2.14 | 16.3 | 0.496 |
-| ff_hot | 1.32 | 2.66 | 17.0 | 0.707 |
+| tt, 1.20 V, 27 C | 0 | 1.62 | 19.1 | 0.388 |
+| tt | 0.6 | 2.13 | 20.4 | 0.595 |
+| tt | 1.20 | 2.54 | 21.1 | 0.774 |
+| ss_cold, 1.08 V, -40 C | 0 | 1.64 | 22.8 | 0.480 |
+| ss_cold | 0.6 | 2.11 | 24.1 | 0.688 |
+| ss_cold | 1.08 | 2.43 | 24.7 | 0.834 |
+| ff_hot, 1.32 V, 105 C | 0 | 1.59 | 15.6 | 0.278 |
+| ff_hot | 0.6 | 2.14 | 17.1 | 0.485 |
+| ff_hot | 1.32 | 2.66 | 17.9 | 0.695 |
 
-The thin-oxide sg13_lv_pmos of the first build (two units of w = 25 um, l = 1 um a side, drain at 0.1 V, the same bench in its earlier revision) gave gm/gmb of 3.9 to 4.5 with the well at 0 V and 6.9 to 7.1 with the well at the supply, so the thick-oxide device has about three times its body effect. The lowest common source (0.289 V at ff_hot with the well at 0 V) leaves 0.14 V across a pair device whose drain sits at 0.15 V. The highest (0.843 V at ss_cold with the well at 1.08 V) leaves 0.24 V for the tail.
+The thin-oxide sg13_lv_pmos of the first build (two units of w = 25 um, l = 1 um a side at 10 uA, drain at 0.1 V, the same bench in its earlier revision) gave gm/gmb of 3.9 to 4.5 with the well at 0 V and 6.9 to 7.1 with the well at the supply, so the thick-oxide device has about three times its body effect. The lowest common source (0.278 V at ff_hot with the well at 0 V) leaves 0.14 V across a pair device whose drain sits at 0.14 V. The highest (0.834 V at ss_cold with the well at 1.08 V) leaves 0.25 V for the tail.
 
 ## 2. Design failures
 
@@ -80,7 +80,7 @@ With the junctions of the input wells added to the extraction (27.35 fF a well, 
 
 ### 2.10 Supply current of the extracted core
 
-With every bench on the extracted core, the top bench gave a supply current of 149.5 uA at tt (`signoff sim signoff/tetrel_window.toml top --corner tt`), against 132.6 uA on the schematic and a limit of 150 uA. The wiring of the drawn latch and SR stage adds about 8 uA a channel of switching current at 50 MHz. The stage-1 tail was cut from eight units to six (20 uA to 15 uA) and its loads lengthened from 60 um to 80 um, so that the drains stay at 0.16 V and the gain from the wells stays the same. The figures after that change are in the README.
+With every bench on the extracted core, the top bench gave a supply current of 149.5 uA at tt (`signoff sim signoff/tetrel_window.toml top --corner tt`), against 132.6 uA on the schematic and a limit of 150 uA. The wiring of the drawn latch and SR stage adds about 8 uA a channel of switching current at 50 MHz. The stage-1 tail was cut from eight units to six (20 uA to 15 uA) and its loads lengthened from 60 um to 80 um, so that the drains stay at 0.16 V and the gain from the wells stays about the same. The check_preamp bench then gave a gain to the latch of 7.58 near ground and 5.28 near VDD at tt, 12.2 and 8.54 at ss_cold, and 3.69 and 2.68 at ff_hot, against 7.23, 4.99, 11.5, 8.00, 3.70 and 2.64 before, and the full-overdrive drain at ff_hot fell from 0.24 V to 0.23 V. The supply current became 138.8 uA at tt. The other figures after that change are in the README.
 
 ## 3. Offset and wake-up of the second build
 
