@@ -33,7 +33,7 @@ def printed(trip, levels=None):
 def test_known_trip_both_signs(trip):
     found, trials = offset.trip_from(printed(trip), SUPPLY)
     assert found == pytest.approx(trip, abs=offset.RESOLUTION)
-    assert trials == 12
+    assert trials == 10
 
 
 def test_trip_beyond_the_window_raises():

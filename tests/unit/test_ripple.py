@@ -60,8 +60,8 @@ def test_reference_search_finds_known_trip():
 
 
 def test_ripple_search_per_phase_both_signs():
-    hi = [0.5625 + shift for shift in (0.0, 1e-3, -2.5e-3, 0.3e-3, 0.0, -1e-3, 2.5e-3, 0.0)]
-    lo = [0.0625 - shift for shift in (0.0, 1e-3, -2.5e-3, 0.3e-3, 0.0, -1e-3, 2.5e-3, 0.0)]
+    hi = [0.5625 + shift for shift in (0.0, 1e-3, -1.6e-3, 0.3e-3, 0.0, -1e-3, 1.6e-3, 0.0)]
+    lo = [0.0625 - shift for shift in (0.0, 1e-3, -1.6e-3, 0.3e-3, 0.0, -1e-3, 1.6e-3, 0.0)]
     found = ripple.with_ripple(Comparator(hi, lo), {"hi": 0.5625, "lo": 0.0625})
     for got, want in zip(found["hi"] + found["lo"], hi + lo):
         assert got == pytest.approx(want, abs=ripple.RESOLUTION)
@@ -119,7 +119,7 @@ def printed(still, shifts, unclear=None):
 
 STILL = {"mid_and_ground": {"hi": 0.5644, "lo": 0.0631}, "supply_and_mid": {"hi": 1.1457, "lo": 0.5727}}
 SHIFTS = {"hi": [0.0, 0.6e-3, -1.4e-3, 0.3e-3, 0.0, -0.2e-3, 1.1e-3, 0.0],
-          "lo": [0.2e-3, -0.9e-3, 0.0, 1.9e-3, 0.0, 0.4e-3, -0.5e-3, 0.0]}
+          "lo": [0.2e-3, -0.9e-3, 0.0, 1.6e-3, 0.0, 0.4e-3, -0.5e-3, 0.0]}
 
 
 def test_shifts_from_printed_trials():
@@ -127,7 +127,7 @@ def test_shifts_from_printed_trials():
     assert trials == 2 * (ripple.reference_trials() + ripple.ripple_trials())
     for name in STILL:
         assert shifts[f"{name}_hi"] == pytest.approx(1.4e-3, abs=ripple.RESOLUTION)
-        assert shifts[f"{name}_lo"] == pytest.approx(1.9e-3, abs=ripple.RESOLUTION)
+        assert shifts[f"{name}_lo"] == pytest.approx(1.6e-3, abs=ripple.RESOLUTION)
 
 
 def test_unclear_output_raises():
