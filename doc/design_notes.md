@@ -94,6 +94,16 @@ The offset bench (`signoff sim signoff/tetrel_window.toml offset --corner CORNER
 
 The worst figure, 4.17 mV at ff_hot, is about half the specification's 8 mV, so the row holds even if the true sigma lies 16 % above the figure of 20 samples. Each corner took about 3,300 CPU s with the search of that revision, one ngspice process a trial.
 
+On the extracted core (Magic's capacitance with the input-well junctions, README section 7) and with the stage-1 tail at 15 uA, the same bench gives the figures below (`signoff sim signoff/tetrel_window.toml offset --corner CORNER --samples 20`, the search with its ±60 mV window and trials at a relative tolerance of 1e-4). Every search gave a figure.
+
+| Common mode (V) | 0.0025 | 0.1025 | 0.2025 | 0.3025 | 0.5025 | 0.8025 | 0.9975 | VDD - 0.0075 |
+|---|---|---|---|---|---|---|---|---|
+| tt (mV) | 1.29 | 1.35 | 1.43 | 1.49 | 1.62 | 1.80 | 1.93 | 2.03 |
+| ss_cold (mV) | 1.15 | 1.21 | 1.29 | 1.35 | 1.45 | 1.63 | 1.73 | 1.79 |
+| ff_hot (mV) | 2.38 | 2.39 | 2.45 | 2.55 | 2.72 | 2.95 | 3.12 | 3.36 |
+
+The extracted core gives less offset than the schematic of the first table. The two differ in the stage-1 tail and in the wire loads, and the share of each was not separated. Each corner took about 1,600 CPU s on a machine that ran other simulations at the same time, so the search was shortened (section 5.1).
+
 The top bench (`signoff sim ... top --corner CORNER`, schematic) counts the wake-up from the fall of PD with the input dark. The first decision after the release is number 1, and the debounce counts from number 11.
 
 | Corner | HI and LO right from | Tail mirror gates settled from | Wake-up | Margin |
@@ -165,6 +175,8 @@ The table below compares the two searches on the schematic of the first build, w
 
 Twenty of the 22 trip points are the same, and the two at 0.9975 V differ by one last interval, inside the resolution. Over these runs a search took 16 s to 23 s of processor time before and 4.9 s to 6.2 s now, with the sign-off command's own time shared out. That is above the 3 s aimed at, because every trial keeps the first decision and the reset after it, and pays for an operating point that needs gmin stepping.
 
+On the extracted core a search took about 10 CPU s (1,600 s a corner, on a machine running other simulations), so the search was shortened in two ways. The window was narrowed from ±60 mV to ±20 mV, six times the worst sigma of section 3 (3.36 mV at ff_hot), which takes ten trials instead of twelve, and a trip outside it still ends the search with no figure. The trials run at a relative tolerance of 3e-4 instead of 1e-4. In 20 searches on the extracted core (`signoff sim ... offset --corner CORNER --at cm=0.3025,vdd-0.0075 --samples 5` at tt and ff_hot) no trip moved by more than 0.1 mV against the earlier search, inside the 0.2 mV resolution, and the processor time fell from 102 s to 64 s for the ten searches of each corner. A tolerance of 1e-3 moved a trip by more than the resolution in a single search and was not taken.
+
 ### 5.2 Ripple
 
 Each transient holds eight slots of two clock periods, as before, and the ripple phase steps at the start of each slot, 38 ns before the judged edge. The control section sets the signal of all eight slots with one `alter` of each signal PWL, strobes both outputs 15 ns after each judged edge, and runs both settings, each with three reference transients without ripple and then five with it. The ripple comes from a behavioural source, amplitude x (cos p sin 2πft + sin p cos 2πft), where cos p and sin p are PWL sources that change once a slot. The earlier PWL of the sine had a point every 0.25 ns at 250 MHz and every 1 ns at 10 MHz, and ngspice cuts its step to a tenth after every breakpoint. The step is now bounded by 1/16 of the ripple period at 250 MHz, and by 1 ns at 10 MHz and in the reference transients, with trtol raised from 7 to 14. The ripple phase now changes over the same 100 ps as the signal level at each slot start, where the earlier bench stepped it in 1 ps, so that the two share their breakpoints. A bound of 1/8 of the period at 250 MHz saved a seventh of the time points at ss_cold but moved five of the 32 phase trips by one step, so it was not kept.
@@ -191,3 +203,5 @@ The processor time of one run, one ngspice process of 16 transients, is given be
 | ff_hot | 225 s | 251 s |
 
 The aim of 150 s is not met. A transient of 16 clock periods still takes about 1,850 time points at 10 MHz and 2,300 at 250 MHz, most of them at the clock edges, where both latches evaluate and reset, and every time point evaluates the 207 transistors of the threshold block as well as the 100 of the two cores.
+
+On the extracted core one run took up to 453 CPU s (ss_cold, two runs at once on a machine running other simulations), over the 300 s that a run may take. The reference window was narrowed from ±30 mV to ±7.5 mV and the ripple window from ±4 mV to ±2 mV, so that each setting needs two reference transients and four with ripple, twelve in all instead of sixteen. The trip without ripple lies within 4 mV of its tap at every corner and crossing (tap error and nominal offset together), and a shift beyond 1.75 mV ends the run with no figure, where the limit is 2 mV. At tt the worst shift of every channel at both frequencies was the same as with sixteen transients. Twelve transients still took 297 CPU s at ff_hot and 250 MHz on an otherwise idle machine, and a step limit of a twelfth of the ripple period instead of a sixteenth saved nothing (302 s at tt). The trials now run at a relative tolerance of 3e-4 with trtol at 7, where they ran at 1e-4 with trtol at 14, and the run at tt and 250 MHz then took 246 CPU s. In four runs (tt and ff_hot, both frequencies) against the tolerance of 1e-4, one phase trip at tt and 250 MHz and the reference trip of the LO channel on tap 8 at ff_hot moved by one step of the resolution, and no worst shift changed. A tolerance of 3e-4 with trtol at 14 stopped on a time step too small at tt and 10 MHz. Slots of one clock period would halve the time, but they lowered the worst shift of the LO channel on tap 8 at tt and 10 MHz from 0.625 mV to 0.375 mV, so the slots stay two periods long.
