@@ -40,10 +40,6 @@ save v(out)
 * Every operating point of this bench goes to gmin stepping, so the plain
 * Newton attempt is skipped.
 option noopiter
-
-* A relative tolerance of 3e-4 moved no trip by more than 0.1 mV in 20
-* searches against 1e-4, and saves a third of the time.
-option reltol=3e-4
 alter @vclk[pulse] = [ {clock} ]
 
 let lower = {LOW!r}

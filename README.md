@@ -73,9 +73,9 @@ Two commands cover normal use:
 | Command | What it does |
 |---|---|
 | `make tt` | runs the whole circuit (both channels, thresholds, bias and the debounce) at the typical corner and prints its wrong decisions and supply current |
-| `make check` | the tests: unit tests of the measurement code, `signoff run` on every configuration in `signoff/`, and the list of open items |
+| `make check` | the tests: unit tests of the measurement code, the project's own layout rules on the core, `signoff run` on every configuration in `signoff/`, and the list of open items |
 
-`make bench BENCH=delay CORNER=ss_cold` runs one bench at one corner while designing. `.ci/run` installs what is missing, checks that every tool is present, and runs `make check`.
+`make bench BENCH=delay CORNER=ss_cold` runs one bench at one corner while designing. `make crossings` runs the block benches once at the crossings of the ranges, outside CI (design notes, section 4). `.ci/run` installs what is missing, checks that every tool is present, runs `make check`, and prints its wall and processor time.
 
 ## 4. Layout of the project
 
@@ -89,7 +89,8 @@ Two commands cover normal use:
 | `python/twlayout/` | the project's own measurement of layout rules on the GDS, and the input-well junctions added to the extracted core |
 | `signoff/` | the sign-off configuration, the locked limits and the list of open items (`signoff/pending`) |
 | `tests/unit/` | tests of the measurement code |
-| `tests/cases/` | the planted layout fault |
+| `tests/cases/` | the planted faults of the core, as patches |
+| `crossings/` | the configuration of the once-only runs at the crossings of the ranges |
 | `doc/` | design notes and the design review |
 
 ## 5. Bench run times

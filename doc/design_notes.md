@@ -175,7 +175,7 @@ The table below compares the two searches on the schematic of the first build, w
 
 Twenty of the 22 trip points are the same, and the two at 0.9975 V differ by one last interval, inside the resolution. Over these runs a search took 16 s to 23 s of processor time before and 4.9 s to 6.2 s now, with the sign-off command's own time shared out. That is above the 3 s aimed at, because every trial keeps the first decision and the reset after it, and pays for an operating point that needs gmin stepping.
 
-On the extracted core a search took about 10 CPU s (1,600 s a corner, on a machine running other simulations), so the search was shortened in two ways. The window was narrowed from ±60 mV to ±20 mV, six times the worst sigma of section 3 (3.36 mV at ff_hot), which takes ten trials instead of twelve, and a trip outside it still ends the search with no figure. The trials run at a relative tolerance of 3e-4 instead of 1e-4. In 20 searches on the extracted core (`signoff sim ... offset --corner CORNER --at cm=0.3025,vdd-0.0075 --samples 5` at tt and ff_hot) no trip moved by more than 0.1 mV against the earlier search, inside the 0.2 mV resolution, and the processor time fell from 102 s to 64 s for the ten searches of each corner. A tolerance of 1e-3 moved a trip by more than the resolution in a single search and was not taken.
+On the extracted core a search took about 10 CPU s (1,600 s a corner, on a machine running other simulations), so the search was shortened in two ways. The window was narrowed from ±60 mV to ±20 mV, six times the worst sigma of section 3 (3.36 mV at ff_hot), which takes ten trials instead of twelve, and a trip outside it still ends the search with no figure. Trials at a relative tolerance of 3e-4 instead of 1e-4 were tried as well. In 20 searches on the extracted core (`signoff sim ... offset --corner CORNER --at cm=0.3025,vdd-0.0075 --samples 5` at tt and ff_hot) no trip moved by more than 0.1 mV, and the processor time fell from 102 s to 64 s for the ten searches of each corner. In the CI run on a clean clone, however, two of the 160 searches at ss_cold stopped on a time step too small at the bias node IBIAS, and a gate capacitor of 16 um2 on that node did not prevent it, so the trials stay at 1e-4. A tolerance of 1e-3 moved a trip by more than the resolution in a single search.
 
 ### 5.2 Ripple
 
@@ -204,4 +204,4 @@ The processor time of one run, one ngspice process of 16 transients, is given be
 
 The aim of 150 s is not met. A transient of 16 clock periods still takes about 1,850 time points at 10 MHz and 2,300 at 250 MHz, most of them at the clock edges, where both latches evaluate and reset, and every time point evaluates the 207 transistors of the threshold block as well as the 100 of the two cores.
 
-On the extracted core one run took up to 453 CPU s (ss_cold, two runs at once on a machine running other simulations), over the 300 s that a run may take. The reference window was narrowed from ±30 mV to ±7.5 mV and the ripple window from ±4 mV to ±2 mV, so that each setting needs two reference transients and four with ripple, twelve in all instead of sixteen. The trip without ripple lies within 4 mV of its tap at every corner and crossing (tap error and nominal offset together), and a shift beyond 1.75 mV ends the run with no figure, where the limit is 2 mV. At tt the worst shift of every channel at both frequencies was the same as with sixteen transients. Twelve transients still took 297 CPU s at ff_hot and 250 MHz on an otherwise idle machine, and a step limit of a twelfth of the ripple period instead of a sixteenth saved only 4 % there (284 s), and still took 302 s at tt. The trials now run at a relative tolerance of 3e-4 with trtol at 7, where they ran at 1e-4 with trtol at 14, and the run at tt and 250 MHz then took 246 CPU s. In four runs (tt and ff_hot, both frequencies) against the tolerance of 1e-4, one phase trip at tt and 250 MHz and the reference trip of the LO channel on tap 8 at ff_hot moved by one step of the resolution, and no worst shift changed. A tolerance of 3e-4 with trtol at 14 stopped on a time step too small at tt and 10 MHz. Slots of one clock period would halve the time, but they lowered the worst shift of the LO channel on tap 8 at tt and 10 MHz from 0.625 mV to 0.375 mV, so the slots stay two periods long.
+On the extracted core one run took up to 453 CPU s (ss_cold, two runs at once on a machine running other simulations), over the 300 s that a run may take. The reference window was narrowed from ±30 mV to ±7.5 mV and the ripple window from ±4 mV to ±2 mV, so that each setting needs two reference transients and four with ripple, twelve in all instead of sixteen. The trip without ripple lies within 4 mV of its tap at every corner and crossing (tap error and nominal offset together), and a shift beyond 1.75 mV ends the run with no figure, where the limit is 2 mV. At tt the worst shift of every channel at both frequencies was the same as with sixteen transients. Twelve transients still took 297 CPU s at ff_hot and 250 MHz on an otherwise idle machine, and a step limit of a twelfth of the ripple period instead of a sixteenth saved only 4 % there (284 s), and still took 302 s at tt. Trials at a relative tolerance of 3e-4 with trtol at 7, where they run at 1e-4 with trtol at 14, took 246 CPU s at tt and 250 MHz. In four runs (tt and ff_hot, both frequencies) one phase trip at tt and 250 MHz and the reference trip of the LO channel on tap 8 at ff_hot moved by one step of the resolution, and no worst shift changed. But in the CI run on a clean clone the run at ss_cold and 10 MHz stopped on a time step too small at the bias node IBIAS, as did a run at tt and 10 MHz with 3e-4 and trtol at 14, so the tolerance stays at 1e-4. One run at ff_hot and 250 MHz therefore needs about 297 CPU s on an idle machine, at the limit of 300 s, and this stands as an open item in `signoff/pending`. Slots of one clock period would halve the time, but they lowered the worst shift of the LO channel on tap 8 at tt and 10 MHz from 0.625 mV to 0.375 mV, so the slots stay two periods long.
