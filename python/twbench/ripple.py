@@ -25,11 +25,11 @@ STEP           = 50e-12
 MAX_STEP       = 1e-9
 
 # The spans are the narrowest that two reference transients and four
-# ripple transients a setting resolve to 0.25 mV, so that one run stays
-# within 300 CPU s on the extracted core. A trip without ripple lies
-# within 4 mV of its tap at every corner and crossing (tap error and
-# nominal offset), and a shift beyond 1.75 mV, near the 2 mV limit, ends
-# the run with no figure rather than with a wrong one.
+# ripple transients a setting resolve to 0.25 mV, which keeps one run near
+# the 300 CPU s that it may take on the extracted core. A trip without
+# ripple lies within 4 mV of its tap at every corner and crossing (tap
+# error and nominal offset), and a shift beyond 1.75 mV, near the 2 mV
+# limit, ends the run with no figure rather than with a wrong one.
 
 # ngspice prints each level of a trial to six digits
 TOLERANCE      = 1e-5
