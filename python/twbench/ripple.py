@@ -154,6 +154,10 @@ VCOSINE     COSINE     0          PWL({exact(weight_points(hertz, math.cos))})
 VSINE       SINE       0          PWL({exact(weight_points(hertz, math.sin))})
 VVSS        VSS        0          0
 IIBIAS      VSS        IBIAS      5u
+* The bias line carries 1 pF to VSS, as a line from a bias generator does.
+* Behind the ideal source alone, a run at ss_cold and 10 MHz stopped on a
+* time step too small at IBIAS.
+CIBIAS      IBIAS      VSS        1p
 VCLK        CLKS       VSS        PULSE(0 {vdd!r} 10n 100p 100p 9.9n 20n)
 RCLK        CLKS       CLK        200
 VPD         PD         VSS        0
