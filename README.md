@@ -36,23 +36,41 @@ VREF stays 50 mV below the supply, so that the top HI threshold lies below VDD a
 
 ## 2. Results
 
-Every figure below was made on the schematic with `signoff sim signoff/tetrel_window.toml BENCH --corner CORNER` (the `make bench` target) on this revision of the sources. Offset is the sigma of 20 fixed-seed mismatch samples at each of the eight staircase common modes, and all other figures use nominal devices. The offset and ripple figures come from the present searches, which run each search in one ngspice process (design notes, section 3), with the offset window of ±60 mV. No figure comes from an extracted layout or from the model yet, so rows that the specification states on the extracted core are met only on the schematic.
+Every figure below comes from the CI run of this revision on a clean clone (`.ci/run`, which runs `signoff run signoff/tetrel_window.toml`), except where a row says otherwise. In every bench the channel core is its extraction (Magic's capacitance of the drawn core with the junctions of the input wells added, section 7), and the thresholds and the bias are their schematics, because they are not drawn. The sign-off command therefore reports each row as met on the schematic, since not every block is drawn. Offset is the sigma of 20 fixed-seed mismatch samples at each of the eight staircase common modes, and every other figure uses nominal devices. No figure comes from the model yet.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Status |
 |---|---|---|---|---|---|---|
-| Whole circuit, wrong decisions | 0 | 0 | 0 | 0 | top | met at every corner |
+| Whole circuit, wrong decisions | 0 | 0 | 0 | 0 | top | met |
 | Staircase, wrong decisions at 50 MHz | 0 | 0 | 0 | 0 | staircase | met |
-| Decision delay at 5 mV, both rail-near common modes | 4 ns | 1.15 ns | 1.90 ns | 0.89 ns | delay | met |
-| Offset sigma, worst common mode | 8 mV | 6.61 mV | 3.71 mV | 19.5 mV | offset | met at tt and ss_cold; missed at ff_hot |
+| Decision delay at 5 mV after full overdrive | 4 ns | 1.66 ns | 3.14 ns | 1.19 ns | delay | met |
+| Offset sigma, worst common mode | 8 mV | 2.03 mV | 1.78 mV | 3.35 mV | offset | met |
 | Ripple shift, 50 mVpp at 10 MHz | 2 mV | 0.625 mV | 0.625 mV | 0.625 mV | ripple | met |
-| Ripple shift, 50 mVpp at 250 MHz | 2 mV | 0.625 mV | 0.375 mV | 0.875 mV | ripple | met |
-| Supply current, both channels, string and bias | 150 uA | 131.0 uA | (123.1 uA) | (140.8 uA) | top | met |
-| Input current at 0 V, 105 C (stretch) | 1 uA | 0.024 uA | 0.040 uA | 0.014 uA | input_current | met |
+| Ripple shift, 50 mVpp at 250 MHz | 2 mV | 0.125 mV | 0.125 mV | 0.375 mV | ripple | met |
+| Supply current, both channels, string and bias | 150 uA | 138.8 uA | (128.0 uA) | (151.7 uA) | top | met |
+| Input current at 0 V, 105 C (stretch) | 1 uA | 0.0076 uA | 0.017 uA | 0.0032 uA | input_current | met |
 | Staircase at a 1.0 V supply (stretch) | 0 | 0 | 0 | 0 | staircase | met |
 | Model trip point and delay against the transistors | 1 mV, 20 % | | | | | model not written |
 | Debounce bench, reset test and flow | | | | | | not built |
 
-The offset row names tt, ss_cold and ff_hot, and the offset at ff_hot misses the specification's 8 mV, with its cause in the design notes, section 2.5. `signoff/pending` lists that miss as an open item of the project's own, not as a row that the sign-off command reads. The supply current is specified at tt alone, so the other corners are given in parentheses for information. The open rows and the parts not built yet are listed with their reasons in `signoff/pending`, which CI prints. The staircase bench also prints the excursion of the stage-1 drains and of the threshold-side well at the evaluate edge: 35.0 mV and 1.51 mV at tt, 14.2 mV and 0.74 mV at ss_cold, and 92.2 mV and 4.13 mV at ff_hot.
+The supply current is specified at tt alone, so the other corners are given in parentheses for information. The delay is the worst of eight steps from full overdrive to 5 mV, at both rail-near common modes and at a threshold of 0.5 V behind 25 kOhm, in both directions. The open rows and the parts not built yet are listed with their reasons in `signoff/pending`, which CI prints.
+
+The offset sigma at each common mode, from the same run, is given below.
+
+| Common mode (V) | 0.0025 | 0.1025 | 0.2025 | 0.3025 | 0.5025 | 0.8025 | 0.9975 | VDD - 0.0075 |
+|---|---|---|---|---|---|---|---|---|
+| tt (mV) | 1.28 | 1.37 | 1.43 | 1.51 | 1.62 | 1.81 | 1.93 | 2.03 |
+| ss_cold (mV) | 1.16 | 1.21 | 1.28 | 1.34 | 1.46 | 1.64 | 1.76 | 1.78 |
+| ff_hot (mV) | 2.37 | 2.40 | 2.47 | 2.53 | 2.70 | 2.96 | 3.12 | 3.35 |
+
+The top bench also prints the wake-up after PD falls with the input dark. The first decision after the release is number 1, and the debounce counts from number 11. The wake-up is the later of the first decision from which HI and LO stay right and the first from which both tail mirror gates stay within 5 mV of their final value.
+
+| Corner | HI and LO right from | Tail mirror gates settled from | Wake-up | Margin |
+|---|---|---|---|---|
+| tt | 4 | 6 | 6 | 5 |
+| ss_cold | 4 | 6 | 6 | 5 |
+| ff_hot | 4 | 7 | 7 | 4 |
+
+The staircase bench also prints the excursion of the stage-1 drains and of the threshold-side well at the evaluate edge: 18.1 mV and 1.56 mV at tt, 5.0 mV and 0.56 mV at ss_cold, and 62.7 mV and 5.48 mV at ff_hot. The same benches were run once at the crossings of the ranges (slow and hot, fast and cold, each process at the other supply, and passives against transistors), on the schematic before the core was drawn, and every row held there (design notes, section 4).
 
 ## 3. Set-up
 
@@ -95,20 +113,22 @@ Two commands cover normal use:
 
 ## 5. Bench run times
 
-The table below gives the processor time (user and system) of each bench at each corner for the runs behind the results above, with one core a ngspice run. The offset and ripple rows were measured with `time signoff sim signoff/tetrel_window.toml BENCH --corner CORNER -j 1`, after each of their searches moved into one ngspice process, and the other rows are as printed by `make bench`. The machine was shared with other work, and the same ripple run at ss_cold and 250 MHz took 230 s and 257 s at two different times.
+The table below gives the processor time (user and system) of one run of each bench, as printed by `make bench` or by `time signoff sim ...` for runs of this design on the extracted core. Where the machine ran other simulations at the same time, the figure is marked shared, and such figures run 10 % to 40 % above those of an idle machine. The offset figures are for the search of twelve trials, before it was narrowed to ten, so the present search takes about five sixths of them.
 
 | Bench | Runs at one corner | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| staircase | 2 transients (nominal supply and 1.0 V) | 25 s | 26 s | 24 s |
-| delay | 1 transient | 6.5 s | 6.8 s | 8.5 s |
-| offset | 160 searches, each one ngspice process of 12 transients | 818 s | 812 s | 820 s |
-| ripple, 10 MHz | one ngspice process of 16 transients | 252 s | 203 s | 225 s |
-| ripple, 250 MHz | one ngspice process of 16 transients | 251 s | 230 s | 251 s |
-| top | 1 transient with the debounce in Icarus | 192 s | 185 s | 179 s |
-| input_current | 1 transient at 105 C | 17 s | 19 s | 18 s |
-| check_latch, check_thresholds, check_preamp, check_bias, body_effect | block checks | 46 s | 45 s | 38 s |
+| staircase | 2 transients (nominal supply and 1.0 V), shared | 73 s | 71 s | 67 s |
+| delay | 1 transient, shared | 46 s | 49 s | 49 s |
+| offset | 160 searches, each one ngspice process, shared | 1,620 s | 1,674 s | 1,548 s |
+| ripple, 10 MHz | one ngspice process of 12 transients | | 277 s (with 250 MHz beside it) | 264 s |
+| ripple, 250 MHz | one ngspice process of 12 transients | | 277 s (with 10 MHz beside it) | 297 s |
+| top | 1 transient with the debounce in Icarus, shared | 166 s | 226 s | 145 s |
+| input_current | 1 transient at 105 C, shared | 38 s | 43 s | 37 s |
+| tw_core sign-off | DRC, LVS, extraction, core row and two faults | 101 s (all corners) | | |
 
-A whole `signoff run` runs the offset bench at all three corners, because its row names them, and none of the block checks, since no row reads them. That comes to about 4,570 s, or 76 minutes of processor time, of which the offset and ripple benches take 85 %. `.ci/run` prints its wall time when it ends. It was last timed before the searches ran in one process, when the offset bench ran at tt alone: on a clean clone with 8 cores it took 943 s, about 16 minutes, of which the sign-off run took 937 s.
+The ripple figures at ff_hot are the wall times of the two single-thread runs side by side on an otherwise idle machine, measured before the bench put 1 pF on the bias line, and the one at ss_cold is the mean processor time of the two runs side by side, after. One run of the ripple bench at ff_hot and 250 MHz is thus at the limit of 300 CPU s for one run, and that stands in `signoff/pending`.
+
+The whole CI run on a clean clone, with an empty HOME and 8 cores and nothing else running, took 936 s of wall time and 6,714 s of processor time (6,657 s user and 58 s system), as `.ci/run` prints it. By the figures above, the offset bench at three corners takes more than half of it.
 
 ## 6. Layout rules
 
@@ -142,31 +162,29 @@ The MOS model holds no junction between the n-well of a bulk-driven device and t
 
 ### 7.2 Figures
 
-The figures of `signoff run signoff/tw_core.toml` and of the two extracted netlists are listed below.
+The figures of `signoff run signoff/tw_core.toml` and of the two extracted netlists of this revision are listed below.
 
 | Figure | Value |
 |---|---|
-| Area (`tw_core.area_um2`) | 4,073 um2 (74.3 um by 54.9 um) |
-| Wiring capacitance of the simulated netlist (`tw_core.wiring_fF`) | 593.5 fF |
-| Wiring capacitance of Magic's netlist alone | 484.1 fF |
+| Area (`tw_core.area_um2`) | 4,444 um2 |
+| Wiring capacitance of the simulated netlist (`tw_core.wiring_fF`) | 597.6 fF |
+| Wiring capacitance of Magic's netlist alone | 488.2 fF |
 | Input-well junction | 27.35 fF a well, 4 wells |
-| Wiring capacitance on INP and on INN, Magic | 29.0 fF and 29.2 fF (24.6 fF and 24.8 fF to VSS) |
-| Core bench, wrong decisions of 8, with the well junctions | 0 at tt, ss_cold and ff_hot |
-| Core bench, wrong decisions of 8, Magic's netlist alone | 0 at tt, ss_cold and ff_hot |
-| Core bench, wrong decisions of 8, schematic | 0 at every corner |
+| Wiring capacitance on INP and on INN, Magic | 30.6 fF and 30.7 fF (26.1 fF and 26.3 fF to VSS) |
+| Core bench, wrong decisions of 8, simulated netlist | 0 at tt, ss_cold and ff_hot |
 
-The pairs balance as follows in Magic's netlist, where the capacitance between two nets is the sum of the capacitors between them.
+The pairs balance as follows in Magic's netlist of this revision, where the capacitance between two nets is the sum of the capacitors between them.
 
 | Pair | Totals | Between the two | Largest difference to one third net |
 |---|---|---|---|
-| INP, INN | 29.0 fF, 29.2 fF | 0.08 fF | 2.07 fF (D1) |
-| D1, D2 | 48.7 fF, 49.0 fF | 16.6 fF | 2.07 fF (INP) |
-| AMPP, AMPN | 22.2 fF, 22.2 fF | 9.4 fF | 0.36 fF (D2) |
+| INP, INN | 30.6 fF, 30.7 fF | 0.08 fF | 2.07 fF (D1) |
+| D1, D2 | 47.5 fF, 47.8 fF | 16.0 fF | 2.07 fF (INP) |
+| AMPP, AMPN | 23.5 fF, 23.4 fF | 10.0 fF | 0.37 fF (D2) |
 | FP, FN | 12.0 fF, 12.1 fF | 3.3 fF | 0.38 fF (SET) |
 | SET, RESET | 12.7 fF, 12.8 fF | 3.0 fF | 0.39 fF (FP) |
 
-Every difference above 0.25 fF lies inside the devices and is mirrored on the other side of the pair. The strips of D1 cross the INP wells as those of D2 cross the INN wells, and each output strip of stage 2 and of the cross-coupled pairs lies beside its own gate. The stage-1 drains couple at most 0.04 fF to any switching net (EQ). The stage-2 outputs couple 0.34 fF to FN or FP and 0.27 fF to the latch tail, all of it inside the latch input devices that they drive.
+By reading the drawing, not by extracting single devices, every difference above 0.25 fF lies inside the devices and is mirrored on the other side of the pair. The strips of D1 cross the INP wells as those of D2 cross the INN wells, and each output strip of stage 2 and of the cross-coupled pairs lies beside its own gate. The stage-1 drains couple at most 0.04 fF to any switching net (EQ). The stage-2 outputs couple 0.34 fF to FN or FP and 0.27 fF to the latch tail, which by the same reading lies inside the latch input devices that they drive.
 
-The first drawing missed two decisions of the core bench at ff_hot, because each decision after a +5 mV one needed more than 5 mV the other way. In a one-off copy of the core bench, not kept in the project, with the second input at each common mode placed closer to the threshold, that decision now turns at +0.5 mV to +1.0 mV at ff_hot on both netlists. The offset bench with nominal devices, run once on the simulated netlist at ff_hot, gives 0.64 mV to 0.76 mV at 0.1 V, 0.6 V and VDD - 7.5 mV, so the earlier decision no longer moves the next one. A one-off run of the delay bench on the simulated netlist, from a configuration outside the project, gave 1.67 ns at tt, 3.14 ns at ss_cold and 1.19 ns at ff_hot. With INP and INN on neighbouring tracks (7.8 fF between them) the same run gave no decision at the supply-side edge at any corner, which is why they are shielded from each other.
+The first drawing missed two decisions of the core bench at ff_hot, and its causes and the redrawing are in the design notes, section 2.9.
 
-`tests/cases/quad_well_on_wrong_input.patch` is the planted layout fault. It joins the well of XM1B to INN, and LVS must find the mismatch. The picture `doc/tw_core_layout.png` is generated by `make png` (`layout/tw_core_png.py`) and committed.
+Two planted faults come with the core, as patches that the sign-off command applies to a copy of the project. `tests/cases/quad_well_on_wrong_input.patch` joins the well of XM1B to INN in the layout script, and LVS finds the mismatch. `tests/cases/stage2_gates_crossed.patch` takes the stage-2 gates from the wrong stage-1 drains in the schematic and in the layout script alike, so LVS still matches, and the core row finds eight wrong decisions of eight. The picture `doc/tw_core_layout.png` is generated by `make png` (`layout/tw_core_png.py`) and committed.
