@@ -2,7 +2,7 @@
 
 tetrel-window is a clocked window comparator for IHP SG13G2 (1.08 V to 1.32 V, -40 C to 105 C). It watches the average photocurrent of an optical receiver and reports whether the sense node VIN lies above a HI threshold, below a LO threshold, or between them, at every rising edge of a 50 MHz clock. A synthesised debounce turns the LO decisions into a loss-of-signal flag (LOS).
 
-Each channel's input is a bulk-driven PMOS pair with grounded gates and the inputs on the wells, so the comparator works at any common mode from ground to the supply. A static gate-driven PMOS stage follows the pair and drives a PMOS-input StrongARM latch and an SR latch. The thresholds are taps of an rppd string on the reference VREF, chosen by transmission-gate selectors.
+Each channel's input is a bulk-driven pair of thick-oxide PMOS devices with grounded gates and the inputs on the wells, so the comparator works at any common mode from ground to the supply. A static gate-driven PMOS stage follows the pair and drives a PMOS-input StrongARM latch and an SR latch. Both static stages are equalised once the latch has decided, until CLK falls, and NMOS diode clamps bound the stage-1 drains in full overdrive. The thresholds are taps of an rppd string on the reference VREF, chosen by transmission-gate selectors.
 
 ```
 VIN ──2k──┬─────────────────────────── INP ┐
