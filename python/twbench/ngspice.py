@@ -35,7 +35,6 @@ class Context:
         except KeyError as missing:
             raise MeasureError(f"{missing.args[0]} is not set, so there is no circuit to simulate") from None
         self.environment = environment
-        self.runs = 0
 
     def parameter(self, name):
         """A row parameter, where a formula may name vdd."""
@@ -54,18 +53,12 @@ def evaluate(text, vdd):
         raise MeasureError(f"cannot read the value {text!r}") from None
 
 
-def run(context, body, name):
-    """Runs header, netlist and body. Returns the printed figures; any ngspice error raises."""
-    return figures(*simulate(context, body, name))
-
-
 def session(context, body, name):
     """Runs header, netlist and body, a whole search in one process. Returns what ngspice printed."""
     return checked(*simulate(context, body, name))
 
 
 def simulate(context, body, name):
-    context.runs += 1
     deck = os.path.join(context.folder, f"{name}.sp")
     with open(deck, "w") as handle:
         handle.write(f"* {name}\n.include \"{context.header}\"\n.include \"{context.netlist}\"\n{body}\n.end\n")

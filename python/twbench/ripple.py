@@ -5,7 +5,7 @@
 import math
 import sys
 
-from .ngspice import Context, records, session
+from .ngspice import Context, evaluate, records, session
 from .search import Recorded
 from .waves import MeasureError, level
 
@@ -109,10 +109,6 @@ def exact(points):
 
 def thresholds(vref, sel_hi, sel_lo):
     return vref * (9 + sel_hi) / 16, vref * (1 + sel_lo) / 16
-
-
-def vref_of(text, vdd):
-    return float(eval(text, {"__builtins__": {}}, {"vdd": vdd}))
 
 
 # ------------------------------------------------------------ trial counts
@@ -279,7 +275,7 @@ def control(vdd, hertz):
 
     index = 0
     for name, vref_text, sel_hi, sel_lo, _ in SETTINGS:
-        vref = vref_of(vref_text, vdd)
+        vref = evaluate(vref_text, vdd)
         centres = dict(zip(CHANNELS, thresholds(vref, sel_hi, sel_lo)))
         lines += ["", f"* ---- {name}", f"alter vvref dc = {vref!r}"]
         for prefix, code in (("selh", sel_hi), ("sell", sel_lo)):
@@ -382,7 +378,7 @@ def shifts_from(text, vdd):
 
     shifts = {}
     for name, vref_text, sel_hi, sel_lo, _ in SETTINGS:
-        centres = dict(zip(CHANNELS, thresholds(vref_of(vref_text, vdd), sel_hi, sel_lo)))
+        centres = dict(zip(CHANNELS, thresholds(evaluate(vref_text, vdd), sel_hi, sel_lo)))
         still = reference(trial, centres)
         moved = with_ripple(trial, still)
         for channel, trips in moved.items():

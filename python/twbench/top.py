@@ -220,13 +220,12 @@ def errors(table, vdd):
 
 def los_fell_while_dark(table, vdd):
     """LOS must never fall between PD and the first in-window input."""
-    steps = decisions(vdd)
-    first_light = next(index for index, step in enumerate(steps) if step["vin"] > step["th_lo"])
-    times = table["time"]
-    return crossings(times, table["los"], vdd / 2, 0.0, edge(first_light) + CHANGE, rising=False)
+    _, first_light = dark_stretch(vdd)
+    return crossings(table["time"], table["los"], vdd / 2, 0.0, edge(first_light) + CHANGE, rising=False)
 
 
 def dark_stretch(vdd):
+    """Index of the release of PD and of the first decision with the input lit."""
     steps = decisions(vdd)
     release = release_index(steps)
     first_light = next(index for index, step in enumerate(steps) if step["vin"] > step["th_lo"])
@@ -292,8 +291,7 @@ def supply_current(table, start, stop):
 
 def current_window(vdd):
     """Twenty active periods in the first in-window stretch at VREF = 1.0 V."""
-    steps = decisions(vdd)
-    first_light = next(index for index, step in enumerate(steps) if step["vin"] > step["th_lo"])
+    _, first_light = dark_stretch(vdd)
     return edge(first_light), edge(first_light + 20)
 
 

@@ -7,6 +7,7 @@ import math
 import pytest
 
 from twbench import ripple
+from twbench.ngspice import evaluate
 from twbench.waves import MeasureError
 
 
@@ -109,7 +110,7 @@ def printed(still, shifts, unclear=None):
 
     try:
         for name, vref_text, sel_hi, sel_lo, _ in ripple.SETTINGS:
-            centres = dict(zip(ripple.CHANNELS, ripple.thresholds(ripple.vref_of(vref_text, SUPPLY), sel_hi, sel_lo)))
+            centres = dict(zip(ripple.CHANNELS, ripple.thresholds(evaluate(vref_text, SUPPLY), sel_hi, sel_lo)))
             found = ripple.reference(run(name, False), centres)
             ripple.with_ripple(run(name, True), found)
     except MeasureError:
