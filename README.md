@@ -128,7 +128,7 @@ The table below gives the processor time (user and system) of one run of each be
 
 The ripple figures at ff_hot are the wall times of the two single-thread runs side by side on an otherwise idle machine, measured before the bench put 1 pF on the bias line, and the one at ss_cold is the mean processor time of the two runs side by side, after. One run of the ripple bench at ff_hot and 250 MHz is thus at the limit of 300 CPU s for one run, and that stands in `signoff/pending`.
 
-The whole CI run on a clean clone, with an empty HOME and 8 cores and nothing else running, took 936 s of wall time and 6,714 s of processor time (6,657 s user and 58 s system), as `.ci/run` prints it. By the figures above, the offset bench at three corners takes more than half of it.
+The whole CI run on a clean clone, with an empty HOME and 8 cores and nothing else running, took 935 s of wall time and 6,709 s of processor time (6,653 s user and 55 s system), as `.ci/run` prints it, and gave the same figures as the run before it, from which section 2 is taken. By the figures above, the offset bench at three corners takes more than half of it.
 
 ## 6. Layout rules
 
