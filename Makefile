@@ -17,7 +17,7 @@ KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 # klayout is pinned to the Python module that the machine's KLayout carries
 VENV_PACKAGES := pytest klayout==0.30.12
 
-.PHONY: all build stimulus rtl gds wells png venv unit rules signoff check tt bench crossings clean
+.PHONY: all build stimulus rtl gds wells png venv unit rules signoff check tt bench logic reset flow crossings clean
 
 all: build
 
@@ -85,6 +85,18 @@ tt: build
 # One bench at one corner, with the processor time of all its runs.
 bench: build
 	@bash -c 'TIMEFORMAT="cpu %U s user, %S s system, wall %R s"; time signoff sim signoff/tetrel_window.toml $(BENCH) --corner $(CORNER) $(SIMFLAGS)'
+
+# ---------------------------------------------------------------- logic
+# The debounce bench around the model, the reset test and the OpenROAD flow,
+# each alone. The flow works under build/flow and leaves FLOW_HOME alone.
+logic:
+	SIGNOFF_DIR=build/logic bash benches/logic/logic.sh
+
+reset:
+	SIGNOFF_DIR=build/reset bash benches/logic/reset.sh
+
+flow:
+	@bash -c 'TIMEFORMAT="cpu %U s user, %S s system, wall %R s"; time SIGNOFF_DIR=build/flow bash flow/run.sh'
 
 # ---------------------------------------------------------------- crossings
 # Once-only runs outside CI, where the ranges cross: slow hot and slow at the

@@ -1,0 +1,35 @@
+# ----------------------------------------------------------------------------
+# constraint.sdc   timing of tw_debounce at 50 MHz
+# ----------------------------------------------------------------------------
+
+current_design tw_debounce
+
+# ---------------------------------------------------------------- clock
+set period 20.0
+
+create_clock -name clk -period $period [get_ports clk]
+set_clock_uncertainty 0.1 [get_clocks clk]
+set_input_transition 0.1 [get_ports clk]
+
+# ---------------------------------------------------------------- decisions
+# HI and LO change within 10 ns after the rising edge of CLK and the
+# debounce samples them on the falling edge.
+set_input_delay -clock clk -max 10.0 [get_ports {hi lo}]
+set_input_delay -clock clk -min 0.0  [get_ports {hi lo}]
+set_input_transition 0.2 [get_ports {hi lo pd}]
+
+# ---------------------------------------------------------------- power-down
+# PD sets and clears every register asynchronously. At its release each
+# register but the first synchroniser stage already holds its reset value at
+# D, so only a delay bound is kept, and no hold or removal check.
+set_max_delay 10.0 -from [get_ports pd]
+set_false_path -hold -from [get_ports pd]
+
+# ---------------------------------------------------------------- LOS
+set_output_delay -clock clk -max 5.0 [get_ports los]
+set_output_delay -clock clk -min 0.0 [get_ports los]
+set_load 0.02 [get_ports los]
+
+# ---------------------------------------------------------------- derate
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
