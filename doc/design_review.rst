@@ -49,12 +49,12 @@ The plan was reviewed before design by reviewers who had only the specification 
      - VREF = 0.2 V puts the lowest LO tap inside the offset spread, and an inverted window gives HI = LO = 1.
      - high
      - VREF range 0.9 V to VDD, and HI with LO counted as a HI decision by the debounce.
-     - top bench at VREF = 1.0 V and 0.9 V (exists); logic bench case with HI = LO = 1 (not built)
+     - top bench at VREF = 1.0 V and 0.9 V (exists); logic bench cases with HI = LO = 1 (exist)
    * - D8
      - After the release of PD, in-window decisions from a channel whose tail is still off could clear LOS with the input dark.
      - medium
      - The debounce holds LOS and clears its count for ten decisions after the synchronised release.
-     - top bench releases PD while CLK is high with VIN at 0 V and checks that LOS never falls (exists); logic bench (not built)
+     - top bench releases PD while CLK is high with VIN at 0 V and checks that LOS never falls (exists); logic bench forces in-window decisions inside the release window (exists)
    * - D9
      - Delay law fitted from 5 mV points only cannot separate T from Va, and gives negative or infinite delays.
      - medium

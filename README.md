@@ -50,7 +50,7 @@ Every figure below comes from the CI run of this revision on a clean clone (`.ci
 | Input current at 0 V, 105 C (stretch) | 1 uA | 0.0076 uA | 0.017 uA | 0.0032 uA | input_current | met |
 | Staircase at a 1.0 V supply (stretch) | 0 | 0 | 0 | 0 | staircase | met |
 | Model trip point and delay against the transistors | 1 mV, 20 % | | | | | model not written |
-| Debounce bench, reset test and flow | | | | | | not built |
+| Debounce bench, reset test and flow | | | | | | built, not in a CI run yet (design notes, section 6) |
 
 The supply current is specified at tt alone, so the other corners are given in parentheses for information. The delay is the worst of eight steps from full overdrive to 5 mV, at both rail-near common modes and at a threshold of 0.5 V behind 25 kOhm, in both directions. The open rows and the parts not built yet are listed with their reasons in `signoff/pending`, which CI prints.
 
@@ -80,9 +80,10 @@ The project needs these tools, which this machine provides:
 |---|---|
 | `signoff` | the project's sign-off command. It runs every bench at the locked corners and holds each figure to its limit. Only a run that ends in SIGNOFF PASS is signed off. |
 | ngspice 45 with XSPICE and d_cosim | every bench |
-| Icarus Verilog | the debounce inside the whole-circuit bench |
+| Icarus Verilog | the debounce inside the whole-circuit bench, its logic bench and its reset test |
 | KLayout 0.30 | the core layout and its picture, from the kit's PCells |
 | Yosys with read_slang | synthesis checks of the debounce |
+| OpenROAD with its flow scripts (ORFS) in `FLOW_HOME` | place and route and timing of the debounce |
 | IHP SG13G2 under `PDK_ROOT` | device models |
 | Python 3 | measurement code of the benches and its tests (pytest, installed into `build/venv`) |
 
@@ -93,7 +94,7 @@ Two commands cover normal use:
 | `make tt` | runs the whole circuit (both channels, thresholds, bias and the debounce) at the typical corner and prints its wrong decisions and supply current |
 | `make check` | the tests: unit tests of the measurement code, the project's own layout rules on the core, `signoff run` on every configuration in `signoff/`, and the list of open items |
 
-`make bench BENCH=delay CORNER=ss_cold` runs one bench at one corner while designing. `make crossings` runs the block benches once at the crossings of the ranges, outside CI (design notes, section 4). `.ci/run` installs what is missing, checks that every tool is present, runs `make check`, and prints its wall and processor time.
+`make bench BENCH=delay CORNER=ss_cold` runs one bench at one corner while designing. `make logic`, `make reset` and `make flow` run the debounce's bench, reset test and flow alone (design notes, section 6). `make crossings` runs the block benches once at the crossings of the ranges, outside CI (design notes, section 4). `.ci/run` installs what is missing, checks that every tool is present, runs `make check`, and prints its wall and processor time.
 
 ## 4. Layout of the project
 
@@ -102,12 +103,13 @@ Two commands cover normal use:
 | `analog/` | one hand-written SPICE subcircuit a block |
 | `layout/` | the KLayout script that draws the core, and the one that draws its picture |
 | `rtl/` | the debounce in SystemVerilog |
-| `benches/` | ngspice testbenches and their generated stimulus files |
+| `benches/` | ngspice testbenches and their generated stimulus files, and the Icarus benches of the debounce in `benches/logic/` |
+| `flow/` | the OpenROAD flow configuration, constraints and script of the debounce |
 | `python/twbench/` | measurement code of the benches (decision counts, delays, trip-point searches) |
 | `python/twlayout/` | the project's own measurement of layout rules on the GDS, and the input-well junctions added to the extracted core |
 | `signoff/` | the sign-off configuration, the locked limits and the list of open items (`signoff/pending`) |
 | `tests/unit/` | tests of the measurement code |
-| `tests/cases/` | the planted faults of the core, as patches |
+| `tests/cases/` | the planted faults, as patches |
 | `crossings/` | the configuration of the once-only runs at the crossings of the ranges |
 | `doc/` | design notes and the design review |
 

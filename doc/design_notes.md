@@ -205,3 +205,91 @@ The processor time of one run, one ngspice process of 16 transients, is given be
 The aim of 150 s is not met. A transient of 16 clock periods still takes about 1,850 time points at 10 MHz and 2,300 at 250 MHz, most of them at the clock edges, where both latches evaluate and reset, and every time point evaluates the 207 transistors of the threshold block as well as the 100 of the two cores.
 
 On the extracted core one run took up to 453 CPU s (ss_cold, two runs at once on a machine running other simulations), over the 300 s that a run may take. The reference window was narrowed from ±30 mV to ±7.5 mV and the ripple window from ±4 mV to ±2 mV, so that each setting needs two reference transients and four with ripple, twelve in all instead of sixteen. The trip without ripple lies within 4 mV of its tap at every corner and crossing (tap error and nominal offset together), and a shift beyond 1.75 mV ends the run with no figure, where the limit is 2 mV. At tt the worst shift of every channel at both frequencies was the same as with sixteen transients. Twelve transients still took 297 CPU s at ff_hot and 250 MHz on an otherwise idle machine, and a step limit of a twelfth of the ripple period instead of a sixteenth saved only 4 % there (284 s), and still took 302 s at tt. Trials at a relative tolerance of 3e-4 with trtol at 7, where they run at 1e-4 with trtol at 14, took 246 CPU s at tt and 250 MHz. In four runs (tt and ff_hot, both frequencies) one phase trip at tt and 250 MHz and the reference trip of the LO channel on tap 8 at ff_hot moved by one step of the resolution, and no worst shift changed. But in the CI run on a clean clone the run at ss_cold and 10 MHz stopped on a time step too small at the bias node IBIAS, as did a run at tt and 10 MHz with 3e-4 and trtol at 14, so the tolerance stays at 1e-4. The next CI run, at 1e-4, stopped the same way at ss_cold and 10 MHz. The bench now puts 1 pF from the bias line to VSS, as a line from a bias generator carries, and the run at ss_cold then passed at both frequencies (0.625 mV and 0.125 mV, 554 CPU s for the two). One run at ff_hot and 250 MHz therefore needs about 297 CPU s on an idle machine, at the limit of 300 s, and this stands as an open item in `signoff/pending`. Slots of one clock period would halve the time, but they lowered the worst shift of the LO channel on tap 8 at tt and 10 MHz from 0.625 mV to 0.375 mV, so the slots stay two periods long.
+
+## 6. Debounce bench, reset test and flow
+
+The debounce is checked by three command benches of `signoff/tetrel_window.toml`, which run once because no corner of the analog blocks bears on them. `make logic`, `make reset` and `make flow` run each of them alone, and `signoff sim signoff/tetrel_window.toml logic --corner tt` (or `reset`, `flow`) runs them as the sign-off command does. The figures below come from those `signoff sim` runs of this revision, with the model's parameters at their defaults.
+
+### 6.1 Logic bench
+
+The bench (`benches/logic/tw_logic_tb.sv`) drives the real-number model `tw_window_model` with VIN equal to the photocurrent times 2 kOhm, updated every 2.5 ns and 1.25 ns away from every clock edge. The expected HI and LO of each decision come from VIN at the rising edge against the nominal thresholds, VREF x (9 + SEL_HI) / 16 and VREF x (1 + SEL_LO) / 16. Within 8 mV of a threshold either answer is accepted, and so is any answer in the three periods after VREF or a select has moved. The debounce table is written again in `benches/logic/tw_debounce_reference.sv`, which follows the set of (LOS, count) pairs that the accepted answers allow. LOS is judged half a period after each falling edge wherever every pair of the set agrees, and HI and LO are judged at each falling edge from the first counted decision after a release. LOS may change only at a falling edge of CLK or when PD rises. The design's own HI, LO and LOS never enter the expected values.
+
+The cases of the bench are listed below. The default VREF is 1.0 V with both selects at 3, which gives thresholds of 0.75 V and 0.25 V.
+
+| Case | Stimulus |
+|---|---|
+| Release in the dark | PD released while CLK is high with VIN at 0 V, then 120 periods of darkness |
+| Fades | a fade from 500 mV into the dark with a time constant of 150 periods and 3 mV rms of noise, and back with 120 periods |
+| Short dips | dips below LO of one to nine decisions from inside the window |
+| HI inside a count | a one-period overload (0.9 V) after one to seven decisions of each count, in the dark and in the window |
+| Broken runs | runs of seven below-LO decisions broken by one in the window, and the reverse |
+| HI with LO | both channel outputs forced high for one to three decisions inside each count, and for 30 decisions with LOS set and clear |
+| Select changes | SEL_LO and SEL_HI moved across a steady VIN, so that it falls below LO, returns to the window, and lies above HI |
+| PD with LOS clear | PD raised while CLK is high, released while CLK is low with VIN in the window |
+| Release window | VIN at 0 V and both channel outputs forced low (in the window) for the first 10 or 25 decisions after a release, with CLK high or low at the release |
+| Narrow window | VREF 1.15 V, SEL_HI 0, SEL_LO 7 (a 72 mV window), a noisy fade from overload into the dark and back |
+| Lowest taps | VREF 0.9 V, both selects at 0 (LO at 56 mV), a fade over 700 periods with 2 mV rms of noise |
+| Long record | 40 fades of random depth, time constant and length, with 4 mV rms of noise |
+| Direct stream | a second `tw_debounce` fed 5,000 seeded decisions straight from the bench, in runs of 1 to 12 of each kind including HI with LO, with random PD pulses |
+
+The model's thresholds cannot give HI and LO together, so that case is made by forcing the model's channel outputs from 1.25 ns before a rising edge and releasing them at the same phase, and by the direct stream. The guard band of 8 mV is the specification's limit on the offset sigma. The bench passed with the model's offset defaults raised to 6 mV at every common mode and failed with 10 mV, on a copy of the model outside the project.
+
+A run is void, and the bench exits with an error, unless it judged at least 15,000 LOS values and 7,000 HI and LO decisions, saw at least 100 assertions and 100 clearings of the expected LOS, 14 HI decisions and 14 HI-with-LO decisions inside a count of the model, and 50 LOS values inside release windows. The results are given below.
+
+| Figure | Value |
+|---|---|
+| LOS values judged (model and direct stream) | 16,529 |
+| HI and LO decisions judged | 7,906 |
+| Failures (`logic.failures`) | 0 |
+| Processor time | 2.5 s |
+
+Copies of the RTL with one slip each were run through the bench outside the project, with the results below. The last slip changes nothing that the outputs can show, because the count stays cleared until the settling count ends.
+
+| Slip | Failures |
+|---|---|
+| LOS toggles at the seventh decision (RUN_LENGTH - 2) | 348 |
+| A HI decision keeps the count | 235 |
+| Eight or ten decisions ignored after the release instead of nine | 10 each |
+| HI with LO counted as below LO | 488 |
+| HI with LO counted as in the window | 635 |
+| One synchroniser flop | 10 |
+| PD clears LOS | 653 |
+| The count kept when LOS toggles | 48 |
+| The count not cleared while settling | 0 |
+
+The planted fault `tests/cases/debounce_hi_counts_in_window.patch` leaves HI out of the in-window term, so that a HI decision helps to clear LOS. `signoff run signoff/tetrel_window.toml --only faults` reported it caught by the logic_bench row with 497 failures, in 47 s of wall time.
+
+### 6.2 Reset test
+
+The reset test (`benches/logic/tw_reset_tb.sv`) powers up a lone `tw_debounce` with CLK stopped and HI and LO unknown, and the whole model with its clock running. It raises PD, starts the lone clock with the inputs still unknown, releases PD while CLK is high, and raises and releases PD again while the decisions change. Every output (LOS of the lone debounce, and HI, LO and LOS of the model) is read every 2.5 ns from 1 ns after PD first rises, 1,038 times each. `reset.unknown_outputs` is the number of outputs found unknown or floating at any read, over two views: the RTL, and the netlist of the flow's synthesis step (`make synth` with `flow/config.mk`) with the kit's cell models. It was 0 in both, in 5.5 s of processor time.
+
+The flow script runs the same test on the routed netlist and stops with an error if any output is unknown there. Note that the model's thresholds follow VREF and the selects only when these change, so both benches give every input after time zero.
+
+### 6.3 Flow
+
+`flow/run.sh` runs the stock flow of the kit (ORFS, platform ihp-sg13g2) to the end of `make finish` in `build/flow` or the bench's own folder, with make started from that folder so that nothing is written under FLOW_HOME. The settings are listed below.
+
+| Setting | Value |
+|---|---|
+| Frontend | read_slang |
+| Die and core | 100 um x 100 um, core 65 um x 65 um (the TopMetal2 straps need a core wider than 54 um) |
+| Placement density | 0.60 |
+| Corners repaired | slow (1.08 V, 125 C) and fast (1.32 V, -40 C), hold margin 0.1 ns |
+| Clock tree | cluster size 8, buffer distance 100 um |
+| Tracks | 0.48 um in x and 0.42 um in y on Metal1 to Metal5, layer adjustment 0.3 |
+| Fill cells | sg13g2_fill_1 and sg13g2_fill_2, no decap |
+| Cores | 2 |
+
+The constraints (`flow/constraint.sdc`) give CLK a period of 20 ns with 0.1 ns of uncertainty. HI and LO change from 0 ns to 10 ns after the rising edge, and the registers sample them on the falling edge. PD is bounded to 10 ns with no hold check, because at its release every register but the first synchroniser stage already holds its reset value at D. LOS must settle 5 ns before the rising edge into 20 fF. Cell and net delays are derated by 0.95 early and 1.05 late. After the flow, one OpenROAD session at each corner reads only that corner's Liberty, the routed database, the constraints and the flow's extracted parasitics (one set of rules for both corners), with the clock propagated. The figures are listed below.
+
+| Figure | Slow | Fast |
+|---|---|---|
+| Worst setup slack | -0.864 ns | -0.405 ns |
+| Worst hold slack | 0.378 ns | 0.100 ns |
+| Routing and antenna violations | 0 | |
+| Cells, without fill | 63 (1,005 um2) | |
+| Processor time of the whole script | 52 s | |
+
+The flow_setup_slack row is not met. Every failing path starts at HI or LO, and the worst (HI to the LOS register) needs 0.91 ns at the slow corner after the 10 ns input delay, which takes it past the falling edge. No netlist can meet an input that may change up to the sampling edge. With the input delay set to the 4 ns that the delay row bounds at 5 mV of overdrive, the same script gave 3.97 ns at the slow corner and 4.49 ns at the fast one, on a copy of the project outside it, but a decision nearer its threshold than 5 mV can still come later than that. This row stays open until the input timing or the sampling edge is settled.
+
+OpenSTA's power estimate of the routed debounce (typical Liberty, 50 MHz, activity 0.05 on HI and LO and none on PD) is 37 uW, about 31 uA at 1.2 V, most of it the internal power of the ten registers and the clock tree. The supply-current row of the top bench does not include it, because the debounce runs in Icarus there.
