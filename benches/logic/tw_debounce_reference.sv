@@ -37,34 +37,33 @@ module tw_debounce_reference #(
     int clears            = 0;
     int hi_inside_count   = 0;
     int both_inside_count = 0;
-    int both_applied      = 0;
     int release_checks    = 0;
 
     // table
     function automatic logic [15:0] advance(input logic [15:0] from, input logic [3:0] possible);
         logic [15:0] to;
         int          count;
-        logic        flag;
+        logic        asserted;
         to = '0;
         for (int index = 0; index < 16; index++) begin
             if (!from[index])
                 continue;
-            flag  = index[3];
-            count = index % 8;
+            asserted = index[3];
+            count    = index % 8;
             for (int decision = 0; decision < 4; decision++) begin
                 if (!possible[decision])
                     continue;
                 if (decision[1]) begin
                     // above HI, and HI with LO, clear the count and keep LOS
-                    to[8 * flag] = 1'b1;
-                end else if (decision[0] != flag) begin
+                    to[8 * asserted] = 1'b1;
+                end else if (decision[0] != asserted) begin
                     // below LO while clear, or inside the window while set
                     if (count + 1 == RUN)
-                        to[8 * !flag] = 1'b1;
+                        to[8 * !asserted] = 1'b1;
                     else
-                        to[8 * flag + count + 1] = 1'b1;
+                        to[8 * asserted + count + 1] = 1'b1;
                 end else begin
-                    to[8 * flag] = 1'b1;
+                    to[8 * asserted] = 1'b1;
                 end
             end
         end
@@ -121,11 +120,8 @@ module tw_debounce_reference #(
                 fail("no possible decision given");
             if (outcome == 4'b0100 && counting(states))
                 hi_inside_count++;
-            if (outcome == 4'b1000) begin
-                both_applied++;
-                if (counting(states))
-                    both_inside_count++;
-            end
+            if (outcome == 4'b1000 && counting(states))
+                both_inside_count++;
             states = advance(states, outcome);
         end
 
