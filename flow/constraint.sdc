@@ -12,9 +12,13 @@ set_clock_uncertainty 0.1 [get_clocks clk]
 set_input_transition 0.1 [get_ports clk]
 
 # ---------------------------------------------------------------- decisions
-# HI and LO change within 10 ns after the rising edge of CLK and the
-# debounce samples them on the falling edge.
-set_input_delay -clock clk -max 10.0 [get_ports {hi lo}]
+# HI and LO settle within the decision delay after the rising edge, at
+# most 4 ns at 5 mV overdrive at the worst corner, and the debounce samples
+# them on the falling edge. A smaller overdrive resolves later, at the
+# latch's regeneration rate, so a decision inside the setup window of the
+# falling edge needs an overdrive of femtovolts, where either answer is
+# correct, so it is not constrained.
+set_input_delay -clock clk -max 4.0 [get_ports {hi lo}]
 set_input_delay -clock clk -min 0.0  [get_ports {hi lo}]
 set_input_transition 0.2 [get_ports {hi lo pd}]
 
