@@ -24,10 +24,15 @@ all: build
 # ---------------------------------------------------------------- build
 build: stimulus rtl gds wells
 
-stimulus: benches/staircase_stimulus.inc
+stimulus: benches/staircase_stimulus.inc benches/top_blocks.inc
 
 benches/staircase_stimulus.inc: python/twbench/staircase.py
 	PYTHONPATH=python $(PYTHON) -m twbench.staircase --stimulus $@
+
+# The top bench places the body of tw_top at its own top level, where
+# ngspice's .probe can reach the supply pin of each block.
+benches/top_blocks.inc: analog/tw_top.sp python/twbench/top.py
+	PYTHONPATH=python $(PYTHON) -m twbench.top --blocks $@
 
 rtl: build/rtl/tw_debounce.vvp
 

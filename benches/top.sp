@@ -9,7 +9,6 @@
 .include ../analog/tw_core.sp
 .include ../analog/tw_thresholds.sp
 .include ../analog/tw_bias.sp
-.include ../analog/tw_top.sp
 .include bench_supplies.inc
 .include debounce_cosim.inc
 .include top_stimulus.inc
@@ -25,11 +24,18 @@ RWIRE   PHOTO VIN 10
 RPD     PDS   PD  200
 
 * ------------------------------------------------------------ device
-XTOP    VDD VSS VIN VREF IBIAS CLK PD SEL_HI2 SEL_HI1 SEL_HI0
-+       SEL_LO2 SEL_LO1 SEL_LO0 HI LO tw_top
+* ngspice-45 places .probe sources only on instances at the top level of
+* the deck, not inside tw_top. The bench therefore takes the body of tw_top
+* from an include that make generates from analog/tw_top.sp.
+.include top_blocks.inc
 CHI     HI  VSS 20f
 CLO     LO  VSS 20f
 XDEB    CLK PD HI LO LOS VDD tw_debounce_cosim
+
+* ------------------------------------------------------------ block currents
+* Zero-volt sources on the supply pins: VDD of both cores, the string, the
+* bias and the debounce glue (pin 1 or 6), and VREF of the string (pin 3)
+.probe i(XHI:1) i(XLO:1) i(XTH:1) i(XTH:3) i(XBIAS:1) i(XDEB:6)
 
 .control
 * XSPICE devices cut trtol from 7 to 1 for the whole deck, which makes the
@@ -42,7 +48,7 @@ set xtrtol=7
 option reltol=5e-4
 set wr_singlescale
 set wr_vecnames
-save v(clk) v(hi) v(lo) v(los) i(vvdd) i(vvref) v(xtop.ibnh) v(xtop.ibnl)
+save v(clk) v(hi) v(lo) v(los) i(vvdd) i(vvref) v(ibnh) v(ibnl)
 tran 0.1n 2510n 0 1n
 let clk = v(clk)
 let hi = v(hi)
@@ -50,7 +56,13 @@ let lo = v(lo)
 let los = v(los)
 let ivdd = i(vvdd)
 let ivref = i(vvref)
-let ibnh = v(xtop.ibnh)
-let ibnl = v(xtop.ibnl)
-wrdata top.dat clk hi lo los ivdd ivref ibnh ibnl
+let ibnh = v(ibnh)
+let ibnl = v(ibnl)
+let idd_hi = i(xhi:vdd)
+let idd_lo = i(xlo:vdd)
+let idd_th = i(xth:vdd)
+let iref_th = i(xth:vref)
+let idd_bias = i(xbias:vdd)
+let idd_deb = i(xdeb:vdd)
+wrdata top.dat clk hi lo los ivdd ivref ibnh ibnl idd_hi idd_lo idd_th iref_th idd_bias idd_deb
 .endc

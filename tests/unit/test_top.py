@@ -85,6 +85,82 @@ def test_missing_los_column_fails(tmp_path):
     assert top.main(["--data", str(path), "--vdd", "1.2"]) == 1
 
 
+# ------------------------------------------------------------ block currents
+
+def block_table(hi=(40e-6, 60e-6), lo=(30e-6, 50e-6), string=(18e-6, 18e-6), reference=(2e-6, 2e-6),
+                bias=(1e-6, 1e-6), debounce=(0.0, 0.0)):
+    """Two samples a column, 1 ns apart, with the bench sources as the blocks' sum."""
+    columns = {"idd_hi": hi, "idd_lo": lo, "idd_th": string, "iref_th": reference, "idd_bias": bias, "idd_deb": debounce}
+    table = {"time": [0.0, 1e-9], **{name: list(values) for name, values in columns.items()}}
+    table["ivref"] = [-value for value in reference]
+    table["ivdd"] = [-(hi[i] + lo[i] + string[i] + bias[i] + debounce[i]) for i in range(2)]
+    return table
+
+
+def test_block_currents_known_answer():
+    found, error = top.block_currents(block_table(), 0.0, 1e-9)
+    assert found["idd_core_hi_ua"] == pytest.approx(50e-6)
+    assert found["idd_core_lo_ua"] == pytest.approx(40e-6)
+    assert found["idd_thresholds_ua"] == pytest.approx(18e-6)
+    assert found["iref_thresholds_ua"] == pytest.approx(2e-6)
+    assert found["idd_bias_ua"] == pytest.approx(1e-6)
+    assert found["idd_debounce_ua"] == 0.0
+    assert error == pytest.approx(0.0, abs=1e-15)
+
+
+def test_block_currents_cores_in_both_orders():
+    found, _ = top.block_currents(block_table(hi=(30e-6, 50e-6), lo=(40e-6, 60e-6)), 0.0, 1e-9)
+    assert (found["idd_core_hi_ua"], found["idd_core_lo_ua"]) == pytest.approx((40e-6, 50e-6))
+
+
+def test_block_currents_half_window():
+    found, _ = top.block_currents(block_table(), 0.0, 0.5e-9)
+    assert found["idd_core_hi_ua"] == pytest.approx(45e-6)
+
+
+def test_block_with_its_sign_swapped_fails():
+    table = block_table()
+    table["idd_bias"] = [-value for value in table["idd_bias"]]
+    with pytest.raises(MeasureError):
+        top.block_currents(table, 0.0, 1e-9)
+
+
+def test_block_missing_from_the_sum_fails():
+    table = block_table()
+    table["ivdd"] = [value - 0.02e-6 for value in table["ivdd"]]
+    with pytest.raises(MeasureError):
+        top.block_currents(table, 0.0, 1e-9)
+
+
+def test_missing_block_column_fails(tmp_path, capsys):
+    names = ["clk", "hi", "lo", "los", "ivdd", "ivref", "ibnh", "ibnl", "idd_hi", "idd_lo", "idd_th", "iref_th", "idd_bias"]
+    path = tmp_path / "top.dat"
+    path.write_text("time " + " ".join(names) + "\n" + "\n".join(f"{when:g} " + " ".join(["0"] * len(names))
+                                                                for when in (0.0, 1e-9)) + "\n")
+    assert top.main(["--data", str(path), "--vdd", "1.2"]) == 1
+    assert "idd_deb" in capsys.readouterr().err
+
+
+# ------------------------------------------------------------ body of tw_top in the bench
+
+def test_committed_blocks_are_current(tmp_path):
+    pins = top.write_blocks(ROOT / top.TOP_NETLIST, tmp_path / "blocks.inc")
+    assert (tmp_path / "blocks.inc").read_text() == (ROOT / "benches/top_blocks.inc").read_text()
+    assert pins[:2] == ["VDD", "VSS"]
+
+
+def test_subcircuit_joins_continuations():
+    text = "* x\n.subckt other A\nR1 A 0 1\n.ends\n.subckt tw_top A B\n+ C\nX1 A B\n+ C cell\n.ends tw_top\n"
+    assert top.subcircuit(text, "tw_top") == (["A", "B", "C"], ["X1 A B C cell"])
+
+
+def test_subcircuit_missing_or_open_fails():
+    with pytest.raises(MeasureError):
+        top.subcircuit(".subckt other A\n.ends\n", "tw_top")
+    with pytest.raises(MeasureError):
+        top.subcircuit(".subckt tw_top A\nR1 A 0 1\n", "tw_top")
+
+
 def dark_table(right_from, settled_from=1):
     """HI low throughout, LO high from one decision after the release and the gates settled from another.
 
