@@ -17,7 +17,7 @@ KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 # klayout is pinned to the Python module that the machine's KLayout carries
 VENV_PACKAGES := pytest klayout==0.30.12
 
-.PHONY: all build stimulus rtl gds wells png venv unit rules signoff check tt bench crossings clean
+.PHONY: all build stimulus rtl gds wells png venv unit rules signoff check tt bench crossings plotvenv plots clean
 
 all: build
 
@@ -107,6 +107,29 @@ crossings: build
 	    signoff sim crossings/crossings.toml $(CROSSING_BENCHES) -j $(CROSSING_JOBS) --corner $$corner $${at:+--at $$at} --out $$out \
 	        || failed=1; \
 	done; exit $$failed
+
+# ---------------------------------------------------------------- datasheet figures
+# Each figure is drawn from the run named on the command line, for example
+#   make plots RUN=build/signoff/tetrel_window
+# The model, ripple and top runs default to the same sign-off run.
+PLOTVENV      := build/plotvenv
+PLOT_PACKAGES := matplotlib==3.11.2
+RUN           ?= build/signoff/tetrel_window
+MODEL_RUN     ?= $(RUN)
+RIPPLE_RUN    ?= $(RUN)
+TOP_RUN       ?= $(RUN)
+PLOT          := PYTHONPATH=python $(PLOTVENV)/bin/python -m twdoc.plots
+
+plotvenv:
+	@test -x $(PLOTVENV)/bin/python || $(PYTHON) -m venv $(PLOTVENV)
+	@$(PLOTVENV)/bin/python -c "import matplotlib" 2>/dev/null || \
+	    $(PLOTVENV)/bin/python -m pip install --quiet --disable-pip-version-check --no-cache-dir $(PLOT_PACKAGES)
+
+plots: plotvenv
+	$(PLOT) offset $(RUN) -o doc/offset_sigma.png
+	$(PLOT) ripple $(RIPPLE_RUN) -o doc/ripple_phase.png
+	$(PLOT) currents $(TOP_RUN) -o doc/supply_current.png
+	$(PLOT) delay $(MODEL_RUN) -o doc/model_delay.png
 
 clean:
 	rm -rf build
