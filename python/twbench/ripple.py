@@ -368,36 +368,53 @@ def with_ripple(trial, centres):
     return {channel: [(low + high) / 2 for low, high in intervals[channel]] for channel in intervals}
 
 
-def shifts_from(text, vdd):
-    """Worst shift of each setting and channel, replayed from the printed trials."""
+def phase_shifts_from(text, vdd):
+    """Signed shift of the trip at each phase, per setting and channel, replayed from the printed trials."""
     trials = [(values[:2 * SLOTS], values[2 * SLOTS:]) for values in records(text, "ripple_trial", 1 + 4 * SLOTS)]
     recorded = Recorded(trials, TOLERANCE)
 
     def trial(hi_levels, lo_levels):
         return decisions(recorded.take(list(hi_levels) + list(lo_levels)), vdd)
 
-    shifts = {}
+    phases = {}
     for name, vref_text, sel_hi, sel_lo, _ in SETTINGS:
         centres = dict(zip(CHANNELS, thresholds(evaluate(vref_text, vdd), sel_hi, sel_lo)))
         still = reference(trial, centres)
         moved = with_ripple(trial, still)
         for channel, trips in moved.items():
-            shifts[f"{name}_{channel}"] = max(abs(trip - still[channel]) for trip in trips)
+            phases[f"{name}_{channel}"] = [trip - still[channel] for trip in trips]
     recorded.close()
-    return shifts, len(trials)
+    return phases, len(trials)
+
+
+def worst_shifts(phases):
+    """Worst shift of each setting and channel over the eight phases."""
+    return {name: max(abs(shift) for shift in shifts) for name, shifts in phases.items()}
+
+
+def shifts_from(text, vdd):
+    phases, trials = phase_shifts_from(text, vdd)
+    return worst_shifts(phases), trials
 
 
 def main():
     try:
         context = Context()
         hertz = context.parameter("ripple_hz")
-        phases = phases_at_edges(context.vdd, hertz, AMPLITUDE)
-        if len(set(phases)) != SLOTS:
-            raise MeasureError(f"the judged edges do not meet eight distinct ripple phases: {phases}")
-        shifts, trials = shifts_from(session(context, body(context.vdd, hertz), "ripple"), context.vdd)
+        edges = phases_at_edges(context.vdd, hertz, AMPLITUDE)
+        if len(set(edges)) != SLOTS:
+            raise MeasureError(f"the judged edges do not meet eight distinct ripple phases: {edges}")
+        phases, trials = phase_shifts_from(session(context, body(context.vdd, hertz), "ripple"), context.vdd)
     except MeasureError as error:
         print(f"ripple: {error}", file=sys.stderr)
         return 1
+
+    # Slot k meets ripple phase k x 45 degrees at its judged edge.
+    for name, shifts in phases.items():
+        for slot, shift in enumerate(shifts):
+            print(f"shift_{name}_phase{slot}_mv = {shift * 1e3:.4f}")
+
+    shifts = worst_shifts(phases)
     for name, shift in shifts.items():
         print(f"shift_{name}_mv = {shift * 1e3:.4f}")
     print(f"shift_mv = {max(shifts.values()) * 1e3:.4f}")

@@ -324,11 +324,16 @@ def plot_ripple(run, output, corner="tt"):
     labels = channel_labels()
     bound = limit("ripple_shift")
     pyplot = figure()
-    panels = pyplot.subplots(1, len(phases), sharey=True, squeeze=False)[1][0]
+    panels = pyplot.gcf().subplots(1, len(phases), sharey=True, squeeze=False)[0]
     degrees = [slot * 360 / SLOTS for slot in range(SLOTS)]
+
+    # Channels often share every point, so each gets its own marker and dash.
+    looks = [("o", "-"), ("s", "--"), ("^", "-."), ("x", ":")]
     for axes, hertz in zip(panels, sorted(phases)):
-        for name, shifts in phases[hertz].items():
-            axes.plot(degrees, shifts, marker="o", markersize=3, label=labels.get(name, name))
+        for index, (name, shifts) in enumerate(phases[hertz].items()):
+            marker, style = looks[index % len(looks)]
+            axes.plot(degrees, shifts, marker=marker, linestyle=style, markersize=4, linewidth=1,
+                      markerfacecolor="none", label=labels.get(name, name))
         for sign in (1, -1):
             axes.axhline(sign * bound, color="black", linestyle="--", linewidth=1)
         axes.set_title(f"{hertz / 1e6:g} MHz, {corner}", fontsize=10)

@@ -131,6 +131,41 @@ def test_shifts_from_printed_trials():
         assert shifts[f"{name}_lo"] == pytest.approx(1.6e-3, abs=ripple.RESOLUTION)
 
 
+def test_phase_shifts_keep_their_sign():
+    phases, _ = ripple.phase_shifts_from(printed(STILL, SHIFTS), SUPPLY)
+    for name in STILL:
+        for channel in ripple.CHANNELS:
+            for got, want in zip(phases[f"{name}_{channel}"], SHIFTS[channel]):
+                assert got == pytest.approx(want, abs=ripple.RESOLUTION)
+    assert phases["mid_and_ground_hi"][2] < -1e-3 < 1e-3 < phases["mid_and_ground_lo"][3]
+
+
+def test_worst_shift_in_both_orders():
+    assert ripple.worst_shifts({"a": [0.1e-3, -0.6e-3, 0.4e-3]}) == {"a": pytest.approx(0.6e-3)}
+    assert ripple.worst_shifts({"a": [0.4e-3, -0.6e-3, 0.1e-3][::-1]}) == {"a": pytest.approx(0.6e-3)}
+    assert ripple.worst_shifts({"a": [-0.1e-3, 0.6e-3]}) == {"a": pytest.approx(0.6e-3)}
+
+
+def test_main_prints_each_phase_and_the_same_worst(monkeypatch, capsys):
+    class Context:
+        vdd = SUPPLY
+
+        def parameter(self, name):
+            return 1e7
+
+    text = printed(STILL, SHIFTS)
+    monkeypatch.setattr(ripple, "Context", Context)
+    monkeypatch.setattr(ripple, "session", lambda context, body, name: text)
+    assert ripple.main() == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    worst, _ = ripple.shifts_from(text, SUPPLY)
+    assert float(figures["shift_mv"]) == pytest.approx(max(worst.values()) * 1e3, abs=1e-4)
+    for name in worst:
+        phases = [float(figures[f"shift_{name}_phase{slot}_mv"]) for slot in range(ripple.SLOTS)]
+        assert max(map(abs, phases)) == pytest.approx(float(figures[f"shift_{name}_mv"]), abs=1e-4)
+    assert float(figures["shift_mid_and_ground_hi_phase2_mv"]) == pytest.approx(-1.4, abs=0.25)
+
+
 def test_unclear_output_raises():
     with pytest.raises(MeasureError):
         ripple.shifts_from(printed(STILL, SHIFTS, unclear=(5, 11)), SUPPLY)
