@@ -33,10 +33,8 @@ module tw_window_model #(
     real threshold_hi;
     real threshold_lo;
 
-    always @* begin
-        threshold_hi = vref * (9.0 + sel_hi) / 16.0;
-        threshold_lo = vref * (1.0 + sel_lo) / 16.0;
-    end
+    assign threshold_hi = vref * (9.0 + sel_hi) / 16.0;
+    assign threshold_lo = vref * (1.0 + sel_lo) / 16.0;
 
     // channels
     // HI is asserted above the HI threshold, LO below the LO threshold.
