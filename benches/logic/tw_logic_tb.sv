@@ -354,8 +354,7 @@ module tw_logic_tb;
     int judged_decisions;
 
     initial begin
-        // The model's thresholds follow VREF and the selects only when
-        // they change, so every input is first given after time zero.
+        // power-up
         #1.25;
         pd = 1'b1;
         update_vin();

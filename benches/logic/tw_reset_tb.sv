@@ -112,8 +112,6 @@ module tw_reset_tb;
     end
 
     // ------------------------------------------------------------ model stimulus
-    // The model's thresholds follow VREF and the selects only when they
-    // change, so these are first given after time zero.
     initial begin
         #1.25;
         vin    = 0.0;

@@ -263,7 +263,7 @@ The planted fault `tests/cases/debounce_hi_counts_in_window.patch` leaves HI out
 
 The reset test (`benches/logic/tw_reset_tb.sv`) powers up a lone `tw_debounce` with CLK stopped and HI and LO unknown, and the whole model with its clock running. It raises PD, starts the lone clock with the inputs still unknown, releases PD while CLK is high, and raises and releases PD again while the decisions change. Every output (LOS of the lone debounce, and HI, LO and LOS of the model) is read every 2.5 ns from 1 ns after PD first rises, 1,038 times each. `reset.unknown_outputs` is the number of outputs found unknown or floating at any read, over two views: the RTL, and the netlist of the flow's synthesis step (`make synth` with `flow/config.mk`) with the kit's cell models. It was 0 in both, in 5.5 s of processor time.
 
-The flow script runs the same test on the routed netlist and stops with an error if any output is unknown there. Note that the model's thresholds follow VREF and the selects only when these change, so both benches give every input after time zero.
+The flow script runs the same test on the routed netlist and stops with an error if any output is unknown there.
 
 ### 6.3 Flow
 
