@@ -5,19 +5,23 @@
 `timescale 1ns / 1ps
 
 module tw_channel_model #(
+    // tt fit of the model bench, signoff sim on the extracted core
+    // Va lies far above any input because the law also carries the fixed
+    // delay of the clock buffer and the SR stage.
+
     // regeneration
-    parameter real T_NS          = 0.12,     // delay per neper of overdrive
-    parameter real VA_V          = 1.0e4,    // overdrive of zero delay
-    parameter real FLOOR_NS      = 0.3,
+    parameter real T_NS           = 0.11296,    // delay per neper of overdrive
+    parameter real VA_V           = 2349.1,     // overdrive of zero delay
+    parameter real FLOOR_NS       = 1.0431,     // delay with the latch input fully steered
     parameter real HALF_PERIOD_NS = 10.0,
 
     // trip offset against common mode, linear between the three points
-    parameter real CM_LOW_V      = 0.0,
-    parameter real CM_MID_V      = 0.6,
-    parameter real CM_HIGH_V     = 1.2,
-    parameter real OFFSET_LOW_V  = 0.0,
-    parameter real OFFSET_MID_V  = 0.0,
-    parameter real OFFSET_HIGH_V = 0.0
+    parameter real CM_LOW_V       = 0.05,
+    parameter real CM_MID_V       = 0.6,
+    parameter real CM_HIGH_V      = 1.15,
+    parameter real OFFSET_LOW_V   = 0.6055e-3,
+    parameter real OFFSET_MID_V   = 0.5664e-3,
+    parameter real OFFSET_HIGH_V  = 0.5273e-3
 ) (
     input  real  inp,
     input  real  inn,
