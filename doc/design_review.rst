@@ -59,7 +59,7 @@ The plan was reviewed before design by reviewers who had only the specification 
      - Delay law fitted from 5 mV points only cannot separate T from Va, and gives negative or infinite delays.
      - medium
      - Fit from 0.5, 5 and 50 mV at three common modes, clamp the delay between a floor and half a period.
-     - model_trip and model_delay rows (model not built)
+     - model_trip and model_delay rows on the model bench (exists)
 
 2. Cases from the second review
 -------------------------------

@@ -36,7 +36,7 @@ VREF stays 50 mV below the supply, so that the top HI threshold lies below VDD a
 
 ## 2. Results
 
-Every figure below comes from the CI run of this revision on a clean clone (`.ci/run`, which runs `signoff run signoff/tetrel_window.toml`), except where a row says otherwise. In every bench the channel core is its extraction (Magic's capacitance of the drawn core with the junctions of the input wells added, section 7), and the thresholds and the bias are their schematics, because they are not drawn. The sign-off command therefore reports each row as met on the schematic, since not every block is drawn. Offset is the sigma of 20 fixed-seed mismatch samples at each of the eight staircase common modes, and every other figure uses nominal devices. No figure comes from the model yet.
+Every figure below comes from the CI run of this revision on a clean clone (`.ci/run`, which runs `signoff run signoff/tetrel_window.toml`), except where a row says otherwise. In every bench the channel core is its extraction (Magic's capacitance of the drawn core with the junctions of the input wells added, section 7), and the thresholds and the bias are their schematics, because they are not drawn. The sign-off command therefore reports each row as met on the schematic, since not every block is drawn. Offset is the sigma of 20 fixed-seed mismatch samples at each of the eight staircase common modes, and every other figure uses nominal devices. The model row compares the real-number model with the extracted core and comes from `signoff sim signoff/tetrel_window.toml model --corner CORNER` runs of this revision, not from a CI run.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Status |
 |---|---|---|---|---|---|---|
@@ -49,7 +49,8 @@ Every figure below comes from the CI run of this revision on a clean clone (`.ci
 | Supply current, both channels, string and bias | 150 uA | 138.8 uA | (128.0 uA) | (151.7 uA) | top | met |
 | Input current at 0 V, 105 C (stretch) | 1 uA | 0.0076 uA | 0.017 uA | 0.0032 uA | input_current | met |
 | Staircase at a 1.0 V supply (stretch) | 0 | 0 | 0 | 0 | staircase | met |
-| Model trip point and delay against the transistors | 1 mV, 20 % | | | | | model not written |
+| Model trip point against the transistors | 1 mV | 0.021 mV | 0.020 mV | 0.030 mV | model | met (signoff sim) |
+| Model delay against the transistors | 20 % | 4.17 % | 9.26 % | 2.97 % | model | met (signoff sim) |
 | Debounce bench, reset test and flow | | | | | | not built |
 
 The supply current is specified at tt alone, so the other corners are given in parentheses for information. The delay is the worst of eight steps from full overdrive to 5 mV, at both rail-near common modes and at a threshold of 0.5 V behind 25 kOhm, in both directions. The open rows and the parts not built yet are listed with their reasons in `signoff/pending`, which CI prints.
@@ -80,7 +81,7 @@ The project needs these tools, which this machine provides:
 |---|---|
 | `signoff` | the project's sign-off command. It runs every bench at the locked corners and holds each figure to its limit. Only a run that ends in SIGNOFF PASS is signed off. |
 | ngspice 45 with XSPICE and d_cosim | every bench |
-| Icarus Verilog | the debounce inside the whole-circuit bench |
+| Icarus Verilog | the debounce inside the whole-circuit bench, and the real-number model in the model bench |
 | KLayout 0.30 | the core layout and its picture, from the kit's PCells |
 | Yosys with read_slang | synthesis checks of the debounce |
 | IHP SG13G2 under `PDK_ROOT` | device models |
@@ -102,12 +103,13 @@ Two commands cover normal use:
 | `analog/` | one hand-written SPICE subcircuit a block |
 | `layout/` | the KLayout script that draws the core, and the one that draws its picture |
 | `rtl/` | the debounce in SystemVerilog |
+| `model/` | the real-number SystemVerilog model of a channel and of the whole IP |
 | `benches/` | ngspice testbenches and their generated stimulus files |
 | `python/twbench/` | measurement code of the benches (decision counts, delays, trip-point searches) |
 | `python/twlayout/` | the project's own measurement of layout rules on the GDS, and the input-well junctions added to the extracted core |
 | `signoff/` | the sign-off configuration, the locked limits and the list of open items (`signoff/pending`) |
 | `tests/unit/` | tests of the measurement code |
-| `tests/cases/` | the planted faults of the core, as patches |
+| `tests/cases/` | the planted faults, as patches |
 | `crossings/` | the configuration of the once-only runs at the crossings of the ranges |
 | `doc/` | design notes and the design review |
 
@@ -124,6 +126,7 @@ The table below gives the processor time (user and system) of one run of each be
 | ripple, 250 MHz | one ngspice process of 12 transients | | 277 s (with 10 MHz beside it) | 297 s |
 | top | 1 transient with the debounce in Icarus, shared | 166 s | 226 s | 145 s |
 | input_current | 1 transient at 105 C, shared | 38 s | 43 s | 37 s |
+| model | 2 ngspice processes (55 trip trials, 6 transients) and one Icarus run, with ss_cold and ff_hot side by side | 95.8 s | 91.7 s | 97.9 s |
 | tw_core sign-off | DRC, LVS, extraction, core row and two faults | 101 s (all corners) | | |
 
 The ripple figures at ff_hot are the wall times of the two single-thread runs side by side on an otherwise idle machine, measured before the bench put 1 pF on the bias line, and the one at ss_cold is the mean processor time of the two runs side by side, after. One run of the ripple bench at ff_hot and 250 MHz is thus at the limit of 300 CPU s for one run, and that stands in `signoff/pending`.

@@ -205,3 +205,82 @@ The processor time of one run, one ngspice process of 16 transients, is given be
 The aim of 150 s is not met. A transient of 16 clock periods still takes about 1,850 time points at 10 MHz and 2,300 at 250 MHz, most of them at the clock edges, where both latches evaluate and reset, and every time point evaluates the 207 transistors of the threshold block as well as the 100 of the two cores.
 
 On the extracted core one run took up to 453 CPU s (ss_cold, two runs at once on a machine running other simulations), over the 300 s that a run may take. The reference window was narrowed from ±30 mV to ±7.5 mV and the ripple window from ±4 mV to ±2 mV, so that each setting needs two reference transients and four with ripple, twelve in all instead of sixteen. The trip without ripple lies within 4 mV of its tap at every corner and crossing (tap error and nominal offset together), and a shift beyond 1.75 mV ends the run with no figure, where the limit is 2 mV. At tt the worst shift of every channel at both frequencies was the same as with sixteen transients. Twelve transients still took 297 CPU s at ff_hot and 250 MHz on an otherwise idle machine, and a step limit of a twelfth of the ripple period instead of a sixteenth saved only 4 % there (284 s), and still took 302 s at tt. Trials at a relative tolerance of 3e-4 with trtol at 7, where they run at 1e-4 with trtol at 14, took 246 CPU s at tt and 250 MHz. In four runs (tt and ff_hot, both frequencies) one phase trip at tt and 250 MHz and the reference trip of the LO channel on tap 8 at ff_hot moved by one step of the resolution, and no worst shift changed. But in the CI run on a clean clone the run at ss_cold and 10 MHz stopped on a time step too small at the bias node IBIAS, as did a run at tt and 10 MHz with 3e-4 and trtol at 14, so the tolerance stays at 1e-4. The next CI run, at 1e-4, stopped the same way at ss_cold and 10 MHz. The bench now puts 1 pF from the bias line to VSS, as a line from a bias generator carries, and the run at ss_cold then passed at both frequencies (0.625 mV and 0.125 mV, 554 CPU s for the two). One run at ff_hot and 250 MHz therefore needs about 297 CPU s on an idle machine, at the limit of 300 s, and this stands as an open item in `signoff/pending`. Slots of one clock period would halve the time, but they lowered the worst shift of the LO channel on tap 8 at tt and 10 MHz from 0.625 mV to 0.375 mV, so the slots stay two periods long.
+
+## 6. Real-number model
+
+### 6.1 Law
+
+`tw_channel_model` decides at every rising edge of CLK. Its overdrive is dVin = INP - INN - offset(cm), where cm is the mean of the two inputs and the offset is linear in cm between three points and constant outside them. OUT takes the sign of dVin after
+
+t = max(FLOOR_NS, T ln(Va / |dVin|))
+
+from the edge. A decision that would take half a period or longer is lost and OUT keeps its level, as the SR stage does when the latch has not decided by the falling edge of CLK. At dVin = 0 the model therefore holds its previous output. `tw_window_model` drives two such channels from the taps of the string and feeds their outputs to `tw_debounce`.
+
+Va lies far above any input (2,349 V at tt), because the law also carries the fixed delay of the clock buffer, the SR stage and the output inverter. T is the regeneration time constant of the latch as it appears at OUT. The floor stands for the delay with stage 2 and the latch input pair fully steered, where the transistors stop following the logarithm. Without it the law gives 0.85 ns at full overdrive at tt, where the core takes 1.02 ns to 1.07 ns.
+
+### 6.2 Fit
+
+The model bench (`python/twbench/model.py`, a command bench on the cells `tw_core` and `tw_bias`) simulates one extracted core with the bias schematic through the sign-off command's header and netlist, in two ngspice processes. The signal reaches INP through 2 kOhm and the threshold reaches INN through 25 kOhm (`benches/model_step.cir`). The common mode of a point is the threshold on INN, and its overdrive is counted from the trip point of the transistors at that threshold.
+
+The first process finds the trip point at five thresholds (0.05 V, 0.3 V, VDD/2, 0.9 V and VDD - 0.05 V) by bisection in a window of ±10 mV. Each trial starts from its own operating point, decides twice and reads OUT 6 ns after the second edge, as in the offset bench (section 5.1). Eleven trials (both ends and nine halvings) leave a last interval of 0.039 mV, which bounds the resolution of every trip figure below.
+
+The second process runs one transient for each threshold. INP steps 2 ns after each edge. Each overdrive is set up once on its negative side and is then judged rising and falling, so that every judged decision moves OUT. The delay is taken from CLK crossing VDD/2 to OUT crossing VDD/2. A judged decision that does not move OUT within half a period gives no figure. The largest overdrive of a transient comes first, because the first decision after an operating point can go either way within 0.5 mV of the trip.
+
+The fit takes three parts of these runs:
+
+- T and Va from a least-squares line of delay against ln|dVin| over 0.5 mV, 5 mV and 50 mV at 0.05 V, VDD/2 and VDD - 0.05 V, both directions (18 delays),
+- the floor as the mean of the two delays at ±0.4 V about VDD/2,
+- the offset points as the trip points at the same three thresholds.
+
+A fit that cannot be made stops the bench with no figure. That covers fewer than two distinct overdrives, a delay that is not positive, a delay that does not fall with overdrive, and two trip points at one threshold.
+
+### 6.3 Comparison
+
+The bench writes a testbench into its run folder, compiles it with `model/*.sv` and `rtl/tw_debounce.sv` (`iverilog -g2012`), and feeds the fitted model exactly the input voltages of every transistor decision. The compared points are those that the fit did not use:
+
+- 2 mV and 20 mV at the three fitted thresholds,
+- 0.5, 2, 5, 20 and 50 mV at 0.3 V and 0.9 V,
+- full overdrive with one input at 0 V and the other at VDD, in both orders,
+- the trip points at 0.3 V and 0.9 V.
+
+`delay_error_pct` is the worst of |model - transistor| / transistor over the compared delays, and `trip_error_mv` is the worst difference of the trip points. A model decision that is missing or goes the wrong way counts as half a period.
+
+dVin = 0 is the model's trip point. It is compared with the trip point of the transistors from a fresh bisection at the same threshold, and that difference is the trip error. The transistors have no hold point that could be timed, because a noiseless run resolves even 0.02 mV in about two nanoseconds. The model's trip point is found by a bisection of 40 steps on the model itself, each trial after a decision to 0. The bench also sets dVin to exactly zero (one input at 0 V and the other at OFFSET_LOW_V, below CM_LOW_V) after a decision to 1 and after one to 0. The model must keep OUT in both cases, or the bench gives no figure.
+
+The delays and trip points of every point are written to `model_delays.csv` and `model_trips.csv` in the run folder, for the datasheet's plots.
+
+### 6.4 Figures
+
+The figures below come from the extracted core (with the bias schematic) through `signoff sim signoff/tetrel_window.toml model --corner CORNER`. The parameter defaults of both model modules are the tt fit.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| T (`t_ns`) | 0.1130 ns | 0.3099 ns | 0.0806 ns |
+| Va (`va_v`) | 2,349 V | 25.3 V | 2,817 V |
+| Floor (`floor_ns`) | 1.043 ns | 1.574 ns | 0.784 ns |
+| Offset at 0.05 V (`offset_low_mv`) | 0.606 mV | 0.410 mV | 0.918 mV |
+| Offset at VDD/2 (`offset_mid_mv`) | 0.566 mV | 0.371 mV | 0.801 mV |
+| Offset at VDD - 0.05 V (`offset_high_mv`) | 0.527 mV | 0.371 mV | 0.762 mV |
+| Trip error (`trip_error_mv`, limit 1 mV) | 0.021 mV | 0.020 mV | 0.030 mV |
+| Delay error (`delay_error_pct`, limit 20 %) | 4.17 % | 9.26 % | 2.97 % |
+| Worst compared delay | 20 mV at 1.15 V | -50 mV at 0.3 V | -20 mV at 0.05 V |
+| Processor time | 95.8 s | 91.7 s | 97.9 s |
+
+Both rows are met at every corner. The processor times are user and system time of the whole `signoff sim` run, and the ss_cold and ff_hot runs ran side by side.
+
+The errors come from two sources. Rising decisions are 0.04 ns (tt) to 0.1 ns (ss_cold) slower than falling ones at every overdrive, and the model has one delay for both. At ss_cold the delay also falls faster between 5 mV and 50 mV (0.43 ns a neper) than between 0.5 mV and 5 mV (0.21 ns a neper), so a single logarithm misses the 5 mV and 50 mV points by 5 % to 11 % either way. The trip errors are below the 0.039 mV resolution of the transistor search.
+
+### 6.5 Planted fault
+
+`tests/cases/latch_pmos_pair_narrow.patch` draws the cross-coupled PMOS pair of the latch 0.3 um wide instead of 3 um, in the schematic and in the layout script alike, so LVS still matches. The model bench at tt on a scratch copy with the patch applied (`signoff sim signoff/tetrel_window.toml model --corner tt`) gave the figures below.
+
+| Figure at tt | Design | With the fault |
+|---|---|---|
+| T | 0.1130 ns | 0.2084 ns |
+| Va | 2,349 V | 263.7 V |
+| Floor | 1.043 ns | 1.647 ns |
+| Offset at 0.05 V, VDD/2, VDD - 0.05 V | 0.606, 0.566, 0.527 mV | 0.566, 0.527, 0.488 mV |
+| Trip error | 0.021 mV | 0.021 mV |
+| Delay error | 4.17 % | 3.24 % |
+
+The fault nearly doubles T. The model still follows the faulty core, so the model rows do not see it, and the [[fault]] entry is aimed at the delay row, the shortest bench that does. With the fault that bench gave 4.39 ns at ss_cold against the limit of 4 ns.
