@@ -404,9 +404,8 @@ def run_model(folder, source):
     for command in (["iverilog", "-g2012", "-s", "model_bench", "-o", compiled, bench, *sources],
                     ["vvp", "-n", compiled]):
         try:
-            done = subprocess.run(command, cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                                  text=True, timeout=300)
-        except (OSError, subprocess.TimeoutExpired) as error:
+            done = subprocess.run(command, cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        except OSError as error:
             raise MeasureError(f"{command[0]} did not run: {error}") from None
         if done.returncode != 0 or "error" in done.stdout.lower() or "warning" in done.stdout.lower():
             raise MeasureError(f"{command[0]} failed: {done.stdout.strip()[-400:] or f'exit code {done.returncode}'}")
@@ -484,7 +483,9 @@ def main():
     try:
         context = Context()
         vdd = context.vdd
-        corner = context.environment.get("SIGNOFF_CORNER", "")
+        corner = context.environment.get("SIGNOFF_CORNER")
+        if not corner:
+            raise MeasureError("SIGNOFF_CORNER is not set, so the tables cannot name their corner")
         modes = all_modes(vdd)
         with open(os.path.join(ROOT, "benches", "model_step.cir")) as handle:
             circuit = handle.read()

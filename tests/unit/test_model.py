@@ -220,3 +220,19 @@ def test_model_follows_its_law_in_icarus(tmp_path):
                 wanted = max(floor, t * math.log(va / abs(overdrive)))
                 assert delay_ns * 1e-9 == pytest.approx(wanted, abs=2e-12)
     assert found == pytest.approx([offset_at(mode) for mode in modes], abs=2e-6)
+
+
+# ------------------------------------------------------------ bench
+
+def test_no_figure_when_the_trips_cannot_be_read(monkeypatch, capsys):
+    class Context:
+        vdd = SUPPLY
+        folder = "."
+        environment = {"SIGNOFF_CORNER": "tt"}
+
+    monkeypatch.setattr(model, "Context", Context)
+    monkeypatch.setattr(model, "session", lambda context, body, name: printed_trips([0.5e-3, 14e-3]))
+    assert model.main() == 1
+    printed = capsys.readouterr()
+    assert "=" not in printed.out
+    assert "model:" in printed.err
