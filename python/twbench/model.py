@@ -41,8 +41,8 @@ TOLERANCE   = 1e-7
 # CLK rises at 0.2 ns and every 20 ns after. An input moves 2 ns after the
 # edge before its decision. A trip trial starts from its own operating
 # point and reads OUT 6 ns after its second edge, as the offset bench does,
-# because the first decision after an operating point can go either way
-# within 0.5 mV of the trip.
+# because a first decision after an operating point went the wrong way
+# 0.5 mV below the trip at tt.
 PERIOD        = 20e-9
 HALF          = 10e-9
 EDGE          = 0.2e-9

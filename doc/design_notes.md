@@ -224,7 +224,7 @@ The model bench (`python/twbench/model.py`, a command bench on the cells `tw_cor
 
 The first process finds the trip point at five thresholds (0.05 V, 0.3 V, VDD/2, 0.9 V and VDD - 0.05 V) by bisection in a window of ±10 mV. Each trial starts from its own operating point, decides twice and reads OUT 6 ns after the second edge, as in the offset bench (section 5.1). Eleven trials (both ends and nine halvings) leave a last interval of 0.039 mV, which bounds the resolution of every trip figure below.
 
-The second process runs one transient for each threshold. INP steps 2 ns after each edge. Each overdrive is set up once on its negative side and is then judged rising and falling, so that every judged decision moves OUT. The delay is taken from CLK crossing VDD/2 to OUT crossing VDD/2. A judged decision that does not move OUT within half a period gives no figure. The largest overdrive of a transient comes first, because the first decision after an operating point can go either way within 0.5 mV of the trip.
+The second process runs one transient for each threshold. INP steps 2 ns after each edge. Each overdrive is set up once on its negative side and is then judged rising and falling, so that every judged decision moves OUT. The delay is taken from CLK crossing VDD/2 to OUT crossing VDD/2. A judged decision that does not move OUT within half a period gives no figure. The largest overdrive of a transient comes first, because a first decision after an operating point went the wrong way 0.5 mV below the trip in a one-off run at tt, which is not kept in the project.
 
 The fit takes three parts of these runs:
 
@@ -245,7 +245,7 @@ The bench writes a testbench into its run folder, compiles it with `model/*.sv` 
 
 `delay_error_pct` is the worst of |model - transistor| / transistor over the compared delays, and `trip_error_mv` is the worst difference of the trip points. A model decision that is missing or goes the wrong way counts as half a period.
 
-dVin = 0 is the model's trip point. It is compared with the trip point of the transistors from a fresh bisection at the same threshold, and that difference is the trip error. The transistors have no hold point that could be timed, because a noiseless run resolves even 0.02 mV in about two nanoseconds. The model's trip point is found by a bisection of 40 steps on the model itself, each trial after a decision to 0. The bench also sets dVin to exactly zero (one input at 0 V and the other at OFFSET_LOW_V, below CM_LOW_V) after a decision to 1 and after one to 0. The model must keep OUT in both cases, or the bench gives no figure.
+dVin = 0 is the model's trip point. It is compared with the trip point of the transistors from a fresh bisection at the same threshold, and that difference is the trip error. The transistors have no hold point that could be timed, because in a noiseless run the latch resolves every input that a bisection can reach. By the fitted law, 0.02 mV takes 2.1 ns at tt. The model's trip point is found by a bisection of 40 steps on the model itself, each trial after a decision to 0. The bench also sets dVin to exactly zero (one input at 0 V and the other at OFFSET_LOW_V, below CM_LOW_V) after a decision to 1 and after one to 0. The model must keep OUT in both cases, or the bench gives no figure.
 
 The delays and trip points of every point are written to `model_delays.csv` and `model_trips.csv` in the run folder, for the datasheet's plots.
 
@@ -268,7 +268,7 @@ The figures below come from the extracted core (with the bias schematic) through
 
 Both rows are met at every corner. The processor times are user and system time of the whole `signoff sim` run, and the ss_cold and ff_hot runs ran side by side.
 
-The errors come from two sources. Rising decisions are 0.04 ns (tt) to 0.1 ns (ss_cold) slower than falling ones at every overdrive, and the model has one delay for both. At ss_cold the delay also falls faster between 5 mV and 50 mV (0.43 ns a neper) than between 0.5 mV and 5 mV (0.21 ns a neper), so a single logarithm misses the 5 mV and 50 mV points by 5 % to 11 % either way. The trip errors are below the 0.039 mV resolution of the transistor search.
+The errors come from two sources. Rising decisions are slower than falling ones by up to 0.05 ns at tt and 0.1 ns at ss_cold, and the model has one delay for both. At ss_cold the delay also falls faster between 5 mV and 50 mV (0.42 ns a neper at VDD/2) than between 0.5 mV and 5 mV (0.20 ns a neper), so a single logarithm misses the fitted delays at 5 mV by up to 9 % and those at 50 mV by up to 11 %. The trip errors are below the 0.039 mV resolution of the transistor search.
 
 ### 6.5 Planted fault
 
