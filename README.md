@@ -36,7 +36,7 @@ VREF stays 50 mV below the supply, so that the top HI threshold lies below VDD a
 
 ## 2. Results
 
-Every figure below comes from the CI run of this revision on a clean clone (`.ci/run`, which runs `signoff run signoff/tetrel_window.toml`), except where a row says otherwise. In every bench the channel core is its extraction (Magic's capacitance of the drawn core with the junctions of the input wells added, section 7), and the thresholds and the bias are their schematics, because they are not drawn. The sign-off command therefore reports each row as met on the schematic, since not every block is drawn. Offset is the sigma of 20 fixed-seed mismatch samples at each of the eight staircase common modes, and every other figure uses nominal devices. No figure comes from the model yet.
+Every figure below comes from the CI run of this revision on a clean clone (`.ci/run`, which runs `signoff run signoff/tetrel_window.toml`), except where a row says otherwise. In every bench the channel core is its extraction (Magic's capacitance of the drawn core with the junctions of the input wells added, section 7), and the thresholds and the bias are their schematics, because they are not drawn. The sign-off command therefore reports each row as met on the schematic, since not every block is drawn. Offset is the sigma of 20 fixed-seed mismatch samples at each of the eight staircase common modes, and every other figure uses nominal devices. The model row compares the real-number model with the extracted core and comes from `signoff sim signoff/tetrel_window.toml model --corner CORNER` runs of this revision, not from a CI run.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Status |
 |---|---|---|---|---|---|---|
@@ -49,8 +49,9 @@ Every figure below comes from the CI run of this revision on a clean clone (`.ci
 | Supply current, both channels, string and bias | 150 uA | 138.8 uA | (128.0 uA) | (151.7 uA) | top | met |
 | Input current at 0 V, 105 C (stretch) | 1 uA | 0.0076 uA | 0.017 uA | 0.0032 uA | input_current | met |
 | Staircase at a 1.0 V supply (stretch) | 0 | 0 | 0 | 0 | staircase | met |
-| Model trip point and delay against the transistors | 1 mV, 20 % | | | | | model not written |
-| Debounce bench, reset test and flow | | | | | | built, not in a CI run yet (design notes, section 6) |
+| Model trip point against the transistors | 1 mV | 0.021 mV | 0.020 mV | 0.030 mV | model | met (signoff sim) |
+| Model delay against the transistors | 20 % | 4.17 % | 9.26 % | 2.97 % | model | met (signoff sim) |
+| Debounce bench, reset test and flow | | | | | | built, not in a CI run yet (design notes, section 7) |
 
 The supply current is specified at tt alone, so the other corners are given in parentheses for information. The delay is the worst of eight steps from full overdrive to 5 mV, at both rail-near common modes and at a threshold of 0.5 V behind 25 kOhm, in both directions. The open rows and the parts not built yet are listed with their reasons in `signoff/pending`, which CI prints.
 
@@ -80,7 +81,7 @@ The project needs these tools, which this machine provides:
 |---|---|
 | `signoff` | the project's sign-off command. It runs every bench at the locked corners and holds each figure to its limit. Only a run that ends in SIGNOFF PASS is signed off. |
 | ngspice 45 with XSPICE and d_cosim | every bench |
-| Icarus Verilog | the debounce inside the whole-circuit bench, its logic bench and its reset test |
+| Icarus Verilog | the debounce inside the whole-circuit bench, the real-number model in the model bench, and the debounce's logic bench and reset test |
 | KLayout 0.30 | the core layout and its picture, from the kit's PCells |
 | Yosys with read_slang | synthesis checks of the debounce |
 | OpenROAD with its flow scripts (ORFS) in `FLOW_HOME` | place and route and timing of the debounce |
@@ -94,7 +95,7 @@ Two commands cover normal use:
 | `make tt` | runs the whole circuit (both channels, thresholds, bias and the debounce) at the typical corner and prints its wrong decisions and supply current |
 | `make check` | the tests: unit tests of the measurement code, the project's own layout rules on the core, `signoff run` on every configuration in `signoff/`, and the list of open items |
 
-`make bench BENCH=delay CORNER=ss_cold` runs one bench at one corner while designing. `make logic`, `make reset` and `make flow` run the debounce's bench, reset test and flow alone (design notes, section 6). `make crossings` runs the block benches once at the crossings of the ranges, outside CI (design notes, section 4). `.ci/run` installs what is missing, checks that every tool is present, runs `make check`, and prints its wall and processor time.
+`make bench BENCH=delay CORNER=ss_cold` runs one bench at one corner while designing. `make logic`, `make reset` and `make flow` run the debounce's bench, reset test and flow alone (design notes, section 7). `make crossings` runs the block benches once at the crossings of the ranges, outside CI (design notes, section 4). `.ci/run` installs what is missing, checks that every tool is present, runs `make check`, and prints its wall and processor time.
 
 ## 4. Layout of the project
 
@@ -103,8 +104,7 @@ Two commands cover normal use:
 | `analog/` | one hand-written SPICE subcircuit a block |
 | `layout/` | the KLayout script that draws the core, and the one that draws its picture |
 | `rtl/` | the debounce in SystemVerilog |
-| `benches/` | ngspice testbenches and their generated stimulus files, and the Icarus benches of the debounce in `benches/logic/` |
-| `flow/` | the OpenROAD flow configuration, constraints and script of the debounce |
+| Icarus Verilog | the debounce inside the whole-circuit bench, the real-number model in the model bench, and the debounce's logic bench and reset test |
 | `python/twbench/` | measurement code of the benches (decision counts, delays, trip-point searches) |
 | `python/twlayout/` | the project's own measurement of layout rules on the GDS, and the input-well junctions added to the extracted core |
 | `signoff/` | the sign-off configuration, the locked limits and the list of open items (`signoff/pending`) |
@@ -126,6 +126,7 @@ The table below gives the processor time (user and system) of one run of each be
 | ripple, 250 MHz | one ngspice process of 12 transients | | 277 s (with 10 MHz beside it) | 297 s |
 | top | 1 transient with the debounce in Icarus, shared | 166 s | 226 s | 145 s |
 | input_current | 1 transient at 105 C, shared | 38 s | 43 s | 37 s |
+| model | 2 ngspice processes (55 trip trials, 6 transients) and one Icarus run, with ss_cold and ff_hot side by side | 95.8 s | 91.7 s | 97.9 s |
 | tw_core sign-off | DRC, LVS, extraction, core row and two faults | 101 s (all corners) | | |
 
 The ripple figures at ff_hot are the wall times of the two single-thread runs side by side on an otherwise idle machine, measured before the bench put 1 pF on the bias line, and the one at ss_cold is the mean processor time of the two runs side by side, after. One run of the ripple bench at ff_hot and 250 MHz is thus at the limit of 300 CPU s for one run, and that stands in `signoff/pending`.
