@@ -39,7 +39,7 @@ The plan was reviewed before design by reviewers who had only the specification 
      - A latch that carries the whole offset budget needs about 27 uA a channel, which breaks the supply budget.
      - medium
      - Stage 2 carries the gain, so the latch needs only about 2 mV at its input.
-     - supply_current row on the top bench (exists); a per-block current print (not built)
+     - supply_current row on the top bench, which also prints the current of each block (exists)
    * - D6
      - A small triode clamp has 0.72 % resistance spread, which refers several millivolts through I/gmb.
      - medium
@@ -93,7 +93,7 @@ These cases were found by reading the plan and the specification. Each was then 
    * - R4
      - With VREF = VDD and SEL_HI = 7 the HI threshold equals the supply, so an overload at VIN = VDD is not reliably detected.
      - medium
-     - VREF is limited to 0.9 V to VDD - 50 mV in the pin table of the README. The datasheet, which is not written yet, takes the same range.
+     - VREF is limited to 0.9 V to VDD - 50 mV in the pin table of the README and in the operating range of the datasheet.
      - top bench with SEL_HI = 7, VREF = VDD - 0.05 V and VIN = VDD (exists)
 
 3. Review of the first build

@@ -104,14 +104,17 @@ Two commands cover normal use:
 | `analog/` | one hand-written SPICE subcircuit a block |
 | `layout/` | the KLayout script that draws the core, and the one that draws its picture |
 | `rtl/` | the debounce in SystemVerilog |
-| Icarus Verilog | the debounce inside the whole-circuit bench, the real-number model in the model bench, and the debounce's logic bench and reset test |
+| `model/` | the real-number SystemVerilog model of a channel and of the whole IP |
+| `benches/` | ngspice testbenches and their generated stimulus files, and the Icarus benches of the debounce in `benches/logic/` |
+| `flow/` | the OpenROAD flow configuration, constraints and script of the debounce |
 | `python/twbench/` | measurement code of the benches (decision counts, delays, trip-point searches) |
+| `python/twdoc/` | the scripts that draw the datasheet's figures from a named run (`make plots`) |
 | `python/twlayout/` | the project's own measurement of layout rules on the GDS, and the input-well junctions added to the extracted core |
 | `signoff/` | the sign-off configuration, the locked limits and the list of open items (`signoff/pending`) |
 | `tests/unit/` | tests of the measurement code |
 | `tests/cases/` | the planted faults, as patches |
 | `crossings/` | the configuration of the once-only runs at the crossings of the ranges |
-| `doc/` | design notes and the design review |
+| `doc/` | the datasheet with its figures, the design notes and the design review |
 
 ## 5. Bench run times
 

@@ -1,0 +1,223 @@
+# tetrel-window datasheet
+
+tetrel-window is a clocked window comparator for IHP SG13G2. At every rising edge of a 50 MHz clock it compares the sense node VIN with two thresholds tapped from a resistor string on VREF, asserts HI when VIN lies above the HI threshold and LO when it lies below the LO threshold, and holds both outputs until the next edge. A synthesised debounce turns the decisions into a loss-of-signal flag, LOS. The IP serves as the loss-of-signal and overload detector for the average photocurrent of an optical receiver, whose sense node may sit anywhere from ground to the supply.
+
+Each channel has a bulk-driven pair of thick-oxide PMOS devices with grounded gates, so the inputs drive the n-wells and any common mode from 0 V to VDD reaches the latch as a small difference just above ground. A static PMOS gain stage follows the pair and drives a PMOS-input StrongARM latch and an SR latch. Both static stages are equalised after the latch has decided. The thresholds are taps of an rppd string, chosen by transmission gates. An NMOS mirror distributes the bias current.
+
+## 1. Sources of the figures
+
+The figures of this datasheet come from simulations of three kinds of netlist, and every table names its kind and its run.
+
+| Kind | Netlist |
+|---|---|
+| extracted | the drawn channel core (preamp, latch and SR stage) as extracted by Magic with capacitance only, plus the input-well junctions, with the thresholds and the bias as schematics, because they are not drawn |
+| schematic | the hand-written SPICE netlists of every block, with estimated wire loads |
+| model | the real-number SystemVerilog model, fitted at each corner to fresh runs of the extracted core |
+
+Unless a table says otherwise, the run is the CI run of revision a25b6c7 on a clean clone (`signoff run signoff/tetrel_window.toml`), with nominal devices. The three corners are listed below.
+
+| Corner | Devices | Supply | Temperature |
+|---|---|---|---|
+| tt | typical MOS and passives | 1.20 V | 27 C |
+| ss_cold | slow MOS, wcs passives | 1.08 V | -40 C |
+| ff_hot | fast MOS, bcs passives | 1.32 V | 105 C |
+
+## 2. Pins
+
+The pins of the IP are listed in the table below.
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 1.08 V to 1.32 V |
+| VIN | analog input | sense node, 0 V to VDD |
+| VREF | analog input | top of the threshold string, 0.9 V to VDD - 50 mV |
+| IBIAS | analog input | bias current, 5 uA into the NMOS mirror |
+| CLK | digital input | 50 MHz, decisions at the rising edge |
+| PD | digital input | power-down, active high |
+| SEL_HI[2:0] | digital input | HI threshold code |
+| SEL_LO[2:0] | digital input | LO threshold code |
+| HI | digital output | VIN lay above the HI threshold at the last rising edge |
+| LO | digital output | VIN lay below the LO threshold at the last rising edge |
+| LOS | digital output | loss of signal, debounced |
+
+## 3. Operating range
+
+The IP is specified over the conditions below.
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply VDD | 1.08 | 1.20 | 1.32 | V |
+| Temperature | -40 | | 105 | C |
+| VIN | 0 | | VDD | V |
+| VIN source impedance | | 2 | | kOhm |
+| VREF | 0.9 | 1.0 | VDD - 0.05 | V |
+| IBIAS | | 5 | | uA |
+| CLK frequency | | 50 | | MHz |
+
+The thresholds follow from the codes as given below.
+
+| Threshold | Value | Range at VREF = 1.0 V |
+|---|---|---|
+| HI | VREF x (9 + SEL_HI) / 16 | 562.5 mV to 1,000 mV |
+| LO | VREF x (1 + SEL_LO) / 16 | 62.5 mV to 500 mV |
+
+The HI threshold always lies above the LO threshold. The VREF floor of 0.9 V keeps the lowest LO threshold (56 mV) seven times the specification's offset sigma of 8 mV above ground, and the narrowest window (56 mV) about five sigmas of the difference between two channels from inversion. VREF stays 50 mV below VDD, so that an input at the supply still reads as HI.
+
+The taps deviate from the ideal fractions by the resistance of the selectors and by their leakage. In the check_thresholds bench (schematic, `signoff sim signoff/tetrel_window.toml check_thresholds`) the worst tap error was 0.2 mV to 0.5 mV at most corners and 2.75 mV at ff_hot, at tap 8, with 205 nA of selector leakage from VDD. At the crossing of fast devices, 105 C and wcs resistors it reached 3.3 mV (design notes, section 4). This error adds to the offset of section 5.
+
+## 4. Decision delay
+
+The delay is taken from CLK crossing VDD/2 to HI or LO crossing VDD/2. It follows t = T ln(Va / |dVin|) over the overdrives of interest, down to a floor at full overdrive. The specified figure is the worst of eight steps from full opposite overdrive to 5 mV, at both rail-near common modes and at a 0.5 V threshold behind 25 kOhm (delay bench, extracted).
+
+| Figure | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| Delay at 5 mV after full overdrive | 4 ns | 1.66 ns | 3.14 ns | 1.19 ns |
+
+The model bench measures the delay of one extracted core with the input settled, both directions, at five common modes. The table below gives the mean of the two directions at mid supply (VDD/2), for the transistors and for the model fitted at the same corner (`signoff sim signoff/tetrel_window.toml model --corner CORNER`, revision a25b6c7).
+
+| Overdrive | tt, extracted | tt, model | ss_cold, extracted | ss_cold, model | ff_hot, extracted | ff_hot, model |
+|---|---|---|---|---|---|---|
+| 0.5 mV | 1.73 ns | 1.74 ns | 3.27 ns | 3.36 ns | 1.25 ns | 1.25 ns |
+| 2 mV | 1.59 ns | 1.58 ns | 3.04 ns | 2.93 ns | 1.14 ns | 1.14 ns |
+| 5 mV | 1.50 ns | 1.48 ns | 2.82 ns | 2.64 ns | 1.07 ns | 1.07 ns |
+| 20 mV | 1.34 ns | 1.32 ns | 2.30 ns | 2.21 ns | 0.95 ns | 0.96 ns |
+| 50 mV | 1.21 ns | 1.22 ns | 1.84 ns | 1.93 ns | 0.88 ns | 0.88 ns |
+| VDD | 1.04 ns | 1.04 ns | 1.58 ns | 1.57 ns | 0.78 ns | 0.78 ns |
+
+The delay grows by 0.03 ns to 0.12 ns from a common mode of 0.05 V to one of VDD - 0.05 V. Rising decisions are slower than falling ones by up to 0.05 ns at tt and 0.1 ns at ss_cold.
+
+![Decision delay against overdrive](model_delay.png)
+
+## 5. Offset
+
+The offset is the sigma of the trip point over 20 fixed-seed mismatch samples at each common mode of the input staircase, before any trim (offset bench, extracted, CI run). There is no trim.
+
+| Common mode (V) | 0.0025 | 0.1025 | 0.2025 | 0.3025 | 0.5025 | 0.8025 | 0.9975 | VDD - 0.0075 |
+|---|---|---|---|---|---|---|---|---|
+| tt (mV) | 1.28 | 1.37 | 1.43 | 1.51 | 1.62 | 1.81 | 1.93 | 2.03 |
+| ss_cold (mV) | 1.16 | 1.21 | 1.28 | 1.34 | 1.46 | 1.64 | 1.76 | 1.78 |
+| ff_hot (mV) | 2.37 | 2.40 | 2.47 | 2.53 | 2.70 | 2.96 | 3.12 | 3.35 |
+
+The limit is 8 mV at every common mode. With nominal devices the trip point lies 0.37 mV to 0.92 mV above the threshold (model bench, extracted), and the model carries this as its offset.
+
+![Offset sigma against common mode](offset_sigma.png)
+
+## 6. Supply ripple rejection
+
+The trip shift is the largest move of a channel's trip point under 50 mVpp of sine ripple on VDD, over eight ripple phases against the clock, with the thresholds block and the bias on the same supply (ripple bench, extracted, CI run). It is resolved in steps of 0.125 mV.
+
+| Ripple | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| 10 MHz | 2 mV | 0.625 mV | 0.625 mV | 0.625 mV |
+| 250 MHz | 2 mV | 0.125 mV | 0.125 mV | 0.375 mV |
+
+The shift against phase at tt is drawn below for both channels at the lowest and the highest tap of each selector.
+
+![Trip shift against ripple phase](ripple_phase.png)
+
+## 7. Supply current and energy
+
+The current of each block is averaged over the same window of the whole-circuit bench as the total (top bench, extracted, CI run, 50 MHz, VREF = 1.0 V). The total counts VDD, VREF and IBIAS.
+
+| Block | Supply | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| HI core | VDD | 56.7 uA | 52.3 uA | 61.4 uA |
+| LO core | VDD | 57.1 uA | 52.3 uA | 63.1 uA |
+| String | VREF | 20.0 uA | 18.4 uA | 22.0 uA |
+| Selectors | VDD | 0.004 uA | 0.000 uA | 0.205 uA |
+| Bias mirror | IBIAS | 5.0 uA | 5.0 uA | 5.0 uA |
+| Bias mirror | VDD | 0.000 uA | 0.000 uA | 0.000 uA |
+| Total | | 138.8 uA | 128.0 uA | 151.7 uA |
+
+The specification limits the total to 150 uA at tt. The figures at ss_cold and ff_hot are given for information. The debounce runs in Icarus in this bench and draws no current there. OpenSTA estimates 37 uW for the routed debounce (typical Liberty, 50 MHz, an activity of 0.05 on HI and LO), about 31 uA at 1.2 V, most of it in the registers and the clock tree. That estimate is not part of the totals above.
+
+At tt each rising edge costs 2.73 pJ from VDD for both channels together (113.8 uA x 1.2 V / 50 MHz) and 0.40 pJ from VREF, so one decision of one channel costs about 1.4 pJ from VDD. Most of it is the static current of the two preamp stages, so the energy does not fall with the clock rate.
+
+![Supply current by block](supply_current.png)
+
+## 8. Input-referred noise
+
+The noise figures are estimates. ngspice has no periodic noise analysis and its devices are silent in a transient, so the two static stages of one extracted core are taken from .noise at the operating point before an evaluation (latch in reset), integrated from 1 kHz to 10 GHz and divided by the gain. The latch is added from a replica of its input pair at the start of an evaluation, referred through the preamp gain (noise bench, `signoff sim signoff/tetrel_window.toml noise --corner CORNER`, revision a25b6c7).
+
+| Corner | Common mode | Preamp gain | Static stages | Latch | Total |
+|---|---|---|---|---|---|
+| tt | low / mid / high | 7.76 / 6.52 / 5.42 | 225 / 262 / 308 uV | 74 / 88 / 106 uV | 237 / 277 / 326 uV rms |
+| ss_cold | low / mid / high | 12.5 / 10.4 / 8.77 | 164 / 191 / 218 uV | 29 / 35 / 41 uV | 167 / 194 / 222 uV rms |
+| ff_hot | low / mid / high | 3.75 / 3.34 / 2.73 | 371 / 418 / 505 uV | 235 / 264 / 322 uV | 439 / 494 / 599 uV rms |
+
+The source resistors (2 kOhm and 25 kOhm) account for about 100 uV to 130 uV of the static-stage figures. At the worst estimate (599 uV rms at ff_hot near VDD) a 5 mV step lies more than eight sigmas above the noise.
+
+## 9. Input current
+
+The input current is the current into VIN with VIN at 0 V, where both channels are in full overdrive, at 105 C (input_current bench, extracted, CI run). The limit of 1 uA is a stretch row of the specification.
+
+| Figure | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| Input current, VIN = 0 V, 105 C | 1 uA | 0.0076 uA | 0.017 uA | 0.0032 uA |
+
+The MOS model has no parasitic PNP from the source through the n-well to the substrate, so that share of the current is not simulated.
+
+## 10. Power-down and wake-up
+
+PD high turns off the tails, the string and the bias, holds the latches in reset, clears HI and LO and sets LOS. After PD falls, the debounce synchronises the release in two periods of CLK and ignores nine more decisions, so the eleventh decision is the first that it counts. The wake-up below is the first decision from which HI and LO stay right and the tail mirror gates stay within 5 mV of their final value, with the input dark (top bench, extracted, CI run).
+
+| Corner | Wake-up | Margin to the first counted decision |
+|---|---|---|
+| tt | 6 | 5 |
+| ss_cold | 6 | 5 |
+| ff_hot | 7 | 4 |
+
+## 11. Debounce
+
+The debounce samples HI and LO at the falling edge of CLK. Its behaviour is given below.
+
+| Decision | LOS low | LOS high |
+|---|---|---|
+| below LO (LO and not HI) | count, LOS set at the eighth in a row | count cleared |
+| inside the window (neither) | count cleared | count, LOS cleared at the eighth in a row |
+| above HI, or HI with LO | count cleared | count cleared |
+
+The self-checking bench (logic bench, model and RTL in Icarus, CI run) judged 7,906 decisions and 16,529 LOS values over photocurrent fades into the dark and back, a HI decision inside a count, HI with LO, select changes and a release of PD while CLK is high with VIN at 0 V, with no failure. The reset test found no unknown output after PD, on the RTL and on the synthesised netlist.
+
+The debounce was placed and routed by the kit's stock OpenROAD flow (flow bench, CI run), with the results below. Slack is taken with a 5 % derate, each corner with only its own Liberty, and HI and LO settling 4 ns after the rising edge.
+
+| Figure | Slow (1.08 V, 125 C) | Fast (1.32 V, -40 C) |
+|---|---|---|
+| Worst setup slack | 3.97 ns | 4.49 ns |
+| Worst hold slack | 0.39 ns | 0.10 ns |
+| Routing and antenna violations | 0 | |
+| Cells, without fill | 63 (1,005 um2) | |
+
+## 12. Real-number model
+
+The model `tw_window_model` contains two channels, the threshold taps and the debounce RTL, with the pins of the IP. A channel decides at every rising edge of CLK on dVin = INP - INN - offset(cm), where the offset is linear in the common mode between three fitted points. Its output follows after t = max(floor, T ln(Va / |dVin|)). A decision that would take half a period or longer is lost and the output keeps its level, as in the SR stage, so dVin = 0 holds the previous output. The parameters fitted at each corner are listed below (model bench, extracted, revision a25b6c7). The parameter defaults of the model are the tt fit.
+
+| Parameter | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| T | 0.1130 ns | 0.3099 ns | 0.0806 ns |
+| Va | 2,349 V | 25.3 V | 2,817 V |
+| Floor | 1.043 ns | 1.574 ns | 0.784 ns |
+| Offset at 0.05 V | 0.606 mV | 0.410 mV | 0.918 mV |
+| Offset at VDD/2 | 0.566 mV | 0.371 mV | 0.801 mV |
+| Offset at VDD - 0.05 V | 0.527 mV | 0.371 mV | 0.762 mV |
+
+Va lies far above any input because the law also carries the fixed delay of the clock buffer and the SR stage. The model's agreement with fresh runs of the extracted core, on points that the fit did not use, is given below.
+
+| Figure | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| Trip point error | 1 mV | 0.021 mV | 0.020 mV | 0.030 mV |
+| Delay error | 20 % | 4.17 % | 9.26 % | 2.97 % |
+
+## 13. Layout
+
+The channel core (preamp, latch and SR stage) is drawn from the kit's device cells. The four input units form a common-centroid row, each in its own n-well inside guard rings. The core passes the kit's DRC and matches its schematic in LVS (`signoff run signoff/tw_core.toml`, CI run).
+
+| Figure | Value |
+|---|---|
+| Core area, one channel | 4,444 um2 |
+| Wiring capacitance of the extracted core | 597.6 fF |
+| Input-well junction | 27.35 fF a well, two wells on each input |
+
+The thresholds, the bias and the debounce are not drawn. The layout of the core is shown below.
+
+![Layout of the channel core](tw_core_layout.png)
