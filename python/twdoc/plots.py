@@ -7,6 +7,7 @@ import csv
 import math
 import re
 import sys
+import textwrap
 import tomllib
 from pathlib import Path
 
@@ -238,6 +239,12 @@ def worst_trip_error(trips):
     return found
 
 
+def middle_mode(rows):
+    """The middle one of the common modes of one corner's rows, where the fit has its mid point."""
+    modes = sorted({row["cm"] for row in rows})
+    return modes[len(modes) // 2]
+
+
 def plot_delay(run, output):
     delays, trips = model_tables(run)
     spec = spec_folder(run)
@@ -250,30 +257,26 @@ def plot_delay(run, output):
     pyplot = figure()
     axes = pyplot.gca()
     colours = pyplot.rcParams["axes.prop_cycle"].by_key()["color"]
-    modes = sorted({row["cm"] for row in delays})
-    markers, styles = "os^dv", ["-", "--", ":", "-."]
     for index, corner in enumerate(dict.fromkeys(row["corner"] for row in delays)):
         colour = colours[index % len(colours)]
+        own = [row for row in delays if row["corner"] == corner]
+        cm = middle_mode(own)
+        rows = sorted((row for row in own if row["cm"] == cm), key=lambda row: row["overdrive"])
+        magnitudes = sorted({abs(row["overdrive"]) for row in rows})
+        model = [next(row["model"] for row in rows if abs(row["overdrive"]) == size) for size in magnitudes]
         trip = f", trip within {errors[corner]:.2f} mV" if corner in errors else ""
-        for mode_index, cm in enumerate(modes):
-            rows = sorted((row for row in delays if row["corner"] == corner and row["cm"] == cm),
-                          key=lambda row: row["overdrive"])
-            if not rows:
-                continue
-            label = f"{corner}{trip}" if mode_index == 0 else None
-            axes.plot([row["overdrive"] for row in rows], [row["model"] for row in rows], color=colour,
-                      linestyle=styles[mode_index % len(styles)], linewidth=1, label=label)
-            for fitted in (True, False):
-                chosen = [row for row in rows if row["fitted"] == fitted]
-                axes.plot([row["overdrive"] for row in chosen], [row["transistor"] for row in chosen],
-                          linestyle="none", marker=markers[mode_index % len(markers)], color=colour,
-                          markerfacecolor=colour if fitted else "none")
+        axes.plot(magnitudes, model, color=colour, linewidth=1, label=f"{corner} at {cm:g} V{trip}")
+        for fitted in (True, False):
+            chosen = [row for row in rows if row["fitted"] == fitted]
+            axes.plot([abs(row["overdrive"]) for row in chosen], [row["transistor"] for row in chosen],
+                      linestyle="none", marker="o", markersize=4, color=colour,
+                      markerfacecolor=colour if fitted else "none")
     axes.set_xscale("log")
     axes.set_xlabel("overdrive (mV)")
     axes.set_ylabel("decision delay (ns)")
-    axes.set_title("Delay: transistors (markers), model (lines)", fontsize=10)
-    note = ", ".join(f"{style} cm {cm:g} V" for style, cm in zip(("solid", "dashed", "dotted", "dash-dot"), modes))
-    axes.legend(fontsize=7, title=f"{note}; open markers not fitted", title_fontsize=7)
+    axes.set_ylim(bottom=0)
+    axes.set_title("Delay at mid supply: transistors (dots), model (lines)", fontsize=10)
+    axes.legend(fontsize=7, loc="lower left", title="open dots: points not fitted", title_fontsize=7)
     return finish(pyplot, output, caption(run_name(run), kind))
 
 
@@ -388,8 +391,9 @@ def figure():
 
 def finish(pyplot, output, text):
     canvas = pyplot.gcf()
-    canvas.text(0.01, 0.01, text, fontsize=7, color="dimgray")
-    canvas.tight_layout(rect=(0, 0.04, 1, 1))
+    lines = textwrap.wrap(text, 95)
+    canvas.text(0.01, 0.01, "\n".join(lines), fontsize=7, color="dimgray")
+    canvas.tight_layout(rect=(0, 0.025 + 0.025 * len(lines), 1, 1))
     canvas.savefig(output, dpi=DPI)
     pyplot.close(canvas)
     return output

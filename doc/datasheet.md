@@ -73,7 +73,7 @@ The delay is taken from CLK crossing VDD/2 to HI or LO crossing VDD/2. It follow
 |---|---|---|---|---|
 | Delay at 5 mV after full overdrive | 4 ns | 1.66 ns | 3.14 ns | 1.19 ns |
 
-The model bench measures the delay of one extracted core with the input settled, both directions, at five common modes. The table below gives the mean of the two directions at mid supply (VDD/2), for the transistors and for the model fitted at the same corner (`signoff sim signoff/tetrel_window.toml model --corner CORNER`, revision a25b6c7).
+The model bench measures the delay of one extracted core with the input settled, both directions, at five common modes. The table below gives the mean of the two directions at mid supply (VDD/2), for the transistors and for the model fitted at the same corner (model bench, CI run).
 
 | Overdrive | tt, extracted | tt, model | ss_cold, extracted | ss_cold, model | ff_hot, extracted | ff_hot, model |
 |---|---|---|---|---|---|---|
@@ -137,7 +137,7 @@ At tt each rising edge costs 2.73 pJ from VDD for both channels together (113.8 
 
 ## 8. Input-referred noise
 
-The noise figures are estimates. ngspice has no periodic noise analysis and its devices are silent in a transient, so the two static stages of one extracted core are taken from .noise at the operating point before an evaluation (latch in reset), integrated from 1 kHz to 10 GHz and divided by the gain. The latch is added from a replica of its input pair at the start of an evaluation, referred through the preamp gain (noise bench, `signoff sim signoff/tetrel_window.toml noise --corner CORNER`, revision a25b6c7).
+The noise figures are estimates. ngspice has no periodic noise analysis and its devices are silent in a transient, so the two static stages of one extracted core are taken from .noise at the operating point before an evaluation (latch in reset), integrated from 1 kHz to 10 GHz and divided by the gain. The latch is added from a replica of its input pair at the start of an evaluation, referred through the preamp gain (noise bench, `signoff sim signoff/tetrel_window.toml noise --corner CORNER` on revision b7e2376, whose circuits and benches equal those of the CI run). The common modes are 0.0025 V (low), 0.5025 V (mid) and VDD - 0.0075 V (high). No row reads these figures, so the CI run does not make them.
 
 | Corner | Common mode | Preamp gain | Static stages | Latch | Total |
 |---|---|---|---|---|---|
@@ -186,11 +186,11 @@ The debounce was placed and routed by the kit's stock OpenROAD flow (flow bench,
 | Worst setup slack | 3.97 ns | 4.49 ns |
 | Worst hold slack | 0.39 ns | 0.10 ns |
 | Routing and antenna violations | 0 | |
-| Cells, without fill | 63 (1,005 um2) | |
+| Design area after routing, without fill | 982 um2 (25 % of the core) | |
 
 ## 12. Real-number model
 
-The model `tw_window_model` contains two channels, the threshold taps and the debounce RTL, with the pins of the IP. A channel decides at every rising edge of CLK on dVin = INP - INN - offset(cm), where the offset is linear in the common mode between three fitted points. Its output follows after t = max(floor, T ln(Va / |dVin|)). A decision that would take half a period or longer is lost and the output keeps its level, as in the SR stage, so dVin = 0 holds the previous output. The parameters fitted at each corner are listed below (model bench, extracted, revision a25b6c7). The parameter defaults of the model are the tt fit.
+The model `tw_window_model` contains two channels, the threshold taps and the debounce RTL, with the pins of the IP. A channel decides at every rising edge of CLK on dVin = INP - INN - offset(cm), where the offset is linear in the common mode between three fitted points. Its output follows after t = max(floor, T ln(Va / |dVin|)). A decision that would take half a period or longer is lost and the output keeps its level, as in the SR stage, so dVin = 0 holds the previous output. The parameters fitted at each corner are listed below (model bench, extracted, CI run). The parameter defaults of the model are the tt fit.
 
 | Parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|

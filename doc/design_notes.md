@@ -366,9 +366,9 @@ The constraints (`flow/constraint.sdc`) give CLK a period of 20 ns with 0.1 ns o
 | Worst setup slack | 3.967 ns | 4.492 ns |
 | Worst hold slack | 0.389 ns | 0.103 ns |
 | Routing and antenna violations | 0 | |
-| Cells, without fill | 63 (1,005 um2) | |
+| Design area after routing, without fill | 982 um2 (25 % of the core) | |
 | Processor time of the whole script | 52 s | |
 
-The figures come from `signoff sim signoff/tetrel_window.toml flow --corner tt` (41 s user and 13 s system). A first run gave the inputs an input delay of 10 ns, the whole half period, and missed the setup row by 0.864 ns at the slow corner, because an input that may change up to the sampling edge leaves no time for the gates behind it. The input delay is now the 4 ns that the delay row bounds at 5 mV of overdrive. A decision nearer its threshold resolves later, at the latch's regeneration rate, and one that lands inside the setup window of the falling edge would need an overdrive of femtovolts by the model's delay law. Such a decision is not constrained, because either answer is correct that close to a threshold, and a late sample can only move the count by one decision.
+The figures come from `signoff sim signoff/tetrel_window.toml flow --corner tt` (41 s user and 13 s system), and the CI run of revision a25b6c7 gave the same slacks, with the design area taken from its final report. A first run gave the inputs an input delay of 10 ns, the whole half period, and missed the setup row by 0.864 ns at the slow corner, because an input that may change up to the sampling edge leaves no time for the gates behind it. The input delay is now the 4 ns that the delay row bounds at 5 mV of overdrive. A decision nearer its threshold resolves later, at the latch's regeneration rate, and one that lands inside the setup window of the falling edge would need an overdrive of femtovolts by the model's delay law. Such a decision is not constrained, because either answer is correct that close to a threshold, and a late sample can only move the count by one decision.
 
 OpenSTA's power estimate of the routed debounce (typical Liberty, 50 MHz, activity 0.05 on HI and LO and none on PD) is 37 uW, about 31 uA at 1.2 V, most of it the internal power of the ten registers and the clock tree. The supply-current row of the top bench does not include it, because the debounce runs in Icarus there.
