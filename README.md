@@ -36,7 +36,7 @@ VREF stays 50 mV below the supply, so that the top HI threshold lies below VDD a
 
 ## 2. Results
 
-Every figure below comes from the CI run of this revision on a clean clone (`.ci/run`, which runs `signoff run signoff/tetrel_window.toml`), except where a row says otherwise. In every bench the channel core is its extraction (Magic's capacitance of the drawn core with the junctions of the input wells added, section 7), and the thresholds and the bias are their schematics, because they are not drawn. The sign-off command therefore reports each row as met on the schematic, since not every block is drawn. Offset is the sigma of 20 fixed-seed mismatch samples at each of the eight staircase common modes, and every other figure uses nominal devices. The model row compares the real-number model with the extracted core and comes from `signoff sim signoff/tetrel_window.toml model --corner CORNER` runs of this revision, not from a CI run.
+Every figure below comes from the CI run of revision a25b6c7 on a clean clone (`.ci/run`, which runs `signoff run` on both configurations), and both configurations ended in SIGNOFF PASS. In every bench the channel core is its extraction (Magic's capacitance of the drawn core with the junctions of the input wells added, section 7), and the thresholds and the bias are their schematics, because they are not drawn. The sign-off command therefore reports each row as met on the schematic, since not every block is drawn. Offset is the sigma of 20 fixed-seed mismatch samples at each of the eight staircase common modes, and every other figure uses nominal devices. The model rows compare the real-number model, fitted at each corner, with fresh runs of the extracted core. The datasheet (`doc/datasheet.md`) gives the curves behind these rows.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Status |
 |---|---|---|---|---|---|---|
@@ -49,11 +49,15 @@ Every figure below comes from the CI run of this revision on a clean clone (`.ci
 | Supply current, both channels, string and bias | 150 uA | 138.8 uA | (128.0 uA) | (151.7 uA) | top | met |
 | Input current at 0 V, 105 C (stretch) | 1 uA | 0.0076 uA | 0.017 uA | 0.0032 uA | input_current | met |
 | Staircase at a 1.0 V supply (stretch) | 0 | 0 | 0 | 0 | staircase | met |
-| Model trip point against the transistors | 1 mV | 0.021 mV | 0.020 mV | 0.030 mV | model | met (signoff sim) |
-| Model delay against the transistors | 20 % | 4.17 % | 9.26 % | 2.97 % | model | met (signoff sim) |
-| Debounce bench, reset test and flow | | | | | | built, not in a CI run yet (design notes, section 7) |
+| Model trip point against the transistors | 1 mV | 0.021 mV | 0.020 mV | 0.030 mV | model | met |
+| Model delay against the transistors | 20 % | 4.17 % | 9.26 % | 2.97 % | model | met |
+| Debounce bench failures | 0 | 0 | | | logic | met |
+| Unknown outputs after reset | 0 | 0 | | | reset | met |
+| Routing and antenna violations of the debounce | 0 | 0 | | | flow | met |
+| Worst setup slack, slow and fast, 5 % derate | 0 ns | 3.97 ns | | | flow | met |
+| Worst hold slack, slow and fast, 5 % derate | 0 ns | 0.10 ns | | | flow | met |
 
-The supply current is specified at tt alone, so the other corners are given in parentheses for information. The delay is the worst of eight steps from full overdrive to 5 mV, at both rail-near common modes and at a threshold of 0.5 V behind 25 kOhm, in both directions. The open rows and the parts not built yet are listed with their reasons in `signoff/pending`, which CI prints.
+The supply current is specified at tt alone, so the other corners are given in parentheses for information. The delay is the worst of eight steps from full overdrive to 5 mV, at both rail-near common modes and at a threshold of 0.5 V behind 25 kOhm, in both directions. The debounce rows are judged once, with no corner of the analog blocks, and the flow times its own slow and fast corners. The open items are listed with their reasons in `signoff/pending`, which CI prints.
 
 The offset sigma at each common mode, from the same run, is given below.
 
@@ -130,11 +134,15 @@ The table below gives the processor time (user and system) of one run of each be
 | top | 1 transient with the debounce in Icarus, shared | 166 s | 226 s | 145 s |
 | input_current | 1 transient at 105 C, shared | 38 s | 43 s | 37 s |
 | model | 2 ngspice processes (55 trip trials, 6 transients) and one Icarus run, with ss_cold and ff_hot side by side | 95.8 s | 91.7 s | 97.9 s |
+| logic | one Icarus run of the model and the debounce, no corner | 2.5 s | | |
+| reset | Icarus on the RTL and on the synthesised netlist, with the synthesis, no corner | 5.5 s | | |
+| flow | the stock OpenROAD flow on 2 cores, timing at two corners and the reset test of the routed netlist, no corner | 54 s | | |
+| noise | one .noise and one operating point at each of three common modes, no row | about 5 s | about 5 s | about 5 s |
 | tw_core sign-off | DRC, LVS, extraction, core row and two faults | 101 s (all corners) | | |
 
 The ripple figures at ff_hot are the wall times of the two single-thread runs side by side on an otherwise idle machine, measured before the bench put 1 pF on the bias line, and the one at ss_cold is the mean processor time of the two runs side by side, after. One run of the ripple bench at ff_hot and 250 MHz is thus at the limit of 300 CPU s for one run, and that stands in `signoff/pending`.
 
-The whole CI run on a clean clone, with an empty HOME and 8 cores and nothing else running, took 935 s of wall time and 6,709 s of processor time (6,653 s user and 55 s system), as `.ci/run` prints it, and gave the same figures as the run before it, from which section 2 is taken. By the figures above, the offset bench at three corners takes more than half of it.
+The whole CI run of revision a25b6c7 on a clean clone, with an empty HOME and 8 cores, took 1,227 s of wall time and 7,001 s of processor time (6,943 s user and 59 s system), as `.ci/run` prints it, while one other sign-off run of two threads shared the machine. By the figures above, the offset bench at three corners takes more than half of it.
 
 ## 6. Layout rules
 
