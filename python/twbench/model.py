@@ -11,7 +11,7 @@ from collections import namedtuple
 
 from .fit import fit_delay, fit_floor, fit_offsets
 from .ngspice import Context, records, session
-from .search import Recorded, bisect_trip
+from .search import Recorded, bisect_trip, judge_trial
 from .waves import MeasureError, crossings, level, read_table, value_at
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
@@ -107,45 +107,7 @@ while going gt 0
   destroy all
   let count = count + 1
 
-  let bit = -1
-  if level ge {0.7 * vdd!r}
-    let bit = 1
-  end
-  if level le {0.3 * vdd!r}
-    let bit = 0
-  end
-
-  * both ends run before either is judged
-  if trial eq 0
-    let first = bit
-  end
-  if trial eq 1
-    if first ne 0
-      let going = 0
-    end
-    if bit ne 1
-      let going = 0
-    end
-  end
-  if trial gt 1
-    if bit eq 1
-      let upper = dvin
-    end
-    if bit eq 0
-      let lower = dvin
-    end
-    if bit lt 0
-      let going = 0
-    end
-  end
-  if upper - lower le {RESOLUTION!r}
-    let going = 0
-  end
-
-  let trial = trial + 1
-  if trial ge {TRIAL_LIMIT}
-    let going = 0
-  end
+{judge_trial(vdd, RESOLUTION, TRIAL_LIMIT)}
 end""")
     lines.append(".endc")
     return "\n".join(lines)

@@ -5,6 +5,53 @@
 from .waves import MeasureError
 
 
+def judge_trial(vdd, resolution, trial_limit):
+    """Control-language lines that judge one trial of a bisection and narrow its window.
+
+    They read level, trial, dvin, lower and upper, and set bit, first and
+    going. Both ends run before either is judged, and a level that is
+    neither high nor low ends the search.
+    """
+    return f"""  let bit = -1
+  if level ge {0.7 * vdd!r}
+    let bit = 1
+  end
+  if level le {0.3 * vdd!r}
+    let bit = 0
+  end
+
+  if trial eq 0
+    let first = bit
+  end
+  if trial eq 1
+    if first ne 0
+      let going = 0
+    end
+    if bit ne 1
+      let going = 0
+    end
+  end
+  if trial gt 1
+    if bit eq 1
+      let upper = dvin
+    end
+    if bit eq 0
+      let lower = dvin
+    end
+    if bit lt 0
+      let going = 0
+    end
+  end
+  if upper - lower le {resolution!r}
+    let going = 0
+  end
+
+  let trial = trial + 1
+  if trial ge {trial_limit}
+    let going = 0
+  end"""
+
+
 def bisect_trip(decide, low, high, resolution):
     """Input at which decide(x) turns from 0 to 1, to within resolution.
 
