@@ -87,10 +87,10 @@ The project needs these tools, which this machine provides:
 | ngspice 45 with XSPICE and d_cosim | every bench |
 | Icarus Verilog | the debounce inside the whole-circuit bench, the real-number model in the model bench, and the debounce's logic bench and reset test |
 | KLayout 0.30 | the core layout and its picture, from the kit's PCells |
-| Yosys with read_slang | synthesis checks of the debounce |
+| Yosys with read_slang | synthesis of the debounce inside the flow |
 | OpenROAD with its flow scripts (ORFS) in `FLOW_HOME` | place and route and timing of the debounce |
 | IHP SG13G2 under `PDK_ROOT` | device models |
-| Python 3 | measurement code of the benches and its tests (pytest, installed into `build/venv`) |
+| Python 3 | measurement code of the benches and its tests (pytest, installed into `build/venv`), and the datasheet's figures (matplotlib, installed into `build/plotvenv` by `make plots` only) |
 
 Two commands cover normal use:
 
@@ -99,7 +99,7 @@ Two commands cover normal use:
 | `make tt` | runs the whole circuit (both channels, thresholds, bias and the debounce) at the typical corner and prints its wrong decisions and supply current |
 | `make check` | the tests: unit tests of the measurement code, the project's own layout rules on the core, `signoff run` on every configuration in `signoff/`, and the list of open items |
 
-`make bench BENCH=delay CORNER=ss_cold` runs one bench at one corner while designing. `make logic`, `make reset` and `make flow` run the debounce's bench, reset test and flow alone (design notes, section 7). `make crossings` runs the block benches once at the crossings of the ranges, outside CI (design notes, section 4). `.ci/run` installs what is missing, checks that every tool is present, runs `make check`, and prints its wall and processor time.
+`make bench BENCH=delay CORNER=ss_cold` runs one bench at one corner while designing. `make logic`, `make reset` and `make flow` run the debounce's bench, reset test and flow alone (design notes, section 7). `make plots RUN=FOLDER` draws the datasheet's figures from the sign-off run in FOLDER (for example `build/signoff/tetrel_window`). `make crossings` runs the block benches once at the crossings of the ranges, outside CI (design notes, section 4). `.ci/run` installs what is missing, checks that every tool is present, runs `make check`, and prints its wall and processor time.
 
 ## 4. Layout of the project
 
