@@ -36,7 +36,7 @@ VREF stays 50 mV below the supply, so that the top HI threshold lies below VDD a
 
 ## 2. Results
 
-Every figure below comes from the CI run of this revision on a clean clone (`.ci/run`, which runs `signoff run signoff/tetrel_window.toml`), except where a row says otherwise. In every bench the channel core is its extraction (Magic's capacitance of the drawn core with the junctions of the input wells added, section 7), and the thresholds and the bias are their schematics, because they are not drawn. The sign-off command therefore reports each row as met on the schematic, since not every block is drawn. Offset is the sigma of 20 fixed-seed mismatch samples at each of the eight staircase common modes, and every other figure uses nominal devices. The model row compares the real-number model with the extracted core and comes from `signoff sim signoff/tetrel_window.toml model --corner CORNER` runs of this revision, not from a CI run.
+Every figure below comes from the CI run of this revision on a clean clone (`.ci/run`, which runs `signoff run signoff/tetrel_window.toml`), except where a row says otherwise. In every bench the channel core is its extraction (Magic's capacitance of the drawn core with the junctions of the input wells added, section 7), and the thresholds and the bias are their schematics, because they are not drawn. The sign-off command therefore reports each row as met on the schematic, since not every block is drawn. Offset is the sigma of 20 fixed-seed mismatch samples at each of the eight staircase common modes, and every other figure uses nominal devices. The model row compares the real-number model with the extracted core and comes from `signoff sim signoff/tetrel_window.toml model --corner CORNER` runs of this revision, not from a CI run. The spec check that `signoff run signoff/tetrel_window.toml --only faults` made as its baseline gave the same model figures (design notes, section 6).
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Status |
 |---|---|---|---|---|---|---|

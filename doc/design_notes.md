@@ -283,4 +283,4 @@ The errors come from two sources. Rising decisions are slower than falling ones 
 | Trip error | 0.021 mV | 0.021 mV |
 | Delay error | 4.17 % | 3.24 % |
 
-The fault nearly doubles T. The model still follows the faulty core, so the model rows do not see it, and the [[fault]] entry is aimed at the delay row, the shortest bench that does. With the fault that bench gave 4.39 ns at ss_cold against the limit of 4 ns.
+The fault nearly doubles T. The model still follows the faulty core, so the model rows do not see it, and the [[fault]] entry is aimed at the delay row, the shortest bench that does. With the fault that bench gave 4.39 ns at ss_cold against the limit of 4 ns, and `signoff run signoff/tetrel_window.toml --only faults` reported the fault as caught by spec:delay. Because no spec check had run in the same job, that run first made the whole spec check on the clean worktree as its baseline, which took most of its 6,750 CPU s (two cores, 57 minutes). The baseline gave the same model figures as section 6.4 at every corner.
