@@ -266,7 +266,7 @@ The figures below come from the extracted core (with the bias schematic) through
 | Worst compared delay | 20 mV at 1.15 V | -50 mV at 0.3 V | -20 mV at 0.05 V |
 | Processor time | 95.8 s | 91.7 s | 97.9 s |
 
-Both rows are met at every corner. The processor times are user and system time of the whole `signoff sim` run, and the ss_cold and ff_hot runs ran side by side.
+Both rows are met at every corner. The processor times are user and system time of the whole `signoff sim` run, and the ss_cold and ff_hot runs ran side by side. The CI run of revision a25b6c7 gave the same figures and the same tables at every corner.
 
 The errors come from two sources. Rising decisions are slower than falling ones by up to 0.05 ns at tt and 0.1 ns at ss_cold, and the model has one delay for both. At ss_cold the delay also falls faster between 5 mV and 50 mV (0.42 ns a neper at VDD/2) than between 0.5 mV and 5 mV (0.20 ns a neper), so a single logarithm misses the fitted delays at 5 mV by up to 9 % and those at 50 mV by up to 11 %. The trip errors are below the 0.039 mV resolution of the transistor search.
 
@@ -287,7 +287,7 @@ The fault nearly doubles T. The model still follows the faulty core, so the mode
 
 ## 7. Debounce bench, reset test and flow
 
-The debounce is checked by three command benches of `signoff/tetrel_window.toml`, which run once because no corner of the analog blocks bears on them. `make logic`, `make reset` and `make flow` run each of them alone, and `signoff sim signoff/tetrel_window.toml logic --corner tt` (or `reset`, `flow`) runs them as the sign-off command does. The figures below come from those `signoff sim` runs of this revision, with the model's parameters at their defaults.
+The debounce is checked by three command benches of `signoff/tetrel_window.toml`, which run once because no corner of the analog blocks bears on them. `make logic`, `make reset` and `make flow` run each of them alone, and `signoff sim signoff/tetrel_window.toml logic --corner tt` (or `reset`, `flow`) runs them as the sign-off command does. The figures below come from those `signoff sim` runs, with the model's parameters at defaults that were placeholders at the time. The CI run of revision a25b6c7, with the tt fit as the defaults, gave the same counts of judged decisions and failures.
 
 ### 7.1 Logic bench
 
