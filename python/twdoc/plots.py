@@ -11,6 +11,7 @@ import textwrap
 import tomllib
 from pathlib import Path
 
+from twbench.ngspice import VALUE
 from twbench.ripple import SETTINGS, SLOTS
 
 ROOT   = Path(__file__).resolve().parents[2]
@@ -33,8 +34,6 @@ CURRENTS = [
     ("idd_bias_ua",        "bias mirror (VDD)"),
     ("idd_debounce_ua",    "debounce (VDD)"),
 ]
-
-FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 
 
 class PlotError(Exception):
@@ -103,7 +102,7 @@ def printed(path):
         raise PlotError(f"cannot read {path}: {error}") from None
     found = {}
     for line in text.splitlines():
-        match = FIGURE.match(line)
+        match = VALUE.match(line)
         if match:
             if match.group(1) in found:
                 raise PlotError(f"{path} prints {match.group(1)} twice")
