@@ -1,0 +1,16 @@
+# ----------------------------------------------------------------------------
+# power.tcl   power estimate of the routed debounce
+# ----------------------------------------------------------------------------
+
+read_liberty $::env(TIMING_LIBERTY)
+read_db      $::env(TIMING_ODB)
+read_sdc     $::env(TIMING_SDC)
+set_propagated_clock [all_clocks]
+read_spef    $::env(TIMING_SPEF)
+
+# HI and LO change on a few decisions in a hundred, PD is static
+set_power_activity -input_port hi -activity 0.05
+set_power_activity -input_port lo -activity 0.05
+set_power_activity -input_port pd -activity 0
+
+report_power

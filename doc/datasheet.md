@@ -129,7 +129,7 @@ The current of each block is averaged over the same window of the whole-circuit 
 | Bias mirror | VDD | 0.000 uA | 0.000 uA | 0.000 uA |
 | Total | | 138.8 uA | 128.0 uA | 151.7 uA |
 
-The specification limits the total to 150 uA at tt. The figures at ss_cold and ff_hot are given for information. The debounce runs in Icarus in this bench and draws no current there. OpenSTA estimates 37 uW for the routed debounce (typical Liberty, 50 MHz, an activity of 0.05 on HI and LO), about 31 uA at 1.2 V, most of it in the registers and the clock tree. That estimate is not part of the totals above.
+The specification limits the total to 150 uA at tt. The figures at ss_cold and ff_hot are given for information. The debounce runs in Icarus in this bench and draws no current there. OpenSTA estimates 53.5 uW for the routed debounce of the CI run (`flow/power.tcl`, typical Liberty, 50 MHz, an activity of 0.05 on HI and LO), about 45 uA at 1.2 V, most of it in the registers and the clock tree. That estimate is not part of the totals above, and it exceeds the 10 uA that the power budget gives bias and logic together.
 
 At tt each rising edge costs 2.73 pJ from VDD for both channels together (113.8 uA x 1.2 V / 50 MHz) and 0.40 pJ from VREF, so one decision of one channel costs about 1.4 pJ from VDD. Most of it is the static current of the two preamp stages, so the energy does not fall with the clock rate.
 

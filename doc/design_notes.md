@@ -82,6 +82,18 @@ With the junctions of the input wells added to the extraction (27.35 fF a well, 
 
 With every bench on the extracted core, the top bench gave a supply current of 149.5 uA at tt (`signoff sim signoff/tetrel_window.toml top --corner tt`), against 132.6 uA on the schematic and a limit of 150 uA. The wiring of the drawn latch and SR stage adds about 8 uA a channel of switching current at 50 MHz. The stage-1 tail was cut from eight units to six (20 uA to 15 uA) and its loads lengthened from 60 um to 80 um, so that the drains stay at 0.16 V and the gain from the wells stays about the same. The check_preamp bench then gave a gain to the latch of 7.58 near ground and 5.28 near VDD at tt, 12.2 and 8.54 at ss_cold, and 3.69 and 2.68 at ff_hot, against 7.23, 4.99, 11.5, 8.00, 3.70 and 2.64 before, and the full-overdrive drain at ff_hot fell from 0.24 V to 0.23 V. The supply current became 138.8 uA at tt. The other figures after that change are in the README.
 
+### 2.11 Setup slack of the debounce
+
+The first flow runs (`signoff sim signoff/tetrel_window.toml flow --corner tt`) gave a setup slack of -0.864 ns at the slow corner and -0.405 ns at the fast one. The constraints let HI and LO change up to 10 ns after the rising edge, which is the falling edge where they are sampled. HI and LO are now constrained to settle within the 4 ns that the delay row bounds at 5 mV of overdrive, and the slack became 3.97 ns and 4.49 ns (section 7.3).
+
+### 2.12 Model thresholds at time zero
+
+The logic bench at first saw HI = 1 with VIN at 0.5 V, because the model computed its thresholds in an `always @*` block, which runs only when an input changes, so inputs given at time zero left both thresholds at 0 V. The thresholds are now continuous assignments.
+
+### 2.13 Supply current of the debounce
+
+The power estimate of the routed debounce (section 7.3) is 53.5 uW, about 45 uA at 1.2 V, against the 10 uA that the power budget gives bias and logic together. Most of it is the internal power of the registers, which are clocked at every edge. It is not mended and stands in `signoff/pending`. No row of the specification covers it, because the supply-current row counts the channels, the string and the bias.
+
 ## 3. Offset and wake-up of the second build
 
 The offset bench (`signoff sim signoff/tetrel_window.toml offset --corner CORNER --samples 20`, schematic with the estimated wire loads, before the core was drawn) gives the sigma of 20 fixed-seed samples at each common mode below. Every search gave a figure.
@@ -371,4 +383,4 @@ The constraints (`flow/constraint.sdc`) give CLK a period of 20 ns with 0.1 ns o
 
 The figures come from `signoff sim signoff/tetrel_window.toml flow --corner tt` (41 s user and 13 s system), and the CI run of revision a25b6c7 gave the same slacks, with the design area taken from its final report. A first run gave the inputs an input delay of 10 ns, the whole half period, and missed the setup row by 0.864 ns at the slow corner, because an input that may change up to the sampling edge leaves no time for the gates behind it. The input delay is now the 4 ns that the delay row bounds at 5 mV of overdrive. A decision nearer its threshold resolves later, at the latch's regeneration rate, and one that lands inside the setup window of the falling edge would need an overdrive of femtovolts by the model's delay law. Such a decision is not constrained, because either answer is correct that close to a threshold, and a late sample can only move the count by one decision.
 
-OpenSTA's power estimate of the routed debounce (typical Liberty, 50 MHz, activity 0.05 on HI and LO and none on PD) is 37 uW, about 31 uA at 1.2 V, most of it the internal power of the ten registers and the clock tree. The supply-current row of the top bench does not include it, because the debounce runs in Icarus there.
+OpenSTA estimates the power of the routed debounce with `flow/power.tcl` (typical Liberty at 1.2 V and 25 C, the routed database and parasitics, 50 MHz, an activity of 0.05 on HI and LO and none on PD). On the routed debounce of the CI run of revision a25b6c7 it gives 53.5 uW, about 45 uA at 1.2 V: 64 % in the registers, most of it their internal power at every clock edge, 20 % in the clock tree and 16 % in the gates. It was run by hand with the environment of `flow/timing.tcl` (TIMING_LIBERTY, TIMING_ODB, TIMING_SPEF, TIMING_SDC), and no CI step runs it. An earlier estimate of 37 uW, from a route made before the input delay was settled and with settings that were not kept, is replaced by this one. The supply-current row of the top bench does not include the debounce, because it runs in Icarus there, and the estimate lies well above the 10 uA that the power budget gives bias and logic together.
