@@ -142,7 +142,7 @@ The table below gives the processor time (user and system) of one run of each be
 
 The ripple figures at ff_hot are the wall times of the two single-thread runs side by side on an otherwise idle machine, measured before the bench put 1 pF on the bias line, and the one at ss_cold is the mean processor time of the two runs side by side, after. One run of the ripple bench at ff_hot and 250 MHz is thus at the limit of 300 CPU s for one run, and that stands in `signoff/pending`.
 
-The last CI run, of revision 376b2d4 on a clean clone with an empty HOME and 8 cores and nothing else running, took 922 s of wall time and 6,728 s of processor time (6,662 s user and 66 s system), as `.ci/run` prints it. Both configurations ended in SIGNOFF PASS, and every figure of the specification's rows, the model tables and the block currents equalled those of the run of a25b6c7, from which section 2 and the datasheet are taken. That earlier run took 7,001 s of processor time while another sign-off run of two threads shared the machine. By the figures above, the offset bench at three corners takes more than half of it.
+The last CI run, of revision 85c6383 on a clean clone with an empty HOME and 8 cores and nothing else running, took 919 s of wall time and 6,723 s of processor time (6,656 s user and 67 s system, as `time` prints it around `.ci/run`). Both configurations ended in SIGNOFF PASS, and every figure of the specification's rows equalled those of the run of a25b6c7, from which section 2 and the datasheet are taken. That earlier run took 7,001 s of processor time while another sign-off run of two threads shared the machine. By the figures above, the offset bench at three corners takes more than half of it.
 
 ## 6. Layout rules
 
