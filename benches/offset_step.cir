@@ -3,7 +3,8 @@
 * ----------------------------------------------------------------------------
 
 * ------------------------------------------------------------ inputs
-* The search sets VSP and VSN with alter before each trial.
+* The search moves VSP with alter before each trial. VSN stays at the
+* common mode.
 VPD     PD  VSS 0
 * INN is the threshold side, behind 25 kOhm
 VSP     SP  VSS {cm}
@@ -15,4 +16,7 @@ RSN     SN  INN 25k
 XDUT    VDD VSS INP INN IBN CLK PD OUT tw_core
 XBIAS   VDD VSS IBIAS PD IBN IBN_SPARE tw_bias
 CLOAD   OUT VSS 20f
+
+* The bias line carries 1 pF to VSS, as a line from a bias generator does.
+CIBIAS  IBIAS VSS 1p
 RSPARE  IBN_SPARE VDD 200k

@@ -20,6 +20,11 @@ RECOVERED = re.compile(r"(?im)(?:^warning: singular matrix.*\n(?:[ \t]*\n)*)*"
                        rf"^note: starting {STEPPING}.*\n"
                        rf"(?:(?:[ \t]*|warning: singular matrix.*|.*{STEPPING}.*)\n)*?"
                        rf"^note: {STEPPING} completed.*$")
+# A transient that reaches a stop condition of the control section pauses
+# with "simulation interrupted". Only that exact sequence is a pause.
+PAUSED = re.compile(r"(?im)^\d+ ?: condition met: stop +when time = \S+\n"
+                    r"^doAnalyses: pause requested\n(?:[ \t]*\n)*"
+                    r"^(?:tran )?simulation interrupted$")
 FAILURE = re.compile(r"(?im)^(?:.*\berror\b.*|.*timestep too small.*|.*simulation interrupted.*|.*singular matrix.*|.*measure .* failed.*)$")
 
 
@@ -70,7 +75,7 @@ def simulate(context, body, name):
 
 
 def checked(text, returncode, deck="deck"):
-    failed = FAILURE.findall(RECOVERED.sub("", text))
+    failed = FAILURE.findall(PAUSED.sub("", RECOVERED.sub("", text)))
     if returncode != 0 or failed:
         raise MeasureError(f"ngspice failed on {deck}: {failed[0].strip() if failed else f'exit code {returncode}'}")
     if "Transient op finished" in text:

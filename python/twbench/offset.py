@@ -19,21 +19,25 @@ TRIAL_LIMIT = 16
 TOLERANCE   = 1e-6
 
 # ------------------------------------------------------------ trial timing
-# Each trial starts from its own operating point, so the 25 kOhm input has
-# settled exactly. CLK rises at 0.2 ns and again 20 ns later, and OUT is read
-# 6 ns after the second edge, before the latch resets, which is three times
-# the slowest decision delay at 5 mV. The first decision stays in: its
-# kickback is still settling at the second edge and moved one ff_hot trip
-# point by 0.47 mV, more than the resolution.
+# The whole search is one transient, one decision a trial. CLK rises at
+# 0.2 ns and every 20 ns after. OUT is read 6 ns after each edge, three
+# times the slowest decision delay at 5 mV, and the transient pauses
+# there while the next input is set. Only the 2 kOhm side moves, and it
+# has 14 ns to settle before the next edge. The threshold side behind
+# 25 kOhm, whose time constant is near a period, stays at the common mode.
+# Every judged decision thus follows another one by one period, as in
+# steady operation, and its kickback is part of the figure.
 EDGE     = 0.2e-9
-READ     = EDGE + 20e-9 + 6e-9
+PERIOD   = 20e-9
+READ     = 6e-9
 STEP     = 0.5e-9
 MAX_STEP = 1e-9
 
 
 def control(cm, vdd):
     """One whole bisection in the control language, which prints every trial."""
-    clock = f"0 {vdd!r} {EDGE!r} 100e-12 100e-12 9.9e-9 20e-9"
+    clock = f"0 {vdd!r} {EDGE!r} 100e-12 100e-12 9.9e-9 {PERIOD!r}"
+    stop = EDGE + TRIAL_LIMIT * PERIOD
     return f"""
 .control
 save v(out)
@@ -46,29 +50,32 @@ let lower = {LOW!r}
 let upper = {HIGH!r}
 let trial = 0
 let going = 1
-let dvin = 0
+let dvin = lower
 let level = 0
 let bit = 0
 let first = 0
+let pause = {EDGE + READ!r}
 
+alter vsp dc = {cm!r} + dvin
+stop when time = $&pause
+tran {STEP!r} {stop!r} 0 {MAX_STEP!r}
 while going gt 0
-  if trial eq 0
-    let dvin = lower
-  else
-    if trial eq 1
-      let dvin = upper
-    else
-      let dvin = (lower + upper) / 2
-    end
-  end
-  alter vsp dc = {cm!r} + dvin / 2
-  alter vsn dc = {cm!r} - dvin / 2
-  tran {STEP!r} {READ!r} 0 {MAX_STEP!r}
   let level = v(out)[length(v(out)) - 1]
   echo offset_trial $&trial $&dvin $&level
-  destroy all
 
 {judge_trial(vdd, RESOLUTION, TRIAL_LIMIT)}
+
+  if trial eq 1
+    let dvin = upper
+  else
+    let dvin = (lower + upper) / 2
+  end
+  if going gt 0
+    alter vsp dc = {cm!r} + dvin
+    let pause = pause + {PERIOD!r}
+    stop when time = $&pause
+    resume
+  end
 end
 .endc
 """

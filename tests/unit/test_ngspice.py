@@ -50,6 +50,31 @@ def test_singular_matrix_outside_completed_stepping_raises(text):
         figures(text, 0)
 
 
+PAUSE = ("3 : condition met: stop  when time = 2.62e-08\n"
+         "doAnalyses: pause requested\n\n")
+
+
+@pytest.mark.parametrize("interruption", ["tran simulation interrupted\n", "simulation interrupted\n"])
+def test_pause_at_a_stop_condition_is_read(interruption):
+    assert figures(PAUSE + interruption + "out = 1.2\n", 0) == {"out": pytest.approx(1.2)}
+
+
+def test_pause_of_a_two_digit_stop_condition_is_read():
+    text = PAUSE.replace("3 :", "12:") + "simulation interrupted\nout = 1.2\n"
+    assert figures(text, 0) == {"out": pytest.approx(1.2)}
+
+
+@pytest.mark.parametrize("text", [
+    "simulation interrupted\nout = 1.2\n",
+    "doAnalyses: pause requested\n\nsimulation interrupted\nout = 1.2\n",
+    PAUSE + "doAnalyses: TRAN:  Timestep too small\nsimulation interrupted\nout = 1.2\n",
+    PAUSE + "simulation interrupted\nsimulation interrupted\nout = 1.2\n",
+])
+def test_interruption_without_its_stop_condition_raises(text):
+    with pytest.raises(MeasureError):
+        figures(text, 0)
+
+
 def test_exit_code_raises():
     with pytest.raises(MeasureError):
         figures("out = 1\n", 1)

@@ -88,6 +88,7 @@ def test_control_loop_holds_the_search_limits():
     assert f"let lower = {offset.LOW!r}" in script
     assert f"let upper = {offset.HIGH!r}" in script
     assert f"le {offset.RESOLUTION!r}" in script
-    assert "alter vsp dc = 0.5025 + dvin / 2" in script
-    assert "alter vsn dc = 0.5025 - dvin / 2" in script
+    assert script.count("alter vsp dc = 0.5025 + dvin") == 2
+    assert "alter vsn" not in script
+    assert f"let pause = pause + {offset.PERIOD!r}" in script
     assert f"ge {0.7 * SUPPLY!r}" in script and f"le {0.3 * SUPPLY!r}" in script
