@@ -31,9 +31,15 @@ export MAKE_TRACKS   = $(PROJECT_ROOT)/flow/make_tracks.tcl
 export FASTROUTE_TCL = $(PROJECT_ROOT)/flow/fastroute.tcl
 
 # ---------------------------------------------------------------- clock tree
-# Liberty limits every net, the clock's too, to a fanout of 8.
+# Liberty limits every net, the clock's too, to a fanout of 8. CTS_ARGS
+# replaces the stock argument list in order to leave out the dummy loads
+# that balance the tree: their outputs float, so they carry no parasitics,
+# and they load the clock for nothing.
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
+export CTS_ARGS         = -sink_clustering_enable -repair_clock_nets \
+                          -distance_between_buffers $(CTS_BUF_DISTANCE) \
+                          -sink_clustering_size $(CTS_CLUSTER_SIZE) -dont_use_dummy_load
 
 # ---------------------------------------------------------------- routing
 # decap cells are left out of the fill

@@ -24,10 +24,17 @@ set_input_transition 0.2 [get_ports {hi lo pd}]
 
 # ---------------------------------------------------------------- power-down
 # PD sets and clears every register asynchronously. At its release each
-# register but the first synchroniser stage already holds its reset value at
-# D, so only a delay bound is kept, and no hold or removal check.
+# register but the first stage of the two synchronisers and of the decision
+# delay already holds its reset value at D, and those first stages are
+# ignored for the settling decisions, so only a delay bound is kept, and no
+# hold or removal check.
 set_max_delay 10.0 -from [get_ports pd]
 set_false_path -hold -from [get_ports pd]
+
+# ---------------------------------------------------------------- selects
+# SEL_HI and SEL_LO are static, asynchronous to CLK, and pass a two-stage
+# synchroniser, so their paths are not timed.
+set_false_path -from [get_ports {sel_hi[*] sel_lo[*]}]
 
 # ---------------------------------------------------------------- LOS
 set_output_delay -clock clk -max 5.0 [get_ports los]

@@ -57,7 +57,7 @@ module tw_window_model #(
 
     // debounce
     tw_debounce debounce (
-        .clk(clk), .pd(pd), .hi(hi), .lo(lo), .los(los)
+        .clk(clk), .pd(pd), .sel_hi(sel_hi), .sel_lo(sel_lo), .hi(hi), .lo(lo), .los(los)
     );
 
 endmodule

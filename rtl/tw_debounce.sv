@@ -5,26 +5,61 @@
 `timescale 1ns / 1ps
 
 module tw_debounce (
-    input  logic clk,
-    input  logic pd,
-    input  logic hi,
-    input  logic lo,
-    output logic los
+    input  logic       clk,
+    input  logic       pd,
+    input  logic [2:0] sel_hi,
+    input  logic [2:0] sel_lo,
+    input  logic       hi,
+    input  logic       lo,
+    output logic       los
 );
 
-    localparam int unsigned RUN_LENGTH  = 8;    // consecutive decisions to toggle LOS
-    localparam int unsigned SETTLE_SKIP = 9;    // decisions ignored after the release
+    localparam int unsigned RUN_LENGTH  = 8;     // consecutive decisions to toggle LOS
+    localparam int unsigned SETTLE_SKIP = 11;    // decisions ignored after the release
+    localparam int unsigned SELECT_SKIP = 3;     // decisions ignored after a select change
 
-    logic       release_meta;
-    logic       released;
-    logic [3:0] settle;
-    logic [2:0] count;
+    localparam int unsigned SETTLE_BITS = $clog2(SETTLE_SKIP + 1);
+    localparam int unsigned SELECT_BITS = (SELECT_SKIP > 0) ? $clog2(SELECT_SKIP + 1) : 1;
+
+    logic                   release_meta;
+    logic                   released;
+    logic [SETTLE_BITS-1:0] settle;
+
+    logic [5:0]             select_meta;
+    logic [5:0]             select_sync;
+    logic [5:0]             select_last;
+    logic [SELECT_BITS-1:0] select_hold;
+    logic                   select_moved;
+    logic                   ignored;
+
+    logic [1:0]             hi_delay;
+    logic [1:0]             lo_delay;
+    logic [2:0]             count;
+    logic                   set_by_pd;
 
     logic below_lo;
     logic in_window;
+    logic toward_clear;
+    logic toward_toggle;
 
-    assign below_lo  = lo & ~hi;
-    assign in_window = ~lo & ~hi;
+    // decision classes
+    // HI with LO counts as above HI.
+    assign below_lo  = lo_delay[1] & ~hi_delay[1];
+    assign in_window = ~lo_delay[1] & ~hi_delay[1];
+
+    // A LOS that PD set is cleared by any decision that is not below LO, so
+    // that an input above HI at the release can clear it.
+    assign toward_clear  = set_by_pd ? ~below_lo : in_window;
+    assign toward_toggle = los ? toward_clear : below_lo;
+
+    // select changes
+    // The selects pass two synchroniser stages and HI and LO the same two,
+    // so the decision that meets a detected change is the one in progress
+    // when the select moved, or the first one after it. That decision and
+    // SELECT_SKIP more are ignored, which covers SELECT_SKIP decisions after
+    // the change wherever it falls against the clock.
+    assign select_moved = select_sync != select_last;
+    assign ignored      = select_moved || select_hold != '0;
 
     // HI and LO change just after the rising edge and are held until the next
     // one, so every flop here runs on the falling edge, in the middle of the
@@ -34,24 +69,46 @@ module tw_debounce (
             release_meta <= 1'b0;
             released     <= 1'b0;
             settle       <= '0;
+            select_meta  <= '0;
+            select_sync  <= '0;
+            select_last  <= '0;
+            select_hold  <= '0;
+            hi_delay     <= '0;
+            lo_delay     <= '0;
             count        <= '0;
+            set_by_pd    <= 1'b1;
             los          <= 1'b1;
         end else begin
-            // release synchroniser
+            // synchronisers and decision delay
             release_meta <= 1'b1;
             released     <= release_meta;
+            select_meta  <= {sel_hi, sel_lo};
+            select_sync  <= select_meta;
+            select_last  <= select_sync;
+            hi_delay     <= {hi_delay[0], hi};
+            lo_delay     <= {lo_delay[0], lo};
 
-            // The first nine decisions after the synchronised release are
-            // ignored while the bias settles. The tenth one is counted.
+            if (select_moved)
+                select_hold <= SELECT_BITS'(SELECT_SKIP);
+            else if (select_hold != '0)
+                select_hold <= select_hold - 1'b1;
+
+            // count
+            // The first SETTLE_SKIP decisions after the synchronised release
+            // clear the count while the bias settles, and an ignored decision
+            // after a select change leaves it as it is.
             if (!released) begin
                 count <= '0;
-            end else if (settle != SETTLE_SKIP[3:0]) begin
-                settle <= settle + 4'd1;
+            end else if (settle != SETTLE_BITS'(SETTLE_SKIP)) begin
+                settle <= settle + 1'b1;
                 count  <= '0;
-            end else if ((below_lo && !los) || (in_window && los)) begin
+            end else if (ignored) begin
+                count <= count;
+            end else if (toward_toggle) begin
                 if (count == 3'(RUN_LENGTH - 1)) begin
-                    count <= '0;
-                    los   <= ~los;
+                    count     <= '0;
+                    los       <= ~los;
+                    set_by_pd <= 1'b0;
                 end else begin
                     count <= count + 3'd1;
                 end

@@ -7,28 +7,37 @@
 module tw_debounce_reference #(
     parameter string NAME          = "debounce",
     parameter int    RUN           = 8,     // decisions that toggle LOS
-    parameter int    IGNORED_EDGES = 11     // falling edges after the release
+    parameter int    IGNORED_EDGES = 11,    // falling edges after the release
+    parameter int    SELECT_SKIP   = 3,     // decisions invalid after a select change
+    parameter int    LATENCY       = 2      // periods from a decision's falling edge to LOS
 ) (
     input  logic       clk,
     input  logic       pd,
+    input  logic [2:0] sel_hi,
+    input  logic [2:0] sel_lo,
     input  logic [3:0] outcome,        // possible (HI, LO) of the last decision, bit 2*HI+LO
-    input  logic       judge_outputs,  // HI and LO of this decision are checked
+    input  logic [1:0] judge_outputs,  // HI (bit 1) and LO (bit 0) of this decision are checked
     input  logic       hi,
     input  logic       lo,
     input  logic       los
 );
 
-    // Each bit of states is one (LOS, count) pair that the debounce may hold,
-    // bit 8*LOS+count. A decision inside the guard band widens the set and
-    // a clear decision narrows it again.
-    localparam logic [15:0] RESET_STATE = 16'h0100;
+    // Each bit of states is one (mode, count) pair that the debounce may
+    // hold, bit 8*mode+count. Mode 0 is LOS clear, 1 LOS set by the input and
+    // 2 LOS set by PD. A decision inside the guard band widens the set and a
+    // clear decision narrows it again.
+    localparam int          MODES       = 3;
+    localparam logic [23:0] RESET_STATE = 24'h01_0000;
 
-    logic [15:0] states        = '0;
+    logic [23:0] states        = '0;
+    logic [23:0] history [LATENCY + 1];
     int          ignored_left  = IGNORED_EDGES;
     logic        started       = 1'b0;
     logic        last_expected = 1'b1;
     realtime     last_fall     = -1.0;
     realtime     last_pd_rise  = -1.0;
+    realtime     last_select   = -1.0e9;
+    realtime     falls [SELECT_SKIP + 2];
 
     int judged_los        = 0;
     int judged_decisions  = 0;
@@ -38,49 +47,60 @@ module tw_debounce_reference #(
     int hi_inside_count   = 0;
     int both_inside_count = 0;
     int release_checks    = 0;
+    int select_inside     = 0;
+    int pd_clears_on_hi   = 0;
+
+    initial begin
+        foreach (history[index])
+            history[index] = '0;
+        foreach (falls[index])
+            falls[index] = -1.0e9;
+    end
 
     // table
-    function automatic logic [15:0] advance(input logic [15:0] from, input logic [3:0] possible);
-        logic [15:0] to;
+    function automatic logic [23:0] advance(input logic [23:0] from, input logic [3:0] possible);
+        logic [23:0] to;
+        int          mode;
         int          count;
-        logic        asserted;
+        logic        toward;
         to = '0;
-        for (int index = 0; index < 16; index++) begin
+        for (int index = 0; index < 8 * MODES; index++) begin
             if (!from[index])
                 continue;
-            asserted = index[3];
-            count    = index % 8;
+            mode  = index / 8;
+            count = index % 8;
             for (int decision = 0; decision < 4; decision++) begin
                 if (!possible[decision])
                     continue;
-                if (decision[1]) begin
-                    // above HI, and HI with LO, clear the count and keep LOS
-                    to[8 * asserted] = 1'b1;
-                end else if (decision[0] != asserted) begin
-                    // below LO while clear, or inside the window while set
-                    if (count + 1 == RUN)
-                        to[8 * !asserted] = 1'b1;
-                    else
-                        to[8 * asserted + count + 1] = 1'b1;
-                end else begin
-                    to[8 * asserted] = 1'b1;
-                end
+                // above HI and HI with LO count only towards clearing a LOS
+                // that PD set, and a decision below LO only towards setting
+                case (mode)
+                    0:       toward = decision == 1;
+                    1:       toward = decision == 0;
+                    default: toward = decision != 1;
+                endcase
+                if (!toward)
+                    to[8 * mode] = 1'b1;
+                else if (count + 1 < RUN)
+                    to[8 * mode + count + 1] = 1'b1;
+                else
+                    to[(mode == 0) ? 8 : 0] = 1'b1;
             end
         end
         return to;
     endfunction
 
-    function automatic logic known(input logic [15:0] set);
-        return set != '0 && (set[15:8] == '0 || set[7:0] == '0);
+    function automatic logic known(input logic [23:0] set);
+        return set != '0 && (set[23:8] == '0 || set[7:0] == '0);
     endfunction
 
-    function automatic logic level(input logic [15:0] set);
-        return set[15:8] != '0;
+    function automatic logic level(input logic [23:0] set);
+        return set[23:8] != '0;
     endfunction
 
     // no state of the set has a count of zero
-    function automatic logic counting(input logic [15:0] set);
-        return set != '0 && (set & 16'h0101) == '0;
+    function automatic logic counting(input logic [23:0] set);
+        return set != '0 && (set & 24'h01_0101) == '0;
     endfunction
 
     task automatic fail(input string text);
@@ -88,60 +108,96 @@ module tw_debounce_reference #(
         $fdisplay(32'h8000_0002, "FAIL %s at %0.3f ns: %s", NAME, $realtime, text);
     endtask
 
-    // power-down
-    always @(posedge pd) begin
-        last_pd_rise = $realtime;
-        states       = RESET_STATE;
+    task automatic reset_all();
+        states = RESET_STATE;
+        foreach (history[index])
+            history[index] = RESET_STATE;
         ignored_left = IGNORED_EDGES;
         started      = 1'b1;
+    endtask
+
+    // power-down and selects
+    always @(posedge pd) begin
+        last_pd_rise = $realtime;
+        reset_all();
     end
+
+    always @(sel_hi or sel_lo)
+        last_select = $realtime;
 
     // sampling edge
     always @(negedge clk) begin
+        logic hi_known;
+        logic lo_known;
+        logic ignored;
+
         last_fall = $realtime;
+        for (int index = SELECT_SKIP + 1; index > 0; index--)
+            falls[index] = falls[index - 1];
+        falls[0] = $realtime;
+
+        // A select change after the falling edge SELECT_SKIP + 1 edges back
+        // makes this decision one that the debounce ignores. That is the
+        // decision in progress at the change and the SELECT_SKIP after it.
+        ignored = last_select > falls[SELECT_SKIP + 1];
 
         // HI and LO are not required to be right until the debounce counts
-        if (judge_outputs && started && (pd || ($onehot(outcome) && ignored_left == 0))) begin
-            judged_decisions++;
-            if (hi !== (!pd && (outcome[3] | outcome[2])) || lo !== (!pd && (outcome[3] | outcome[1])))
-                fail($sformatf("HI, LO = %b, %b where the input gives %b, %b", hi, lo,
-                               !pd && (outcome[3] | outcome[2]), !pd && (outcome[3] | outcome[1])));
+        hi_known = (outcome[3] | outcome[2]) != (outcome[1] | outcome[0]);
+        lo_known = (outcome[3] | outcome[1]) != (outcome[2] | outcome[0]);
+        if (started && (pd || ignored_left == 0)) begin
+            if (judge_outputs[1] && hi_known) begin
+                judged_decisions++;
+                if (hi !== (!pd && (outcome[3] | outcome[2])))
+                    fail($sformatf("HI = %b where the input gives %b", hi, !pd && (outcome[3] | outcome[2])));
+            end
+            if (judge_outputs[0] && lo_known) begin
+                judged_decisions++;
+                if (lo !== (!pd && (outcome[3] | outcome[1])))
+                    fail($sformatf("LO = %b where the input gives %b", lo, !pd && (outcome[3] | outcome[1])));
+            end
         end
 
+        for (int index = LATENCY; index > 0; index--)
+            history[index] = history[index - 1];
         if (pd) begin
-            states       = RESET_STATE;
-            ignored_left = IGNORED_EDGES;
-            started      = 1'b1;
+            reset_all();
         end else if (ignored_left > 0) begin
             ignored_left--;
             states = RESET_STATE;
         end else if (started) begin
             if (outcome == '0)
                 fail("no possible decision given");
-            if (outcome == 4'b0100 && counting(states))
+            if (ignored && counting(states))
+                select_inside++;
+            if (!ignored && outcome == 4'b0100 && counting(states))
                 hi_inside_count++;
-            if (outcome == 4'b1000 && counting(states))
+            if (!ignored && outcome == 4'b1000 && counting(states))
                 both_inside_count++;
-            states = advance(states, outcome);
+            if (!ignored) begin
+                if (states == 24'h80_0000 && outcome[2] && !outcome[0])
+                    pd_clears_on_hi++;
+                states = advance(states, outcome);
+            end
         end
+        history[0] = states;
 
-        if (started && known(states) && level(states) != last_expected) begin
-            if (level(states))
+        if (started && known(history[LATENCY]) && level(history[LATENCY]) != last_expected) begin
+            if (level(history[LATENCY]))
                 asserts++;
             else
                 clears++;
-            last_expected = level(states);
+            last_expected = level(history[LATENCY]);
         end
     end
 
     // LOS is read half a period after it may change
     always @(posedge clk) begin
-        if (started && known(states)) begin
+        if (started && known(history[LATENCY])) begin
             judged_los++;
             if (!pd && ignored_left > 0)
                 release_checks++;
-            if (los !== level(states))
-                fail($sformatf("LOS = %b where the decisions give %b", los, level(states)));
+            if (los !== level(history[LATENCY]))
+                fail($sformatf("LOS = %b where the decisions give %b", los, level(history[LATENCY])));
         end
     end
 

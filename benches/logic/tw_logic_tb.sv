@@ -11,7 +11,8 @@ module tw_logic_tb;
     localparam int  STEPS          = 8;
     localparam real LOAD_OHM       = 2000.0;
     localparam real GUARD_V        = 0.008;
-    localparam int  SETTLE_PERIODS = 3;
+    localparam int  SELECT_SKIP    = 3;        // invalid decisions of a moved channel
+    localparam int  VREF_SETTLE    = 3;        // periods after a step of VREF
 
     // A run that judges fewer than these is void, so that a shortened or
     // broken stimulus cannot pass.
@@ -22,6 +23,8 @@ module tw_logic_tb;
     localparam int MIN_HI_INSIDE_COUNT  = 14;
     localparam int MIN_BOTH_INSIDE      = 14;
     localparam int MIN_RELEASE_CHECKS   = 50;
+    localparam int MIN_SELECT_INSIDE    = 40;
+    localparam int MIN_PD_CLEARS_ON_HI  = 3;
 
     // ------------------------------------------------------------ clock
     logic clk = 1'b0;
@@ -47,7 +50,9 @@ module tw_logic_tb;
     int      noise_na        = 0;
     int      noise_seed      = 17;
     int      step_count      = 0;
-    realtime threshold_moved = -1.0e9;
+    realtime vref_moved      = -1.0e9;
+    realtime hi_moved        = -1.0e9;
+    realtime lo_moved        = -1.0e9;
     logic    forced          = 1'b0;
     logic    forced_hi       = 1'b0;
     logic    forced_lo       = 1'b0;
@@ -89,14 +94,17 @@ module tw_logic_tb;
     endtask
 
     task automatic select(input int code_hi, input int code_lo);
-        sel_hi          = code_hi[2:0];
-        sel_lo          = code_lo[2:0];
-        threshold_moved = $realtime;
+        if (sel_hi !== code_hi[2:0])
+            hi_moved = $realtime;
+        if (sel_lo !== code_lo[2:0])
+            lo_moved = $realtime;
+        sel_hi = code_hi[2:0];
+        sel_lo = code_lo[2:0];
     endtask
 
     task automatic set_vref(input real volts);
-        vref            = volts;
-        threshold_moved = $realtime;
+        vref       = volts;
+        vref_moved = $realtime;
     endtask
 
     // The channel outputs are forced from 1.25 ns before a rising edge, and
@@ -125,7 +133,9 @@ module tw_logic_tb;
     // ------------------------------------------------------------ expected decisions
     // The possible (HI, LO) of each decision come from VIN against the
     // nominal thresholds. Inside the guard band both answers are possible,
-    // and after a threshold move every answer is, for three periods.
+    // and so is either answer of a channel whose select moved, for
+    // SELECT_SKIP decisions, and of both channels for three periods after a
+    // step of VREF. The other channel is judged from the first decision.
     function automatic logic [1:0] possible(input real volts, input real threshold, input logic above);
         if (volts > threshold + GUARD_V)
             return above ? 2'b10 : 2'b01;
@@ -135,7 +145,7 @@ module tw_logic_tb;
     endfunction
 
     logic [3:0] model_outcome = 4'b0001;
-    logic       model_judge   = 1'b0;
+    logic [1:0] model_judge   = 2'b00;
 
     always @(posedge clk) begin
         real        threshold_hi;
@@ -146,46 +156,72 @@ module tw_logic_tb;
         threshold_lo = vref * (1 + sel_lo) / 16.0;
         hi_values    = possible(vin, threshold_hi, 1'b1);
         lo_values    = possible(vin, threshold_lo, 1'b0);
+        if ($realtime - vref_moved < VREF_SETTLE * PERIOD_NS) begin
+            hi_values = 2'b11;
+            lo_values = 2'b11;
+        end
+        if ($realtime - hi_moved < SELECT_SKIP * PERIOD_NS)
+            hi_values = 2'b11;
+        if ($realtime - lo_moved < SELECT_SKIP * PERIOD_NS)
+            lo_values = 2'b11;
         if (pd) begin
             model_outcome <= 4'b0001;
-            model_judge   <= 1'b1;
+            model_judge   <= 2'b11;
         end else if (forced) begin
             model_outcome <= 4'b0001 << {forced_hi, forced_lo};
-            model_judge   <= 1'b0;
-        end else if ($realtime - threshold_moved < SETTLE_PERIODS * PERIOD_NS) begin
-            model_outcome <= 4'b1111;
-            model_judge   <= 1'b0;
+            model_judge   <= 2'b00;
         end else begin
             for (int index = 0; index < 4; index++)
                 model_outcome[index] <= hi_values[index / 2] & lo_values[index % 2];
-            model_judge <= ($countones(hi_values) == 1) && ($countones(lo_values) == 1);
+            model_judge <= {$countones(hi_values) == 1, $countones(lo_values) == 1};
         end
     end
 
-    tw_debounce_reference #(.NAME("model")) model_reference (
-        .clk(clk), .pd(pd), .outcome(model_outcome), .judge_outputs(model_judge),
-        .hi(hi), .lo(lo), .los(los)
+    tw_debounce_reference #(.NAME("model"), .SELECT_SKIP(SELECT_SKIP)) model_reference (
+        .clk(clk), .pd(pd), .sel_hi(sel_hi), .sel_lo(sel_lo), .outcome(model_outcome),
+        .judge_outputs(model_judge), .hi(hi), .lo(lo), .los(los)
     );
 
     // ------------------------------------------------------------ direct debounce
     // A second debounce takes a seeded stream of decisions straight from the
     // bench, with runs of one to twelve of each kind and HI with LO among
-    // them, which the model's thresholds never give.
+    // them, which the model's thresholds never give, and select changes at
+    // every phase of the clock.
     logic       direct_pd      = 1'b0;
     logic       direct_hi      = 1'b0;
     logic       direct_lo      = 1'b0;
+    logic [2:0] direct_sel_hi  = 3'd3;
+    logic [2:0] direct_sel_lo  = 3'd3;
     logic       direct_los;
     logic [3:0] direct_outcome = 4'b0001;
     int         direct_seed    = 5;
 
     tw_debounce direct (
-        .clk(clk), .pd(direct_pd), .hi(direct_hi), .lo(direct_lo), .los(direct_los)
-    );
-
-    tw_debounce_reference #(.NAME("direct")) direct_reference (
-        .clk(clk), .pd(direct_pd), .outcome(direct_outcome), .judge_outputs(1'b0),
+        .clk(clk), .pd(direct_pd), .sel_hi(direct_sel_hi), .sel_lo(direct_sel_lo),
         .hi(direct_hi), .lo(direct_lo), .los(direct_los)
     );
+
+    tw_debounce_reference #(.NAME("direct"), .SELECT_SKIP(SELECT_SKIP)) direct_reference (
+        .clk(clk), .pd(direct_pd), .sel_hi(direct_sel_hi), .sel_lo(direct_sel_lo),
+        .outcome(direct_outcome), .judge_outputs(2'b00),
+        .hi(direct_hi), .lo(direct_lo), .los(direct_los)
+    );
+
+    // Select changes fall 1.25 ns to 18.75 ns after a rising edge, never on
+    // a falling edge, where the synchroniser may take either value.
+    task automatic direct_select();
+        int phase;
+        phase = $dist_uniform(direct_seed, 0, 7);
+        fork
+            begin
+                #(2.5 * phase);
+                if ($dist_uniform(direct_seed, 0, 1))
+                    direct_sel_hi = direct_sel_hi + 3'd1;
+                else
+                    direct_sel_lo = direct_sel_lo - 3'd1;
+            end
+        join_none
+    endtask
 
     task automatic direct_stream(input int decisions);
         int kind;
@@ -201,6 +237,8 @@ module tw_logic_tb;
                 #1.25;
                 {direct_hi, direct_lo} = kind[1:0];
                 direct_outcome         = 4'b0001 << kind;
+                if ($dist_uniform(direct_seed, 0, 29) == 0)
+                    direct_select();
                 if ($dist_uniform(direct_seed, 0, 399) == 0) begin
                     #5.0 direct_pd = 1'b1;
                     repeat (2) @(posedge clk);
@@ -212,6 +250,21 @@ module tw_logic_tb;
     endtask
 
     // ------------------------------------------------------------ records
+    // phases 1.25 ns before and after each clock edge
+    function automatic int edge_phase(input int index);
+        case (index % 4)
+            0:       return 3;
+            1:       return 4;
+            2:       return 7;
+            default: return 0;
+        endcase
+    endfunction
+
+    // photocurrent above HI, inside the window and dark, in uA
+    function automatic real input_level(input int index);
+        return (index == 0) ? 450.0 : (index == 1) ? 250.0 : 0.0;
+    endfunction
+
     task automatic long_record(input int fades);
         int seed;
         real floor_ua;
@@ -302,6 +355,48 @@ module tw_logic_tb;
         select(3, 3);
         hold(150.0, 20);
 
+        // select changes inside each count, 1.25 ns from either clock edge
+        hold(250.0, 20);
+        for (int position = 1; position <= 7; position++) begin
+            hold(60.0, position);
+            align(edge_phase(position));
+            select(3, 4);
+            hold(60.0, 12);
+            hold(250.0, position);
+            align(edge_phase(position + 1));
+            select(4, 4);
+            hold(250.0, 12);
+            hold(60.0, position);
+            align(edge_phase(position + 2));
+            select(4, 3);
+            hold(60.0, 12);
+            hold(250.0, position);
+            align(edge_phase(position + 3));
+            select(3, 3);
+            hold(250.0, 12);
+        end
+
+        // overload after a loss of signal that the input set keeps LOS
+        hold(0.0, 12);
+        hold(450.0, 30);
+        hold(250.0, 12);
+
+        // PD with the input above HI, in the window and in the dark, before
+        // and after the pulse
+        for (int prior = 0; prior < 3; prior++) begin
+            for (int later = 0; later < 3; later++) begin
+                hold(input_level(prior), 20);
+                power_down(3, ((prior + later) % 2) ? 1 : 5);
+                hold(input_level(later), 30);
+            end
+        end
+
+        // a LOS that PD set, kept through the dark, cleared by an overload
+        power_down(3, 5);
+        hold(0.0, 30);
+        hold(450.0, 20);
+        hold(250.0, 20);
+
         // PD while LOS is clear, released with CLK low and the input in the window
         hold(250.0, 5);
         align(6);
@@ -381,6 +476,9 @@ module tw_logic_tb;
                  direct_reference.judged_los, direct_reference.asserts, direct_reference.clears,
                  direct_reference.hi_inside_count, direct_reference.both_inside_count,
                  direct_reference.release_checks);
+        $display("ignored decisions inside a count after a select change: %0d model, %0d direct; LOS set by PD cleared above HI: %0d model, %0d direct",
+                 model_reference.select_inside, direct_reference.select_inside,
+                 model_reference.pd_clears_on_hi, direct_reference.pd_clears_on_hi);
 
         if (judged_los < MIN_JUDGED_LOS)
             $fatal(1, "only %0d LOS values judged, fewer than %0d", judged_los, MIN_JUDGED_LOS);
@@ -390,7 +488,10 @@ module tw_logic_tb;
                 || model_reference.clears + direct_reference.clears < MIN_CLEARS
                 || model_reference.hi_inside_count < MIN_HI_INSIDE_COUNT
                 || model_reference.both_inside_count < MIN_BOTH_INSIDE
-                || model_reference.release_checks < MIN_RELEASE_CHECKS)
+                || model_reference.release_checks < MIN_RELEASE_CHECKS
+                || model_reference.select_inside < MIN_SELECT_INSIDE
+                || direct_reference.select_inside < MIN_SELECT_INSIDE
+                || model_reference.pd_clears_on_hi < MIN_PD_CLEARS_ON_HI)
             $fatal(1, "a case of the bench was not reached");
 
         $display("judged_los = %0d", judged_los);

@@ -7,19 +7,23 @@
 module tw_reset_tb;
 
     localparam real PERIOD_NS  = 20.0;
+    localparam real START_PD   = 2 * PERIOD_NS;    // shortest PD at start-up
     localparam int  MIN_CHECKS = 500;    // per output
 
     // ------------------------------------------------------------ debounce alone
-    // Its clock stands still at power-up and its inputs are unknown until PD
-    // has been asserted.
-    logic clk_alone;
-    logic pd_alone;
-    logic hi_alone;
-    logic lo_alone;
-    logic los_alone;
+    // Its clock stands still at power-up, and HI and LO are unknown until PD
+    // has been released.
+    logic       clk_alone;
+    logic       pd_alone;
+    logic [2:0] sel_hi_alone = 3'd5;
+    logic [2:0] sel_lo_alone = 3'd2;
+    logic       hi_alone;
+    logic       lo_alone;
+    logic       los_alone;
 
     tw_debounce debounce (
-        .clk(clk_alone), .pd(pd_alone), .hi(hi_alone), .lo(lo_alone), .los(los_alone)
+        .clk(clk_alone), .pd(pd_alone), .sel_hi(sel_hi_alone), .sel_lo(sel_lo_alone),
+        .hi(hi_alone), .lo(lo_alone), .los(los_alone)
     );
 
     // ------------------------------------------------------------ whole model
@@ -86,21 +90,20 @@ module tw_reset_tb;
         repeat (2 * count) #(PERIOD_NS / 2.0) clk_alone = ~clk_alone;
     endtask
 
+    // The shortest PD at start-up, two periods, with the clock still
+    // standing, then a release with HI and LO unknown for two more periods.
     initial begin
         clk_alone = 1'b0;
         #5.0 pd_alone = 1'b1;
-        #100.0;
+        #(START_PD) pd_alone = 1'b0;
+        cycles_alone(2);
 
-        // clock starts with the inputs still unknown
-        cycles_alone(5);
-
-        // release while CLK is high, input dark
+        // input dark, then a select change inside the count
         hi_alone = 1'b0;
         lo_alone = 1'b1;
-        #(PERIOD_NS / 4.0) clk_alone = 1'b1;
-        #(PERIOD_NS / 4.0) pd_alone = 1'b0;
-        #(PERIOD_NS / 2.0) clk_alone = 1'b0;
-        cycles_alone(30);
+        cycles_alone(15);
+        #3.0 sel_lo_alone = 3'd6;
+        cycles_alone(15);
 
         // in the window, then PD again while running
         lo_alone = 1'b0;
@@ -108,7 +111,8 @@ module tw_reset_tb;
         #3.0 pd_alone = 1'b1;
         cycles_alone(3);
         pd_alone = 1'b0;
-        cycles_alone(40);
+        #7.0 sel_hi_alone = 3'd1;
+        cycles_alone(50);
     end
 
     // ------------------------------------------------------------ model stimulus
@@ -119,10 +123,7 @@ module tw_reset_tb;
         sel_hi = 3'd3;
         sel_lo = 3'd3;
         #2.0 pd_model = 1'b1;
-        #150.0;
-
-        // release while CLK is high, input dark
-        @(posedge clk_model) #5.0 pd_model = 1'b0;
+        #(START_PD) pd_model = 1'b0;
         #(30 * PERIOD_NS);
 
         // in the window, above HI, and PD again
