@@ -24,10 +24,13 @@ all: build
 # ---------------------------------------------------------------- build
 build: stimulus rtl gds wells
 
-stimulus: benches/staircase_stimulus.inc benches/top_blocks.inc
+stimulus: benches/staircase_stimulus.inc benches/top_stimulus.inc benches/top_blocks.inc
 
 benches/staircase_stimulus.inc: python/twbench/staircase.py
 	PYTHONPATH=python $(PYTHON) -m twbench.staircase --stimulus $@
+
+benches/top_stimulus.inc: python/twbench/top.py
+	PYTHONPATH=python $(PYTHON) -m twbench.top --stimulus $@
 
 # The top bench places the body of tw_top at its own top level, where
 # ngspice's .probe can reach the supply pin of each block.
@@ -36,9 +39,10 @@ benches/top_blocks.inc: analog/tw_top.sp python/twbench/top.py
 
 rtl: build/rtl/tw_debounce.vvp
 
-build/rtl/tw_debounce.vvp: rtl/tw_debounce.sv
+# The top bench runs the RTL in ngspice through a wrapper with one-bit ports.
+build/rtl/tw_debounce.vvp: rtl/tw_debounce.sv benches/debounce_cosim.sv
 	mkdir -p build/rtl
-	iverilog -g2012 -o $@ $<
+	iverilog -g2012 -s tw_debounce_cosim -o $@ benches/debounce_cosim.sv rtl/tw_debounce.sv
 
 # ---------------------------------------------------------------- tests
 # A venv made before klayout joined the list gets it on the next run.

@@ -2,8 +2,9 @@
 * debounce_cosim.inc   tw_debounce RTL in Icarus through d_cosim
 * ----------------------------------------------------------------------------
 
-* The RTL runs from a vvp built at the project root with
-*   iverilog -g2012 -o build/rtl/tw_debounce.vvp rtl/tw_debounce.sv
+* The RTL runs from a vvp built at the project root (make rtl) with
+*   iverilog -g2012 -s tw_debounce_cosim -o build/rtl/tw_debounce.vvp
+*       benches/debounce_cosim.sv rtl/tw_debounce.sv
 * $ROOT stands for the project root and must be replaced before ngspice
 * reads this file. ngspice lowers the case of the sim_args path, and Icarus
 * then hangs on a file that it cannot open, so a path given by hand must be
@@ -14,7 +15,8 @@
 * alterparam, or a batch deck with its own run command) finds the VVP
 * simulation spent and hangs.
 
-.subckt tw_debounce_cosim CLK PD HI LO LOS VDD
+.subckt tw_debounce_cosim CLK PD SEL_HI2 SEL_HI1 SEL_HI0 SEL_LO2 SEL_LO1 SEL_LO0
++ HI LO LOS VDD
 
 * half-supply reference
 * The bridges compare against VDD/2 and LOS swings to VDD, so the glue
@@ -28,6 +30,9 @@ amid   VDD MID  half_supply
 * crossing of CLK and the HI and LO levels it sees are those of that instant.
 ain    [%vd(CLK MID) %vd(PD MID) %vd(HI MID) %vd(LO MID)]
 +      [clk_d pd_level hi_d lo_d] to_logic
+asel   [%vd(SEL_HI2 MID) %vd(SEL_HI1 MID) %vd(SEL_HI0 MID)
++       %vd(SEL_LO2 MID) %vd(SEL_LO1 MID) %vd(SEL_LO0 MID)]
++      [hi2_d hi1_d hi0_d lo2_d lo1_d lo0_d] to_logic
 .model to_logic adc_bridge(in_low=0 in_high=0 rise_delay=10p fall_delay=10p)
 
 * power-on edge for PD
@@ -44,9 +49,10 @@ apd    [pd_level started] pd_d pd_gate
 
 * debounce RTL
 * Icarus maps the inputs and the output in port order of the module
-* (clk pd hi lo, then los). The 100 ps output delay stands for the
-* clock-to-output time of the synthesised flop.
-adut   [clk_d pd_d hi_d lo_d] [los_d] debounce_rtl
+* tw_debounce_cosim (clk pd, the selects from bit 2 to bit 0, hi lo, then
+* los). The 100 ps output delay stands for the clock-to-output time of the
+* synthesised flop.
+adut   [clk_d pd_d hi2_d hi1_d hi0_d lo2_d lo1_d lo0_d hi_d lo_d] [los_d] debounce_rtl
 .model debounce_rtl d_cosim(simulation="ivlng" delay=100p
 +      sim_args=["$ROOT/build/rtl/tw_debounce.vvp"])
 

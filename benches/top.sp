@@ -30,12 +30,12 @@ RPD     PDS   PD  200
 .include top_blocks.inc
 CHI     HI  VSS 20f
 CLO     LO  VSS 20f
-XDEB    CLK PD HI LO LOS VDD tw_debounce_cosim
+XDEB    CLK PD SEL_HI2 SEL_HI1 SEL_HI0 SEL_LO2 SEL_LO1 SEL_LO0 HI LO LOS VDD tw_debounce_cosim
 
 * ------------------------------------------------------------ block currents
 * Zero-volt sources on the supply pins: VDD of both cores, the string, the
-* bias and the debounce glue (pin 1 or 6), and VREF of the string (pin 3)
-.probe i(XHI:1) i(XLO:1) i(XTH:1) i(XTH:3) i(XBIAS:1) i(XDEB:6)
+* bias and the debounce glue (pin 1 or 12), and VREF of the string (pin 3)
+.probe i(XHI:1) i(XLO:1) i(XTH:1) i(XTH:3) i(XBIAS:1) i(XDEB:12)
 
 .control
 * XSPICE devices cut trtol from 7 to 1 for the whole deck, which makes the
@@ -49,7 +49,7 @@ option reltol=5e-4
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(hi) v(lo) v(los) i(vvdd) i(vvref) v(ibnh) v(ibnl)
-tran 0.1n 2510n 0 1n
+tran 0.1n 3010n 0 1n
 let clk = v(clk)
 let hi = v(hi)
 let lo = v(lo)

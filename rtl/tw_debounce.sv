@@ -27,9 +27,8 @@ module tw_debounce (
 
     logic [5:0]             select_meta;
     logic [5:0]             select_sync;
-    logic [5:0]             select_last;
-    logic [SELECT_BITS-1:0] select_hold;
     logic                   select_moved;
+    logic [SELECT_BITS-1:0] select_hold;
     logic                   ignored;
 
     logic [1:0]             hi_delay;
@@ -57,9 +56,10 @@ module tw_debounce (
     // so the decision that meets a detected change is the one in progress
     // when the select moved, or the first one after it. That decision and
     // SELECT_SKIP more are ignored, which covers SELECT_SKIP decisions after
-    // the change wherever it falls against the clock.
-    assign select_moved = select_sync != select_last;
-    assign ignored      = select_moved || select_hold != '0;
+    // the change wherever it falls against the clock. The change is taken
+    // between the two stages, where the first has had a period to resolve,
+    // which saves a third row of six flops.
+    assign ignored = select_moved || select_hold != '0;
 
     // HI and LO change just after the rising edge and are held until the next
     // one, so every flop here runs on the falling edge, in the middle of the
@@ -71,7 +71,7 @@ module tw_debounce (
             settle       <= '0;
             select_meta  <= '0;
             select_sync  <= '0;
-            select_last  <= '0;
+            select_moved <= 1'b0;
             select_hold  <= '0;
             hi_delay     <= '0;
             lo_delay     <= '0;
@@ -84,7 +84,7 @@ module tw_debounce (
             released     <= release_meta;
             select_meta  <= {sel_hi, sel_lo};
             select_sync  <= select_meta;
-            select_last  <= select_sync;
+            select_moved <= select_meta != select_sync;
             hi_delay     <= {hi_delay[0], hi};
             lo_delay     <= {lo_delay[0], lo};
 

@@ -14,17 +14,34 @@ CHANGE     = 2e-9
 RAMP       = 100e-12
 STROBE     = 15e-9
 RELEASE    = 5e-9
+LOAD       = 2e3
+RUN_LENGTH = 8
 
-# The debounce takes two periods to synchronise the release and ignores nine
-# more decisions, so the eleventh decision after PD falls is its first count.
+# ------------------------------------------------------------ debounce timing
+# HI and LO pass two flops before the count, so LOS after a decision shows
+# at the strobe two decisions later.
+LATENCY = 2
+
+# The debounce takes two periods to synchronise the release and holds the
+# count cleared for eleven more falling edges, so with the release while
+# CLK is high the eleventh decision after PD falls is its first count.
 FIRST_COUNTED = 11
 
-# A tail mirror gate within this of its value at the end of the dark
-# stretch counts as settled (about 6 % of the tail current).
+# The debounce ignores the decision in progress at a select change and the
+# SELECT_SKIP decisions after it.
+SELECT_SKIP = 3
+
+# ------------------------------------------------------------ invalid decisions
+# Decisions after a select change that the datasheet declares invalid, on
+# the channel whose select moved and on the other one, and decisions after
+# a step of VREF, on both channels.
+INVALID_MOVED    = 3
+INVALID_UNMOVED  = 0
+REFERENCE_SETTLE = 3
+
+# A tail mirror gate within this of its value at the end of the stretch
+# after a release counts as settled (about 6 % of the tail current).
 GATE_SETTLED = 5e-3
-LOAD       = 2e3
-SETTLE     = 3
-RUN_LENGTH = 8
 
 # ------------------------------------------------------------ blocks
 # Figure and wrdata column of each block's supply pin, as the bench probes
@@ -51,7 +68,7 @@ TOP_CELL    = "tw_top"
 # One row a stretch of decisions: count, VIN, VREF, SEL_HI, SEL_LO, PD.
 # VIN is a threshold name and an offset ("lo", -0.005), or volts.
 # VREF is volts or a formula of vdd. Decisions right after PD or a
-# change of VREF or a select are not judged (see judged()).
+# change of VREF or a select are not judged (see decisions()).
 
 
 def schedule():
@@ -73,10 +90,18 @@ def schedule():
         add(10, ("hi", -0.005), vref)
         add(3, ("hi", +0.005), vref)
 
-        # highest selects
+        # highest selects, one channel at a time, with the input 5 mV from
+        # the threshold of the channel that stays
+        add(3, ("hi", -0.005), vref, 0, 7)
         add(3, ("lo", +0.005), vref, 7, 7)
         for target in (("lo", -0.005), ("lo", +0.005), ("hi", -0.005), ("hi", +0.005)):
-            add(3, target, vref, 7, 7)
+            add(2, target, vref, 7, 7)
+
+    # releases with the input 5 mV beyond either threshold
+    add(2, ("hi", +0.005), pd=1)
+    add(12, ("hi", +0.005))
+    add(2, ("lo", -0.005), pd=1)
+    add(11, ("lo", -0.005))
 
     # overload at the highest allowed reference
     add(4, "vdd", "vdd-0.05", 7, 7)
@@ -94,9 +119,13 @@ def thresholds(vref, sel_hi, sel_lo):
 
 
 def decisions(vdd):
-    """Per decision: VIN, VREF, SEL_HI, SEL_LO, PD, judged."""
-    found, previous = [], None
-    since_change = 0
+    """Per decision: VIN, VREF, SEL_HI, SEL_LO, PD, the thresholds, the number
+    after the last release, and whether HI and LO are judged.
+    """
+    found = []
+    previous = None
+    since = {"vref": 0, "sel_hi": 0, "sel_lo": 0}
+    number = None
     for count, vin, vref, sel_hi, sel_lo, pd in schedule():
         for _ in range(count):
             volts_ref = evaluate(vref, vdd)
@@ -105,11 +134,28 @@ def decisions(vdd):
                 volts_in = (th_hi if vin[0] == "hi" else th_lo) + vin[1]
             else:
                 volts_in = evaluate(vin, vdd)
-            setting = (volts_ref, sel_hi, sel_lo, pd)
-            since_change = 0 if previous is None or setting != previous else since_change + 1
-            previous = setting
+            setting = {"vref": volts_ref, "sel_hi": sel_hi, "sel_lo": sel_lo}
+            for key in since:
+                since[key] = 0 if previous is None or setting[key] != previous[key] else since[key] + 1
+            if pd:
+                number = None
+            elif previous is not None and previous["pd"]:
+                number = 1
+            elif number is not None:
+                number += 1
+            previous = {**setting, "pd": pd}
+
+            # since counts from 0 at the first decision after a change
+            awake = not pd and number is not None and number >= FIRST_COUNTED
+            reference = since["vref"] >= REFERENCE_SETTLE
+            judged_hi = (awake and reference and since["sel_hi"] >= INVALID_MOVED
+                         and since["sel_lo"] >= INVALID_UNMOVED)
+            judged_lo = (awake and reference and since["sel_lo"] >= INVALID_MOVED
+                         and since["sel_hi"] >= INVALID_UNMOVED)
             found.append({"vin": volts_in, "vref": volts_ref, "sel_hi": sel_hi, "sel_lo": sel_lo, "pd": pd,
-                          "th_hi": th_hi, "th_lo": th_lo, "settled": since_change >= SETTLE})
+                          "th_hi": th_hi, "th_lo": th_lo, "number": number,
+                          "judged_hi": judged_hi, "judged_lo": judged_lo,
+                          "select_moved": since["sel_hi"] == 0 or since["sel_lo"] == 0})
     return found
 
 
@@ -117,58 +163,122 @@ def edge(index):
     return FIRST_EDGE + index * PERIOD
 
 
+def releases(steps):
+    """Index of the first decision after each fall of PD."""
+    return [index for index, step in enumerate(steps) if index and steps[index - 1]["pd"] and not step["pd"]]
+
+
 def release_index(steps):
-    return next(index for index, step in enumerate(steps) if index and steps[index - 1]["pd"] and not step["pd"])
+    found = releases(steps)
+    if not found:
+        raise MeasureError("the schedule never releases PD")
+    return found[0]
 
 
 def debounce(state, hi, lo):
-    """One decision of the debounce table on (LOS, count)."""
-    los, count = state
-    if hi:
-        return los, 0
-    if (lo and not los) or (not lo and los):
-        count += 1
-        return (1 - los, 0) if count == RUN_LENGTH else (los, count)
-    return los, 0
+    """One counted decision of the debounce on (LOS, count, LOS set by PD).
+
+    A LOS that PD set is cleared by decisions that are not below LO, and one
+    that the input set only by decisions inside the window.
+    """
+    los, count, by_pd = state
+    below = lo and not hi
+    inside = not lo and not hi
+    toward = below if not los else (not below if by_pd else inside)
+    if not toward:
+        return los, 0, by_pd
+    count += 1
+    if count == RUN_LENGTH:
+        return 1 - los, 0, 0
+    return los, count, by_pd
+
+
+RESET_STATE = (1, 0, 1)
+
+
+def held(steps):
+    """Indices of the decisions that the debounce drops or holds cleared around each PD pulse.
+
+    PD rises while CLK is high after the decision before its first one, and
+    clears the two decisions still in the delay, and the one that the next
+    falling edge would have taken. After the release, the count stays
+    cleared up to the decision before the first counted one.
+    """
+    dropped = set()
+    for release in releases(steps):
+        start = release
+        while start > 0 and steps[start - 1]["pd"]:
+            start -= 1
+        dropped.update(range(max(start - 1 - LATENCY, 0), release + FIRST_COUNTED - 1))
+    first = next((index for index, step in enumerate(steps) if not step["pd"]), len(steps))
+    dropped.update(range(first))
+    return dropped
+
+
+def ignored(steps):
+    """Indices of the decisions that the debounce ignores after a select change.
+
+    The selects change while CLK is high after the decision before the
+    first one with the new setting, so that decision is in progress.
+    """
+    found = set()
+    for index, step in enumerate(steps):
+        if index and step["select_moved"]:
+            found.update(range(index - 1, index + SELECT_SKIP))
+    return found
 
 
 def expected(vdd):
-    """Expected HI, LO and LOS after each decision, or None where not judged.
+    """Expected HI, LO and LOS at the strobe of each decision, or None where not judged.
 
     Decisions that are not judged still reach the debounce, so every outcome
     of such a decision is followed, and LOS is judged only where all agree.
     """
     steps = decisions(vdd)
-    release = release_index(steps)
-    rows, states = [], {(1, 0)}
+    dropped, skipped = held(steps), ignored(steps)
+    after, states = [], {RESET_STATE}
     for index, step in enumerate(steps):
         hi = int(step["vin"] > step["th_hi"])
         lo = int(step["vin"] < step["th_lo"])
-        if step["pd"] or index < release + 12:
-            # The debounce holds LOS for ten decisions after the synchronised
-            # release, and the input stays dark past it.
-            states = {(1, 0)}
-            # PD clears HI and LO until it falls, and the latch may evaluate
-            # once at the release, so only strobes inside PD are judged.
-            judged = bool(step["pd"]) and index > 0 and bool(steps[index + 1]["pd"])
+        if index in dropped:
+            states = {RESET_STATE}
+        elif index not in skipped:
+            his = (hi,) if step["judged_hi"] else (0, 1)
+            los = (lo,) if step["judged_lo"] else (0, 1)
+            states = {debounce(state, guess_hi, guess_lo) for state in states for guess_hi in his for guess_lo in los}
+        after.append(states)
+
+    rows = []
+    for index, step in enumerate(steps):
+        # PD clears HI and LO until it falls, and the latch may evaluate
+        # once at the release, so only strobes inside PD are judged.
+        if step["pd"]:
+            judged = index > 0 and index + 1 < len(steps) and bool(steps[index + 1]["pd"])
             rows.append((0 if judged else None, 0 if judged else None, 1))
             continue
-        if step["settled"]:
-            states = {debounce(state, hi, lo) for state in states}
-        else:
-            states = {debounce(state, *guess) for state in states for guess in ((1, 0), (0, 1), (0, 0))}
-        levels = {los for los, _ in states}
+        # PD rises before the strobe of the decision ahead of its first one
+        if index + 1 < len(steps) and steps[index + 1]["pd"]:
+            rows.append((0, 0, 1))
+            continue
+        levels = {state[0] for state in after[index - LATENCY]} if index >= LATENCY else {1}
         los = levels.pop() if len(levels) == 1 else None
-        rows.append((hi, lo, los) if step["settled"] else (None, None, los))
+        hi = int(step["vin"] > step["th_hi"]) if step["judged_hi"] else None
+        lo = int(step["vin"] < step["th_lo"]) if step["judged_lo"] else None
+        rows.append((hi, lo, los))
     return rows
 
 
 # ------------------------------------------------------------ stimulus
-def pwl_points(values, release=None):
+def pwl_points(values, released=()):
+    """Corners of a PWL that moves after the edge before each change.
+
+    A change at the first decision after a release moves with PD, RELEASE
+    after the edge, and every other one CHANGE after it.
+    """
     points = [(0.0, values[0])]
     for index in range(1, len(values)):
         if values[index] != values[index - 1]:
-            start = edge(index - 1) + (RELEASE if release == index - 1 else CHANGE)
+            start = edge(index - 1) + (RELEASE if index in released else CHANGE)
             points += [(start, values[index - 1]), (start + RAMP, values[index])]
     return points
 
@@ -193,9 +303,9 @@ def write_stimulus(path):
     for bit in range(3):
         sources.append((f"VSELH{bit}", f"SEL_HI{bit} VSS", ["vdd" if (value >> bit) & 1 else 0 for value in symbolic["sel_hi"]]))
         sources.append((f"VSELL{bit}", f"SEL_LO{bit} VSS", ["vdd" if (value >> bit) & 1 else 0 for value in symbolic["sel_lo"]]))
-    release = release_index([{"pd": value} for value in symbolic["pd"]]) - 1
+    released = set(releases([{"pd": value} for value in symbolic["pd"]]))
     for name, nodes, values in sources:
-        points = " ".join(f"{time * 1e9:.3f}n {spice(value)}" for time, value in pwl_points(values, release))
+        points = " ".join(f"{time * 1e9:.3f}n {spice(value)}" for time, value in pwl_points(values, released))
         lines.append(f"{name} {nodes} PWL({points})")
     lines += ["", f"* {len(symbolic['vin'])} decisions, last strobe at {(edge(len(symbolic['vin']) - 1) + STROBE) * 1e9:.0f} ns", ""]
     with open(path, "w") as handle:
@@ -297,43 +407,84 @@ def dark_stretch(vdd):
     return release, first_light
 
 
-def wakeup_outputs(table, vdd):
-    """Decisions after PD falls until HI and LO are right for the rest of the dark stretch.
+def stretches(vdd):
+    """Name, release, end and expected (HI, LO) of the stretch that follows each release of PD.
+
+    A stretch ends at the first decision whose input or setting differs, or
+    one earlier where PD follows, because PD clears HI and LO before the
+    strobe of the decision ahead of it.
+    """
+    steps = decisions(vdd)
+    found = []
+    for release in releases(steps):
+        first = steps[release]
+        key = tuple(first[name] for name in ("vin", "vref", "sel_hi", "sel_lo", "pd"))
+        end = release
+        while end < len(steps) and tuple(steps[end][name] for name in ("vin", "vref", "sel_hi", "sel_lo", "pd")) == key:
+            end += 1
+        if end < len(steps) and steps[end]["pd"]:
+            end -= 1
+        hi, lo = int(first["vin"] > first["th_hi"]), int(first["vin"] < first["th_lo"])
+        name = "above_hi" if hi else "below_lo" if lo else "window"
+        if first["vin"] < first["th_lo"] - 0.05:
+            name = "dark"
+        found.append((name, release, end, hi, lo))
+    if not found:
+        raise MeasureError("the schedule never releases PD")
+    return found
+
+
+def wakeup_outputs(table, vdd, stretch):
+    """Decisions after PD falls until HI and LO are right for the rest of the stretch.
 
     The first decision after the release is number 1.
     """
-    release, first_light = dark_stretch(vdd)
+    _, release, end, hi, lo = stretch
     times = table["time"]
     right = []
-    for index in range(release, first_light):
+    for index in range(release, end):
         when = edge(index) + STROBE
-        right.append(level(value_at(times, table["hi"], when), vdd) == 0
-                     and level(value_at(times, table["lo"], when), vdd) == 1)
+        right.append(level(value_at(times, table["hi"], when), vdd) == hi
+                     and level(value_at(times, table["lo"], when), vdd) == lo)
     if not right or not right[-1]:
-        raise MeasureError("HI and LO are still wrong at the last decision before the input is lit")
+        raise MeasureError("HI and LO are still wrong at the last decision of the stretch after a release")
     wrong = [number for number, good in enumerate(right, start=1) if not good]
     return max(wrong, default=0) + 1
 
 
-def wakeup_bias(table, vdd):
+def wakeup_bias(table, vdd, stretch):
     """Number of the first decision from which both tail mirror gates stay settled.
 
     An unbiased latch can give the right answer by chance, so the outputs
     alone understate the wake-up.
     """
-    release, first_light = dark_stretch(vdd)
+    _, release, end, _, _ = stretch
     times = table["time"]
     number = 0
     for name in ("ibnh", "ibnl"):
-        final = value_at(times, table[name], edge(first_light))
+        final = value_at(times, table[name], edge(end))
         if final > vdd - 0.2:
             raise MeasureError(f"{name} never leaves the supply, so its tails carry no current")
-        for index in range(release, first_light):
+        for index in range(release, end):
             if abs(value_at(times, table[name], edge(index)) - final) > GATE_SETTLED:
                 number = max(number, index - release + 2)
-    if number > first_light - release:
-        raise MeasureError("a tail mirror gate is still moving at the end of the dark stretch")
+    if number > end - release:
+        raise MeasureError("a tail mirror gate is still moving at the end of the stretch after a release")
     return max(number, 1)
+
+
+def wakeups(table, vdd):
+    """(name, outputs, bias) of every release, in the order of the schedule."""
+    return [(stretch[0], wakeup_outputs(table, vdd, stretch), wakeup_bias(table, vdd, stretch))
+            for stretch in stretches(vdd)]
+
+
+def worst_wakeup(found):
+    """Worst outputs, worst bias and worst wake-up over the releases of wakeups()."""
+    if not found:
+        raise MeasureError("no release to take a wake-up from")
+    return (max(outputs for _, outputs, _ in found), max(bias for _, _, bias in found),
+            max(max(outputs, bias) for _, outputs, bias in found))
 
 
 def window_mean(times, values, start, stop):
@@ -405,13 +556,16 @@ def main(argv=None):
         start, stop = current_window(arguments.vdd)
         current = supply_current(table, start, stop) + arguments.ibias
         blocks, error = block_currents(table, start, stop)
-        outputs, bias = wakeup_outputs(table, arguments.vdd), wakeup_bias(table, arguments.vdd)
-        woken = max(outputs, bias)
+        woken = wakeups(table, arguments.vdd)
         print(f"errors = {len(wrong) + len(fell)}")
+        for name, outputs, bias in woken:
+            print(f"wakeup_{name}_outputs_decisions = {outputs}")
+            print(f"wakeup_{name}_bias_decisions = {bias}")
+        outputs, bias, worst = worst_wakeup(woken)
         print(f"wakeup_outputs_decisions = {outputs}")
         print(f"wakeup_bias_decisions = {bias}")
-        print(f"wakeup_decisions = {woken}")
-        print(f"wakeup_margin_decisions = {FIRST_COUNTED - woken}")
+        print(f"wakeup_decisions = {worst}")
+        print(f"wakeup_margin_decisions = {FIRST_COUNTED - worst}")
         print(f"idd_ua = {current * 1e6:.3f}")
         for figure, value in blocks.items():
             print(f"{figure} = {value * 1e6:.3f}")

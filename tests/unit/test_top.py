@@ -13,51 +13,136 @@ ROOT = Path(__file__).resolve().parents[2]
 
 
 def test_debounce_sets_on_eighth_lo():
-    state = (0, 0)
+    state = (0, 0, 0)
     for step in range(7):
         state = top.debounce(state, 0, 1)
         assert state[0] == 0
-    assert top.debounce(state, 0, 1) == (1, 0)
+    assert top.debounce(state, 0, 1) == (1, 0, 0)
 
 
 def test_hi_inside_count_restarts_it():
-    state = (0, 0)
+    state = (0, 0, 0)
     for _ in range(5):
         state = top.debounce(state, 0, 1)
     state = top.debounce(state, 1, 0)
-    assert state == (0, 0)
+    assert state == (0, 0, 0)
     state = top.debounce(state, 1, 1)
-    assert state == (0, 0)
+    assert state == (0, 0, 0)
 
 
 def test_window_clears_only_when_set():
-    assert top.debounce((0, 3), 0, 0) == (0, 0)
-    state = (1, 0)
+    assert top.debounce((0, 3, 0), 0, 0) == (0, 0, 0)
+    state = (1, 0, 0)
     for _ in range(8):
         state = top.debounce(state, 0, 0)
-    assert state == (0, 0)
+    assert state == (0, 0, 0)
+
+
+def test_overload_clears_los_of_pd_only():
+    by_input, by_pd = (1, 0, 0), top.RESET_STATE
+    for _ in range(7):
+        by_input, by_pd = top.debounce(by_input, 1, 0), top.debounce(by_pd, 1, 0)
+    assert by_pd == (1, 7, 1)
+    assert top.debounce(by_pd, 1, 1) == (0, 0, 0)
+    assert top.debounce(by_input, 1, 0) == (1, 0, 0)
+    assert top.debounce(by_pd, 0, 1) == (1, 0, 1)
 
 
 def test_expected_los_never_falls_while_dark():
     rows = top.expected(1.2)
     steps = top.decisions(1.2)
     first_light = next(index for index, step in enumerate(steps) if step["vin"] > step["th_lo"])
-    assert all(los == 1 for _, _, los in rows[:first_light + 7])
-    assert rows[first_light + 7][2] == 0
+    assert all(los == 1 for _, _, los in rows[:first_light + 7 + top.LATENCY])
+    assert rows[first_light + 7 + top.LATENCY][2] == 0
 
 
 def test_expected_outputs_follow_the_stimulus():
-    for step, (hi, lo, _) in zip(top.decisions(1.08), top.expected(1.08)):
-        if hi is not None and not step["pd"]:
+    steps = top.decisions(1.08)
+    judged = 0
+    for index, (step, (hi, lo, _)) in enumerate(zip(steps, top.expected(1.08))):
+        if step["pd"] or (index + 1 < len(steps) and steps[index + 1]["pd"]):
+            continue
+        if hi is not None:
             assert hi == int(step["vin"] > step["th_hi"])
+            judged += 1
+        if lo is not None:
             assert lo == int(step["vin"] < step["th_lo"])
+            judged += 1
+    assert judged >= 190
 
 
 def test_overload_at_highest_reference():
-    last = top.decisions(1.08)[-1]
+    steps, rows = top.decisions(1.08), top.expected(1.08)
+    last = steps[-1]
     assert last["vref"] == pytest.approx(1.03)
     assert last["th_hi"] == pytest.approx(1.03)
-    assert top.expected(1.08)[-1][0] == 1
+    assert rows[-1][0] == 1
+
+
+def test_select_change_judges_the_channel_that_stays():
+    steps = top.decisions(1.2)
+    moves = {"hi": [], "lo": []}
+    for index in range(1, len(steps)):
+        step, before = steps[index], steps[index - 1]
+        if step["pd"] or before["pd"]:
+            continue
+        moved = [name for name in ("hi", "lo") if step[f"sel_{name}"] != before[f"sel_{name}"]]
+        if len(moved) == 1:
+            moves[moved[0]].append(index)
+    assert moves["hi"] and moves["lo"]
+    for name, other in (("hi", "lo"), ("lo", "hi")):
+        for index in moves[name]:
+            assert [steps[index + offset][f"judged_{name}"] for offset in range(top.INVALID_MOVED + 1)] \
+                == [False] * top.INVALID_MOVED + [True]
+            assert all(steps[index + offset][f"judged_{other}"] for offset in range(top.INVALID_MOVED))
+
+
+def test_ignored_decisions_leave_the_count(monkeypatch):
+    # LOS clear, six counted below-LO decisions, a select change that the
+    # decision in progress and SELECT_SKIP more are ignored for, then two
+    # more below-LO decisions set LOS
+    rows = [(3, 0.5, 1.0, 0, 0, 1), (30, 0.5, 1.0, 0, 0, 0), (7, ("lo", -0.005), 1.0, 0, 0, 0),
+            (top.SELECT_SKIP + 4, ("lo", -0.005), 1.0, 0, 1, 0)]
+    monkeypatch.setattr(top, "schedule", lambda: rows)
+    steps, expected = top.decisions(1.2), top.expected(1.2)
+    change = 40
+    assert steps[change]["select_moved"] and not steps[change - 1]["select_moved"]
+    levels = [los for _, _, los in expected]
+    assert levels[change - 1] == 0
+    first_set = change + top.SELECT_SKIP + 1 + top.LATENCY
+    assert levels[first_set - 1] == 0 and levels[first_set] == 1
+
+
+def test_released_above_hi_keeps_los_for_the_held_decisions():
+    steps, rows = top.decisions(1.2), top.expected(1.2)
+    name, release, end, hi, lo = top.stretches(1.2)[1]
+    assert (name, hi, lo) == ("above_hi", 1, 0)
+    assert all(rows[index][2] == 1 for index in range(release, end + 1))
+    assert rows[release + top.FIRST_COUNTED - 1][:2] == (1, 0)
+    assert rows[release + top.FIRST_COUNTED - 2][:2] == (None, None)
+
+
+def test_stretches_after_each_release():
+    found = top.stretches(1.2)
+    assert [name for name, *_ in found] == ["dark", "above_hi", "below_lo"]
+    steps = top.decisions(1.2)
+    for name, release, end, hi, lo in found:
+        assert end - release >= top.FIRST_COUNTED
+        assert steps[release - 1]["pd"] and not steps[release]["pd"]
+        assert end == len(steps) or not steps[end]["pd"] or end == release + top.FIRST_COUNTED
+
+
+def test_deck_runs_to_the_last_decision():
+    text = (ROOT / "benches/top.sp").read_text()
+    stop = next(line.split()[2] for line in text.splitlines() if line.startswith("tran "))
+    assert float(stop.rstrip("n")) * 1e-9 == pytest.approx(top.stop_time())
+
+
+def test_select_skip_matches_debounce():
+    text = (ROOT / "rtl/tw_debounce.sv").read_text()
+    skip = int(text.split("SELECT_SKIP =")[1].split(";")[0])
+    assert top.SELECT_SKIP == skip
+    assert top.INVALID_MOVED <= skip
 
 
 def test_committed_stimulus_is_current(tmp_path):
@@ -161,51 +246,75 @@ def test_subcircuit_missing_or_open_fails():
         top.subcircuit(".subckt tw_top A\nR1 A 0 1\n", "tw_top")
 
 
-def dark_table(right_from, settled_from=1):
-    """HI low throughout, LO high from one decision after the release and the gates settled from another.
+def wake_table(rights, settles=(1, 1, 1)):
+    """Outputs right from decision rights[n] after the n-th release, and the gates settled from settles[n].
 
     Decision number 1 is the first after the release. A gate moves until
-    just before the edge of its first settled decision.
+    just before the edge of its first settled decision. Outside the
+    stretches after the releases, the outputs are right and the gates
+    settled.
     """
     steps = top.decisions(1.2)
-    release = top.release_index(steps)
-    times, lo, gate = [], [], []
+    found = top.stretches(1.2)
+    times, hi, lo, gate = [], [], [], []
     for index in range(len(steps)):
-        number = index - release + 1
+        right, settled, wanted = True, True, (0, 0)
+        for position, (_, release, end, *outputs) in enumerate(found):
+            if release <= index <= end:
+                number = index - release + 1
+                right, settled, wanted = number >= rights[position], number >= settles[position], outputs
         for when in (top.edge(index) - 1e-9, top.edge(index), top.edge(index) + top.STROBE + 1e-9):
             times.append(when)
-            lo.append(1.2 if number >= right_from else 0.0)
-            gate.append(0.69 if number >= settled_from else 1.2)
-    return {"time": times, "hi": [0.0] * len(times), "lo": lo, "ibnh": gate, "ibnl": list(gate)}
+            hi.append(1.2 * (wanted[0] if right else 1 - wanted[0]))
+            lo.append(1.2 * (wanted[1] if right else 1 - wanted[1]))
+            gate.append(0.69 if settled else 1.2)
+    return {"time": times, "hi": hi, "lo": lo, "ibnh": gate, "ibnl": list(gate)}
 
 
+@pytest.mark.parametrize("which", [0, 1, 2])
 @pytest.mark.parametrize("right_from", [1, 4, 10])
-def test_wakeup_counts_decisions_after_release(right_from):
-    assert top.wakeup_outputs(dark_table(right_from), 1.2) == right_from
+def test_wakeup_counts_decisions_after_release(right_from, which):
+    rights = [1, 1, 1]
+    rights[which] = right_from
+    stretch = top.stretches(1.2)[which]
+    assert top.wakeup_outputs(wake_table(rights), 1.2, stretch) == right_from
 
 
 def test_wakeup_never_right_fails():
     with pytest.raises(MeasureError):
-        top.wakeup_outputs(dark_table(99), 1.2)
+        top.wakeup_outputs(wake_table((99, 1, 1)), 1.2, top.stretches(1.2)[0])
+
+
+def test_wakeup_per_release():
+    found = top.wakeups(wake_table((6, 3, 2), (1, 7, 4)), 1.2)
+    assert found == [("dark", 6, 1), ("above_hi", 3, 7), ("below_lo", 2, 4)]
+
+
+def test_worst_wakeup_in_both_orders():
+    assert top.worst_wakeup([("dark", 6, 1), ("above_hi", 3, 7)]) == (6, 7, 7)
+    assert top.worst_wakeup([("dark", 3, 7), ("above_hi", 6, 1)]) == (6, 7, 7)
+    assert top.worst_wakeup([("dark", 2, 5), ("below_lo", 9, 4)]) == (9, 5, 9)
+    with pytest.raises(MeasureError):
+        top.worst_wakeup([])
 
 
 def test_first_counted_matches_debounce():
     text = (ROOT / "rtl/tw_debounce.sv").read_text()
     skip = int(text.split("SETTLE_SKIP")[1].split("=")[1].split(";")[0])
-    assert top.FIRST_COUNTED == 2 + skip
+    assert top.FIRST_COUNTED == 2 + skip - top.LATENCY
 
 
 @pytest.mark.parametrize("settled_from", [1, 3, 9])
 def test_wakeup_bias_counts_settled_gates(settled_from):
-    assert top.wakeup_bias(dark_table(1, settled_from), 1.2) == settled_from
+    assert top.wakeup_bias(wake_table((1, 1, 1), (settled_from, 1, 1)), 1.2, top.stretches(1.2)[0]) == settled_from
 
 
 def test_wakeup_bias_still_moving_fails():
-    release, first_light = top.dark_stretch(1.2)
+    stretch = top.stretches(1.2)[0]
     with pytest.raises(MeasureError):
-        top.wakeup_bias(dark_table(1, first_light - release + 1), 1.2)
+        top.wakeup_bias(wake_table((1, 1, 1), (stretch[2] - stretch[1] + 1, 1, 1)), 1.2, stretch)
 
 
 def test_wakeup_bias_gate_stuck_at_supply_fails():
     with pytest.raises(MeasureError):
-        top.wakeup_bias(dark_table(1, 99), 1.2)
+        top.wakeup_bias(wake_table((1, 1, 1), (99, 1, 1)), 1.2, top.stretches(1.2)[0])
