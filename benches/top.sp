@@ -49,7 +49,7 @@ option reltol=5e-4
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(hi) v(lo) v(los) i(vvdd) i(vvref) v(ibnh) v(ibnl)
-tran 0.1n 3010n 0 1n
+tran 0.1n 2770n 0 1n
 let clk = v(clk)
 let hi = v(hi)
 let lo = v(lo)

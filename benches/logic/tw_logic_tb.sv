@@ -17,7 +17,7 @@ module tw_logic_tb;
     // A run that judges fewer than these is void, so that a shortened or
     // broken stimulus cannot pass.
     localparam int MIN_JUDGED_LOS       = 15000;
-    localparam int MIN_JUDGED_DECISIONS = 7000;
+    localparam int MIN_JUDGED_DECISIONS = 15000;    // HI and LO counted apart
     localparam int MIN_ASSERTS          = 100;
     localparam int MIN_CLEARS           = 100;
     localparam int MIN_HI_INSIDE_COUNT  = 14;

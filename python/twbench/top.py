@@ -82,13 +82,15 @@ def schedule():
     add(14, 0.0)
 
     for vref in (1.0, 0.9):
-        # LOS clears in the window, a HI inside the count of LO decisions
-        add(10, ("lo", +0.005), vref)
+        # LOS clears in the window, a HI inside the count of LO decisions.
+        # Each run is just long enough to toggle LOS, which shows two
+        # decisions later, inside the next run.
+        add(8, ("lo", +0.005), vref)
         add(4, ("lo", -0.005), vref)
         add(1, ("hi", +0.005), vref)
-        add(9, ("lo", -0.005), vref)
-        add(10, ("hi", -0.005), vref)
-        add(3, ("hi", +0.005), vref)
+        add(8, ("lo", -0.005), vref)
+        add(8, ("hi", -0.005), vref)
+        add(2, ("hi", +0.005), vref)
 
         # highest selects, one channel at a time, with the input 5 mV from
         # the threshold of the channel that stays

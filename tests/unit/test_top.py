@@ -68,7 +68,7 @@ def test_expected_outputs_follow_the_stimulus():
         if lo is not None:
             assert lo == int(step["vin"] < step["th_lo"])
             judged += 1
-    assert judged >= 190
+    assert judged >= 170
 
 
 def test_overload_at_highest_reference():
