@@ -42,10 +42,10 @@ XDEB    CLK PD SEL_HI2 SEL_HI1 SEL_HI0 SEL_LO2 SEL_LO1 SEL_LO0 HI LO LOS VDD tw_
 * transient about ten times longer, so trtol is set back to 7.
 set xtrtol=7
 
-* The whole circuit runs 2.5 us. A 1 ns step limit and a relative
-* tolerance of 5e-4 keep it near 150 CPU s at ss_cold, where 0.1 ns and
-* 1e-4 took 330 s, and they moved the supply current by 0.1 % at most.
-option reltol=5e-4
+* The whole circuit runs 2.8 us. A 1 ns step limit and a relative
+* tolerance of 1e-3 keep it near 230 CPU s at ss_cold, where 5e-4 took
+* 262 s, and the supply current moved by 0.1 % at most between the two.
+option reltol=1e-3
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(hi) v(lo) v(los) i(vvdd) i(vvref) v(ibnh) v(ibnl)
