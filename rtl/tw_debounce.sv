@@ -15,7 +15,7 @@ module tw_debounce (
 );
 
     localparam int unsigned RUN_LENGTH  = 8;     // consecutive decisions to toggle LOS
-    localparam int unsigned SETTLE_SKIP = 11;    // decisions ignored after the release
+    localparam int unsigned SETTLE_SKIP = 11;    // falling edges that hold the count after the release
     localparam int unsigned SELECT_SKIP = 3;     // decisions ignored after a select change
 
     localparam int unsigned SETTLE_BITS = $clog2(SETTLE_SKIP + 1);
@@ -94,9 +94,10 @@ module tw_debounce (
                 select_hold <= select_hold - 1'b1;
 
             // count
-            // The first SETTLE_SKIP decisions after the synchronised release
-            // clear the count while the bias settles, and an ignored decision
-            // after a select change leaves it as it is.
+            // The first SETTLE_SKIP falling edges after the synchronised
+            // release clear the count while the bias settles, so the eleventh
+            // decision after the release is the first counted. An ignored
+            // decision after a select change leaves the count as it is.
             if (!released) begin
                 count <= '0;
             end else if (settle != SETTLE_BITS'(SETTLE_SKIP)) begin
