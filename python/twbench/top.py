@@ -245,9 +245,10 @@ def expected(vdd):
         if index in dropped:
             states = {RESET_STATE}
         elif index not in skipped:
-            his = (hi,) if step["judged_hi"] else (0, 1)
-            los = (lo,) if step["judged_lo"] else (0, 1)
-            states = {debounce(state, guess_hi, guess_lo) for state in states for guess_hi in his for guess_lo in los}
+            hi_values = (hi,) if step["judged_hi"] else (0, 1)
+            lo_values = (lo,) if step["judged_lo"] else (0, 1)
+            states = {debounce(state, one_hi, one_lo)
+                      for state in states for one_hi in hi_values for one_lo in lo_values}
         after.append(states)
 
     rows = []
