@@ -27,6 +27,10 @@ LATENCY = 2
 # CLK is high the eleventh decision after PD falls is its first count.
 FIRST_COUNTED = 11
 
+# HI and LO must be right from the tenth decision after PD falls, one
+# ahead of the first counted one.
+VALID_AFTER_RELEASE = 10
+
 # The debounce ignores the decision in progress at a select change and the
 # SELECT_SKIP decisions after it.
 SELECT_SKIP = 3
@@ -148,7 +152,7 @@ def decisions(vdd):
             previous = {**setting, "pd": pd}
 
             # since counts from 0 at the first decision after a change
-            awake = not pd and number is not None and number >= FIRST_COUNTED
+            awake = not pd and number is not None and number >= VALID_AFTER_RELEASE
             reference = since["vref"] >= REFERENCE_SETTLE
             judged_hi = (awake and reference and since["sel_hi"] >= INVALID_MOVED
                          and since["sel_lo"] >= INVALID_UNMOVED)

@@ -118,8 +118,8 @@ def test_released_above_hi_keeps_los_for_the_held_decisions():
     name, release, end, hi, lo = top.stretches(1.2)[1]
     assert (name, hi, lo) == ("above_hi", 1, 0)
     assert all(rows[index][2] == 1 for index in range(release, end + 1))
-    assert rows[release + top.FIRST_COUNTED - 1][:2] == (1, 0)
-    assert rows[release + top.FIRST_COUNTED - 2][:2] == (None, None)
+    assert rows[release + top.VALID_AFTER_RELEASE - 1][:2] == (1, 0)
+    assert rows[release + top.VALID_AFTER_RELEASE - 2][:2] == (None, None)
 
 
 def test_stretches_after_each_release():
