@@ -30,26 +30,26 @@ RPD     PDS   PD  200
 .include top_blocks.inc
 CHI     HI  VSS 20f
 CLO     LO  VSS 20f
-XDEB    CLK PD HI LO LOS VDD tw_debounce_cosim
+XDEB    CLK PD SEL_HI2 SEL_HI1 SEL_HI0 SEL_LO2 SEL_LO1 SEL_LO0 HI LO LOS VDD tw_debounce_cosim
 
 * ------------------------------------------------------------ block currents
 * Zero-volt sources on the supply pins: VDD of both cores, the string, the
-* bias and the debounce glue (pin 1 or 6), and VREF of the string (pin 3)
-.probe i(XHI:1) i(XLO:1) i(XTH:1) i(XTH:3) i(XBIAS:1) i(XDEB:6)
+* bias and the debounce glue (pin 1 or 12), and VREF of the string (pin 3)
+.probe i(XHI:1) i(XLO:1) i(XTH:1) i(XTH:3) i(XBIAS:1) i(XDEB:12)
 
 .control
 * XSPICE devices cut trtol from 7 to 1 for the whole deck, which makes the
 * transient about ten times longer, so trtol is set back to 7.
 set xtrtol=7
 
-* The whole circuit runs 2.5 us. A 1 ns step limit and a relative
-* tolerance of 5e-4 keep it near 150 CPU s at ss_cold, where 0.1 ns and
-* 1e-4 took 330 s, and they moved the supply current by 0.1 % at most.
-option reltol=5e-4
+* The whole circuit runs 2.8 us. A 1 ns step limit and a relative
+* tolerance of 1e-3 keep it near 230 CPU s at ss_cold, where 5e-4 took
+* 262 s, and the supply current moved by 0.1 % at most between the two.
+option reltol=1e-3
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(hi) v(lo) v(los) i(vvdd) i(vvref) v(ibnh) v(ibnl)
-tran 0.1n 2510n 0 1n
+tran 0.1n 2770n 0 1n
 let clk = v(clk)
 let hi = v(hi)
 let lo = v(lo)
