@@ -47,7 +47,9 @@ module tw_debounce (
     assign in_window = ~lo_delay[1] & ~hi_delay[1];
 
     // A LOS that PD set is cleared by any decision that is not below LO, so
-    // that an input above HI at the release can clear it.
+    // that an input above HI at the release can clear it. The first counted
+    // decision below LO hands it to the input, whose LOS only the window
+    // clears.
     assign toward_clear  = set_by_pd ? ~below_lo : in_window;
     assign toward_toggle = los ? toward_clear : below_lo;
 
@@ -115,6 +117,8 @@ module tw_debounce (
                 end
             end else begin
                 count <= '0;
+                if (below_lo)
+                    set_by_pd <= 1'b0;
             end
         end
     end

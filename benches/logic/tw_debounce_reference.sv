@@ -73,14 +73,15 @@ module tw_debounce_reference #(
                 if (!possible[decision])
                     continue;
                 // above HI and HI with LO count only towards clearing a LOS
-                // that PD set, and a decision below LO only towards setting
+                // that PD set, and a decision below LO only towards setting.
+                // Below LO, a LOS that PD set becomes one that the input set.
                 case (mode)
                     0:       toward = decision == 1;
                     1:       toward = decision == 0;
                     default: toward = decision != 1;
                 endcase
                 if (!toward)
-                    to[8 * mode] = 1'b1;
+                    to[(mode == 2 && decision == 1) ? 8 : 8 * mode] = 1'b1;
                 else if (count + 1 < RUN)
                     to[8 * mode + count + 1] = 1'b1;
                 else

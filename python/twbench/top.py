@@ -185,14 +185,15 @@ def debounce(state, hi, lo):
     """One counted decision of the debounce on (LOS, count, LOS set by PD).
 
     A LOS that PD set is cleared by decisions that are not below LO, and one
-    that the input set only by decisions inside the window.
+    that the input set only by decisions inside the window. A decision below
+    LO hands a LOS that PD set to the input.
     """
     los, count, by_pd = state
     below = lo and not hi
     inside = not lo and not hi
     toward = below if not los else (not below if by_pd else inside)
     if not toward:
-        return los, 0, by_pd
+        return los, 0, by_pd and not below
     count += 1
     if count == RUN_LENGTH:
         return 1 - los, 0, 0
