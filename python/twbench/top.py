@@ -193,7 +193,7 @@ def debounce(state, hi, lo):
     inside = not lo and not hi
     toward = below if not los else (not below if by_pd else inside)
     if not toward:
-        return los, 0, by_pd and not below
+        return los, 0, 0 if below else by_pd
     count += 1
     if count == RUN_LENGTH:
         return 1 - los, 0, 0

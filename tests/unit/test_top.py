@@ -45,7 +45,15 @@ def test_overload_clears_los_of_pd_only():
     assert by_pd == (1, 7, 1)
     assert top.debounce(by_pd, 1, 1) == (0, 0, 0)
     assert top.debounce(by_input, 1, 0) == (1, 0, 0)
-    assert top.debounce(by_pd, 0, 1) == (1, 0, 1)
+    assert top.debounce(by_pd, 0, 1) == (1, 0, 0)
+
+
+def test_dark_hands_los_of_pd_to_the_input():
+    state = top.debounce(top.RESET_STATE, 0, 1)
+    assert state == (1, 0, 0)
+    for _ in range(8):
+        state = top.debounce(state, 1, 0)
+    assert state == (1, 0, 0)
 
 
 def test_expected_los_never_falls_while_dark():
