@@ -4,27 +4,36 @@
 
 * Every branch is a self-cascode: a long bottom device held near triode by
 * a wide top device on the same gate. A single long device moved 9 % over
-* 0.3 V to 0.9 V of output, the stack moves under 2 %. The input is two
-* stacks in parallel, so the ratio is 2:1.
-* The gates are kept small (about 100 um2 on IBIAS in all), so that IBIAS
-* charges them within about 50 ns after PD falls.
+* 0.3 V to 0.9 V of output. The stack stays within 1.6 % of IBIAS / 2 over
+* that range at IBIAS of 4 uA to 6 uA. The input is two stacks in
+* parallel, so the ratio is 2:1.
+* The gates are kept small (108 um2 on IBIAS in all), so that the outputs
+* settle within 50 ns after PD falls.
+* The top device is long (2 um) because its own output resistance sets the
+* error at 0.9 V. One of 8 um by 1 um in four fingers gave 2.5 % at
+* ss_cold.
 
 .subckt tw_bias VDD VSS IBIAS PD IBN_HI IBN_LO
 
 * input, two units
-xnd1 DIODE  IBIAS VSS   VSS sg13_lv_nmos w=2u  l=8u  ng=1
-xcd1 IBIAS  IBIAS DIODE VSS sg13_lv_nmos w=8u  l=1u  ng=1
-xnd2 DIODE  IBIAS VSS   VSS sg13_lv_nmos w=2u  l=8u  ng=1
-xcd2 IBIAS  IBIAS DIODE VSS sg13_lv_nmos w=8u  l=1u  ng=1
+* Each unit keeps its own middle node, as drawn. The two carry the same
+* current, so the nodes sit at the same voltage.
+xnd1 DIODE1 IBIAS VSS    VSS sg13_lv_nmos w=1u  l=3u  ng=1
+xcd1 IBIAS  IBIAS DIODE1 VSS sg13_lv_nmos w=12u l=2u  ng=3
+xnd2 DIODE2 IBIAS VSS    VSS sg13_lv_nmos w=1u  l=3u  ng=1
+xcd2 IBIAS  IBIAS DIODE2 VSS sg13_lv_nmos w=12u l=2u  ng=3
 
 * HI channel output
-xnh  FOOT_HI IBIAS VSS     VSS sg13_lv_nmos w=2u  l=8u  ng=1
-xch  IBN_HI  IBIAS FOOT_HI VSS sg13_lv_nmos w=8u  l=1u  ng=1
+xnh  FOOT_HI IBIAS VSS     VSS sg13_lv_nmos w=1u  l=3u  ng=1
+xch  IBN_HI  IBIAS FOOT_HI VSS sg13_lv_nmos w=12u l=2u  ng=3
 
 * LO channel output
-xnl  FOOT_LO IBIAS VSS     VSS sg13_lv_nmos w=2u  l=8u  ng=1
-xcl  IBN_LO  IBIAS FOOT_LO VSS sg13_lv_nmos w=8u  l=1u  ng=1
+xnl  FOOT_LO IBIAS VSS     VSS sg13_lv_nmos w=1u  l=3u  ng=1
+xcl  IBN_LO  IBIAS FOOT_LO VSS sg13_lv_nmos w=12u l=2u  ng=3
 
-* power-down, sinks IBIAS and holds the gates near 0 V
+* power-down
+* The switch keeps sinking IBIAS and holds the mirror gates near 0 V, so
+* the bias source never leaves its compliance and needs no recovery when
+* PD falls.
 xnpd IBIAS PD VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 .ends tw_bias
