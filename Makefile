@@ -18,11 +18,12 @@ KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 VENV_PACKAGES := pytest klayout==0.30.12
 
 .PHONY: all build stimulus rtl gds wells png venv unit rules signoff check tt bench logic reset flow crossings plotvenv plots clean
+.PHONY: blocks bias-gds bias-pex bias-rules thresholds-gds thresholds-pex thresholds-rules
 
 all: build
 
 # ---------------------------------------------------------------- build
-build: stimulus rtl gds wells
+build: stimulus rtl gds wells blocks
 
 stimulus: benches/staircase_stimulus.inc benches/top_blocks.inc
 
@@ -67,13 +68,51 @@ $(CORE_PEX): $(CORE_GDS) $(wildcard analog/*.sp) signoff/tw_core.toml
 $(CORE_NETLIST): $(CORE_PEX) $(CORE_WELLS) python/twlayout/wells.py
 	PYTHONPATH=python $(PYTHON) -m twlayout.wells $(CORE_PEX) $(CORE_WELLS) -o $@
 
-# The picture in doc/ is generated and committed.
-png: gds
+# The pictures in doc/ are generated and committed.
+png: gds bias-gds thresholds-gds
 	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -r layout/tw_core_png.py
+	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -r layout/tw_bias_png.py
+	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -r layout/tw_thresholds_png.py
 
 # LU.b and the wide-metal spacing, measured by the project's own script
-rules: venv gds
+rules: venv gds bias-rules thresholds-rules
 	PYTHONPATH=python $(VENV)/bin/python -m twlayout.rules $(CORE_GDS) --top tw_core
+
+# ---------------------------------------------------------------- bias and thresholds layout
+# Each block has its own configuration, which extracts it with Magic's
+# capacitance alone.
+BIAS_GDS       := build/gds/tw_bias.gds
+BIAS_PEX       := build/extracted/tw_bias.spice
+THRESHOLDS_GDS := build/gds/tw_thresholds.gds
+THRESHOLDS_PEX := build/extracted/tw_thresholds.spice
+
+blocks: bias-pex thresholds-gds
+
+bias-gds: $(BIAS_GDS)
+
+$(BIAS_GDS): layout/tw_bias.py
+	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -r layout/tw_bias.py
+
+bias-pex: $(BIAS_PEX)
+
+$(BIAS_PEX): $(BIAS_GDS) analog/tw_bias.sp signoff/tw_bias.toml
+	signoff extract signoff/tw_bias.toml tw_bias
+
+bias-rules: venv bias-gds
+	PYTHONPATH=python $(VENV)/bin/python -m twlayout.rules $(BIAS_GDS) --top tw_bias
+
+thresholds-gds: $(THRESHOLDS_GDS)
+
+$(THRESHOLDS_GDS): layout/tw_thresholds.py
+	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -r layout/tw_thresholds.py
+
+thresholds-pex: $(THRESHOLDS_PEX)
+
+$(THRESHOLDS_PEX): $(THRESHOLDS_GDS) analog/tw_thresholds.sp signoff/tw_thresholds.toml
+	signoff extract signoff/tw_thresholds.toml tw_thresholds
+
+thresholds-rules: venv thresholds-gds
+	PYTHONPATH=python $(VENV)/bin/python -m twlayout.rules $(THRESHOLDS_GDS) --top tw_thresholds
 
 # ---------------------------------------------------------------- sign-off
 signoff: build
