@@ -251,7 +251,9 @@ CHANNELS = [
 # NOR3 decode on VDD with an NMOS switch (taps 1 to 4) or a transmission
 # gate whose PMOS gate is driven on VREF (taps 5 to 12), and NAND3 decode on
 # VREF with a PMOS switch (taps 13 to 16). A net written "A~" is the net of
-# A on a track of the slice's own.
+# A on a track of the slice's own. The VREF well is tied in the slices of
+# taps 5 to 12 and in the right end slice, which keeps the PMOS slices as
+# narrow as the others.
 
 NOR_P = [
     ("XPA", "pmos", "0.5u", "0.13u", 1, "VDD STACK1",    "A"),
@@ -306,7 +308,6 @@ TAP_PMOS = {
         ("XPA", "pmos", "0.5u", "0.13u", 1, "ENR VREF", "A~"),
         ("XPB", "pmos", "0.5u", "0.13u", 1, "VREF ENR", "B~"),
         ("XPC", "pmos", "0.5u", "0.13u", 1, "ENR VREF", "C~"),
-        ("TV",  "ntap", "1.0",  "",      0, "VREF",     None),
     ],
 }
 TAP_PMOS_COLUMNS = [
@@ -350,7 +351,7 @@ END_RIGHT = {
     "P":  inverters("pmos", "0.6u") + [("TN", "ntap", "1.0", "", 0, "VDD", None)],
     "N2": inverters("nmos", "0.3u") + [("TP", "ptap", "0.6", "", 0, "VSS", None)],
     "N1": [],
-    "R":  [],
+    "R":  [("TV", "ntap", "1.0", "", 0, "VREF", None)],
 }
 END_RIGHT_COLUMNS = [
     ("S2B", 0.35, [1, 2, 3]),
@@ -542,14 +543,18 @@ HEAD_HIGH = heads[0][1].center().y
 STRING_LEFT = heads[0][0].left - 1.20
 STRING_RIGHT = heads[-1][0].right + 1.20
 
+# top heads down their gaps
 for segment in range(1, SEGMENTS + 1):
-    low, high = heads[segment]
-    via1(low.center().x, HEAD_LOW)
-    horizontal("Metal2", HEAD_LOW, gap_x[segment - 1] - WIRE / 2, low.center().x + 0.145, WIRE)
+    high = heads[segment][1]
     via1(high.center().x, HEAD_HIGH)
     horizontal("Metal2", HEAD_HIGH, high.center().x - 0.145, gap_x[segment] + WIRE / 2, WIRE)
     vertical("Metal2", gap_x[segment], HEAD_LOW - WIRE / 2, HEAD_HIGH + WIRE / 2, WIRE)
-vertical("Metal2", gap_x[0], HEAD_LOW - WIRE / 2, HEAD_LOW + WIRE / 2, WIRE)
+
+# bottom heads to the foot of the gap on their left
+for segment in range(1, SEGMENTS + 1):
+    low = heads[segment][0]
+    via1(low.center().x, HEAD_LOW)
+    horizontal("Metal2", HEAD_LOW, gap_x[segment - 1] - WIRE / 2, low.center().x + 0.145, WIRE)
 
 # dummies and ties
 tie_rail(min(STRING_LEFT, EDGE), TIE_LOW, max(STRING_RIGHT, RIGHT))
