@@ -26,16 +26,21 @@ def test_thresholds_known_answer():
         select.threshold("lo", 8)
 
 
-def test_every_change_moves_one_channel():
-    plan = select.segments()
+@pytest.mark.parametrize("moved", ["lo", "hi"])
+def test_every_change_moves_one_channel(moved):
+    plan = select.segments(moved)
     judged = [segment for segment in plan if segment["judged"]]
-    assert len(judged) == 4 * len(select.WALK)
+    assert len(judged) == 2 * len(select.WALK)
+    assert {segment["watched"] for segment in judged} == {"lo", "hi"}
+    held = select.other(moved)
     for before, after in zip(plan, plan[1:]):
+        assert after["moved"] == moved
         if not after["judged"]:
             continue
-        moved, held = after["moved"], select.other(after["moved"])
         assert after[moved] != before[moved]
         assert after[held] == before[held] == select.HELD[held]
+    with pytest.raises(MeasureError):
+        select.segments("mid")
 
 
 def test_walk_covers_single_steps_and_full_jumps():
@@ -46,30 +51,35 @@ def test_walk_covers_single_steps_and_full_jumps():
 
 
 def test_vin_on_the_chosen_side():
-    below, above = select.decisions(-1), select.decisions(+1)
-    first = select.segments()[0]
+    below, above = select.decisions("lo", -1), select.decisions("lo", +1)
+    first = select.segments("lo")[0]
     watched = select.threshold(first["watched"], first[first["watched"]])
     assert below[0]["vin"] == pytest.approx(watched - 0.005)
     assert above[0]["vin"] == pytest.approx(watched + 0.005)
     with pytest.raises(MeasureError):
-        select.decisions(0)
+        select.decisions("lo", 0)
 
 
-def test_committed_stimulus_is_current(tmp_path):
-    select.write_stimulus(tmp_path / "stimulus.inc")
-    assert (tmp_path / "stimulus.inc").read_text() == (ROOT / "benches/select_stimulus.inc").read_text()
+@pytest.mark.parametrize("moved", ["lo", "hi"])
+def test_committed_stimulus_is_current(tmp_path, moved):
+    select.write_stimulus(tmp_path / "stimulus.inc", moved)
+    assert (tmp_path / "stimulus.inc").read_text() == (ROOT / f"benches/select_{moved}_stimulus.inc").read_text()
 
 
-@pytest.mark.parametrize("deck, side", [("select_below.sp", -1), ("select_above.sp", +1)])
-def test_decks_run_to_the_end_on_their_side(deck, side):
-    text = (ROOT / "benches" / deck).read_text()
+@pytest.mark.parametrize("moved", ["lo", "hi"])
+@pytest.mark.parametrize("side, word", [(-1, "below"), (+1, "above")])
+def test_decks_run_to_the_end_on_their_side(moved, side, word):
+    deck = f"benches/select_{moved}_{word}.sp"
+    text = (ROOT / deck).read_text()
     stop = float(re.search(r"^tran \S+ (\S+)n", text, re.M).group(1)) * 1e-9
-    assert stop >= select.stop_time()
+    assert stop >= select.stop_time(moved)
     assert int(re.search(r"^\.param side=([-+]?\d+)", text, re.M).group(1)) == side
+    assert f"select_{moved}_stimulus.inc" in text
     with open(ROOT / "signoff/tetrel_window.toml", "rb") as handle:
         benches = tomllib.load(handle)["bench"]
-    post = next(bench["post"] for bench in benches if bench.get("deck") == f"benches/{deck}")
+    post = next(bench["post"] for bench in benches if bench.get("deck") == deck)
     assert int(re.search(r"--side ([-+]?\d+)", post).group(1)) == side
+    assert re.search(r"--moved (\w+)", post).group(1) == moved
 
 
 # ------------------------------------------------------------ settling
@@ -82,7 +92,7 @@ def test_settled_from_known_answer():
 
 # ------------------------------------------------------------ judging
 
-def run_table(side=-1, tap_offsets=None, flips=None, vin_shift=0.0):
+def run_table(moved="lo", side=-1, tap_offsets=None, flips=None, vin_shift=0.0):
     """A run in which every output is right and every tap ideal, unless told.
 
     tap_offsets maps a decision index to (TH_HI, TH_LO) offsets in volts at
@@ -90,7 +100,7 @@ def run_table(side=-1, tap_offsets=None, flips=None, vin_shift=0.0):
     inverted at its strobe.
     """
     tap_offsets, flips = tap_offsets or {}, set(flips or [])
-    rows = select.decisions(side)
+    rows = select.decisions(moved, side)
     times, columns = [], {name: [] for name in ("clk", "hi", "lo", "thh", "thl", "vin")}
     for index, row in enumerate(rows):
         offset_hi, offset_lo = tap_offsets.get(index, (0.0, 0.0))
@@ -111,25 +121,25 @@ def run_table(side=-1, tap_offsets=None, flips=None, vin_shift=0.0):
 
 def first_change(moved, watched):
     """Decision index of the first decision after the first judged change of a sequence."""
-    rows, plan = select.decisions(-1), select.segments()
+    rows, plan = select.decisions(moved, -1), select.segments(moved)
     number = next(number for number, segment in enumerate(plan)
                   if segment["judged"] and segment["moved"] == moved and segment["watched"] == watched)
     return next(index for index, row in enumerate(rows) if row["segment"] == number)
 
 
 def test_clean_run_has_no_wrong_decision():
-    figures, notes = select.judge(run_table(), VDD, -1)
+    figures, notes = select.judge(run_table(), VDD, "lo", -1)
     assert figures["wrong_unmoved"] == figures["wrong_moved"] == 0
     assert figures["valid_unmoved"] == figures["valid_moved"] == 1
     assert figures["settle_unmoved"] == figures["settle_moved"] == 1
-    assert figures["tap_error_mv"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["tap_error_mv"] == figures["tap_error_far_mv"] == pytest.approx(0.0, abs=1e-9)
     assert notes == []
 
 
 def test_wrong_decisions_per_channel():
     start = first_change("lo", "hi")
     flips = [(start, "hi"), (start + 1, "hi"), (start, "lo")]
-    figures, notes = select.judge(run_table(flips=flips), VDD, -1)
+    figures, notes = select.judge(run_table(flips=flips), VDD, "lo", -1)
     assert figures["wrong_unmoved"] == 2
     assert figures["wrong_moved"] == 1
     assert figures["valid_unmoved"] == 3
@@ -142,7 +152,7 @@ def test_settle_worst_in_both_orders():
     second = first + select.PER_CHANGE
     for small, large in ((first, second), (second, first)):
         offsets = {small: (-0.0008, 0.0), large: (-0.010, 0.0)}
-        figures, _ = select.judge(run_table(tap_offsets=offsets), VDD, -1)
+        figures, _ = select.judge(run_table(tap_offsets=offsets), VDD, "lo", -1)
         assert figures["settle_unmoved"] == 2
         assert figures["settle_moved"] == 1
         assert figures["excursion_unmoved_mv"] == pytest.approx(10.0)
@@ -150,37 +160,45 @@ def test_settle_worst_in_both_orders():
 
 def test_moved_tap_settling_counts_separately():
     start = first_change("hi", "hi")
-    figures, _ = select.judge(run_table(tap_offsets={start: (0.004, 0.0)}), VDD, -1)
+    figures, _ = select.judge(run_table("hi", tap_offsets={start: (0.004, 0.0)}), VDD, "hi", -1)
     assert figures["settle_moved"] == 2
     assert figures["settle_unmoved"] == 1
 
 
-def test_tap_error_at_segment_end():
-    rows = select.decisions(-1)
-    last = max(index for index, row in enumerate(rows) if row["segment"] == 5)
-    figures, _ = select.judge(run_table(tap_offsets={last: (0.0, -0.0007)}), VDD, -1)
+def test_tap_error_at_segment_end_near_and_far():
+    rows, plan = select.decisions("lo", -1), select.segments("lo")
+    number = next(number for number, segment in enumerate(plan) if segment["watched"] == "lo")
+    last = max(index for index, row in enumerate(rows) if row["segment"] == number)
+    figures, _ = select.judge(run_table(tap_offsets={last: (0.0025, -0.0007)}), VDD, "lo", -1)
     assert figures["tap_error_mv"] == pytest.approx(0.7)
+    assert figures["tap_error_far_mv"] == pytest.approx(2.5)
+    figures, _ = select.judge(run_table(tap_offsets={last: (-0.0007, 0.0025)}), VDD, "lo", -1)
+    assert figures["tap_error_mv"] == pytest.approx(2.5)
+    assert figures["tap_error_far_mv"] == pytest.approx(0.7)
 
 
 def test_tap_still_moving_at_the_end_fails():
     start = first_change("lo", "hi")
     offsets = {start + count: (0.002, 0.0) for count in range(select.PER_CHANGE - 1)}
     with pytest.raises(MeasureError):
-        select.judge(run_table(tap_offsets=offsets), VDD, -1)
+        select.judge(run_table(tap_offsets=offsets), VDD, "lo", -1)
 
 
 def test_wrong_side_fails():
     with pytest.raises(MeasureError):
-        select.judge(run_table(side=+1), VDD, -1)
+        select.judge(run_table(side=+1), VDD, "lo", -1)
+    with pytest.raises(MeasureError):
+        select.judge(run_table("hi"), VDD, "lo", -1)
 
 
 def test_missing_column_fails(tmp_path):
     path = tmp_path / "select.dat"
     path.write_text("time clk hi lo thh vin\n0 0 0 0 0 0\n1e-9 0 0 0 0 0\n")
-    assert select.main(["--data", str(path), "--vdd", "1.2", "--side", "-1"]) == 1
+    assert select.main(["--data", str(path), "--vdd", "1.2", "--moved", "lo", "--side", "-1"]) == 1
 
 
-def test_missing_side_fails(tmp_path):
+def test_missing_side_or_channel_fails(tmp_path):
     path = tmp_path / "select.dat"
     path.write_text("time clk hi lo thh thl vin\n0 0 0 0 0 0 0\n1e-9 0 0 0 0 0 0\n")
-    assert select.main(["--data", str(path), "--vdd", "1.2"]) == 1
+    assert select.main(["--data", str(path), "--vdd", "1.2", "--moved", "lo"]) == 1
+    assert select.main(["--data", str(path), "--vdd", "1.2", "--side", "-1"]) == 1

@@ -1,6 +1,6 @@
-* select_below.sp   select changes with VIN 5 mV below a threshold
+* select_lo_above.sp   SEL_LO changes, VIN 5 mV above a threshold
 * ----------------------------------------------------------------------------
-* select_below.sp   select changes with VIN 5 mV below a threshold
+* select_lo_above.sp   SEL_LO changes, VIN 5 mV above a threshold
 * ----------------------------------------------------------------------------
 
 .include ../analog/tw_preamp.sp
@@ -10,9 +10,9 @@
 .include ../analog/tw_thresholds.sp
 .include ../analog/tw_bias.sp
 .include bench_supplies.inc
-.include select_stimulus.inc
+.include select_lo_stimulus.inc
 .param vdd=1.2
-.param side=-1
+.param side=+1
 
 * ------------------------------------------------------------ pins
 VVREF   VREF  VSS 1.0
@@ -37,7 +37,7 @@ option reltol=5e-4
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(hi) v(lo) v(thh) v(thl) v(vin)
-tran 0.1n 4086n 0 1n
+tran 0.1n 2046n 0 1n
 let clk = v(clk)
 let hi = v(hi)
 let lo = v(lo)
