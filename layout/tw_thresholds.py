@@ -54,6 +54,7 @@ layout.technology_name = "sg13g2"
 top = layout.create_cell("tw_thresholds")
 layers = {name: layout.layer(*number) for name, number in LAYER.items()}
 library_cells = {}
+GATE_PADS = []       # Metal1 of the gate contacts, for the clearance check
 
 
 def snap(value):
@@ -172,11 +173,12 @@ def device(entry, x, row, resolve):
     name, kind, w, l, ng, strips, gate = entry
     if kind == "space":
         return []
-    width, height = size(entry)
+    height = size(entry)[1]
     if row.sd == "down":
         y, edge, gate_edge, toward = row.y, row.y, row.y + height, -1
     else:
-        y, edge, gate_edge, toward = row.y + row.height - height, row.y + row.height, row.y + row.height - height, 1
+        y = row.y + row.height - height
+        edge, gate_edge, toward = row.y + row.height, y, 1
     if kind in ("ptap", "ntap"):
         rect("Activ", x, y, x + 0.30, y + height)
         if kind == "ptap":
@@ -187,8 +189,7 @@ def device(entry, x, row, resolve):
 
     cell, activ, boxes, fingers = geometry(kind, w, l, ng)
     top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x, y)))
-    pins = [Pin(*resolve(net), x + box.center().x, edge, toward)
-            for net, box in zip(strips.split(), boxes) if net != "-"]
+    pins = [Pin(*resolve(net), x + box.center().x, edge, toward) for net, box in zip(strips.split(), boxes)]
     if len(strips.split()) != len(boxes):
         raise LayoutError(f"{name}: {len(boxes)} strips, {len(strips.split())} nets")
 
@@ -201,8 +202,8 @@ def device(entry, x, row, resolve):
     rect("Cont", centre - CUT / 2, gate_edge + sign * 0.26, centre + CUT / 2, gate_edge + sign * 0.42)
     rect("Metal1", centre - 0.13, gate_edge + sign * 0.21, centre + 0.13, gate_edge + sign * 0.47)
     pins.append(Pin(*resolve(gate), centre, gate_edge + sign * 0.47, sign))
-    GATE_PADS.append((pins[-1].net, centre - 0.13, min(gate_edge + sign * 0.21, gate_edge + sign * 0.47),
-                      centre + 0.13, max(gate_edge + sign * 0.21, gate_edge + sign * 0.47)))
+    pad = sorted((gate_edge + sign * 0.21, gate_edge + sign * 0.47))
+    GATE_PADS.append((pins[-1].net, centre - 0.13, pad[0], centre + 0.13, pad[1]))
     return pins
 
 
@@ -215,10 +216,10 @@ def alternate(first, second, strips):
 # ============================================================================
 # Rows run the whole width, from the bottom: F (the foot switch), P (logic
 # PMOS in a VDD well), N2 (logic NMOS), N1 (NMOS switches) and R (PMOS
-# switches and VREF logic in a VREF well). Metal2 tracks run in the channels between them, listed from
-# the bottom. A track may carry several nets of one name in different
-# slices, or several names ("A/B") apart in x. Metal3 columns join a net's
-# tracks in several channels.
+# switches and VREF logic in a VREF well). Metal2 tracks run in the
+# channels between them, listed from the bottom. A track may carry several
+# nets of one name in different slices, or several names ("A/B") apart in
+# x. Metal3 columns join a net's tracks in several channels.
 
 class Row:
     def __init__(self, name, sd, well=None):
@@ -476,7 +477,6 @@ SELECTOR_TOP = channels[-1].top
 
 # ---------------------------------------------------------------- devices
 
-GATE_PADS = []
 for row_number, row in enumerate(ROWS):
     below, above = channels[row_number], channels[row_number + 1]
     extent, kinds = [], []
