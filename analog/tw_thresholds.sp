@@ -3,60 +3,69 @@
 * ----------------------------------------------------------------------------
 
 * --------------------------------------------------------------------------
-* One decoded tap: NAND3 and two inverters drive a transmission gate
+* Tap cells
 * --------------------------------------------------------------------------
-.subckt tw_thresholds_tap VDD VSS VREF A B C IN OUT
+* Each tap decodes its own code. A select literal is the bit itself where
+* the code bit is 0 (NOR3 cells) or 1 (NAND3 cell). Every decoder turns
+* its switch off through parallel devices and on through a long series
+* stack, so the old tap opens before the new one closes, and a skew of the
+* select bits through another code is too short to turn that tap on.
 
-* enable decode
-xna1  ENB    A   STACK1 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
-xna2  STACK1 B   STACK2 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
-xna3  STACK2 C   VSS    VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
-xpa1  ENB    A   VDD    VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
-xpa2  ENB    B   VDD    VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
-xpa3  ENB    C   VDD    VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
-xni   EN     ENB VSS    VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-xpi   EN     ENB VDD    VDD sg13_lv_pmos w=1u   l=0.13u ng=1
+* low taps, 1 to 4: NMOS only
+.subckt tw_thresholds_tapn VDD VSS A B C IN OUT
+xpa  STACK1 A   VDD    VDD sg13_lv_pmos w=0.5u l=0.3u  ng=1
+xpb  STACK2 B   STACK1 VDD sg13_lv_pmos w=0.5u l=0.3u  ng=1
+xpc  EN     C   STACK2 VDD sg13_lv_pmos w=0.5u l=0.3u  ng=1
+xna  EN     A   VSS    VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+xnb  EN     B   VSS    VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+xnc  EN     C   VSS    VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 
-* PMOS gate drive on VREF
-* The PMOS gate swings between 0 V and VREF, not VDD. VREF is above every
-* tap, so an off gate stays off, and the overlap of seven off gates on OUT
-* no longer couples supply ripple onto the threshold.
-xnr   ENR    EN  VSS    VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1
-xpr   ENR    EN  VREF   VREF sg13_lv_pmos w=1u   l=0.13u ng=1
+* A gate at VDD and a tap under VREF / 4 leave at least 0.8 V of drive.
+xns  OUT    EN  IN     VSS sg13_lv_nmos w=1u   l=0.13u ng=1
+.ends tw_thresholds_tapn
 
-* pass gate
-* Both halves are near threshold for a tap around VDD/2 at ss, 1.08 V,
-* -40 C. This width keeps string plus gate at 20.4 kOhm there, under the
-* 25 kOhm limit. Wider gates add drain capacitance that slows settling.
-* The PMOS well sits on VREF, which no tap exceeds, so that its drain
-* junctions do not carry supply ripple onto the threshold.
-xnp   OUT    EN  IN     VSS sg13_lv_nmos w=20u  l=0.13u ng=10
-xpp   OUT    ENR IN     VREF sg13_lv_pmos w=20u  l=0.13u ng=10
-.ends tw_thresholds_tap
+* middle taps, 5 to 12: transmission gate
+.subckt tw_thresholds_tapt VDD VSS VREF A B C IN OUT
+xpa  STACK1 A   VDD    VDD sg13_lv_pmos w=0.5u l=0.3u  ng=1
+xpb  STACK2 B   STACK1 VDD sg13_lv_pmos w=0.5u l=0.3u  ng=1
+xpc  EN     C   STACK2 VDD sg13_lv_pmos w=0.5u l=0.3u  ng=1
+xna  EN     A   VSS    VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+xnb  EN     B   VSS    VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+xnc  EN     C   VSS    VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 
-* --------------------------------------------------------------------------
-* 8:1 selector, IN0 chosen by code 000
-* --------------------------------------------------------------------------
-.subckt tw_thresholds_mux VDD VSS VREF S2 S1 S0 IN0 IN1 IN2 IN3 IN4 IN5 IN6 IN7 OUT
+* PMOS gate on VREF
+* The PMOS gate swings between 0 V and VREF, not VDD, so an off gate stays
+* above every tap and carries no supply ripple onto the threshold. The
+* thick-oxide pull-down is slow, which keeps the break ahead of the make,
+* and leaks little from VREF. A longer thin-oxide NMOS would leak more.
+xpr  ENR    EN  VREF   VREF sg13_lv_pmos w=1u   l=0.13u ng=1
+xnr  ENR    EN  VSS    VSS  sg13_hv_nmos w=0.6u l=0.45u ng=1
 
-* select complements
-xn2 S2B S2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-xp2 S2B S2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
-xn1 S1B S1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-xp1 S1B S1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
-xn0 S0B S0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-xp0 S0B S0 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+* Near their threshold both halves conduct more at these lengths than at
+* the minimum (halo implants), and the PMOS leaks less. The widths give a
+* worst source impedance of 22.5 kOhm at ss, 1.08 V, -40 C (tap 9), under
+* the 25 kOhm limit. Wider gates load the bus, whose charge moves the
+* other channel's threshold after a select change. The PMOS well sits on
+* VREF, above every tap.
+xns  OUT    EN  IN     VSS  sg13_lv_nmos w=2u   l=0.25u ng=1
+xps  OUT    ENR IN     VREF sg13_lv_pmos w=4u   l=0.18u ng=1
+.ends tw_thresholds_tapt
 
-* tap gates
-xt0 VDD VSS VREF S2B S1B S0B IN0 OUT tw_thresholds_tap
-xt1 VDD VSS VREF S2B S1B S0  IN1 OUT tw_thresholds_tap
-xt2 VDD VSS VREF S2B S1  S0B IN2 OUT tw_thresholds_tap
-xt3 VDD VSS VREF S2B S1  S0  IN3 OUT tw_thresholds_tap
-xt4 VDD VSS VREF S2  S1B S0B IN4 OUT tw_thresholds_tap
-xt5 VDD VSS VREF S2  S1B S0  IN5 OUT tw_thresholds_tap
-xt6 VDD VSS VREF S2  S1  S0B IN6 OUT tw_thresholds_tap
-xt7 VDD VSS VREF S2  S1  S0  IN7 OUT tw_thresholds_tap
-.ends tw_thresholds_mux
+* high taps, 13 to 16: PMOS only
+* The pull-down stack is thick oxide and slow because a transmission-gate
+* tap turns its PMOS off through two gates, and this tap must close after
+* it.
+.subckt tw_thresholds_tapp VDD VSS VREF A B C IN OUT
+xpa  ENR    A   VREF   VREF sg13_lv_pmos w=0.5u l=0.13u ng=1
+xpb  ENR    B   VREF   VREF sg13_lv_pmos w=0.5u l=0.13u ng=1
+xpc  ENR    C   VREF   VREF sg13_lv_pmos w=0.5u l=0.13u ng=1
+xna  ENR    A   STACK1 VSS  sg13_hv_nmos w=0.6u l=0.45u ng=1
+xnb  STACK1 B   STACK2 VSS  sg13_hv_nmos w=0.6u l=0.45u ng=1
+xnc  STACK2 C   VSS    VSS  sg13_hv_nmos w=0.6u l=0.45u ng=1
+
+* A tap above 0.8 VREF leaves at least 0.7 V of drive.
+xps  OUT    ENR IN     VREF sg13_lv_pmos w=2u   l=0.18u ng=1
+.ends tw_thresholds_tapp
 
 * --------------------------------------------------------------------------
 * Block
@@ -83,13 +92,44 @@ xr2  T2   T1  VSS rppd w=2u l=23.9u b=0
 xr1  T1   BOT VSS rppd w=2u l=23.9u b=0
 
 * foot switch
-* About 12 Ohm on at ss, 1.08 V, -40 C, which lifts tap 1 by 0.2 mV. The
-* length is minimum because longer devices of this kit leak more when off.
-xnpd PDB PD  VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-xppd PDB PD  VDD VDD sg13_lv_pmos w=1u   l=0.13u ng=1
-xnsw BOT PDB VSS VSS sg13_lv_nmos w=60u  l=0.13u ng=12
+* Thick oxide, because a thin-oxide switch of the same resistance leaks
+* about 0.3 uA from VREF in power-down at the fast, hot corner. About
+* 16 Ohm on at ss, 1.08 V, -40 C, which lifts tap 1 by 0.27 mV.
+xnpd PDB PD  VSS VSS sg13_lv_nmos w=1u   l=0.13u ng=1
+xppd PDB PD  VDD VDD sg13_lv_pmos w=2u   l=0.13u ng=1
+xnsw BOT PDB VSS VSS sg13_hv_nmos w=400u l=0.45u ng=40
 
-* selectors
-xhi VDD VSS VREF SEL_HI2 SEL_HI1 SEL_HI0 T9 T10 T11 T12 T13 T14 T15 VREF TH_HI tw_thresholds_mux
-xlo VDD VSS VREF SEL_LO2 SEL_LO1 SEL_LO0 T1 T2  T3  T4  T5  T6  T7  T8   TH_LO tw_thresholds_mux
+* select complements
+xnh2 HI2B SEL_HI2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+xph2 HI2B SEL_HI2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+xnh1 HI1B SEL_HI1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+xph1 HI1B SEL_HI1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+xnh0 HI0B SEL_HI0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+xph0 HI0B SEL_HI0 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+xnl2 LO2B SEL_LO2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+xpl2 LO2B SEL_LO2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+xnl1 LO1B SEL_LO1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+xpl1 LO1B SEL_LO1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+xnl0 LO0B SEL_LO0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+xpl0 LO0B SEL_LO0 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+
+* LO selector, taps 1 to 8
+xl1  VDD VSS      SEL_LO2 SEL_LO1 SEL_LO0 T1   TH_LO tw_thresholds_tapn
+xl2  VDD VSS      SEL_LO2 SEL_LO1 LO0B    T2   TH_LO tw_thresholds_tapn
+xl3  VDD VSS      SEL_LO2 LO1B    SEL_LO0 T3   TH_LO tw_thresholds_tapn
+xl4  VDD VSS      SEL_LO2 LO1B    LO0B    T4   TH_LO tw_thresholds_tapn
+xl5  VDD VSS VREF LO2B    SEL_LO1 SEL_LO0 T5   TH_LO tw_thresholds_tapt
+xl6  VDD VSS VREF LO2B    SEL_LO1 LO0B    T6   TH_LO tw_thresholds_tapt
+xl7  VDD VSS VREF LO2B    LO1B    SEL_LO0 T7   TH_LO tw_thresholds_tapt
+xl8  VDD VSS VREF LO2B    LO1B    LO0B    T8   TH_LO tw_thresholds_tapt
+
+* HI selector, taps 9 to 16
+xh9  VDD VSS VREF SEL_HI2 SEL_HI1 SEL_HI0 T9   TH_HI tw_thresholds_tapt
+xh10 VDD VSS VREF SEL_HI2 SEL_HI1 HI0B    T10  TH_HI tw_thresholds_tapt
+xh11 VDD VSS VREF SEL_HI2 HI1B    SEL_HI0 T11  TH_HI tw_thresholds_tapt
+xh12 VDD VSS VREF SEL_HI2 HI1B    HI0B    T12  TH_HI tw_thresholds_tapt
+xh13 VDD VSS VREF SEL_HI2 HI1B    HI0B    T13  TH_HI tw_thresholds_tapp
+xh14 VDD VSS VREF SEL_HI2 HI1B    SEL_HI0 T14  TH_HI tw_thresholds_tapp
+xh15 VDD VSS VREF SEL_HI2 SEL_HI1 HI0B    T15  TH_HI tw_thresholds_tapp
+xh16 VDD VSS VREF SEL_HI2 SEL_HI1 SEL_HI0 VREF TH_HI tw_thresholds_tapp
 .ends tw_thresholds
