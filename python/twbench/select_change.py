@@ -25,8 +25,9 @@ VIN_TOLERANCE = 2e-3
 # Every sequence starts from the moved channel at code 0 and the other one
 # at its held code, after a lead-in that is not judged. The held codes put
 # the unmoved tap next to the middle of the string, where a change of the
-# other selector pulls hardest.
-LEAD       = 3
+# other selector pulls hardest. A full jump gets one decision more than a
+# step of one code, because its taps take longer to settle.
+LEAD       = 2
 PER_CHANGE = 3
 HELD       = {"hi": 0, "lo": 7}
 WALK       = [1, 2, 3, 4, 5, 6, 7, 6, 5, 4, 3, 2, 1, 0, 7, 0]
@@ -58,8 +59,9 @@ def segments(moved, per_change=PER_CHANGE):
         codes = {moved: 0, other(moved): HELD[other(moved)]}
         found.append({"moved": moved, "watched": watched, "judged": False, "count": LEAD, **codes})
         for code in WALK:
+            count = per_change + (abs(code - codes[moved]) > 1)
             codes[moved] = code
-            found.append({"moved": moved, "watched": watched, "judged": True, "count": per_change, **codes})
+            found.append({"moved": moved, "watched": watched, "judged": True, "count": count, **codes})
     return found
 
 

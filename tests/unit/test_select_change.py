@@ -43,6 +43,14 @@ def test_every_change_moves_one_channel(moved):
         select.segments("mid")
 
 
+def test_full_jumps_get_one_decision_more():
+    plan = select.segments("hi")
+    for before, after in zip(plan, plan[1:]):
+        if after["judged"]:
+            jump = abs(after["hi"] - before["hi"]) > 1
+            assert after["count"] == select.PER_CHANGE + jump
+
+
 def test_walk_covers_single_steps_and_full_jumps():
     steps = set(zip([0] + select.WALK, select.WALK))
     assert {(code, code + 1) for code in range(7)} <= steps
