@@ -4,7 +4,9 @@
 # klayout -zz -r layout/tw_thresholds.py, with KLAYOUT_PATH on the kit's
 # klayout folder. Writes build/gds/tw_thresholds.gds.
 
+import math
 import os
+
 import pya
 
 OUTPUT = os.environ.get("TW_THRESHOLDS_GDS", "build/gds/tw_thresholds.gds")
@@ -28,6 +30,7 @@ LAYER = {
     "Via2":        (29, 0),
     "Metal3":      (30, 0),
     "NWell":       (31, 0),
+    "ThickGateOx": (44, 0),
 }
 
 GRID      = 0.005
@@ -70,7 +73,7 @@ def cuts(x1, y1, x2, y2):
     """Cont array centred in a box."""
     def places(low, high):
         count = max(1, int((high - low + CUT_SPACE) // (CUT + CUT_SPACE)))
-        start = (low + high) / 2 - (count * CUT + (count - 1) * CUT_SPACE) / 2
+        start = snap((low + high) / 2 - (count * CUT + (count - 1) * CUT_SPACE) / 2)
         return [start + i * (CUT + CUT_SPACE) for i in range(count)]
     for x in places(x1, x2):
         for y in places(y1, y2):
@@ -256,38 +259,47 @@ CHANNELS = [
 # taps 5 to 12 and in the right end slice, which keeps the PMOS slices as
 # narrow as the others.
 
+# The NOR3 PMOS are longer than the NMOS below them, so the NMOS are spaced
+# to keep each gate contact over its partner's.
 NOR_P = [
-    ("XPA", "pmos", "0.5u", "0.13u", 1, "VDD STACK1",    "A"),
-    ("XPB", "pmos", "0.5u", "0.13u", 1, "STACK1 STACK2", "B"),
-    ("XPC", "pmos", "0.5u", "0.13u", 1, "STACK2 EN",     "C"),
-    ("TN",  "ntap", "1.0",  "",      0, "VDD",           None),
+    ("XPA", "pmos", "0.5u", "0.3u", 1, "VDD STACK1",    "A"),
+    ("XPB", "pmos", "0.5u", "0.3u", 1, "STACK1 STACK2", "B"),
+    ("XPC", "pmos", "0.5u", "0.3u", 1, "STACK2 EN",     "C"),
+    ("TN",  "ntap", "1.0",  "",     0, "VDD",           None),
 ]
 NOR_N = [
-    ("XNA", "nmos", "0.3u", "0.13u", 1, "EN VSS", "A"),
-    ("XNB", "nmos", "0.3u", "0.13u", 1, "VSS EN", "B"),
-    ("XNC", "nmos", "0.3u", "0.13u", 1, "EN VSS", "C"),
+    ("S1",  "space", "0.085", "",      0, "",       None),
+    ("XNA", "nmos",  "0.3u",  "0.13u", 1, "EN VSS", "A"),
+    ("S2",  "space", "0.17",  "",      0, "",       None),
+    ("XNB", "nmos",  "0.3u",  "0.13u", 1, "VSS EN", "B"),
+    ("S3",  "space", "0.17",  "",      0, "",       None),
+    ("XNC", "nmos",  "0.3u",  "0.13u", 1, "EN VSS", "C"),
 ]
 
 TAP_NMOS = {
     "F":  [],
     "P":  NOR_P,
     "N2": NOR_N,
-    "N1": [("XNS", "nmos", "2u", "0.13u", 1, "IN OUT", "EN")],
+    "N1": [("XNS", "nmos", "1u", "0.13u", 1, "IN OUT", "EN")],
     "R":  [],
 }
 TAP_NMOS_COLUMNS = [
     ("EN", 0.35, [1, 3]),
 ]
 
+# The VREF inverter's NMOS is thick oxide, kept clear of the thin NOR3.
 TAP_GATE = {
     "F":  [],
     "P":  NOR_P,
-    "N2": NOR_N + [("XNR", "nmos", "0.3u", "0.13u", 1, "VSS ENR", "EN")],
-    "N1": [("XNS", "nmos", "4u", "0.35u", 1, "IN OUT", "EN")],
+    "N2": NOR_N + [
+        ("S4",  "space",  "0.10", "",      0, "",        None),
+        ("XNR", "nmosHV", "0.6u", "0.45u", 1, "VSS ENR", "EN"),
+    ],
+    "N1": [("XNS", "nmos", "2u", "0.25u", 1, "IN OUT", "EN")],
     "R":  [
-        ("XPS", "pmos", "8u",   "0.5u",  2, "IN OUT IN", "ENR"),
-        ("XPR", "pmos", "0.5u", "0.13u", 1, "ENR VREF",  "EN"),
-        ("TV",  "ntap", "1.0",  "",      0, "VREF",      None),
+        ("XPS", "pmos", "4u", "0.18u", 1, "IN OUT",   "ENR"),
+        ("XPR", "pmos", "1u", "0.13u", 1, "ENR VREF", "EN"),
+        ("TV",  "ntap", "1.0", "",     0, "VREF",     None),
     ],
 }
 TAP_GATE_COLUMNS = [
@@ -299,13 +311,13 @@ TAP_PMOS = {
     "F":  [],
     "P":  [],
     "N2": [
-        ("XNA", "nmos", "0.5u", "0.13u", 1, "ENR STACK1",    "A"),
-        ("XNB", "nmos", "0.5u", "0.13u", 1, "STACK1 STACK2", "B"),
-        ("XNC", "nmos", "0.5u", "0.13u", 1, "STACK2 VSS",    "C"),
+        ("XNA", "nmosHV", "0.6u", "0.45u", 1, "ENR STACK1",    "A"),
+        ("XNB", "nmosHV", "0.6u", "0.45u", 1, "STACK1 STACK2", "B"),
+        ("XNC", "nmosHV", "0.6u", "0.45u", 1, "STACK2 VSS",    "C"),
     ],
     "N1": [],
     "R":  [
-        ("XPS", "pmos", "4u",   "0.5u",  1, "IN OUT",   "ENR"),
+        ("XPS", "pmos", "2u",   "0.18u", 1, "IN OUT",   "ENR"),
         ("XPA", "pmos", "0.5u", "0.13u", 1, "ENR VREF", "A~"),
         ("XPB", "pmos", "0.5u", "0.13u", 1, "VREF ENR", "B~"),
         ("XPC", "pmos", "0.5u", "0.13u", 1, "ENR VREF", "C~"),
@@ -378,7 +390,7 @@ class Slice:
                 continue
             total = sum(size(entry)[0] for entry in entries) + GAP * max(len(entries) - 1, 0)
             widest = max(widest, total)
-        return widest + 0.60
+        return math.ceil((widest + 0.60) / 0.05) * 0.05
 
     def resolve(self, name):
         """Real net, track name and scope of a net of the template."""
@@ -490,13 +502,18 @@ for row_number, row in enumerate(ROWS):
                 channel.pins.setdefault((pin.key, pin.scope), []).append(pin)
             if entry[1] != "space":
                 extent += [x, x + size(entry)[0]]
-                kinds.append((x, x + size(entry)[0], entry[1]))
+                kinds.append((x, x + size(entry)[0], entry[1], size(entry)[1]))
             x += size(entry)[0] + GAP
-    # PMOS implants closer than pSD.b are filled between them
+    # Implants and thick oxide of neighbours closer than their spacing rules
+    # are filled between them.
     kinds.sort()
     for first, second in zip(kinds, kinds[1:]):
         if first[2] == second[2] == "pmos" and second[0] - first[1] < 1.0:
             rect("pSD", first[1], row.y - 0.30, second[0], row.y + row.height + 0.30)
+        if first[2] == second[2] == "nmosHV" and second[0] - first[1] < 2.0:
+            height = min(first[3], second[3])
+            low = row.y if row.sd == "down" else row.y + row.height - height
+            rect("ThickGateOx", first[1], low - 0.52, second[0], low + height + 0.52)
     if row.well:
         rect("NWell", min(extent) - 0.31, row.y - 0.31, max(extent) + 0.31, row.y + row.height + 0.31)
 
