@@ -33,18 +33,21 @@ LAYER = {
     "ThickGateOx": (44, 0),
 }
 
-GRID      = 0.005
-CUT       = 0.16
-CUT_SPACE = 0.18
-VIA       = 0.19
-TRACK     = 0.20     # Metal2 tracks and Metal3 columns
-PITCH     = 0.42
-LINE      = 0.16     # Metal1 from pins to tracks
-PAD_X     = 0.29     # Metal1 under a Via1
-PAD_Y     = 0.21
-GAP       = 0.50     # Activ to Activ in a row
-REACH     = 0.41     # Metal1 lines of two nets closer than this touch
-WIRE      = 0.30     # Metal2 of the string's returns and taps
+GRID        = 0.005
+CUT         = 0.16
+CUT_SPACE   = 0.18
+VIA         = 0.19
+TRACK       = 0.20     # Metal2 tracks and Metal3 columns
+WIDE_TRACK  = 0.56     # Metal2 feed on two track pitches
+PITCH       = 0.42
+LINE        = 0.16     # Metal1 from pins to tracks
+PAD_X       = 0.29     # Metal1 under a Via1
+PAD_Y       = 0.21
+GAP         = 0.50     # Activ to Activ in a row
+REACH       = 0.41     # Metal1 lines of two nets closer than this touch
+WIRE        = 0.30     # Metal2 of the string's returns and taps
+FEED        = 0.60     # Metal2 that carries the string current at its ends
+COLUMN_FEED = 1.00     # Metal3 of the foot, with two vias at every stop
 
 
 class LayoutError(Exception):
@@ -94,6 +97,11 @@ def stacked(x, y):
     via1(x, y)
     via2(x, y)
     rect("Metal2", x - 0.20, y - 0.18, x + 0.20, y + 0.18)
+
+
+def via_offsets(width):
+    """Via positions across a line: one, or two on a feed."""
+    return (0.0,) if width < COLUMN_FEED else (-0.205, 0.205)
 
 
 def vertical(layer, x, y1, y2, width):
@@ -235,10 +243,10 @@ ROWS = [Row("F", "up"), Row("P", "down", "VDD"), Row("N2", "up"), Row("N1", "up"
 
 CHANNELS = [
     "PDB",
-    "VSS BOT VDD STACK1/PDB STACK2/S2B EN/S1B S0B",
+    "VSS+ BOT+ VDD STACK1/PDB STACK2/S2B EN/S1B S0B",
     "S2 S2B S1 S1B S0 S0B EN/PD",
     "VSS EN/PDB ENR/S2B STACK1/S1B STACK2/S0B",
-    "IN OUT ENR VREF",
+    "ENR IN OUT VREF",
     "ENR EN/A B C",
 ]
 
@@ -463,14 +471,23 @@ def facing(row, side):
 
 
 class Channel:
+    """Tracks from the bottom. A track written NAME+ is a feed, WIDE_TRACK
+    wide on two pitches."""
+
     def __init__(self, number, spec):
         self.number = number
-        self.tracks = [slot.split("/") for slot in spec.split()]
+        self.tracks = [slot.rstrip("+").split("/") for slot in spec.split()]
+        self.pitches = [2 * PITCH if slot.endswith("+") else PITCH for slot in spec.split()]
         self.index = {name: index for index, slot in enumerate(self.tracks) for name in slot}
         self.pins, self.stops = {}, {}
+        self.height = sum(self.pitches)
 
     def y(self, name):
-        return self.bottom + self.low + (self.index[name] + 0.5) * PITCH
+        index = self.index[name]
+        return self.bottom + self.low + sum(self.pitches[:index]) + self.pitches[index] / 2
+
+    def width(self, name):
+        return WIDE_TRACK if self.pitches[self.index[name]] > PITCH else TRACK
 
 
 channels = [Channel(number, spec) for number, spec in enumerate(CHANNELS)]
@@ -480,7 +497,7 @@ for number, channel in enumerate(channels):
     above = ROWS[number] if number < len(ROWS) else None
     channel.low = MARGIN[facing(below, "up")]
     channel.bottom = y
-    channel.top = y + channel.low + len(channel.tracks) * PITCH + MARGIN[facing(above, "down")]
+    channel.top = y + channel.low + channel.height + MARGIN[facing(above, "down")]
     y = channel.top
     if above is not None:
         above.y = y
@@ -529,7 +546,7 @@ for piece in SLICES:
             net, key, scope = piece.resolve(alias)
             stops.append((channels[number], key, scope))
             channels[number].stops.setdefault((key, scope), []).append(piece.left + offset)
-        COLUMNS.append((net, piece.left + offset, stops))
+        COLUMNS.append((net, piece.left + offset, stops, [], TRACK))
 
 
 # ============================================================================
@@ -585,8 +602,8 @@ for index in (0, SEGMENTS + 1):
     vertical("Metal1", high.center().x, high.bottom, TIE_HIGH + 0.2, 1.0)
 
 # The tie under the string joins VSS in channel 3.
-tie_x = gap_x[0] + 0.60
-COLUMNS.append(("VSS", tie_x, [(channels[3], "VSS", "block")], TIE_LOW + 0.20))
+tie_x = gap_x[0] + 1.00
+COLUMNS.append(("VSS", tie_x, [(channels[3], "VSS", "block")], [TIE_LOW + 0.20], TRACK))
 channels[3].stops.setdefault(("VSS", "block"), []).append(tie_x)
 stacked(tie_x, TIE_LOW + 0.20)
 
@@ -597,9 +614,21 @@ for index, net in enumerate(TAPS):
     stops = [(channels[1 if net == "BOT" else 4], key, scope)]
     if net == "VREF":
         stops.append((channels[4], "VREF", "block"))
-    COLUMNS.append((net, gap_x[index], stops, HEAD_LOW))
+    width = COLUMN_FEED if net == "BOT" else TRACK
+    COLUMNS.append((net, gap_x[index], stops, [HEAD_LOW], width))
     for channel, name, where in stops:
-        channel.stops.setdefault((name, where), []).append(gap_x[index])
+        for offset in via_offsets(width):
+            channel.stops.setdefault((name, where), []).append(gap_x[index] + offset)
+
+# The string current enters at the top head of the last segment and leaves
+# through the foot switch. Both ends get several vias and wide metal,
+# because every ohm there moves the taps.
+top_head, foot_head = heads[SEGMENTS][1], heads[1][0]
+for offset in (-0.82, -0.41, 0.41, 0.82):
+    via1(top_head.center().x + offset, HEAD_HIGH)
+    via1(foot_head.center().x + offset, HEAD_LOW)
+horizontal("Metal2", HEAD_HIGH, top_head.left, max(STRING_RIGHT, RIGHT) + 0.10, FEED)
+horizontal("Metal2", HEAD_LOW, gap_x[0] - COLUMN_FEED / 2, foot_head.right, FEED)
 
 
 # ============================================================================
@@ -609,7 +638,7 @@ for index, net in enumerate(TAPS):
 
 PORTS = [
     ("VDD", 1, "VDD", "block", "left"), ("PD", 2, "PD", "block", "left"),
-    ("VSS", 3, "VSS", "block", "left"), ("VREF", 4, "VREF", "block", "left"),
+    ("VSS", 1, "VSS", "block", "left"),
     ("TH_LO", 4, "OUT", "LO", "left"), ("TH_HI", 4, "OUT", "HI", "right"),
 ] + [(f"SEL_{group}{bit}", 2, f"S{bit}", group, side)
      for group, side in (("LO", "left"), ("HI", "right")) for bit in (2, 1, 0)]
@@ -640,7 +669,7 @@ for channel in channels:
             low, high = middle - 0.375, middle + 0.375
         low, high = max(low, BLOCK_LEFT), min(high, BLOCK_RIGHT)
         y = channel.y(key)
-        horizontal("Metal2", y, low, high, TRACK)
+        horizontal("Metal2", y, low, high, channel.width(key))
         on_track.setdefault(channel.index[key], []).append((low, high, key, scope))
         last = None
         for pin in sorted(pins, key=lambda pin: pin.x):
@@ -665,20 +694,22 @@ for number, (net, x1, y1, x2, y2) in enumerate(metal1):
             raise LayoutError(f"Metal1 of {net} and {other} touch near ({x1:.2f}, {y1:.2f})")
 
 drawn = []
-for column in COLUMNS:
-    net, x, stops = column[:3]
-    ys = [channel.y(key) for channel, key, _ in stops] + list(column[3:])
+for net, x, stops, ends, width in COLUMNS:
+    ys = [channel.y(key) for channel, key, _ in stops] + ends
     for y in ys:
-        via2(x, y)
+        for offset in via_offsets(width):
+            via2(x + offset, y)
     low, high = min(ys) - 0.145, max(ys) + 0.145
-    vertical("Metal3", x, low, high, TRACK)
-    for other, other_x, other_low, other_high in drawn:
-        if other != net and abs(other_x - x) < 0.42 and overlaps(low, high, other_low, other_high, 0.22):
+    vertical("Metal3", x, low, high, width)
+    for other, other_x, other_low, other_high, other_width in drawn:
+        if other != net and abs(other_x - x) < (width + other_width) / 2 + 0.22 and \
+                overlaps(low, high, other_low, other_high, 0.22):
             raise LayoutError(f"columns of {net} and {other} touch at {x:.2f}")
-    drawn.append((net, x, low, high))
+    drawn.append((net, x, low, high, width))
 
 for net, number, key, scope, side in PORTS:
     label("Metal2", net, BLOCK_LEFT + 0.2 if side == "left" else BLOCK_RIGHT - 0.2, channels[number].y(key))
+label("Metal2", "VREF", BLOCK_RIGHT - 0.2, HEAD_HIGH)
 
 os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
 layout.write(OUTPUT)
