@@ -86,7 +86,7 @@ BIAS_PEX       := build/extracted/tw_bias.spice
 THRESHOLDS_GDS := build/gds/tw_thresholds.gds
 THRESHOLDS_PEX := build/extracted/tw_thresholds.spice
 
-blocks: bias-pex thresholds-gds
+blocks: bias-pex thresholds-pex
 
 bias-gds: $(BIAS_GDS)
 
