@@ -44,7 +44,6 @@ LINE        = 0.16     # Metal1 from pins to tracks
 PAD_X       = 0.29     # Metal1 under a Via1
 PAD_Y       = 0.21
 GAP         = 0.50     # Activ to Activ in a row
-REACH       = 0.41     # Metal1 lines of two nets closer than this touch
 WIRE        = 0.30     # Metal2 of the string's returns and taps
 FEED        = 0.60     # Metal2 that carries the string current at its ends
 COLUMN_FEED = 1.00     # Metal3 of the foot, with two vias at every stop
@@ -511,7 +510,6 @@ for row_number, row in enumerate(ROWS):
     extent, kinds = [], []
     for piece in SLICES:
         x = piece.left + 0.30
-        placed = []
         for entry in piece.template[row.name]:
             pins = device(entry, x, row, piece.resolve)
             for pin in pins:
