@@ -245,7 +245,7 @@ CHANNELS = [
     "VSS+ BOT+ VDD STACK1/PDB STACK2/S2B EN/S1B S0B",
     "S2 S2B S1 S1B S0 S0B EN/PD",
     "VSS EN/PDB ENR/S2B STACK1/S1B STACK2/S0B",
-    "ENR IN OUT VREF",
+    "VSS ENR IN OUT VREF",
     "ENR EN/A B C",
 ]
 
@@ -294,15 +294,17 @@ TAP_NMOS_COLUMNS = [
     ("EN", 0.35, [1, 3]),
 ]
 
-# The VREF inverter's NMOS is thick oxide, kept clear of the thin NOR3.
+# The VREF inverter's thick-oxide NMOS sits beside the switch, clear of it,
+# where it does not widen the slice.
 TAP_GATE = {
     "F":  [],
     "P":  NOR_P,
-    "N2": NOR_N + [
+    "N2": NOR_N,
+    "N1": [
+        ("XNS", "nmos",   "2u",   "0.25u", 1, "IN OUT",  "EN"),
         ("S4",  "space",  "0.10", "",      0, "",        None),
         ("XNR", "nmosHV", "0.6u", "0.45u", 1, "VSS ENR", "EN"),
     ],
-    "N1": [("XNS", "nmos", "2u", "0.25u", 1, "IN OUT", "EN")],
     "R":  [
         ("XPS", "pmos", "4u", "0.18u", 1, "IN OUT",   "ENR"),
         ("XPR", "pmos", "1u", "0.13u", 1, "ENR VREF", "EN"),
@@ -311,7 +313,8 @@ TAP_GATE = {
 }
 TAP_GATE_COLUMNS = [
     ("EN",  0.35, [1, 2, 3, 5]),
-    ("ENR", 0.80, [3, 4, 5]),
+    ("ENR", 0.80, [4, 5]),
+    ("VSS", 1.25, [3, 4]),
 ]
 
 TAP_PMOS = {
