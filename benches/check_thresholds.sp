@@ -19,9 +19,11 @@ vl2  sel_l2 0 dc 0 pwl(0 0 10n 0 10.1n {vdd})
 vl1  sel_l1 0 dc 0 pwl(0 0 10n 0 10.1n {vdd})
 vl0  sel_l0 0 dc 0 pwl(0 0 10n 0 10.1n {vdd})
 
-* one input well on each threshold
-chi  th_hi 0 250f
-clo  th_lo 0 250f
+* the input of one core on each threshold
+* The bulk-driven pair's threshold side loads its tap with about 180 fF
+* (AC at ss, -40 C), of which the well junctions are only 55 fF.
+chi  th_hi 0 180f
+clo  th_lo 0 180f
 
 * test currents, 1 A AC so that v(TH) reads the impedance in ohms
 ihi  0 th_hi dc 0 ac 1
