@@ -25,10 +25,13 @@ all: build
 # ---------------------------------------------------------------- build
 build: stimulus rtl gds wells blocks
 
-stimulus: benches/staircase_stimulus.inc benches/top_blocks.inc
+stimulus: benches/staircase_stimulus.inc benches/top_blocks.inc benches/select_lo_stimulus.inc benches/select_hi_stimulus.inc
 
 benches/staircase_stimulus.inc: python/twbench/staircase.py
 	PYTHONPATH=python $(PYTHON) -m twbench.staircase --stimulus $@
+
+benches/select_%_stimulus.inc: python/twbench/select_change.py
+	PYTHONPATH=python $(PYTHON) -m twbench.select_change --moved $* --stimulus $@
 
 # The top bench places the body of tw_top at its own top level, where
 # ngspice's .probe can reach the supply pin of each block.
