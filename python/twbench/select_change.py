@@ -6,6 +6,7 @@ import argparse
 import os
 import sys
 
+from .top import window_mean
 from .waves import MeasureError, level, read_table, value_at
 
 PERIOD     = 20e-9
@@ -143,7 +144,7 @@ def judge(table, vdd, moved, side, per_change=PER_CHANGE):
     plan = segments(moved, per_change)
     figures = {"wrong_unmoved": 0, "wrong_moved": 0, "valid_unmoved": 1, "valid_moved": 1,
                "settle_unmoved": 1, "settle_moved": 1, "excursion_unmoved_mv": 0.0, "tap_error_mv": 0.0,
-               "tap_error_far_mv": 0.0}
+               "tap_error_far_mv": 0.0, "tap_mean_error_mv": 0.0}
     notes = []
 
     for number, segment in enumerate(plan):
@@ -154,14 +155,21 @@ def judge(table, vdd, moved, side, per_change=PER_CHANGE):
                 raise MeasureError(f"VIN is {got:.4f} V at decision {index}, not {rows[index]['vin']:.4f} V;"
                                    " the deck's side and --side disagree")
 
-        # tap error at the end of every segment, near VIN and far from it
-        last = edge(indices[-1])
-        for channel, column in (("hi", "thh"), ("lo", "thl")):
-            error = abs(value_at(times, table[column], last) - threshold(channel, segment[channel])) * 1e3
-            name = "tap_error_mv" if channel == segment["watched"] else "tap_error_far_mv"
-            figures[name] = max(figures[name], error)
         if not segment["judged"]:
             continue
+
+        # tap error at the end of every change, near VIN and far from it
+        # The cores kick their taps at every clock edge, so the value at the
+        # edge holds what is left of the kick, and the mean over the last
+        # period holds only the block's own error.
+        last = edge(indices[-1])
+        for channel, column in (("hi", "thh"), ("lo", "thl")):
+            ideal = threshold(channel, segment[channel])
+            error = abs(value_at(times, table[column], last) - ideal) * 1e3
+            name = "tap_error_mv" if channel == segment["watched"] else "tap_error_far_mv"
+            figures[name] = max(figures[name], error)
+            mean = abs(window_mean(times, table[column], last - PERIOD, last) - ideal) * 1e3
+            figures["tap_mean_error_mv"] = max(figures["tap_mean_error_mv"], mean)
 
         for channel, column in (("hi", "thh"), ("lo", "thl")):
             role = "moved" if channel == segment["moved"] else "unmoved"

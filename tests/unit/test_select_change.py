@@ -141,6 +141,7 @@ def test_clean_run_has_no_wrong_decision():
     assert figures["valid_unmoved"] == figures["valid_moved"] == 1
     assert figures["settle_unmoved"] == figures["settle_moved"] == 1
     assert figures["tap_error_mv"] == figures["tap_error_far_mv"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["tap_mean_error_mv"] == pytest.approx(0.0, abs=1e-9)
     assert notes == []
 
 
@@ -173,16 +174,35 @@ def test_moved_tap_settling_counts_separately():
     assert figures["settle_unmoved"] == 1
 
 
+def segment_decisions(moved, watched):
+    """Decision indices of the first judged change with VIN near the watched channel."""
+    rows, plan = select.decisions(moved, -1), select.segments(moved)
+    number = next(number for number, segment in enumerate(plan) if segment["judged"] and segment["watched"] == watched)
+    return [index for index, row in enumerate(rows) if row["segment"] == number]
+
+
 def test_tap_error_at_segment_end_near_and_far():
-    rows, plan = select.decisions("lo", -1), select.segments("lo")
-    number = next(number for number, segment in enumerate(plan) if segment["watched"] == "lo")
-    last = max(index for index, row in enumerate(rows) if row["segment"] == number)
-    figures, _ = select.judge(run_table(tap_offsets={last: (0.0025, -0.0007)}), VDD, "lo", -1)
-    assert figures["tap_error_mv"] == pytest.approx(0.7)
-    assert figures["tap_error_far_mv"] == pytest.approx(2.5)
-    figures, _ = select.judge(run_table(tap_offsets={last: (-0.0007, 0.0025)}), VDD, "lo", -1)
-    assert figures["tap_error_mv"] == pytest.approx(2.5)
-    assert figures["tap_error_far_mv"] == pytest.approx(0.7)
+    indices = segment_decisions("lo", "lo")
+    for near, far in ((-0.0007, 0.0025), (0.0025, -0.0007)):
+        figures, _ = select.judge(run_table(tap_offsets={index: (far, near) for index in indices}), VDD, "lo", -1)
+        assert figures["tap_error_mv"] == pytest.approx(abs(near) * 1e3)
+        assert figures["tap_error_far_mv"] == pytest.approx(abs(far) * 1e3)
+
+
+def test_tap_mean_error_over_the_last_period():
+    indices = segment_decisions("hi", "hi")
+    figures, _ = select.judge(run_table("hi", tap_offsets={index: (0.001, 0.0) for index in indices}), VDD, "hi", -1)
+    assert figures["tap_mean_error_mv"] == pytest.approx(1.0)
+    # only the last 5 ns of the period ramp up to the edge value
+    figures, _ = select.judge(run_table("hi", tap_offsets={indices[-1]: (0.0, -0.0008)}), VDD, "hi", -1)
+    assert figures["tap_mean_error_mv"] == pytest.approx(0.1)
+    assert figures["tap_error_far_mv"] == pytest.approx(0.8)
+
+
+def test_lead_in_is_not_judged():
+    figures, _ = select.judge(run_table(tap_offsets={0: (0.004, 0.004), 1: (0.002, 0.002)}), VDD, "lo", -1)
+    assert figures["tap_mean_error_mv"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["settle_unmoved"] == 1
 
 
 def test_tap_still_moving_at_the_end_fails():
