@@ -85,6 +85,8 @@ let pd_iref_stopped_ua       = -iref_stop * 1e6
 let pd_iin_stopped_ua        = iin_stop * 1e6
 let pd_ibias_stopped_ua      = ibias_stop * 1e6
 let pd_ibias_v               = vibias
+let pd_supply_running_ua     = pd_idd_running_ua + pd_iref_running_ua
+let pd_supply_stopped_ua     = pd_idd_stopped_ua + pd_iref_stopped_ua
 let pd_idd_core_hi_running_ua    = hi_run * 1e6
 let pd_idd_core_lo_running_ua    = lo_run * 1e6
 let pd_idd_thresholds_running_ua = th_run * 1e6
@@ -95,6 +97,7 @@ let pd_idd_thresholds_stopped_ua = th_stop * 1e6
 let pd_idd_bias_stopped_ua       = bias_stop * 1e6
 print pd_idd_running_ua pd_iref_running_ua pd_iin_running_ua pd_ibias_running_ua
 print pd_idd_stopped_ua pd_iref_stopped_ua pd_iin_stopped_ua pd_ibias_stopped_ua pd_ibias_v
+print pd_supply_running_ua pd_supply_stopped_ua
 print pd_idd_core_hi_running_ua pd_idd_core_lo_running_ua pd_idd_thresholds_running_ua pd_idd_bias_running_ua
 print pd_idd_core_hi_stopped_ua pd_idd_core_lo_stopped_ua pd_idd_thresholds_stopped_ua pd_idd_bias_stopped_ua
 .endc

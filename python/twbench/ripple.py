@@ -14,6 +14,7 @@ FIRST_EDGE     = 10e-9
 SLOTS          = 8
 LEAD_PERIODS   = 1
 SLOT_PERIODS   = 2
+REFERENCE_SLOT_PERIODS = 1
 CHANGE         = 2e-9
 RAMP           = 100e-12
 STROBE         = 15e-9
@@ -21,15 +22,21 @@ AMPLITUDE      = 0.025
 REFERENCE_SPAN = 7.5e-3
 RIPPLE_SPAN    = 2e-3
 RESOLUTION     = 0.25e-3
+RIPPLE_RESOLUTION = 0.5e-3
 STEP           = 50e-12
 MAX_STEP       = 1e-9
 
-# The spans are the narrowest that two reference transients and four
-# ripple transients a setting resolve to 0.25 mV, which keeps one run near
-# the 300 CPU s that it may take on the extracted core. A trip without
-# ripple lies within 4 mV of its tap at every corner and crossing (tap
-# error and nominal offset), and a shift beyond 1.75 mV, near the 2 mV
-# limit, ends the run with no figure rather than with a wrong one.
+# Two reference transients resolve the trip without ripple to 0.25 mV, and
+# three with ripple resolve each phase to 0.5 mV, which keeps one run
+# within 200 CPU s on the extracted blocks. A trip without ripple lies
+# within 4 mV of its tap at every corner and crossing (tap error and
+# nominal offset), and a shift beyond 1.75 mV, near the 2 mV limit, ends
+# the run with no figure rather than with a wrong one.
+#
+# The reference transients carry no ripple, so their slots are one period
+# long and each judged decision follows the one of the slot before. The
+# ripple transients keep two periods a slot, so that the phase step at the
+# slot start lies a whole period before the judged edge.
 
 # ngspice prints each level of a trial to six digits
 TOLERANCE      = 1e-5
@@ -47,16 +54,16 @@ CHANNELS = ("hi", "lo")
 
 # ------------------------------------------------------------ stimulus
 
-def judged_edge(slot):
-    return FIRST_EDGE + (LEAD_PERIODS + SLOT_PERIODS * slot) * PERIOD
+def judged_edge(slot, periods=SLOT_PERIODS):
+    return FIRST_EDGE + (LEAD_PERIODS + periods * slot) * PERIOD
 
 
-def slot_start(slot):
-    return 0.0 if slot == 0 else judged_edge(slot - 1) + CHANGE
+def slot_start(slot, periods=SLOT_PERIODS):
+    return 0.0 if slot == 0 else judged_edge(slot - 1, periods) + CHANGE
 
 
-def stop_time():
-    return judged_edge(SLOTS - 1) + PERIOD
+def stop_time(periods=SLOT_PERIODS):
+    return judged_edge(SLOTS - 1, periods) + PERIOD
 
 
 def ripple(time, vdd, hertz, amplitude):
@@ -91,10 +98,10 @@ def phases_at_edges(vdd, hertz, amplitude):
     return found
 
 
-def level_points(levels):
+def level_points(levels, periods=SLOT_PERIODS):
     points = [(0.0, levels[0])]
     for slot in range(1, SLOTS):
-        start = slot_start(slot)
+        start = slot_start(slot, periods)
         points += [(start, levels[slot - 1]), (start + RAMP, levels[slot])]
     return points
 
@@ -125,7 +132,7 @@ def reference_trials():
 
 def ripple_trials():
     width, count = 2 * RIPPLE_SPAN, 0
-    while width > RESOLUTION * 1.001:
+    while width > RIPPLE_RESOLUTION * 1.001:
         width /= 2
         count += 1
     return count
@@ -182,27 +189,27 @@ def numbers(values):
     return " ".join(repr(float(value)) for value in values)
 
 
-def signal_vectors():
+def signal_vectors(periods):
     """PWL of the signal as a base of times plus one mask of value positions per slot."""
-    points = level_points(list(range(SLOTS)))
+    points = level_points(list(range(SLOTS)), periods)
     base = [number for time, _ in points for number in (time, 0.0)]
-    lines = [f"compose signal_base values {numbers(base)}"]
+    lines = [f"compose signal_base_{periods} values {numbers(base)}"]
     for slot in range(SLOTS):
         mask = [number for _, index in points for number in (0.0, float(index == slot))]
-        lines.append(f"compose signal_mask_{slot} values {numbers(mask)}")
+        lines.append(f"compose signal_mask_{periods}_{slot} values {numbers(mask)}")
     return "\n".join(lines)
 
 
-def trial_block(index, vdd, step):
+def trial_block(index, vdd, step, periods):
     """One transient: set both signals, run, strobe every slot, print the trial, decide."""
     lines = []
     for channel in CHANNELS:
-        terms = " + ".join(f"signal_mask_{slot} * {channel}_level_{slot}" for slot in range(SLOTS))
-        lines.append(f"alter @vsig{channel[0]}[pwl] = signal_base + {terms}")
-    lines.append(f"tran {STEP!r} {stop_time()!r} 0 {step!r}")
+        terms = " + ".join(f"signal_mask_{periods}_{slot} * {channel}_level_{slot}" for slot in range(SLOTS))
+        lines.append(f"alter @vsig{channel[0]}[pwl] = signal_base_{periods} + {terms}")
+    lines.append(f"tran {STEP!r} {stop_time(periods)!r} 0 {step!r}")
     for channel in CHANNELS:
         for slot in range(SLOTS):
-            lines.append(f"meas tran {channel}_out_{slot} find v(out_{channel}) at={judged_edge(slot) + STROBE!r}")
+            lines.append(f"meas tran {channel}_out_{slot} find v(out_{channel}) at={judged_edge(slot, periods) + STROBE!r}")
     printed = [f"$&{channel}_level_{slot}" for channel in CHANNELS for slot in range(SLOTS)]
     printed += [f"$&{channel}_out_{slot}" for channel in CHANNELS for slot in range(SLOTS)]
     lines.append(f"echo ripple_trial {index} " + " ".join(printed))
@@ -226,7 +233,7 @@ def reference_block(index, first, vdd):
         for slot in range(SLOTS):
             share = f"{slot} / {SLOTS - 1}" if first else f"({slot} + 1) / {SLOTS + 1}"
             lines.append(f"let {channel}_level_{slot} = {channel}_low + ({channel}_high - {channel}_low) * {share}")
-    lines += trial_block(index, vdd, MAX_STEP)
+    lines += trial_block(index, vdd, MAX_STEP, REFERENCE_SLOT_PERIODS)
     for channel in CHANNELS:
         if first:
             lines += [f"if {channel}_bit_0 ne 0", "  let going = 0", "end",
@@ -245,7 +252,7 @@ def ripple_block(index, vdd, hertz):
     for channel in CHANNELS:
         for slot in range(SLOTS):
             lines.append(f"let {channel}_level_{slot} = ({channel}_low_{slot} + {channel}_high_{slot}) / 2")
-    lines += trial_block(index, vdd, max_step(hertz))
+    lines += trial_block(index, vdd, max_step(hertz), SLOT_PERIODS)
     for channel in CHANNELS:
         for slot in range(SLOTS):
             lines += [f"if {channel}_bit_{slot} eq 1", f"  let {channel}_high_{slot} = {channel}_level_{slot}", "end",
@@ -269,7 +276,8 @@ def control(vdd, hertz):
              "* came out the same as with 7. A looser reltol stopped runs at ss_cold",
              "* on a time step too small at the bias node.",
              "option noopiter trtol=14",
-             signal_vectors()]
+             signal_vectors(REFERENCE_SLOT_PERIODS),
+             signal_vectors(SLOT_PERIODS)]
     lines += [f"let {name} = 0" for name in names]
     lines.append("let going = 1")
 
@@ -355,7 +363,7 @@ def with_ripple(trial, centres):
     """
     starts = {channel: (centre - RIPPLE_SPAN, centre + RIPPLE_SPAN) for channel, centre in centres.items()}
     intervals = {channel: [list(starts[channel]) for _ in range(SLOTS)] for channel in centres}
-    while max(high - low for intervals_of in intervals.values() for low, high in intervals_of) > RESOLUTION * 1.001:
+    while max(high - low for intervals_of in intervals.values() for low, high in intervals_of) > RIPPLE_RESOLUTION * 1.001:
         middles = {channel: [(low + high) / 2 for low, high in intervals[channel]] for channel in intervals}
         answers = trial(middles["hi"], middles["lo"])
         for channel, bits in answers.items():

@@ -39,8 +39,12 @@ SELECT_SKIP = 3
 # Decisions after a select change that the datasheet declares invalid, on
 # the channel whose select moved and on the other one, and decisions after
 # a step of VREF, on both channels.
-INVALID_MOVED    = 3
-INVALID_UNMOVED  = 0
+# The taps settle within 1 mV by the third decision after a change on the
+# channel that moved and by the second on the other, because both buses
+# draw their charge from the one string (select-change benches, extracted,
+# ss_cold).
+INVALID_MOVED    = 2
+INVALID_UNMOVED  = 1
 REFERENCE_SETTLE = 3
 
 # A tail mirror gate within this of its value at the end of the stretch

@@ -61,11 +61,19 @@ def test_reference_search_finds_known_trip():
 
 
 def test_ripple_search_per_phase_both_signs():
-    hi = [0.5625 + shift for shift in (0.0, 1e-3, -1.6e-3, 0.3e-3, 0.0, -1e-3, 1.6e-3, 0.0)]
-    lo = [0.0625 - shift for shift in (0.0, 1e-3, -1.6e-3, 0.3e-3, 0.0, -1e-3, 1.6e-3, 0.0)]
+    hi = [0.5625 + shift for shift in (0.0, 1e-3, -1.2e-3, 0.3e-3, 0.0, -1e-3, 1.2e-3, 0.0)]
+    lo = [0.0625 - shift for shift in (0.0, 1e-3, -1.2e-3, 0.3e-3, 0.0, -1e-3, 1.2e-3, 0.0)]
     found = ripple.with_ripple(Comparator(hi, lo), {"hi": 0.5625, "lo": 0.0625})
     for got, want in zip(found["hi"] + found["lo"], hi + lo):
-        assert got == pytest.approx(want, abs=ripple.RESOLUTION)
+        assert got == pytest.approx(want, abs=ripple.RIPPLE_RESOLUTION / 2 * 1.001)
+
+
+def test_shift_inside_the_limit_but_beyond_the_range_fails():
+    # The ripple search resolves 0.5 mV, so its last intervals at the window
+    # edges cannot tell 1.6 mV from a trip beyond the window.
+    hi = [0.5625] * 7 + [0.5625 + 1.6e-3]
+    with pytest.raises(MeasureError):
+        ripple.with_ripple(Comparator(hi, [0.0625] * 8), {"hi": 0.5625, "lo": 0.0625})
 
 
 def test_shift_beyond_window_fails():
@@ -119,16 +127,16 @@ def printed(still, shifts, unclear=None):
 
 
 STILL = {"mid_and_ground": {"hi": 0.5644, "lo": 0.0631}, "supply_and_mid": {"hi": 1.1457, "lo": 0.5727}}
-SHIFTS = {"hi": [0.0, 0.6e-3, -1.4e-3, 0.3e-3, 0.0, -0.2e-3, 1.1e-3, 0.0],
-          "lo": [0.2e-3, -0.9e-3, 0.0, 1.6e-3, 0.0, 0.4e-3, -0.5e-3, 0.0]}
+SHIFTS = {"hi": [0.0, 0.6e-3, -1.3e-3, 0.3e-3, 0.0, -0.2e-3, 1.1e-3, 0.0],
+          "lo": [0.2e-3, -0.9e-3, 0.0, 1.2e-3, 0.0, 0.4e-3, -0.5e-3, 0.0]}
 
 
 def test_shifts_from_printed_trials():
     shifts, trials = ripple.shifts_from(printed(STILL, SHIFTS), SUPPLY)
     assert trials == 2 * (ripple.reference_trials() + ripple.ripple_trials())
     for name in STILL:
-        assert shifts[f"{name}_hi"] == pytest.approx(1.4e-3, abs=ripple.RESOLUTION)
-        assert shifts[f"{name}_lo"] == pytest.approx(1.6e-3, abs=ripple.RESOLUTION)
+        assert shifts[f"{name}_hi"] == pytest.approx(1.3e-3, abs=ripple.RIPPLE_RESOLUTION)
+        assert shifts[f"{name}_lo"] == pytest.approx(1.2e-3, abs=ripple.RIPPLE_RESOLUTION)
 
 
 def test_phase_shifts_keep_their_sign():
@@ -136,7 +144,7 @@ def test_phase_shifts_keep_their_sign():
     for name in STILL:
         for channel in ripple.CHANNELS:
             for got, want in zip(phases[f"{name}_{channel}"], SHIFTS[channel]):
-                assert got == pytest.approx(want, abs=ripple.RESOLUTION)
+                assert got == pytest.approx(want, abs=ripple.RIPPLE_RESOLUTION)
     assert phases["mid_and_ground_hi"][2] < -1e-3 < 1e-3 < phases["mid_and_ground_lo"][3]
 
 
@@ -163,7 +171,7 @@ def test_main_prints_each_phase_and_the_same_worst(monkeypatch, capsys):
     for name in worst:
         phases = [float(figures[f"shift_{name}_phase{slot}_mv"]) for slot in range(ripple.SLOTS)]
         assert max(map(abs, phases)) == pytest.approx(float(figures[f"shift_{name}_mv"]), abs=1e-4)
-    assert float(figures["shift_mid_and_ground_hi_phase2_mv"]) == pytest.approx(-1.4, abs=0.25)
+    assert float(figures["shift_mid_and_ground_hi_phase2_mv"]) == pytest.approx(-1.3, abs=0.5)
 
 
 def test_unclear_output_raises():

@@ -102,7 +102,8 @@ def test_select_change_judges_the_channel_that_stays():
         for index in moves[name]:
             assert [steps[index + offset][f"judged_{name}"] for offset in range(top.INVALID_MOVED + 1)] \
                 == [False] * top.INVALID_MOVED + [True]
-            assert all(steps[index + offset][f"judged_{other}"] for offset in range(top.INVALID_MOVED))
+            assert [steps[index + offset][f"judged_{other}"] for offset in range(top.INVALID_UNMOVED + 1)] \
+                == [False] * top.INVALID_UNMOVED + [True]
 
 
 def test_ignored_decisions_leave_the_count(monkeypatch):
@@ -151,6 +152,7 @@ def test_select_skip_matches_debounce():
     skip = int(text.split("SELECT_SKIP =")[1].split(";")[0])
     assert top.SELECT_SKIP == skip
     assert top.INVALID_MOVED <= skip
+    assert top.INVALID_UNMOVED <= skip
 
 
 def test_committed_stimulus_is_current(tmp_path):
