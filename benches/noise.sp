@@ -71,10 +71,6 @@ VRVT     RVT   0     0.5
 XRVT     VSS   VSS   RVT   VDD  sg13_lv_pmos w=3u   l=0.3u
 
 .control
-* KLU gives wrong .noise results, so this deck goes back to the Sparse
-* solver that the other benches leave for KLU.
-option sparse
-
 * Output noise is integrated from 1 kHz to 10 GHz. At tt near ground the
 * total grows by 0.2 % up to 100 GHz and falls by 0.4 % from 100 kHz, so
 * the band holds nearly all of the noise.

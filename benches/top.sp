@@ -45,7 +45,8 @@ set xtrtol=7
 * The whole circuit runs 2.8 us. A 1 ns step limit and a relative
 * tolerance of 1e-3 keep it near 230 CPU s at ss_cold, where 5e-4 took
 * 262 s, and the supply current moved by 0.1 % at most between the two.
-option reltol=1e-3
+* KLU solves each time point about a fifth faster than the Sparse solver.
+option reltol=1e-3 klu
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(hi) v(lo) v(los) i(vvdd) i(vvref) v(ibnh) v(ibnl)

@@ -155,3 +155,110 @@ The first build was measured against the specification on the schematic, and the
      - low
      - Each 50 um unit has five fingers of 10 um.
      - netlist reading; DRC and LVS of the drawn core
+
+4. Review of the signed-off design at limits and mode changes
+--------------------------------------------------------------
+
+After the specification was signed off on the extracted core, one fresh reviewer worked cases at limits, errors and mode changes through the landed design with short transients of the top and delay benches. Each finding was then fixed and covered as the table gives. The runs named in the last column exist in the project unless the column says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - A change of SEL_LO from 000 to 111 pulled TH_HI 44 mV low at the next rising edge and 10 mV low at the one after (ss_cold), so HI read 1 twice with VIN 5 mV below TH_HI and SEL_HI unchanged. The benches skipped three decisions on both channels and hid it.
+     - high
+     - Flat selectors of small long-channel switches, one decoded tap cell a tap, with decoders that break before they make (bus 30 fF to 70 fF besides the core's input, against 260 fF to 380 fF). TH_HI now moves 17.8 mV at the first edge and 0.8 mV at the second. The core's threshold input of about 180 fF behind the string sets that floor, so the first decision of the other channel and the first two of the moved one are declared invalid, and the debounce takes the selects and ignores the decision in progress and three more after any change (design notes, section 2.14).
+     - four select-change benches (walks of each select and full jumps, VIN 5 mV either side, three corners, outside CI); top bench, which judges both channels after every select change except the declared decisions; logic bench cases of select changes inside every count
+   * - F2
+     - The delay at ss_cold is 4.32 ns with IBIAS at 6 uA.
+     - high
+     - Not fixed here. The stage-2 output common mode is to be made independent of IBIAS in the power work.
+     - not covered yet; the delay at IBIAS 4 uA and 6 uA has no row
+   * - F3
+     - After a PD pulse LOS stayed set through any overload, because only in-window decisions cleared it.
+     - high
+     - A LOS that PD set is cleared by eight consecutive decisions that are not below LO. The first counted decision below LO hands it to the input, whose LOS only in-window decisions clear (design review, G3).
+     - logic bench: PD with the input above HI, in the window and dark, each before and after, and a dark stretch after PD followed by overload
+   * - F4
+     - In power-down at ff_hot the IP drew 1.84 uA from VDD and 0.30 uA from VREF and sank all of IBIAS.
+     - medium
+     - Thick-oxide foot switch of the string and selector decoders with thick-oxide pull-downs (the block draws 56 nA from VDD and 8 nA from VREF at ff_hot in power-down, against 205 nA and 297 nA). IBIAS is still sunk at under 10 mV, which the datasheet states. The cores' clock input gates keep switching in power-down (0.65 uA to 0.87 uA a core) and stay open.
+     - pd_current bench at three corners, clock running and stopped, with rows of the project's own at 1 uA (clock stopped, and clock running as a stretch row)
+   * - F5
+     - Without a PD pulse at power-up the debounce stays unknown in Icarus.
+     - low
+     - PD must be high for at least two periods of CLK at start-up, as the pin table says.
+     - reset test with exactly that pulse, on the RTL, the synthesised and the routed netlist
+   * - F6
+     - VIN at -0.3 V through 2 kOhm draws 1.48 uA at ff_hot, and the n-well diodes of the input wells (about 0.42 uA) are not simulated.
+     - low
+     - The datasheet gives the absolute input range and the unmodelled diode.
+     - datasheet, section 3; the figures are those of the review and were not run again
+   * - F7
+     - After PD at ss_cold HI with VIN 5 mV above its threshold was right only from decision 5.
+     - low
+     - The wake-up is taken as the worst of three releases: dark, 5 mV above HI and 5 mV below LO.
+     - top bench, with a row of the project's own at 7 decisions
+   * - F8
+     - TH_HI moved 2.2 mV with VIN at ss_cold.
+     - low
+     - Averaged over a period each tap lies 0.25 mV to 0.36 mV from its ideal value with the cores attached and VIN on either side, so no DC current reaches the string. The move is the kickback of the cores, up to 2.0 mV at the edge at ss_cold, which decays with the bus time constant and is part of every row that decides against a tap.
+     - check_thresholds bench with one core's input on each threshold; select-change benches print the tap error near and far from VIN
+
+5. Review of the revision for select changes and power-down
+-----------------------------------------------------------
+
+The revision for F1 to F8 (flat selectors, thick-oxide foot switch, the debounce with the selects and the new LOS rule after PD, the bias units and the layouts of both blocks) was read by one fresh reviewer who had only the specification, the plan and the revision. The reviewer checked cases with short ngspice runs of the string, the switches, the foot switch and the bias units on the kit's cards, and by hand for the debounce's timing. The decoders, the cores and the debounce were not simulated at review time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - The power-down current of the plan leaves out the debounce, whose clock tree keeps switching while PD holds its flops in reset, so the real figure with the clock running is tens of microamperes.
+     - medium
+     - Not fixed here. The clock of the debounce and of the cores is to be gated with PD in the power work. The datasheet says to stop CLK in power-down.
+     - not covered: the debounce runs in Icarus in every bench (open item power_down_running)
+   * - G2
+     - Clock gating alone cannot bring the debounce to its 10 uA share, because the twelve select synchroniser flops and the decision flops must see every edge.
+     - medium
+     - Not fixed here. Compare the select pins with a held code and synchronise one change bit a selector.
+     - not covered (open item debounce_current)
+   * - G3
+     - A LOS that PD set was cleared by eight overload decisions even after eight dark decisions, where the specification keeps it set.
+     - medium
+     - The first counted decision below LO hands a LOS that PD set to the input's rule.
+     - logic bench, case of a dark stretch after PD followed by overload; unit test of the top bench's debounce model
+   * - G4
+     - The wake-up after PD is not measured at IBIAS of 4 uA, where the mirror charges more slowly.
+     - medium
+     - Not fixed here. The bias range is taken up with F2.
+     - not covered (open item wake_up_bias_range); at 5 uA the worst wake-up is 7 decisions against the first counted decision 11
+   * - G5
+     - A select pulse that no falling edge samples moves the taps by up to 387 mV without starting the debounce's ignore window.
+     - low
+     - The pin table requires the selects to be held for at least two periods of CLK between changes.
+     - datasheet, section 2; not simulated
+   * - G6
+     - The bias row holds on nominal devices, while mismatch puts each output about 2.7 % from IBIAS / 2 at one sigma at ss_cold.
+     - low
+     - The datasheet states the row on nominal devices.
+     - not covered (open item bias_mismatch)
+   * - G7
+     - In power-down IBIAS of 6 uA sits at 5.1 mV (ss_cold) to 6.2 mV (ss at 105 C), against "under 5 mV", and at 4 uA the mirror wakes in up to 58 ns, against 44 ns to 51 ns.
+     - low
+     - The datasheet gives under 10 mV and 35 ns to 58 ns.
+     - bias bench prints the pin voltage and the wake-up at three corners
+
+The reviewer also found sound: the tap source impedance at ss_cold (23.1 kOhm at worst, at tap 9 with VREF = 1.03 V, against 25 kOhm), the selector leakage at ff_hot (0.38 mV at most over all 64 code pairs at VREF = 1.32 V), the foot switch (16.3 Ohm on at ss_cold, 7.7 nA off at ff_hot), the ignore window against asynchronous select changes (the first judged decision comes at least 70 ns after a change, when the taps lie within 0.32 mV), the hold after PD, break-before-make of the decoders by their logic, and the bias accuracy on nominal devices (within 1.9 % over 0.3 V to 0.9 V and IBIAS of 4 uA to 6 uA).

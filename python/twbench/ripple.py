@@ -274,8 +274,9 @@ def control(vdd, hertz):
              "* Newton attempt is skipped. trtol is doubled from 7 because reltol is",
              "* already ten times tighter than the default, and every trip point at tt",
              "* came out the same as with 7. A looser reltol stopped runs at ss_cold",
-             "* on a time step too small at the bias node.",
-             "option noopiter trtol=14",
+             "* on a time step too small at the bias node. KLU solves a time point",
+             "* about a fifth faster than the Sparse solver, with the same trips.",
+             "option noopiter trtol=14 klu",
              signal_vectors(REFERENCE_SLOT_PERIODS),
              signal_vectors(SLOT_PERIODS)]
     lines += [f"let {name} = 0" for name in names]

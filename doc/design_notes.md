@@ -92,7 +92,39 @@ The logic bench at first saw HI = 1 with VIN at 0.5 V, because the model compute
 
 ### 2.13 Supply current of the debounce
 
-The power estimate of the routed debounce (section 7.3) is 53.5 uW, about 45 uA at 1.2 V, against the 10 uA that the power budget gives bias and logic together. Most of it is the internal power of the registers, which are clocked at every edge. It is not mended and stands in `signoff/pending`. No row of the specification covers it, because the supply-current row counts the channels, the string and the bias.
+The power estimate of the routed debounce (section 7.3) was 53.5 uW with 10 flops, about 45 uA at 1.2 V, against the 10 uA that the power budget gives bias and logic together. Since the debounce synchronises the selects it has 30 flops, and the estimate is 127 uW, about 106 uA: 67 % in the registers and 26 % in the clock tree, most of it at every clock edge whether a flop changes or not. It is not mended and stands in `signoff/pending`. No row of the specification covers it, because the supply-current row counts the channels, the string and the bias.
+
+### 2.14 Select change on a shared string
+
+A change of SEL_LO from 000 to 111 pulled TH_HI 43.6 mV low at the next rising edge and 9.7 mV low at the one after (select_lo_below bench, ss_cold, first selector), so HI was wrong twice with VIN 5 mV below TH_HI and SEL_HI unchanged. Each bus carried 260 fF to 380 fF of 20 um transmission gates, and moving it across half of VREF drew its charge out of the one string that feeds both selectors. The selectors were redrawn as one decoded tap cell a tap with small switches (NMOS alone on taps 1 to 4, NMOS and PMOS on taps 5 to 12, PMOS alone on taps 13 to 16), which carry 30 fF to 70 fF a bus. TH_HI then moved 17.8 mV and 0.8 mV at the same two edges. A sweep of the switch width gave 26.2 mV at twice the width, 17.6 mV at 1.5 times and 20.9 mV at half, so the switches sit at the optimum, and the floor is the core's threshold input (172 fF to 183 fF, AC at ss_cold, not the 55 fF of its well junctions alone) behind 13 kOhm to 14 kOhm of string. The first decision of the channel whose select stayed can therefore still be wrong, and on the extraction at ss_cold the moved channel was wrong up to its second decision. Both are declared invalid in the datasheet, and the debounce takes the selects and ignores the decision in progress at a change and the three after it.
+
+### 2.15 Selector leakage at 105 C
+
+The tap error reached 2.75 mV at ff_hot at tap 8 (check_thresholds, first selector). With both selects at 7 the HI bus sits at VREF, and the seven off PMOS gates, whose gates and wells are on VREF, leaked 44 nA to 75 nA each from VREF into taps 9 to 15 (436 nA in all) with their source-gate voltage at zero, which lifted the lower half of the string. The PMOS switches are now 0.18 um long, which leaks 1.7 nA/um against 3.75 nA/um at 0.13 um and carries 1.56 times the on-current at ss_cold, and they are narrower, and taps 13 to 16 have no NMOS. The worst tap error of the block is now 0.33 mV at ff_hot and 0.38 mV at the crossings.
+
+### 2.16 Leakage of the string's foot switch
+
+In power-down the 60 um thin-oxide foot switch leaked 0.30 uA from VREF at ff_hot. A thick-oxide NMOS of 400 um / 0.45 um has the same 16 Ohm on at ss_cold and leaks about 9 nA off at ff_hot. The block now draws 56 nA from VDD and 8 nA from VREF in power-down at ff_hot.
+
+### 2.17 Power-down current of the cores
+
+With PD high and the clock running each core still draws 0.65 uA (tt) to 0.87 uA (ff_hot) from VDD (pd_current bench, extracted), about 11 fF switched at every clock period in the clock input gates of the latch, which PD does not stop. With the clock stopped a core draws 0.14 uA at ff_hot. Gating the clock input with PD changes the drawn core, which the power work redraws, so this stays open, and the datasheet asks for the clock to be stopped in power-down.
+
+### 2.18 Break-before-make of the first decoders
+
+The first flat decoders, with thin-oxide pull-downs throughout, turned tap 16 on 61 ps before tap 9 was off when SEL_HI went from 000 to 111 at ss_cold. Longer thin-oxide pull-downs fixed the order but raised the leakage from VREF to 76 nA at ff_hot, because the kit's thin-oxide NMOS leaks more at longer lengths (6.5 nA at 0.3 um against 0.9 nA at 0.13 um for w = 0.3 um). The pull-downs on VREF are now thick-oxide devices and the NOR3 PMOS stacks are 0.3 um long. Every gap between the old switch turning off and the new one turning on is at least 140 ps at ss_cold and ff_hot, and a skew of 50 ps between the select bits through code 000 lifts the gate of tap 1 to 0.06 V at most.
+
+### 2.19 Bias row with split top devices
+
+The first drawing of the bias split each top device into four fingers, and the output error reached 2.08 % at tt and 2.49 % at ss_cold (bias bench, schematic and extracted alike), because 2 um fingers moved the foot of the self-cascode to 0.18 V and cut its output resistance. The old sizes also reached 2.25 % at ff_hot with IBIAS at 6 uA. Each unit is now a 1 um / 3 um bottom device under a 12 um / 2 um top device in three fingers, which gives 1.22 %, 0.86 % and 1.57 % over 0.3 V to 0.9 V and IBIAS of 4 uA to 6 uA, and wakes within 44 ns to 51 ns after PD falls (62 ns to 83 ns before).
+
+### 2.20 Dummy loads of the clock tree
+
+With the selects synchronised the debounce grew to 30 flops, and the flow stopped on parasitics missing on five nets. The clock tree synthesis had inserted five dummy load cells to balance the tree, whose outputs float and have no parasitics. `flow/config.mk` now passes -dont_use_dummy_load to the clock tree step.
+
+### 2.21 Processor time of the ripple and offset searches
+
+With the thresholds extracted one ripple run took 386 CPU s at ff_hot and 250 MHz on a loaded machine, against 300 s for one run. Three changes were made (section 5.2). KLU solves each time point of the ripple and top benches about a fifth faster than the Sparse solver with the same trips, but with KLU 4 of 16 offset searches at ss_cold stopped with too many iterations at the first read, so the offset bench keeps the Sparse solver. The offset search itself became one transient with one decision a trial (section 5.1), which took a search from about 10 s to about 7 s at ss_cold.
 
 ## 3. Offset and wake-up of the second build
 
@@ -188,6 +220,25 @@ The table below compares the two searches on the schematic of the first build, w
 Twenty of the 22 trip points are the same, and the two at 0.9975 V differ by one last interval, inside the resolution. Over these runs a search took 16 s to 23 s of processor time before and 4.9 s to 6.2 s now, with the sign-off command's own time shared out. That is above the 3 s aimed at, because every trial keeps the first decision and the reset after it, and pays for an operating point that needs gmin stepping.
 
 On the extracted core a search took about 10 CPU s (1,600 s a corner, on a machine running other simulations), so the search was shortened in two ways. The window was narrowed from ±60 mV to ±20 mV, six times the worst sigma of section 3 (3.36 mV at ff_hot), which takes ten trials instead of twelve, and a trip outside it still ends the search with no figure. Trials at a relative tolerance of 3e-4 instead of 1e-4 were tried as well. In 20 searches on the extracted core (`signoff sim ... offset --corner CORNER --at cm=0.3025,vdd-0.0075 --samples 5` at tt and ff_hot) no trip moved by more than 0.1 mV, and the processor time fell from 102 s to 64 s for the ten searches of each corner. In the CI run on a clean clone, however, two of the 160 searches at ss_cold stopped on a time step too small at the bias node IBIAS, and a gate capacitor of 16 um2 on that node did not prevent it, so the trials stay at 1e-4. A tolerance of 1e-3 moved a trip by more than the resolution in a single search.
+
+#### 5.1.1 One transient a search
+
+Each trial above pays for an operating point and three clock edges. The search now runs as one transient with one decision a trial. The transient pauses 6 ns after each rising edge (a stop condition of the control section), the trial's level is read, the next input is set with `alter`, and the transient resumes. Only the 2 kOhm side moves, and it has 14 ns to settle before the next edge, while the threshold side behind 25 kOhm, whose time constant is near a period, stays at the common mode. Every judged decision thus follows another one by one period, as in steady operation. The bias line carries 1 pF, as in the ripple bench. ngspice reports each pause as an interrupted simulation, so the measurement code takes out exactly the lines of a pause that a stop condition met, and any other interruption still voids the run (unit tests).
+
+The two searches are compared below on the extracted core at ff_hot, where the kickback is largest (`signoff sim signoff/tetrel_window.toml offset --corner ff_hot --at cm=0.3025,vdd-0.0075 --samples 4`, revision 30e0a70 and the new search). Seven of eight trips are the same, and one moved by one last interval. The eight searches took 80 CPU s before and 54 CPU s after, on a shared machine, and 16 searches at ss_cold took 114 CPU s (7.1 s a search).
+
+| Common mode (V) | Sample | Earlier search (mV) | One transient (mV) |
+|---|---|---|---|
+| 0.3025 | 1 | 1.0156 | 1.0156 |
+| 0.3025 | 2 | -0.2344 | -0.3906 |
+| 0.3025 | 3 | -0.3906 | -0.3906 |
+| 0.3025 | 4 | 4.1406 | 4.1406 |
+| VDD - 0.0075 | 1 | 0.3906 | 0.3906 |
+| VDD - 0.0075 | 2 | -1.1719 | -1.1719 |
+| VDD - 0.0075 | 3 | -0.3906 | -0.3906 |
+| VDD - 0.0075 | 4 | 5.3906 | 5.3906 |
+
+A relative tolerance of 3e-4 saved another 17 % at ss_cold and moved three of 16 trips by one last interval, and KLU saved 22 % with the same trials, but with KLU 4 of 16 searches at ss_cold stopped with too many iterations at the first read. Neither is used.
 
 ### 5.2 Ripple
 
@@ -321,7 +372,11 @@ The cases of the bench are listed below. The default VREF is 1.0 V with both sel
 | Narrow window | VREF 1.15 V, SEL_HI 0, SEL_LO 7 (a 72 mV window), a noisy fade from overload into the dark and back |
 | Lowest taps | VREF 0.9 V, both selects at 0 (LO at 56 mV), a fade over 700 periods with 2 mV rms of noise |
 | Long record | 40 fades of random depth, time constant and length, with 4 mV rms of noise |
-| Direct stream | a second `tw_debounce` fed 5,000 seeded decisions straight from the bench, in runs of 1 to 12 of each kind including HI with LO, with random PD pulses |
+| Direct stream | a second `tw_debounce` fed 5,000 seeded decisions straight from the bench, in runs of 1 to 12 of each kind including HI with LO, with random PD pulses and select changes at eight phases of the clock |
+| Select changes inside a count | at every count position from 1 to 7, SEL_LO moved in a run below LO and SEL_HI in a run inside the window, each change 1.25 ns before or after a rising or a falling edge |
+| Overload after an input-set LOS | 12 dark decisions, 30 above HI (LOS stays set), 12 in the window |
+| PD before and after | the input above HI, in the window and dark before a PD pulse, each with the same three after it, released with CLK high or low |
+| PD-set LOS through the dark | PD, 30 dark decisions, 20 above HI (LOS stays set, because the dark decisions hand it to the input), 20 in the window |
 
 The model's thresholds cannot give HI and LO together, so that case is made by forcing the model's channel outputs from 1.25 ns before a rising edge and releasing them at the same phase, and by the direct stream. The guard band of 8 mV is the specification's limit on the offset sigma. The bench passed with the model's offset defaults raised to 6 mV at every common mode and failed with 10 mV, on a copy of the model outside the project.
 
@@ -329,10 +384,10 @@ A run is void, and the bench exits with an error, unless it judged at least 15,0
 
 | Figure | Value |
 |---|---|
-| LOS values judged (model and direct stream) | 16,529 |
-| HI and LO decisions judged | 7,906 |
+| LOS values judged (model and direct stream) | 18,714 |
+| HI and LO decisions judged, each channel apart | 17,917 |
 | Failures (`logic.failures`) | 0 |
-| Processor time | 2.5 s |
+| Processor time | 2.2 s |
 
 Copies of the RTL with one slip each were run through the bench outside the project, with the results below. The last slip changes nothing that the outputs can show, because the count stays cleared until the settling count ends.
 
@@ -347,12 +402,21 @@ Copies of the RTL with one slip each were run through the bench outside the proj
 | PD clears LOS | 653 |
 | The count kept when LOS toggles | 48 |
 | The count not cleared while settling | 0 |
+| SELECT_SKIP of 2 or 4 instead of 3 | 88 and 162 |
+| An ignored decision clears the count | 310 |
+| No select window at all | 562 |
+| A change taken one synchroniser stage early | 59 |
+| SEL_LO left out of the synchroniser | 300 |
+| HI and LO delayed by one flop instead of two | 307 |
+| A PD-set LOS cleared only inside the window | 122 |
+| The PD flag never cleared | 1,174 |
+| A PD-set LOS not handed to the input by a dark decision | 53 |
 
 The planted fault `tests/cases/debounce_hi_counts_in_window.patch` leaves HI out of the in-window term, so that a HI decision helps to clear LOS. `signoff run signoff/tetrel_window.toml --only faults` reported it caught by the logic_bench row with 497 failures, in 47 s of wall time.
 
 ### 7.2 Reset test
 
-The reset test (`benches/logic/tw_reset_tb.sv`) powers up a lone `tw_debounce` with CLK stopped and HI and LO unknown, and the whole model with its clock running. It raises PD, starts the lone clock with the inputs still unknown, releases PD while CLK is high, and raises and releases PD again while the decisions change. Every output (LOS of the lone debounce, and HI, LO and LOS of the model) is read every 2.5 ns from 1 ns after PD first rises, 1,038 times each. `reset.unknown_outputs` is the number of outputs found unknown or floating at any read, over two views: the RTL, and the netlist of the flow's synthesis step (`make synth` with `flow/config.mk`) with the kit's cell models. It was 0 in both, in 5.5 s of processor time.
+The reset test (`benches/logic/tw_reset_tb.sv`) powers up a lone `tw_debounce` with CLK stopped and HI and LO unknown, and the whole model with its clock running. It raises PD for exactly two periods of CLK (40 ns), the shortest pulse that the pin table allows at start-up, starts the lone clock with the inputs still unknown, releases PD while CLK is high, moves a select inside a count, and raises and releases PD again while the decisions change. Every output (LOS of the lone debounce, and HI, LO and LOS of the model) is read every 2.5 ns from 1 ns after PD first rises, 1,038 times each. `reset.unknown_outputs` is the number of outputs found unknown or floating at any read, over two views: the RTL, and the netlist of the flow's synthesis step (`make synth` with `flow/config.mk`) with the kit's cell models. It was 0 in both, in 4.1 s of user and 2.3 s of system time.
 
 The flow script runs the same test on the routed netlist and stops with an error if any output is unknown there.
 
@@ -375,12 +439,12 @@ The constraints (`flow/constraint.sdc`) give CLK a period of 20 ns with 0.1 ns o
 
 | Figure | Slow | Fast |
 |---|---|---|
-| Worst setup slack | 3.967 ns | 4.492 ns |
-| Worst hold slack | 0.389 ns | 0.103 ns |
+| Worst setup slack | 3.865 ns | 4.448 ns |
+| Worst hold slack | 0.379 ns | 0.100 ns |
 | Routing and antenna violations | 0 | |
-| Design area after routing, without fill | 982 um2 (25 % of the core) | |
-| Processor time of the whole script | 52 s | |
+| Design area after routing, without fill | 2,629 um2 (68 % of the core, 30 flops) | |
+| Processor time of the whole script | 53 s user, 15 s system | |
 
-The figures come from `signoff sim signoff/tetrel_window.toml flow --corner tt` (41 s user and 13 s system), and the CI run of revision a25b6c7 gave the same slacks, with the design area taken from its final report. A first run gave the inputs an input delay of 10 ns, the whole half period, and missed the setup row by 0.864 ns at the slow corner, because an input that may change up to the sampling edge leaves no time for the gates behind it. The input delay is now the 4 ns that the delay row bounds at 5 mV of overdrive. A decision nearer its threshold resolves later, at the latch's regeneration rate, and one that lands inside the setup window of the falling edge would need an overdrive of femtovolts by the model's delay law. Such a decision is not constrained, because either answer is correct that close to a threshold, and a late sample can only move the count by one decision.
+The figures come from `make flow` on the debounce with the selects (revision 3c0e900), and `signoff sim signoff/tetrel_window.toml flow --corner tt` on the same RTL gave the same slacks. The selects are false paths, because they are synchronised and held for at least two periods. The clock tree step runs without dummy loads (design failures, section 2.20). A first run gave the inputs an input delay of 10 ns, the whole half period, and missed the setup row by 0.864 ns at the slow corner, because an input that may change up to the sampling edge leaves no time for the gates behind it. The input delay is now the 4 ns that the delay row bounds at 5 mV of overdrive. A decision nearer its threshold resolves later, at the latch's regeneration rate, and one that lands inside the setup window of the falling edge would need an overdrive of femtovolts by the model's delay law. Such a decision is not constrained, because either answer is correct that close to a threshold, and a late sample can only move the count by one decision.
 
-OpenSTA estimates the power of the routed debounce with `flow/power.tcl` (typical Liberty at 1.2 V and 25 C, the routed database and parasitics, 50 MHz, an activity of 0.05 on HI and LO and none on PD). On the routed debounce of the CI run of revision a25b6c7 it gives 53.5 uW, about 45 uA at 1.2 V: 64 % in the registers, most of it their internal power at every clock edge, 20 % in the clock tree and 16 % in the gates. It was run by hand with the environment of `flow/timing.tcl` (TIMING_LIBERTY, TIMING_ODB, TIMING_SPEF, TIMING_SDC), and no CI step runs it. An earlier estimate of 37 uW, from a route made before the input delay was settled and with settings that were not kept, is replaced by this one. The supply-current row of the top bench does not include the debounce, because it runs in Icarus there, and the estimate lies well above the 10 uA that the power budget gives bias and logic together.
+OpenSTA estimates the power of the routed debounce with `flow/power.tcl` (typical Liberty at 1.2 V and 25 C, the routed database and parasitics, 50 MHz, an activity of 0.05 on HI and LO and none on PD). On the routed debounce of the CI run of revision a25b6c7, with 10 flops, it gave 53.5 uW, about 45 uA at 1.2 V: 64 % in the registers, most of it their internal power at every clock edge, 20 % in the clock tree and 16 % in the gates. On the route of revision 3c0e900, with the 30 flops that the select synchroniser needs, it gives 127 uW, about 106 uA: 67 % in the registers and 26 % in the clock tree. It was run by hand with the environment of `flow/timing.tcl` (TIMING_LIBERTY, TIMING_ODB, TIMING_SPEF, TIMING_SDC), and no CI step runs it. An earlier estimate of 37 uW, from a route made before the input delay was settled and with settings that were not kept, is replaced by this one. The supply-current row of the top bench does not include the debounce, because it runs in Icarus there, and the estimate lies well above the 10 uA that the power budget gives bias and logic together.
