@@ -78,9 +78,9 @@ $(CORE_NETLIST): $(CORE_PEX) $(CORE_WELLS) python/twlayout/wells.py
 
 # The pictures in doc/ are generated and committed.
 png: gds bias-gds thresholds-gds
-	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -r layout/tw_core_png.py
-	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -r layout/tw_bias_png.py
-	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -r layout/tw_thresholds_png.py
+	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -rd cell=tw_core -rd height=760 -r layout/picture.py
+	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -rd cell=tw_bias -rd height=170 -r layout/picture.py
+	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -rd cell=tw_thresholds -rd height=500 -r layout/picture.py
 
 # LU.b and the wide-metal spacing, measured by the project's own script
 rules: venv gds bias-rules thresholds-rules

@@ -1,22 +1,23 @@
 # ----------------------------------------------------------------------------
-# tw_core_png.py   picture of the core layout for the documents
+# picture.py   picture of one block's layout for the documents
 # ----------------------------------------------------------------------------
-# klayout -zz -r layout/tw_core_png.py, after layout/tw_core.py
+# klayout -zz -rd cell=tw_core -rd height=760 -r layout/picture.py, after
+# the block's own layout script
 
 import os
 import pya
 
-GDS     = "build/gds/tw_core.gds"
-PICTURE = "doc/tw_core_layout.png"
-WIDTH   = 900
-HEIGHT  = 760
+WIDTH = 900
+
+gds     = f"build/gds/{cell}.gds"
+picture = f"doc/{cell}_layout.png"
 
 view = pya.LayoutView()
-view.load_layout(GDS)
+view.load_layout(gds)
 view.load_layer_props(os.path.join(os.environ["KLAYOUT_PATH"], "tech", "sg13g2.lyp"))
 view.max_hier()
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "true")
 view.zoom_fit()
-view.save_image(PICTURE, WIDTH, HEIGHT)
+view.save_image(picture, WIDTH, int(height))

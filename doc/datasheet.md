@@ -10,11 +10,11 @@ The figures of this datasheet come from simulations of three kinds of netlist, a
 
 | Kind | Netlist |
 |---|---|
-| extracted | the drawn channel core (preamp, latch and SR stage) as extracted by Magic with capacitance only, plus the input-well junctions, with the thresholds and the bias as schematics, because they are not drawn |
+| extracted | the three drawn leaf blocks, the channel core (preamp, latch and SR stage), the threshold block and the bias, each as extracted by Magic with capacitance only, plus the input-well junctions of the core, joined by the estimated wiring of tw_top |
 | schematic | the hand-written SPICE netlists of every block, with estimated wire loads |
 | model | the real-number SystemVerilog model, fitted at each corner to fresh runs of the extracted core |
 
-Unless a table says otherwise, the run is the CI run of revision a25b6c7 on a clean clone (`signoff run signoff/tetrel_window.toml`), with nominal devices. The three corners are listed below.
+Unless a table says otherwise, the run is the CI run of revision CIREV on a clean clone (`signoff run` on every configuration), with nominal devices. The debounce runs as RTL in Icarus inside the whole-circuit benches, so its current is not part of any simulated total. The three corners are listed below.
 
 | Corner | Devices | Supply | Temperature |
 |---|---|---|---|
@@ -31,14 +31,14 @@ The pins of the IP are listed in the table below.
 | VDD, VSS | supply | 1.08 V to 1.32 V |
 | VIN | analog input | sense node, 0 V to VDD |
 | VREF | analog input | top of the threshold string, 0.9 V to VDD - 50 mV |
-| IBIAS | analog input | bias current, 5 uA into the NMOS mirror |
-| CLK | digital input | 50 MHz, decisions at the rising edge |
-| PD | digital input | power-down, active high |
-| SEL_HI[2:0] | digital input | HI threshold code |
-| SEL_LO[2:0] | digital input | LO threshold code |
+| IBIAS | analog input | bias current, 5 uA into the NMOS mirror. In power-down the pin still sinks the bias current, at under 10 mV |
+| CLK | digital input | 50 MHz, decisions at the rising edge. Stop it in power-down for the lowest current (section 10) |
+| PD | digital input | power-down, active high, asynchronous. It must be high for at least two periods of CLK at start-up, after the supply has settled and with the selects driven |
+| SEL_HI[2:0] | digital input | HI threshold code, asynchronous to CLK, held for at least two periods of CLK between changes |
+| SEL_LO[2:0] | digital input | LO threshold code, asynchronous to CLK, held for at least two periods of CLK between changes |
 | HI | digital output | VIN lay above the HI threshold at the last rising edge |
 | LO | digital output | VIN lay below the LO threshold at the last rising edge |
-| LOS | digital output | loss of signal, debounced |
+| LOS | digital output | loss of signal, debounced (section 12). It follows the eighth decision of a run 50 ns after that decision's rising edge, plus the clock-to-output delay of the debounce |
 
 ## 3. Operating range
 
@@ -54,6 +54,10 @@ The IP is specified over the conditions below.
 | IBIAS | | 5 | | uA |
 | CLK frequency | | 50 | | MHz |
 
+IBIAS is specified at 5 uA. At 6 uA the delay at ss_cold reaches 4.32 ns, over the 4 ns of section 4, because the stage-2 output common mode follows the bias current (design review, F2), so no range of IBIAS is given yet.
+
+VIN may be driven up to 0.3 V beyond either rail through the 2 kOhm source impedance, and decisions are right again from the first rising edge after VIN has returned to the range 0 V to VDD. At -0.3 V and ff_hot 1.48 uA flows out of VIN in simulation. The n-well to substrate diodes of the four input wells are not in the extracted netlist, which carries only their capacitance, and by the kit's diode model they add about 0.42 uA at -0.3 V and ff_hot. These figures come from the design review's runs on the extracted core (design review, F6) and were not run again on the drawn blocks.
+
 The thresholds follow from the codes as given below.
 
 | Threshold | Value | Range at VREF = 1.0 V |
@@ -63,7 +67,13 @@ The thresholds follow from the codes as given below.
 
 The HI threshold always lies above the LO threshold. The VREF floor of 0.9 V keeps the lowest LO threshold (56 mV) seven times the specification's offset sigma of 8 mV above ground, and the narrowest window (56 mV) about five sigmas of the difference between two channels from inversion. VREF stays 50 mV below VDD, so that an input at the supply still reads as HI.
 
-The taps deviate from the ideal fractions by the resistance of the selectors and by their leakage. In the check_thresholds bench (schematic, `signoff sim signoff/tetrel_window.toml check_thresholds`) the worst tap error was 0.2 mV to 0.5 mV at most corners and 2.75 mV at ff_hot, at tap 8, with 205 nA of selector leakage from VDD. At the crossing of fast devices, 105 C and wcs resistors it reached 3.3 mV (design notes, section 4). This error adds to the offset of section 5.
+The taps deviate from the ideal fractions by the resistance of the string's foot switch and by the leakage of the selectors. The table below gives the worst tap error of the extracted threshold block alone, over every pair of codes at VREF = 0.9 V and 1.0 V, with 55 fF on each threshold (tap_error row of the threshold block's configuration, CI run). A resistance and capacitance extraction gave 0.388 mV at tt, which is not part of the row.
+
+| Figure | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| Worst tap error, block alone | 1 mV | TAP_TT | TAP_SS | TAP_FF |
+
+With the cores attached and VIN on either side of a threshold, the tap averaged over a clock period lies 0.16 mV to 0.35 mV from its ideal value at every corner (select-change benches, extracted, section 11), so no DC current from the cores reaches the string. At the rising edge the kickback of the cores moves a tap by up to 1.9 mV at ss_cold, and by up to 4.5 mV when the other channel's input lies far from its own threshold, because both buses hang on one string. That move decays within the period and is part of every figure that decides against a tap, such as the offset, delay and ripple rows. The tap source impedance, string and switch together, is at most 22.5 kOhm (ss_cold, tap 9, check_thresholds bench).
 
 ## 4. Decision delay
 
@@ -159,36 +169,64 @@ The MOS model has no parasitic PNP from the source through the n-well to the sub
 
 ## 10. Power-down and wake-up
 
-PD high turns off the tails, the string and the bias, holds the latches in reset, clears HI and LO and sets LOS. After PD falls, the debounce synchronises the release in two periods of CLK and ignores nine more decisions, so the eleventh decision is the first that it counts. The wake-up below is the first decision from which HI and LO stay right and the tail mirror gates stay within 5 mV of their final value, with the input dark (top bench, extracted, CI run).
+PD high turns off the tails, the string and the bias, holds the latches in reset, clears HI and LO, resets the debounce and sets LOS, with or without a clock. The debounce has no other reset, so PD must be high for at least two periods of CLK at start-up. IBIAS is still sunk in power-down, through a switch that holds the pin under 10 mV, so the bias source stays inside its compliance and needs no recovery when PD falls. The source may also be turned off.
 
-| Corner | Wake-up | Margin to the first counted decision |
-|---|---|---|
-| tt | 6 | 5 |
-| ss_cold | 6 | 5 |
-| ff_hot | 7 | 4 |
+The current in power-down is given below for each pin, with VIN at 0 V through 2 kOhm and VREF at VDD - 50 mV (pd_current bench, extracted, CI run). The debounce's current is not included, because it runs in Icarus, and its clock tree keeps switching while PD holds its flops in reset, so CLK should be stopped in power-down.
 
-## 11. Debounce
+| Pin | CLK | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| VDD | running | PDR_DD_TT | PDR_DD_SS | PDR_DD_FF |
+| VDD | stopped | PDS_DD_TT | PDS_DD_SS | PDS_DD_FF |
+| VREF | either | PD_REF_TT | PD_REF_SS | PD_REF_FF |
+| IBIAS | either | 5.0 uA sunk | 5.0 uA sunk | 5.0 uA sunk |
 
-The debounce samples HI and LO at the falling edge of CLK. Its behaviour is given below.
+The project holds VDD and VREF together to 1 uA with the clock stopped, and that row is met. With the clock running both cores draw 0.65 uA (tt) to 0.87 uA (ff_hot) each in their clock input gates, and the row at 1 uA stays open (design notes, section 2.17).
 
-| Decision | LOS low | LOS high |
-|---|---|---|
-| below LO (LO and not HI) | count, LOS set at the eighth in a row | count cleared |
-| inside the window (neither) | count cleared | count, LOS cleared at the eighth in a row |
-| above HI, or HI with LO | count cleared | count cleared |
+After PD falls, the debounce synchronises the release in two periods of CLK and holds its count cleared for eleven more falling edges, and HI and LO reach it two periods late, so the eleventh decision after the release is the first that it counts. HI and LO are valid from the tenth decision. A LOS that PD has set is cleared by eight consecutive decisions that are not below LO, so an input in the window or above HI at the release clears it. The first counted decision below LO hands it to the input, whose LOS only in-window decisions clear.
 
-The self-checking bench (logic bench, model and RTL in Icarus, CI run) judged 7,906 decisions and 16,529 LOS values over photocurrent fades into the dark and back, a HI decision inside a count, HI with LO, select changes and a release of PD while CLK is high with VIN at 0 V, with no failure. The reset test found no unknown output after PD, on the RTL and on the synthesised netlist.
+The wake-up below is the first decision after the release from which HI and LO stay right and both tail mirror gates stay within 5 mV of their final value, for the worst of three inputs at the release: dark, 5 mV above the HI threshold and 5 mV below the LO threshold (top bench, extracted, CI run). The project holds it to 7 decisions.
 
-The debounce was placed and routed by the kit's stock OpenROAD flow (flow bench, CI run), with the results below. Slack is taken with a 5 % derate, each corner with only its own Liberty, and HI and LO settling 4 ns after the rising edge.
+| Corner | Dark | 5 mV above HI | 5 mV below LO | Wake-up | Margin to the first counted decision |
+|---|---|---|---|---|---|
+| tt | WK_TT |
+| ss_cold | WK_SS |
+| ff_hot | WK_FF |
+
+## 11. Select changes
+
+A change of SEL_HI or SEL_LO moves its bus across up to half of VREF, and the charge comes out of the one string that feeds both selectors, so both thresholds move for a few decisions. The table below gives the figures of four select-change benches, each walking one select through every code from 000 to 111 and back one code at a time and then through the full jumps, with VIN 5 mV from the threshold of the other channel and then 5 mV from the new threshold of the moved one, below it or above it (`signoff sim signoff/tetrel_window.toml select_lo_below select_lo_above select_hi_below select_hi_above --corner CORNER`, extracted, revision SELREV). Decision 1 is the first after the change. Each figure is the worst of the four benches.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| SEL_TABLE |
+
+Every wrong decision after a change is the first one on the channel whose select stayed and the first or second on the moved one. The datasheet therefore declares invalid the first decision of the other channel and the first two of the moved one after any change. The debounce ignores the decision in progress when a change reaches it and the three after it, neither counting nor clearing them, so a run that a change interrupts continues after it. The selects pass a two-stage synchroniser in the debounce and HI and LO pass two stages too, so the window covers the first three decisions after a change wherever it falls against the clock. A change must be held for at least two periods of CLK, because a shorter pulse can move the taps without being seen.
+
+## 12. Debounce
+
+The debounce samples HI and LO at the falling edge of CLK, two periods late, together with the synchronised selects. Its behaviour is given below.
+
+| Decision | LOS low | LOS high, set by the input | LOS high, set by PD |
+|---|---|---|---|
+| below LO (LO and not HI) | count, LOS set at the eighth in a row | count cleared | count cleared, LOS handed to the input |
+| inside the window (neither) | count cleared | count, LOS cleared at the eighth in a row | count, LOS cleared at the eighth in a row |
+| above HI, or HI with LO | count cleared | count cleared | count, LOS cleared at the eighth in a row |
+| in the window of a select change | count kept | count kept | count kept |
+
+The self-checking bench (logic bench, model and RTL in Icarus, CI run) judged LOGIC_DEC decisions of each channel and LOGIC_LOS LOS values over photocurrent fades into the dark and back, a HI decision inside a count, HI with LO, select changes inside every count at both clock edges, PD pulses with the input above HI, in the window and dark before and after, and releases of PD while CLK is high with VIN at 0 V, with no failure. The reset test found no unknown output after the shortest PD pulse of two periods at start-up, on the RTL and on the synthesised netlist.
+
+The debounce was placed and routed by the kit's stock OpenROAD flow (flow bench, CI run), with the results below. Slack is taken with a 5 % derate, each corner with only its own Liberty, and HI and LO settling 4 ns after the rising edge. The selects are synchronised, so they are false paths.
 
 | Figure | Slow (1.08 V, 125 C) | Fast (1.32 V, -40 C) |
 |---|---|---|
-| Worst setup slack | 3.97 ns | 4.49 ns |
-| Worst hold slack | 0.39 ns | 0.10 ns |
+| Worst setup slack | FLOW_SETUP_SLOW | FLOW_SETUP_FAST |
+| Worst hold slack | FLOW_HOLD_SLOW | FLOW_HOLD_FAST |
 | Routing and antenna violations | 0 | |
-| Design area after routing, without fill | 982 um2 (25 % of the core) | |
+| Design area after routing, without fill | 2,629 um2 (68 % of the core, 30 flops) | |
 
-## 12. Real-number model
+OpenSTA estimates 127 uW for the routed debounce at 50 MHz (typical Liberty, about 106 uA at 1.2 V, `flow/power.tcl` on a route of the same RTL), most of it in the registers and the clock tree at every edge. That is an estimate, not a simulation, and it lies far above the 10 uA that the power budget gives bias and logic together.
+
+## 13. Real-number model
 
 The model `tw_window_model` contains two channels, the threshold taps and the debounce RTL, with the pins of the IP. A channel decides at every rising edge of CLK on dVin = INP - INN - offset(cm), where the offset is linear in the common mode between three fitted points. Its output follows after t = max(floor, T ln(Va / |dVin|)). A decision that would take half a period or longer is lost and the output keeps its level, as in the SR stage, so dVin = 0 holds the previous output. The parameters fitted at each corner are listed below (model bench, extracted, CI run). The parameter defaults of the model are the tt fit.
 
@@ -208,16 +246,20 @@ Va lies far above any input because the law also carries the fixed delay of the 
 | Trip point error | 1 mV | 0.021 mV | 0.020 mV | 0.030 mV |
 | Delay error | 20 % | 4.17 % | 9.26 % | 2.97 % |
 
-## 13. Layout
+## 14. Layout
 
-The channel core (preamp, latch and SR stage) is drawn from the kit's device cells. The four input units form a common-centroid row, each in its own n-well inside guard rings. The core passes the kit's DRC and matches its schematic in LVS (`signoff run signoff/tw_core.toml`, CI run).
+Each analog block is a leaf cell drawn from the kit's device cells by a script, and each passes the kit's DRC and matches its schematic in LVS in its own configuration (`signoff run signoff/tw_core.toml`, `signoff/tw_thresholds.toml` and `signoff/tw_bias.toml`, CI run). The project's own measurement of LU.b and of the wide-metal spacing gives zero on all three. The figures are listed below.
 
-| Figure | Value |
-|---|---|
-| Core area, one channel | 4,444 um2 |
-| Wiring capacitance of the extracted core | 597.6 fF |
-| Input-well junction | 27.35 fF a well, two wells on each input |
+| Block | Area | Wiring capacitance | Content |
+|---|---|---|---|
+| Channel core (tw_core), one a channel | 4,444 um2 | 597.6 fF, with the input-well junctions of 27.35 fF a well | four input units in a common-centroid row, each in its own n-well inside guard rings |
+| Threshold block (tw_thresholds) | 6,448 um2 (99.0 um x 65.1 um) | 575.1 fF (TH_HI 16.4 fF, TH_LO 15.3 fF) | 16 rppd segments and a dummy at each end in one row and one orientation, one selector slice a tap under the string, the thick-oxide foot switch in a row of its own |
+| Bias (tw_bias) | 567.1 um2 (58.1 um x 9.8 um) | 50.2 fF | self-cascode units in one row: dummy, input, HI, LO, input, dummy |
 
-The thresholds, the bias and the debounce are not drawn. The layout of the core is shown below.
+The two channels, the string and the bias are not yet assembled into one macro, and the debounce is routed on its own. The layouts are shown below.
 
 ![Layout of the channel core](tw_core_layout.png)
+
+![Layout of the threshold block](tw_thresholds_layout.png)
+
+![Layout of the bias](tw_bias_layout.png)
