@@ -23,16 +23,16 @@ The pins of the IP are listed in the table below. The two channels, the threshol
 | VDD, VSS | supply | 1.08 V to 1.32 V |
 | VIN | input | sense node, 0 V to VDD, driven through 2 kOhm |
 | VREF | input | top of the threshold string, 0.9 V to VDD - 50 mV |
-| IBIAS | input | 5 uA bias current into the NMOS mirror |
+| IBIAS | input | 5 uA bias current into the NMOS mirror. In power-down the pin still sinks it, at under 10 mV |
 | CLK | input | 50 MHz clock, decisions at the rising edge |
-| PD | input | power-down, high active. It turns off the tails, the string and the bias, holds the latches in reset, clears HI and LO and sets LOS |
-| SEL_HI[2:0] | input | HI threshold VREF x (9 + code) / 16 |
-| SEL_LO[2:0] | input | LO threshold VREF x (1 + code) / 16 |
+| PD | input | power-down, high active. It turns off the tails, the string and the bias, holds the latches in reset, clears HI and LO, resets the debounce and sets LOS. It must be high for at least two periods of CLK at start-up, and CLK should be stopped while it is high |
+| SEL_HI[2:0] | input | HI threshold VREF x (9 + code) / 16, asynchronous, held for at least two periods of CLK between changes |
+| SEL_LO[2:0] | input | LO threshold VREF x (1 + code) / 16, asynchronous, held for at least two periods of CLK between changes |
 | HI | output | high while VIN lay above the HI threshold at the last rising edge of CLK |
 | LO | output | high while VIN lay below the LO threshold at the last rising edge of CLK |
-| LOS | output | set after eight consecutive decisions below LO, cleared after eight decisions inside the window. A decision above HI restarts the count, and HI with LO counts as above HI |
+| LOS | output | set after eight consecutive decisions below LO, cleared after eight decisions inside the window. A decision above HI restarts the count, and HI with LO counts as above HI. A LOS that PD set is also cleared by eight decisions above HI, until a decision below LO hands it to the input |
 
-VREF stays 50 mV below the supply, so that the top HI threshold lies below VDD and an input at the supply is still seen as an overload. After PD falls, the debounce synchronises the release in two periods of CLK and then ignores nine more decisions while the bias settles. LOS stays set until it has counted eight decisions inside the window after that.
+VREF stays 50 mV below the supply, so that the top HI threshold lies below VDD and an input at the supply is still seen as an overload. After PD falls, the debounce synchronises the release in two periods of CLK and holds its count cleared while the bias settles, so that the eleventh decision after the release is the first that it counts. After a change of either select, the first decision of the other channel and the first two of the moved one are not valid, and the debounce ignores the decision in progress and the three after it, neither counting nor clearing them.
 
 ## 2. Results
 

@@ -269,6 +269,21 @@ The aim of 150 s is not met. A transient of 16 clock periods still takes about 1
 
 On the extracted core one run took up to 453 CPU s (ss_cold, two runs at once on a machine running other simulations), over the 300 s that a run may take. The reference window was narrowed from ±30 mV to ±7.5 mV and the ripple window from ±4 mV to ±2 mV, so that each setting needs two reference transients and four with ripple, twelve in all instead of sixteen. The trip without ripple lies within 4 mV of its tap at every corner and crossing (tap error and nominal offset together), and a shift beyond 1.75 mV ends the run with no figure, where the limit is 2 mV. At tt the worst shift of every channel at both frequencies was the same as with sixteen transients. Twelve transients still took 297 CPU s at ff_hot and 250 MHz on an otherwise idle machine, and a step limit of a twelfth of the ripple period instead of a sixteenth saved only 4 % there (284 s), and still took 302 s at tt. Trials at a relative tolerance of 3e-4 with trtol at 7, where they run at 1e-4 with trtol at 14, took 246 CPU s at tt and 250 MHz. In four runs (tt and ff_hot, both frequencies) one phase trip at tt and 250 MHz and the reference trip of the LO channel on tap 8 at ff_hot moved by one step of the resolution, and no worst shift changed. But in the CI run on a clean clone the run at ss_cold and 10 MHz stopped on a time step too small at the bias node IBIAS, as did a run at tt and 10 MHz with 3e-4 and trtol at 14, so the tolerance stays at 1e-4. The next CI run, at 1e-4, stopped the same way at ss_cold and 10 MHz. The bench now puts 1 pF from the bias line to VSS, as a line from a bias generator carries, and the run at ss_cold then passed at both frequencies (0.625 mV and 0.125 mV, 554 CPU s for the two). One run at ff_hot and 250 MHz therefore needs about 297 CPU s on an idle machine, at the limit of 300 s, and this stands as an open item in `signoff/pending`. Slots of one clock period would halve the time, but they lowered the worst shift of the LO channel on tap 8 at tt and 10 MHz from 0.625 mV to 0.375 mV, so the slots stay two periods long.
 
+#### 5.2.1 Run time with the drawn blocks
+
+With the thresholds and the bias extracted, one run took 386 CPU s at ff_hot and 250 MHz on a machine running other simulations (`signoff sim signoff/tetrel_window.toml ripple --corner ff_hot --at ripple_hz=2.5e8`), against 200 s aimed at and 300 s allowed. The table below gives the attempts, each measured alongside other simulations, so the figures carry 10 % to 40 % of load.
+
+| Attempt | ff_hot, 250 MHz | ss_cold, 10 MHz | Worst shift at ff_hot, 250 MHz |
+|---|---|---|---|
+| Before | 386 s | | 0.125 mV |
+| Relative tolerance 3e-4 | 351 s | | 0.125 mV |
+| KLU | 322 s | | 0.125 mV |
+| KLU and one-period slots in the reference transients | 262 s | | 0.125 mV |
+| KLU, one-period reference slots and 0.5 mV steps with ripple (kept) | 214 s and 251 s | 232 s | 0.25 mV |
+| The same with a relative tolerance of 3e-4 | 238 s | 200 s | 0.25 mV |
+
+The reference transients carry no ripple, so each of their slots is one period long, and each judged decision follows the one of the slot before, as in the offset search. The transients with ripple keep slots of two periods. Their search now resolves 0.5 mV in three transients, so a shift beyond 1.5 mV ends the run with no figure, where the limit is 2 mV, and the figures come in steps of 0.25 mV. With the looser tolerance a run at ss_cold stopped on a time step too small in an earlier revision, so it is not used. The aim of 200 s is not met and stays open in `signoff/pending`.
+
 ## 6. Real-number model
 
 ### 6.1 Law
