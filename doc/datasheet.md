@@ -194,11 +194,17 @@ The wake-up below is the first decision after the release from which HI and LO s
 
 ## 11. Select changes
 
-A change of SEL_HI or SEL_LO moves its bus across up to half of VREF, and the charge comes out of the one string that feeds both selectors, so both thresholds move for a few decisions. The table below gives the figures of four select-change benches, each walking one select through every code from 000 to 111 and back one code at a time and then through the full jumps, with VIN 5 mV from the threshold of the other channel and then 5 mV from the new threshold of the moved one, below it or above it (`signoff sim signoff/tetrel_window.toml select_lo_below select_lo_above select_hi_below select_hi_above --corner CORNER`, extracted, revision SELREV). Decision 1 is the first after the change. Each figure is the worst of the four benches.
+A change of SEL_HI or SEL_LO moves its bus across up to half of VREF, and the charge comes out of the one string that feeds both selectors, so both thresholds move for a few decisions. The table below gives the figures of four select-change benches, each walking one select through every code from 000 to 111 and back one code at a time and then through the full jumps, with VIN 5 mV from the threshold of the other channel and then 5 mV from the new threshold of the moved one, below it or above it (`signoff sim signoff/tetrel_window.toml select_lo_below select_lo_above select_hi_below select_hi_above --corner CORNER`, extracted, revision 79a405e, run alongside other simulations). Decision 1 is the first after the change. Each figure is the worst of the four benches.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| SEL_TABLE |
+| Wrong decisions of the other channel, four benches | 5 | 13 | 2 |
+| Wrong decisions of the moved channel, four benches | 4 | 9 | 2 |
+| Other channel right from decision | 2 | 2 | 2 |
+| Moved channel right from decision | 2 | 3 | 2 |
+| Both taps within 1 mV of their final value from decision | 2 | 3 | 2 |
+| Largest move of the other channel's tap at decision 1 | 14.7 mV | 24.2 mV | 10.3 mV |
+| Wall time of one bench, one thread, on a machine running eight simulations | 185 s to 196 s | 226 s to 251 s | 173 s to 185 s |
 
 Every wrong decision after a change is the first one on the channel whose select stayed and the first or second on the moved one. The datasheet therefore declares invalid the first decision of the other channel and the first two of the moved one after any change. The debounce ignores the decision in progress when a change reaches it and the three after it, neither counting nor clearing them, so a run that a change interrupts continues after it. The selects pass a two-stage synchroniser in the debounce and HI and LO pass two stages too, so the window covers the first three decisions after a change wherever it falls against the clock. A change must be held for at least two periods of CLK, because a shorter pulse can move the taps without being seen.
 
