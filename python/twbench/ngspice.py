@@ -25,6 +25,16 @@ RECOVERED = re.compile(r"(?im)(?:^warning: singular matrix.*\n(?:[ \t]*\n)*)*"
 PAUSED = re.compile(r"(?im)^\d+ ?: condition met: stop +when time = \S+\n"
                     r"^doAnalyses: pause requested\n(?:[ \t]*\n)*"
                     r"^(?:tran )?simulation interrupted$")
+# The first pause of a transient returns the last code of its operating
+# point, so after a gmin stepping that needed more iterations than one
+# Newton run allows, it reports too many iterations although the stepping
+# completed and the transient goes on. A search therefore pauses once at
+# WARM_UP, before anything in its circuit moves, and only that pause may
+# carry the code.
+WARM_UP = 1e-10
+WARMED = re.compile(rf"(?im)^\d+ ?: condition met: stop +when time = {WARM_UP!r}\n"
+                    r"^doAnalyses: (?:pause requested|too many iterations without convergence)\n(?:[ \t]*\n)*"
+                    r"^(?:tran )?simulation interrupted$")
 FAILURE = re.compile(r"(?im)^(?:.*\berror\b.*|.*timestep too small.*|.*simulation interrupted.*|.*singular matrix.*|.*measure .* failed.*)$")
 
 
@@ -75,7 +85,7 @@ def simulate(context, body, name):
 
 
 def checked(text, returncode, deck="deck"):
-    failed = FAILURE.findall(PAUSED.sub("", RECOVERED.sub("", text)))
+    failed = FAILURE.findall(PAUSED.sub("", WARMED.sub("", RECOVERED.sub("", text), count=1)))
     if returncode != 0 or failed:
         raise MeasureError(f"ngspice failed on {deck}: {failed[0].strip() if failed else f'exit code {returncode}'}")
     if "Transient op finished" in text:

@@ -5,7 +5,7 @@
 import os
 import sys
 
-from .ngspice import Context, records, session
+from .ngspice import WARM_UP, Context, records, session
 from .search import Recorded, bisect_trip, judge_trial
 from .waves import MeasureError, level
 
@@ -26,7 +26,8 @@ TOLERANCE   = 1e-6
 # has 14 ns to settle before the next edge. The threshold side behind
 # 25 kOhm, whose time constant is near a period, stays at the common mode.
 # Every judged decision thus follows another one by one period, as in
-# steady operation, and its kickback is part of the figure.
+# steady operation, and its kickback is part of the figure. The transient
+# first pauses once at WARM_UP, before the first edge.
 EDGE     = 0.2e-9
 PERIOD   = 20e-9
 READ     = 6e-9
@@ -57,8 +58,10 @@ let first = 0
 let pause = {EDGE + READ!r}
 
 alter vsp dc = {cm!r} + dvin
+stop when time = {WARM_UP!r}
 stop when time = $&pause
 tran {STEP!r} {stop!r} 0 {MAX_STEP!r}
+resume
 while going gt 0
   let level = v(out)[length(v(out)) - 1]
   echo offset_trial $&trial $&dvin $&level

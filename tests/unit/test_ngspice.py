@@ -75,6 +75,26 @@ def test_interruption_without_its_stop_condition_raises(text):
         figures(text, 0)
 
 
+WARM = ("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
+        "2 : condition met: stop  when time = 1e-10\n"
+        "doAnalyses: Too many iterations without convergence\n\n"
+        "tran simulation interrupted\n")
+
+
+def test_operating_point_code_at_the_warm_up_pause_is_read():
+    assert figures(WARM + PAUSE + "simulation interrupted\nout = 1.2\n", 0) == {"out": pytest.approx(1.2)}
+
+
+@pytest.mark.parametrize("text", [
+    WARM.replace("1e-10", "6.2e-09") + "out = 1.2\n",
+    WARM + WARM.split("Note: Dynamic gmin stepping completed\n")[1] + "out = 1.2\n",
+    "doAnalyses: Too many iterations without convergence\n\ntran simulation interrupted\nout = 1.2\n",
+])
+def test_too_many_iterations_elsewhere_raises(text):
+    with pytest.raises(MeasureError):
+        figures(text, 0)
+
+
 def test_exit_code_raises():
     with pytest.raises(MeasureError):
         figures("out = 1\n", 1)

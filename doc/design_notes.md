@@ -126,6 +126,10 @@ With the selects synchronised the debounce grew to 30 flops, and the flow stoppe
 
 With the thresholds extracted one ripple run took 386 CPU s at ff_hot and 250 MHz on a loaded machine, against 300 s for one run. Three changes were made (section 5.2). KLU solves each time point of the ripple and top benches about a fifth faster than the Sparse solver with the same trips, but with KLU 4 of 16 offset searches at ss_cold stopped with too many iterations at the first read, so the offset bench keeps the Sparse solver. The offset search itself became one transient with one decision a trial (section 5.1), which took a search from about 10 s to about 7 s at ss_cold.
 
+### 2.22 Too many iterations at the first pause of a search
+
+The first CI run with the one-transient offset search lost 67 of its 480 searches: ngspice reported "too many iterations without convergence" at the first pause and the measurement code voided the run. The report came at the first pause wherever that pause lay, even 0.1 ns into the transient before anything moved, and every later pause of the same run was clean, with all ten trials printed. It is the last code of the operating point, whose gmin stepping completed, handed back at the first pause. The search now pauses once at 0.1 ns before the first edge, and only that pause may carry the code (unit tests). Forty searches at tt (`signoff sim signoff/tetrel_window.toml offset --corner tt --at cm=0.0025,vdd-0.0075 --samples 20`) then all gave a figure, 11 of them past that code, with sigmas of 1.30 mV and 2.04 mV.
+
 ## 3. Offset and wake-up of the second build
 
 The offset bench (`signoff sim signoff/tetrel_window.toml offset --corner CORNER --samples 20`, schematic with the estimated wire loads, before the core was drawn) gives the sigma of 20 fixed-seed samples at each common mode below. Every search gave a figure.
