@@ -188,7 +188,7 @@ After the specification was signed off on the extracted core, one fresh reviewer
    * - F4
      - In power-down at ff_hot the IP drew 1.84 uA from VDD and 0.30 uA from VREF and sank all of IBIAS.
      - medium
-     - Thick-oxide foot switch of the string and selector decoders with thick-oxide pull-downs (the block draws 56 nA from VDD and 8 nA from VREF at ff_hot in power-down, against 205 nA and 297 nA). IBIAS is still sunk at under 10 mV, which the datasheet states. The cores' clock input gates keep switching in power-down (0.65 uA to 0.87 uA a core) and stay open.
+     - Thick-oxide foot switch of the string and selector decoders with thick-oxide pull-downs (in power-down at ff_hot the IP draws 13 nA from VREF and the block 35 nA from VDD, pd_current bench, extracted, against 297 nA and 205 nA). IBIAS is still sunk at under 10 mV, which the datasheet states. The cores' clock input gates keep switching in power-down (0.65 uA to 0.87 uA a core) and stay open.
      - pd_current bench at three corners, clock running and stopped, with rows of the project's own at 1 uA (clock stopped, and clock running as a stretch row)
    * - F5
      - Without a PD pulse at power-up the debounce stays unknown in Icarus.

@@ -36,46 +36,52 @@ VREF stays 50 mV below the supply, so that the top HI threshold lies below VDD a
 
 ## 2. Results
 
-Every figure below comes from the CI run of revision a25b6c7 on a clean clone (`.ci/run`, which runs `signoff run` on both configurations), and both configurations ended in SIGNOFF PASS. In every bench the channel core is its extraction (Magic's capacitance of the drawn core with the junctions of the input wells added, section 7), and the thresholds and the bias are their schematics, because they are not drawn. The sign-off command therefore reports each row as met on the schematic, since not every block is drawn. Offset is the sigma of 20 fixed-seed mismatch samples at each of the eight staircase common modes, and every other figure uses nominal devices. The model rows compare the real-number model, fitted at each corner, with fresh runs of the extracted core. The datasheet (`doc/datasheet.md`) gives the curves behind these rows.
+Every figure below comes from the CI run of revision 2cca31c on a clean clone (`.ci/run`, which runs `signoff run` on all four configurations), and every configuration ended in SIGNOFF PASS. In every bench of the whole IP the three leaf blocks are their extractions (Magic's capacitance of the drawn core with the junctions of its input wells added, section 7, and of the drawn threshold block and bias, section 8), joined by the estimated wiring of tw_top, and the debounce runs as RTL in Icarus. Offset is the sigma of 20 fixed-seed mismatch samples at each of the eight staircase common modes, and every other figure uses nominal devices. The model rows compare the real-number model, fitted at each corner, with fresh runs of the extracted core. The datasheet (`doc/datasheet.md`) gives the curves behind these rows.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Status |
 |---|---|---|---|---|---|---|
 | Whole circuit, wrong decisions | 0 | 0 | 0 | 0 | top | met |
 | Staircase, wrong decisions at 50 MHz | 0 | 0 | 0 | 0 | staircase | met |
-| Decision delay at 5 mV after full overdrive | 4 ns | 1.66 ns | 3.14 ns | 1.19 ns | delay | met |
-| Offset sigma, worst common mode | 8 mV | 2.03 mV | 1.78 mV | 3.35 mV | offset | met |
-| Ripple shift, 50 mVpp at 10 MHz | 2 mV | 0.625 mV | 0.625 mV | 0.625 mV | ripple | met |
-| Ripple shift, 50 mVpp at 250 MHz | 2 mV | 0.125 mV | 0.125 mV | 0.375 mV | ripple | met |
-| Supply current, both channels, string and bias | 150 uA | 138.8 uA | (128.0 uA) | (151.7 uA) | top | met |
+| Decision delay at 5 mV after full overdrive | 4 ns | 1.66 ns | 3.13 ns | 1.19 ns | delay | met |
+| Offset sigma, worst common mode | 8 mV | 2.04 mV | 1.79 mV | 3.36 mV | offset | met |
+| Ripple shift, 50 mVpp at 10 MHz | 2 mV | 0.25 mV | 0.25 mV | 0.25 mV | ripple | met |
+| Ripple shift, 50 mVpp at 250 MHz | 2 mV | 0.25 mV | 0.25 mV | 0.25 mV | ripple | met |
+| Supply current, both channels, string and bias | 150 uA | 138.6 uA | (127.9 uA) | (151.4 uA) | top | met |
 | Input current at 0 V, 105 C (stretch) | 1 uA | 0.0076 uA | 0.017 uA | 0.0032 uA | input_current | met |
 | Staircase at a 1.0 V supply (stretch) | 0 | 0 | 0 | 0 | staircase | met |
-| Model trip point against the transistors | 1 mV | 0.021 mV | 0.020 mV | 0.030 mV | model | met |
-| Model delay against the transistors | 20 % | 4.17 % | 9.26 % | 2.97 % | model | met |
+| Model trip point against the transistors | 1 mV | 0.018 mV | 0.020 mV | 0.030 mV | model | met |
+| Model delay against the transistors | 20 % | 4.19 % | 9.24 % | 2.88 % | model | met |
 | Debounce bench failures | 0 | 0 | | | logic | met |
 | Unknown outputs after reset | 0 | 0 | | | reset | met |
 | Routing and antenna violations of the debounce | 0 | 0 | | | flow | met |
-| Worst setup slack, slow and fast, 5 % derate | 0 ns | 3.97 ns | | | flow | met |
+| Worst setup slack, slow and fast, 5 % derate | 0 ns | 3.80 ns | | | flow | met |
 | Worst hold slack, slow and fast, 5 % derate | 0 ns | 0.10 ns | | | flow | met |
+| Core alone, wrong decisions of 8 | 0 | 0 | 0 | 0 | core (tw_core) | met |
+| Worst tap error of the threshold block alone | 1 mV | 0.213 mV | 0.270 mV | 0.332 mV | taps (tw_thresholds) | met |
+| Bias outputs against IBIAS / 2, 0.3 V to 0.9 V, IBIAS 4 uA to 6 uA | 2 % | 1.22 % | 0.86 % | 1.57 % | bias (tw_bias) | met |
+| Wake-up after PD, worst of three inputs (own) | 7 | 6 | 6 | 6 | top | met |
+| Power-down current, VDD and VREF, CLK stopped (own) | 1 uA | 0.003 uA | 0.0001 uA | 0.32 uA | pd_current | met |
+| Power-down current, VDD and VREF, CLK running (own, stretch) | 1 uA | 1.30 uA | 1.19 uA | 1.79 uA | pd_current | missed |
 
-The supply current is specified at tt alone, so the other corners are given in parentheses for information. The delay is the worst of eight steps from full overdrive to 5 mV, at both rail-near common modes and at a threshold of 0.5 V behind 25 kOhm, in both directions. The debounce rows are judged once, with no corner of the analog blocks, and the flow times its own slow and fast corners. The open items are listed with their reasons in `signoff/pending`, which CI prints.
+The supply current is specified at tt alone, so the other corners are given in parentheses for information. The delay is the worst of eight steps from full overdrive to 5 mV, at both rail-near common modes and at a threshold of 0.5 V behind 25 kOhm, in both directions. The ripple search resolves 0.5 mV with ripple against a reference resolved to 0.25 mV, so every channel's worst shift lies below 0.5 mV. The debounce rows are judged once, with no corner of the analog blocks, and the flow times its own slow and fast corners. Rows marked own are the project's, not the specification's. The open items are listed with their reasons in `signoff/pending`, which CI prints.
 
 The offset sigma at each common mode, from the same run, is given below.
 
 | Common mode (V) | 0.0025 | 0.1025 | 0.2025 | 0.3025 | 0.5025 | 0.8025 | 0.9975 | VDD - 0.0075 |
 |---|---|---|---|---|---|---|---|---|
-| tt (mV) | 1.28 | 1.37 | 1.43 | 1.51 | 1.62 | 1.81 | 1.93 | 2.03 |
-| ss_cold (mV) | 1.16 | 1.21 | 1.28 | 1.34 | 1.46 | 1.64 | 1.76 | 1.78 |
-| ff_hot (mV) | 2.37 | 2.40 | 2.47 | 2.53 | 2.70 | 2.96 | 3.12 | 3.35 |
+| tt (mV) | 1.30 | 1.38 | 1.46 | 1.50 | 1.64 | 1.81 | 1.93 | 2.04 |
+| ss_cold (mV) | 1.20 | 1.24 | 1.30 | 1.36 | 1.47 | 1.64 | 1.75 | 1.79 |
+| ff_hot (mV) | 2.39 | 2.41 | 2.48 | 2.58 | 2.71 | 2.98 | 3.15 | 3.36 |
 
-The top bench also prints the wake-up after PD falls with the input dark. The first decision after the release is number 1, and the debounce counts from number 11. The wake-up is the later of the first decision from which HI and LO stay right and the first from which both tail mirror gates stay within 5 mV of their final value.
+The top bench also prints the wake-up after PD falls, for three inputs at the release: dark, 5 mV above the HI threshold and 5 mV below the LO threshold. The first decision after the release is number 1, and the debounce counts from number 11. The wake-up is the later of the first decision from which HI and LO stay right and the first from which both tail mirror gates stay within 5 mV of their final value, and the table gives the worst of the three inputs.
 
 | Corner | HI and LO right from | Tail mirror gates settled from | Wake-up | Margin |
 |---|---|---|---|---|
 | tt | 4 | 6 | 6 | 5 |
-| ss_cold | 4 | 6 | 6 | 5 |
-| ff_hot | 4 | 7 | 7 | 4 |
+| ss_cold | 5 | 6 | 6 | 5 |
+| ff_hot | 3 | 6 | 6 | 5 |
 
-The staircase bench also prints the excursion of the stage-1 drains and of the threshold-side well at the evaluate edge: 18.1 mV and 1.56 mV at tt, 5.0 mV and 0.56 mV at ss_cold, and 62.7 mV and 5.48 mV at ff_hot. The same benches were run once at the crossings of the ranges (slow and hot, fast and cold, each process at the other supply, and passives against transistors), on the schematic before the core was drawn, and every row held there (design notes, section 4).
+The staircase bench also prints the excursion of the stage-1 drains and of the threshold-side well at the evaluate edge: 18.2 mV and 1.57 mV at tt, 5.0 mV and 0.56 mV at ss_cold, and 62.7 mV and 5.48 mV at ff_hot. The benches were run once at the crossings of the ranges (slow and hot, fast and cold, each process at the other supply, and passives against transistors) on the schematic before the core was drawn, and every row held there (design notes, section 4). The threshold block's own benches were run at the crossings on its schematic (design notes, section 4), and the whole IP has not been run at the crossings with all three leaves extracted.
 
 ## 3. Set-up
 
@@ -122,27 +128,29 @@ Two commands cover normal use:
 
 ## 5. Bench run times
 
-The table below gives the processor time (user and system) of one run of each bench, as printed by `make bench` or by `time signoff sim ...` for runs of this design on the extracted core. Where the machine ran other simulations at the same time, the figure is marked shared, and such figures run 10 % to 40 % above those of an idle machine. The offset figures are for the search of twelve trials, before it was narrowed to ten, so the present search takes about five sixths of them.
+The table below gives the time of one run of each bench in the CI run of revision 2cca31c, taken from the first to the last file that the run wrote in its folder. Every bench run is one ngspice or Icarus process of one thread, so this is its processor time give or take the start of the process, on a machine of 8 cores that ran eight simulations at once. Such a load puts 10 % to 40 % on the time of a run alone.
 
 | Bench | Runs at one corner | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| staircase | 2 transients (nominal supply and 1.0 V), shared | 73 s | 71 s | 67 s |
-| delay | 1 transient, shared | 46 s | 49 s | 49 s |
-| offset | 160 searches, each one ngspice process, shared | 1,620 s | 1,674 s | 1,548 s |
-| ripple, 10 MHz | one ngspice process of 12 transients | | 277 s (with 250 MHz beside it) | 264 s |
-| ripple, 250 MHz | one ngspice process of 12 transients | | 277 s (with 10 MHz beside it) | 297 s |
-| top | 1 transient with the debounce in Icarus, shared | 166 s | 226 s | 145 s |
-| input_current | 1 transient at 105 C, shared | 38 s | 43 s | 37 s |
-| model | 2 ngspice processes (55 trip trials, 6 transients) and one Icarus run, with ss_cold and ff_hot side by side | 95.8 s | 91.7 s | 97.9 s |
-| logic | one Icarus run of the model and the debounce, no corner | 2.5 s | | |
-| reset | Icarus on the RTL and on the synthesised netlist, with the synthesis, no corner | 5.5 s | | |
-| flow | the stock OpenROAD flow on 2 cores, timing at two corners and the reset test of the routed netlist, no corner | 54 s | | |
-| noise | one .noise and one operating point at each of three common modes, no row | about 5 s | about 5 s | about 5 s |
-| tw_core sign-off | DRC, LVS, extraction, core row and two faults | 101 s (all corners) | | |
+| staircase | 2 transients (nominal supply and 1.0 V) | 40 s and 43 s | 40 s and 45 s | 48 s and 49 s |
+| delay | 1 transient | 60 s | 58 s | 68 s |
+| offset | 160 searches, each one transient in one ngspice process | 7.1 s a search, 1,136 s | 7.0 s, 1,116 s | 7.1 s, 1,130 s |
+| ripple, 10 MHz | one ngspice process of 10 transients | 261 s | 289 s | 251 s |
+| ripple, 250 MHz | one ngspice process of 10 transients | 301 s | 287 s | 296 s |
+| top | 1 transient with the debounce in Icarus | 191 s | 229 s | 203 s |
+| pd_current | 1 transient | 52 s | 71 s | 44 s |
+| input_current | 1 transient at 105 C | 64 s | 65 s | 63 s |
+| model | 2 ngspice processes (55 trip trials, 6 transients) and one Icarus run | 152 s | 162 s | 143 s |
+| logic | one Icarus run of the model and the debounce, no corner | 1.9 s | | |
+| reset | Icarus on the RTL and on the synthesised netlist, with the synthesis, no corner | 6.0 s | | |
+| flow | the stock OpenROAD flow on 2 cores, timing at two corners and the reset test of the routed netlist, no corner | 71 s (wall) | | |
+| tw_core sign-off | DRC, LVS, extraction, core row at three corners and two faults | 48 s (wall, all corners) | | |
+| tw_thresholds sign-off | DRC, LVS, extraction, tap row at three corners and one fault | 36 s (wall, all corners) | | |
+| tw_bias sign-off | DRC, LVS, extraction and bias row at three corners | 9 s (wall, all corners) | | |
 
-The ripple figures at ff_hot are the wall times of the two single-thread runs side by side on an otherwise idle machine, measured before the bench put 1 pF on the bias line, and the one at ss_cold is the mean processor time of the two runs side by side, after. One run of the ripple bench at ff_hot and 250 MHz is thus at the limit of 300 CPU s for one run, and that stands in `signoff/pending`.
+The four select-change benches (`select_lo_below`, `select_lo_above`, `select_hi_below`, `select_hi_above`) have no row, so CI does not run them. Each takes 173 s to 251 s at one corner (datasheet, section 11). The ripple bench exceeds the 200 s aimed at for one run, and that stands in `signoff/pending`.
 
-The last CI run, of revision 85c6383 on a clean clone with an empty HOME and 8 cores and nothing else running, took 919 s of wall time and 6,723 s of processor time (6,656 s user and 67 s system, as `time` prints it around `.ci/run`). Both configurations ended in SIGNOFF PASS, and every figure of the specification's rows equalled those of the run of a25b6c7, from which section 2 and the datasheet are taken. That earlier run took 7,001 s of processor time while another sign-off run of two threads shared the machine. By the figures above, the offset bench at three corners takes more than half of it.
+The CI run of revision 2cca31c, on a clean clone with an empty HOME and 8 cores and nothing else running, took 1,070 s of wall time and 7,365 s of processor time (7,265 s user and 99 s system, as `time` prints it around `.ci/run`), against 8,000 s. The offset bench at three corners takes 3,382 s of it and the ripple bench 1,685 s.
 
 ## 6. Layout rules
 

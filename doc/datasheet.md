@@ -14,7 +14,7 @@ The figures of this datasheet come from simulations of three kinds of netlist, a
 | schematic | the hand-written SPICE netlists of every block, with estimated wire loads |
 | model | the real-number SystemVerilog model, fitted at each corner to fresh runs of the extracted core |
 
-Unless a table says otherwise, the run is the CI run of revision CIREV on a clean clone (`signoff run` on every configuration), with nominal devices. The debounce runs as RTL in Icarus inside the whole-circuit benches, so its current is not part of any simulated total. The three corners are listed below.
+Unless a table says otherwise, the run is the CI run of revision 2cca31c on a clean clone (`signoff run` on every configuration), with nominal devices. The debounce runs as RTL in Icarus inside the whole-circuit benches, so its current is not part of any simulated total. The three corners are listed below.
 
 | Corner | Devices | Supply | Temperature |
 |---|---|---|---|
@@ -71,7 +71,7 @@ The taps deviate from the ideal fractions by the resistance of the string's foot
 
 | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Worst tap error, block alone | 1 mV | TAP_TT | TAP_SS | TAP_FF |
+| Worst tap error, block alone | 1 mV | 0.213 mV | 0.270 mV | 0.332 mV |
 
 With the cores attached and VIN on either side of a threshold, the tap averaged over a clock period lies 0.16 mV to 0.35 mV from its ideal value at every corner (select-change benches, extracted, section 11), so no DC current from the cores reaches the string. At the rising edge the kickback of the cores moves a tap by up to 1.9 mV at ss_cold, and by up to 4.5 mV when the other channel's input lies far from its own threshold, because both buses hang on one string. That move decays within the period and is part of every figure that decides against a tap, such as the offset, delay and ripple rows. The tap source impedance, string and switch together, is at most 22.5 kOhm (ss_cold, tap 9, check_thresholds bench).
 
@@ -81,16 +81,16 @@ The delay is taken from CLK crossing VDD/2 to HI or LO crossing VDD/2. It follow
 
 | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Delay at 5 mV after full overdrive | 4 ns | 1.66 ns | 3.14 ns | 1.19 ns |
+| Delay at 5 mV after full overdrive | 4 ns | 1.66 ns | 3.13 ns | 1.19 ns |
 
 The model bench measures the delay of one extracted core with the input settled, both directions, at five common modes. The table below gives the mean of the two directions at mid supply (VDD/2), for the transistors and for the model fitted at the same corner (model bench, CI run).
 
 | Overdrive | tt, extracted | tt, model | ss_cold, extracted | ss_cold, model | ff_hot, extracted | ff_hot, model |
 |---|---|---|---|---|---|---|
-| 0.5 mV | 1.73 ns | 1.74 ns | 3.27 ns | 3.36 ns | 1.25 ns | 1.25 ns |
-| 2 mV | 1.59 ns | 1.58 ns | 3.04 ns | 2.93 ns | 1.14 ns | 1.14 ns |
-| 5 mV | 1.50 ns | 1.48 ns | 2.82 ns | 2.64 ns | 1.07 ns | 1.07 ns |
-| 20 mV | 1.34 ns | 1.32 ns | 2.30 ns | 2.21 ns | 0.95 ns | 0.96 ns |
+| 0.5 mV | 1.72 ns | 1.73 ns | 3.27 ns | 3.35 ns | 1.25 ns | 1.25 ns |
+| 2 mV | 1.59 ns | 1.58 ns | 3.04 ns | 2.92 ns | 1.14 ns | 1.14 ns |
+| 5 mV | 1.50 ns | 1.47 ns | 2.82 ns | 2.64 ns | 1.07 ns | 1.07 ns |
+| 20 mV | 1.34 ns | 1.32 ns | 2.30 ns | 2.21 ns | 0.95 ns | 0.95 ns |
 | 50 mV | 1.21 ns | 1.22 ns | 1.84 ns | 1.93 ns | 0.88 ns | 0.88 ns |
 | VDD | 1.04 ns | 1.04 ns | 1.58 ns | 1.57 ns | 0.78 ns | 0.78 ns |
 
@@ -100,13 +100,13 @@ The delay grows by 0.03 ns to 0.12 ns from a common mode of 0.05 V to one of VDD
 
 ## 5. Offset
 
-The offset is the sigma of the trip point over 20 fixed-seed mismatch samples at each common mode of the input staircase, before any trim (offset bench, extracted, CI run). There is no trim.
+The offset is the sigma of the trip point over 20 fixed-seed mismatch samples at each common mode of the input staircase, before any trim (offset bench, extracted, CI run). There is no trim. Each trip point is found by a bisection to 0.16 mV in one transient, one decision a trial, with the signal side moved behind 2 kOhm and the threshold side held behind 25 kOhm, so every judged decision follows another one by one period.
 
 | Common mode (V) | 0.0025 | 0.1025 | 0.2025 | 0.3025 | 0.5025 | 0.8025 | 0.9975 | VDD - 0.0075 |
 |---|---|---|---|---|---|---|---|---|
-| tt (mV) | 1.28 | 1.37 | 1.43 | 1.51 | 1.62 | 1.81 | 1.93 | 2.03 |
-| ss_cold (mV) | 1.16 | 1.21 | 1.28 | 1.34 | 1.46 | 1.64 | 1.76 | 1.78 |
-| ff_hot (mV) | 2.37 | 2.40 | 2.47 | 2.53 | 2.70 | 2.96 | 3.12 | 3.35 |
+| tt (mV) | 1.30 | 1.38 | 1.46 | 1.50 | 1.64 | 1.81 | 1.93 | 2.04 |
+| ss_cold (mV) | 1.20 | 1.24 | 1.30 | 1.36 | 1.47 | 1.64 | 1.75 | 1.79 |
+| ff_hot (mV) | 2.39 | 2.41 | 2.48 | 2.58 | 2.71 | 2.98 | 3.15 | 3.36 |
 
 The limit is 8 mV at every common mode. With nominal devices the trip point lies 0.37 mV to 0.92 mV above the threshold (model bench, extracted), and the model carries this as its offset.
 
@@ -114,12 +114,12 @@ The limit is 8 mV at every common mode. With nominal devices the trip point lies
 
 ## 6. Supply ripple rejection
 
-The trip shift is the largest move of a channel's trip point under 50 mVpp of sine ripple on VDD, over eight ripple phases against the clock, with the thresholds block and the bias on the same supply (ripple bench, extracted, CI run). It is resolved in steps of 0.125 mV.
+The trip shift is the largest move of a channel's trip point under 50 mVpp of sine ripple on VDD, over eight ripple phases against the clock, with the thresholds block and the bias on the same supply (ripple bench, extracted, CI run). The trip without ripple is resolved to 0.25 mV and each trip with ripple to 0.5 mV, so the figures come in steps of 0.25 mV, and a shift beyond 1.5 mV would end the run with no figure.
 
 | Ripple | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| 10 MHz | 2 mV | 0.625 mV | 0.625 mV | 0.625 mV |
-| 250 MHz | 2 mV | 0.125 mV | 0.125 mV | 0.375 mV |
+| 10 MHz | 2 mV | 0.25 mV | 0.25 mV | 0.25 mV |
+| 250 MHz | 2 mV | 0.25 mV | 0.25 mV | 0.25 mV |
 
 The shift against phase at tt is drawn below for both channels at the lowest and the highest tap of each selector.
 
@@ -131,23 +131,23 @@ The current of each block is averaged over the same window of the whole-circuit 
 
 | Block | Supply | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| HI core | VDD | 56.7 uA | 52.3 uA | 61.4 uA |
-| LO core | VDD | 57.1 uA | 52.3 uA | 63.1 uA |
-| String | VREF | 20.0 uA | 18.4 uA | 22.0 uA |
-| Selectors | VDD | 0.004 uA | 0.000 uA | 0.205 uA |
+| HI core | VDD | 56.6 uA | 52.3 uA | 61.5 uA |
+| LO core | VDD | 57.0 uA | 52.2 uA | 63.0 uA |
+| String | VREF | 20.0 uA | 18.4 uA | 21.9 uA |
+| Selectors | VDD | 0.000 uA | 0.000 uA | 0.025 uA |
 | Bias mirror | IBIAS | 5.0 uA | 5.0 uA | 5.0 uA |
 | Bias mirror | VDD | 0.000 uA | 0.000 uA | 0.000 uA |
-| Total | | 138.8 uA | 128.0 uA | 151.7 uA |
+| Total | | 138.6 uA | 127.9 uA | 151.4 uA |
 
-The specification limits the total to 150 uA at tt. The figures at ss_cold and ff_hot are given for information. The debounce runs in Icarus in this bench and draws no current there. OpenSTA estimates 53.5 uW for the routed debounce of the CI run (`flow/power.tcl`, typical Liberty, 50 MHz, an activity of 0.05 on HI and LO), about 45 uA at 1.2 V, most of it in the registers and the clock tree. That estimate is not part of the totals above, and it exceeds the 10 uA that the power budget gives bias and logic together.
+The specification limits the total to 150 uA at tt. The figures at ss_cold and ff_hot are given for information. The debounce runs in Icarus in this bench and draws no current there. OpenSTA estimates 127 uW for the routed debounce (section 12), about 106 uA at 1.2 V, which is not part of the totals above and exceeds the 10 uA that the power budget gives bias and logic together.
 
-At tt each rising edge costs 2.73 pJ from VDD for both channels together (113.8 uA x 1.2 V / 50 MHz) and 0.40 pJ from VREF, so one decision of one channel costs about 1.4 pJ from VDD. Most of it is the static current of the two preamp stages, so the energy does not fall with the clock rate.
+At tt each rising edge costs 2.72 pJ from VDD for both channels together (113.6 uA x 1.2 V / 50 MHz) and 0.40 pJ from VREF, so one decision of one channel costs about 1.4 pJ from VDD. Most of it is the static current of the two preamp stages, so the energy does not fall with the clock rate.
 
 ![Supply current by block](supply_current.png)
 
 ## 8. Input-referred noise
 
-The noise figures are estimates. ngspice has no periodic noise analysis and its devices are silent in a transient, so the two static stages of one extracted core are taken from .noise at the operating point before an evaluation (latch in reset), integrated from 1 kHz to 10 GHz and divided by the gain. The latch is added from a replica of its input pair at the start of an evaluation, referred through the preamp gain (noise bench, `signoff sim signoff/tetrel_window.toml noise --corner CORNER` on revision b7e2376, whose circuits and benches equal those of the CI run). The common modes are 0.0025 V (low), 0.5025 V (mid) and VDD - 0.0075 V (high). No row reads these figures, so the CI run does not make them.
+The noise figures are estimates. ngspice has no periodic noise analysis and its devices are silent in a transient, so the two static stages of one extracted core are taken from .noise at the operating point before an evaluation (latch in reset), integrated from 1 kHz to 10 GHz and divided by the gain. The latch is added from a replica of its input pair at the start of an evaluation, referred through the preamp gain (noise bench, `signoff sim signoff/tetrel_window.toml noise --corner tt,ss_cold,ff_hot` on revision 2cca31c, extracted, which gave the figures of the earlier run of revision b7e2376 to the digits of the table). The common modes are 0.0025 V (low), 0.5025 V (mid) and VDD - 0.0075 V (high). No row reads these figures, so the CI run does not make them.
 
 | Corner | Common mode | Preamp gain | Static stages | Latch | Total |
 |---|---|---|---|---|---|
@@ -175,9 +175,9 @@ The current in power-down is given below for each pin, with VIN at 0 V through 2
 
 | Pin | CLK | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| VDD | running | PDR_DD_TT | PDR_DD_SS | PDR_DD_FF |
-| VDD | stopped | PDS_DD_TT | PDS_DD_SS | PDS_DD_FF |
-| VREF | either | PD_REF_TT | PD_REF_SS | PD_REF_FF |
+| VDD | running | 1.303 uA | 1.191 uA | 1.775 uA |
+| VDD | stopped | 0.003 uA | 0.0001 uA | 0.311 uA |
+| VREF | either | 0.0002 uA | 0.00003 uA | 0.013 uA |
 | IBIAS | either | 5.0 uA sunk | 5.0 uA sunk | 5.0 uA sunk |
 
 The project holds VDD and VREF together to 1 uA with the clock stopped, and that row is met. With the clock running both cores draw 0.65 uA (tt) to 0.87 uA (ff_hot) each in their clock input gates, and the row at 1 uA stays open (design notes, section 2.17).
@@ -188,9 +188,9 @@ The wake-up below is the first decision after the release from which HI and LO s
 
 | Corner | Dark | 5 mV above HI | 5 mV below LO | Wake-up | Margin to the first counted decision |
 |---|---|---|---|---|---|
-| tt | WK_TT |
-| ss_cold | WK_SS |
-| ff_hot | WK_FF |
+| tt | 6 | 6 | 6 | 6 | 5 |
+| ss_cold | 6 | 6 | 6 | 6 | 5 |
+| ff_hot | 6 | 6 | 6 | 6 | 5 |
 
 ## 11. Select changes
 
@@ -219,14 +219,14 @@ The debounce samples HI and LO at the falling edge of CLK, two periods late, tog
 | above HI, or HI with LO | count cleared | count cleared | count, LOS cleared at the eighth in a row |
 | in the window of a select change | count kept | count kept | count kept |
 
-The self-checking bench (logic bench, model and RTL in Icarus, CI run) judged LOGIC_DEC decisions of each channel and LOGIC_LOS LOS values over photocurrent fades into the dark and back, a HI decision inside a count, HI with LO, select changes inside every count at both clock edges, PD pulses with the input above HI, in the window and dark before and after, and releases of PD while CLK is high with VIN at 0 V, with no failure. The reset test found no unknown output after the shortest PD pulse of two periods at start-up, on the RTL and on the synthesised netlist.
+The self-checking bench (logic bench, model and RTL in Icarus, CI run) judged 17,917 decisions of each channel and 18,714 LOS values over photocurrent fades into the dark and back, a HI decision inside a count, HI with LO, select changes inside every count at both clock edges, PD pulses with the input above HI, in the window and dark before and after, and releases of PD while CLK is high with VIN at 0 V, with no failure. The reset test found no unknown output after the shortest PD pulse of two periods at start-up, on the RTL and on the synthesised netlist.
 
 The debounce was placed and routed by the kit's stock OpenROAD flow (flow bench, CI run), with the results below. Slack is taken with a 5 % derate, each corner with only its own Liberty, and HI and LO settling 4 ns after the rising edge. The selects are synchronised, so they are false paths.
 
 | Figure | Slow (1.08 V, 125 C) | Fast (1.32 V, -40 C) |
 |---|---|---|
-| Worst setup slack | FLOW_SETUP_SLOW | FLOW_SETUP_FAST |
-| Worst hold slack | FLOW_HOLD_SLOW | FLOW_HOLD_FAST |
+| Worst setup slack | 3.80 ns | 4.42 ns |
+| Worst hold slack | 0.37 ns | 0.10 ns |
 | Routing and antenna violations | 0 | |
 | Design area after routing, without fill | 2,629 um2 (68 % of the core, 30 flops) | |
 
@@ -238,19 +238,19 @@ The model `tw_window_model` contains two channels, the threshold taps and the de
 
 | Parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| T | 0.1130 ns | 0.3099 ns | 0.0806 ns |
-| Va | 2,349 V | 25.3 V | 2,817 V |
-| Floor | 1.043 ns | 1.574 ns | 0.784 ns |
-| Offset at 0.05 V | 0.606 mV | 0.410 mV | 0.918 mV |
-| Offset at VDD/2 | 0.566 mV | 0.371 mV | 0.801 mV |
+| T | 0.1126 ns | 0.3096 ns | 0.0806 ns |
+| Va | 2,439 V | 25.4 V | 2,805 V |
+| Floor | 1.043 ns | 1.577 ns | 0.784 ns |
+| Offset at 0.05 V | 0.566 mV | 0.410 mV | 0.918 mV |
+| Offset at VDD/2 | 0.527 mV | 0.371 mV | 0.801 mV |
 | Offset at VDD - 0.05 V | 0.527 mV | 0.371 mV | 0.762 mV |
 
 Va lies far above any input because the law also carries the fixed delay of the clock buffer and the SR stage. The model's agreement with fresh runs of the extracted core, on points that the fit did not use, is given below.
 
 | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Trip point error | 1 mV | 0.021 mV | 0.020 mV | 0.030 mV |
-| Delay error | 20 % | 4.17 % | 9.26 % | 2.97 % |
+| Trip point error | 1 mV | 0.018 mV | 0.020 mV | 0.030 mV |
+| Delay error | 20 % | 4.19 % | 9.24 % | 2.88 % |
 
 ## 14. Layout
 

@@ -104,7 +104,7 @@ The tap error reached 2.75 mV at ff_hot at tap 8 (check_thresholds, first select
 
 ### 2.16 Leakage of the string's foot switch
 
-In power-down the 60 um thin-oxide foot switch leaked 0.30 uA from VREF at ff_hot. A thick-oxide NMOS of 400 um / 0.45 um has the same 16 Ohm on at ss_cold and leaks about 9 nA off at ff_hot. The block now draws 56 nA from VDD and 8 nA from VREF in power-down at ff_hot.
+In power-down the 60 um thin-oxide foot switch leaked 0.30 uA from VREF at ff_hot. A thick-oxide NMOS of 400 um / 0.45 um has the same 16 Ohm on at ss_cold and leaks about 9 nA off at ff_hot. The block now draws 56 nA from VDD and 8 nA from VREF in power-down at ff_hot by an operating point of its schematic (check_thresholds), and in the CI run of revision 2cca31c the extracted IP drew 13 nA from VREF in power-down at ff_hot, with 35 nA of the block's VDD current (pd_current bench).
 
 ### 2.17 Power-down current of the cores
 
@@ -185,6 +185,17 @@ Every row of the specification that these benches carry is met at every crossing
 | ff_res_wcs | 0.128 | 0.266 | 3.21 | 3.31 | 14.0 | 1.49 |
 
 Nothing failed. Two figures are the weakest of the table. The stage-1 source-drain voltage at ff_res_wcs (0.128 V, wells at 0 V) is the least of all runs, because wcs resistors raise the drains while fast devices lower the common source, so the pair is closest to triode there, but its gain from the wells is still 3.2 to the latch. The tap error at 105 C with fast devices (2.8 mV to 3.3 mV, against 0.2 mV to 0.5 mV elsewhere; 2.75 mV in the check_thresholds bench at ff_hot itself) is largest at tap 8, the top of the LO selector. It comes with a leakage of the selectors from VDD of 205 nA in that bench (3.6 nA at ss_cold at 105 C), which points to subthreshold leakage of the off transmission gates, but its path was not traced. No row of the specification bounds the tap error, and the datasheet will state it.
+
+The flat selectors of the threshold block (section 2.14) were run at the same crossings on the block's schematic with the check_thresholds and taps benches (`signoff sim` with a copy of the models configuration that holds the block as schematic and the two passive corners), with the figures below. Before them the tap error was 2.78 mV at ff_hot at 1.08 V and 3.31 mV at ff_res_wcs.
+
+| Crossing | Tap error (mV) | Largest source impedance (kOhm) | Power-down, VDD / VREF (nA) |
+|---|---|---|---|
+| ss_cold at 105 C | 0.38 | 17.6 | 1.43 / 0.57 |
+| ss_cold at 1.32 V | 0.15 | 15.6 | 0.03 / 0.03 |
+| ff_hot at -40 C | 0.13 | 12.1 | 0.39 / 0.32 |
+| ff_hot at 1.08 V | 0.38 | 13.1 | 47.9 / 12.1 |
+| ss_res_bcs | 0.33 | 20.1 | 0.01 / 0.03 |
+| ff_res_wcs | 0.36 | 15.0 | 56.1 / 8.35 |
 
 ## 5. Trip-point searches
 
