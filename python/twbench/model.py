@@ -12,6 +12,7 @@ from collections import namedtuple
 from .fit import fit_delay, fit_floor, fit_offsets
 from .ngspice import Context, records, session
 from .search import Recorded, bisect_trip, judge_trial
+from .stimulus import steps
 from .waves import MeasureError, crossings, level, read_table, value_at
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
@@ -166,11 +167,7 @@ def trains(trips, vdd):
 
 
 def pwl(values):
-    points = [(0.0, values[0])]
-    for index in range(1, len(values)):
-        if values[index] != values[index - 1]:
-            start = edge(index - 1) + CHANGE
-            points += [(start, values[index - 1]), (start + RAMP, values[index])]
+    points = steps(values, lambda index: edge(index - 1) + CHANGE, RAMP)
     return " ".join(f"{time!r} {value!r}" for time, value in points)
 
 

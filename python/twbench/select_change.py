@@ -6,6 +6,7 @@ import argparse
 import os
 import sys
 
+from .stimulus import steps
 from .top import window_mean
 from .waves import MeasureError, level, read_table, value_at
 
@@ -90,12 +91,7 @@ def stop_time(moved, per_change=PER_CHANGE):
 # ------------------------------------------------------------ stimulus
 def pwl(values):
     """PWL points that hold each decision's value and move CHANGE after the edge before it."""
-    points = [(0.0, values[0])]
-    for index in range(1, len(values)):
-        if values[index] != values[index - 1]:
-            start = edge(index - 1) + CHANGE
-            points += [(start, values[index - 1]), (start + RAMP, values[index])]
-    return points
+    return steps(values, lambda index: edge(index - 1) + CHANGE, RAMP)
 
 
 def write_stimulus(path, moved, per_change=PER_CHANGE):

@@ -6,6 +6,7 @@ import argparse
 import os
 import sys
 
+from .stimulus import steps
 from .waves import MeasureError, crossings, level, read_table, value_at
 
 # ------------------------------------------------------------ stimulus
@@ -56,13 +57,7 @@ def expected(supply):
 
 def pwl(column):
     """PWL points of one input. Values change CHANGE after the edge before their decision."""
-    steps = sequence()
-    points = [(0.0, steps[0][column])]
-    for index in range(1, len(steps)):
-        if steps[index][column] != steps[index - 1][column]:
-            start = edge(index - 1) + CHANGE
-            points += [(start, steps[index - 1][column]), (start + RAMP, steps[index][column])]
-    return points
+    return steps([step[column] for step in sequence()], lambda index: edge(index - 1) + CHANGE, RAMP)
 
 
 def stop_time():

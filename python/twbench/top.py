@@ -6,6 +6,7 @@ import argparse
 import os
 import sys
 
+from .stimulus import steps
 from .waves import MeasureError, crossings, level, read_table, value_at
 
 PERIOD     = 20e-9
@@ -287,12 +288,7 @@ def pwl_points(values, released=()):
     A change at the first decision after a release moves with PD, RELEASE
     after the edge, and every other one CHANGE after it.
     """
-    points = [(0.0, values[0])]
-    for index in range(1, len(values)):
-        if values[index] != values[index - 1]:
-            start = edge(index - 1) + (RELEASE if index in released else CHANGE)
-            points += [(start, values[index - 1]), (start + RAMP, values[index])]
-    return points
+    return steps(values, lambda index: edge(index - 1) + (RELEASE if index in released else CHANGE), RAMP)
 
 
 def write_stimulus(path):

@@ -73,7 +73,7 @@ The taps deviate from the ideal fractions by the resistance of the string's foot
 |---|---|---|---|---|
 | Worst tap error, block alone | 1 mV | 0.213 mV | 0.270 mV | 0.332 mV |
 
-With the cores attached and VIN on either side of a threshold, the tap averaged over a clock period lies 0.16 mV to 0.35 mV from its ideal value at every corner (select-change benches, extracted, section 11), so no DC current from the cores reaches the string. At the rising edge the kickback of the cores moves a tap by up to 1.9 mV at ss_cold, and by up to 4.5 mV when the other channel's input lies far from its own threshold, because both buses hang on one string. That move decays within the period and is part of every figure that decides against a tap, such as the offset, delay and ripple rows. The tap source impedance, string and switch together, is at most 22.5 kOhm (ss_cold, tap 9, check_thresholds bench).
+With the cores attached and VIN on either side of a threshold, the tap averaged over a clock period lies 0.16 mV to 0.35 mV from its ideal value at every corner (select-change benches, extracted, section 11), so no DC current from the cores reaches the string. At the rising edge the kickback of the cores moves a tap by up to 1.9 mV at ss_cold, and by up to 4.5 mV when the other channel's input lies far from its own threshold, because both buses hang on one string. That move decays within the period and is part of every figure that decides against a tap, such as the offset, delay and ripple rows. The tap source impedance, string and switch together, is at most 22.5 kOhm (ss_cold, tap 9, check_thresholds bench on the schematic of the block).
 
 ## 4. Decision delay
 
