@@ -92,7 +92,7 @@ The project needs these tools, which this machine provides:
 | `signoff` | the project's sign-off command. It runs every bench at the locked corners and holds each figure to its limit. Only a run that ends in SIGNOFF PASS is signed off. |
 | ngspice 45 with XSPICE and d_cosim | every bench |
 | Icarus Verilog | the debounce inside the whole-circuit bench, the real-number model in the model bench, and the debounce's logic bench and reset test |
-| KLayout 0.30 | the core layout and its picture, from the kit's PCells |
+| KLayout 0.30 | the layouts of the core, the threshold block and the bias, and their pictures, from the kit's PCells |
 | Yosys with read_slang | synthesis of the debounce inside the flow |
 | OpenROAD with its flow scripts (ORFS) in `FLOW_HOME` | place and route and timing of the debounce |
 | IHP SG13G2 under `PDK_ROOT` | device models |
@@ -103,9 +103,9 @@ Two commands cover normal use:
 | Command | What it does |
 |---|---|
 | `make tt` | runs the whole circuit (both channels, thresholds, bias and the debounce) at the typical corner and prints its wrong decisions and supply current |
-| `make check` | the tests: unit tests of the measurement code, the project's own layout rules on the core, `signoff run` on every configuration in `signoff/`, and the list of open items |
+| `make check` | the tests: unit tests of the measurement code, the project's own layout rules on the three drawn blocks, `signoff run` on every configuration in `signoff/`, and the list of open items |
 
-`make bench BENCH=delay CORNER=ss_cold` runs one bench at one corner while designing. `make logic`, `make reset` and `make flow` run the debounce's bench, reset test and flow alone (design notes, section 7). `make plots RUN=FOLDER` draws the datasheet's figures from the sign-off run in FOLDER (for example `build/signoff/tetrel_window`). `make crossings` runs the block benches once at the crossings of the ranges, outside CI (design notes, section 4). `.ci/run` installs what is missing, checks that every tool is present, runs `make check`, and prints its wall and processor time.
+`make bench BENCH=delay CORNER=ss_cold` runs one bench at one corner while designing, and the same command runs the select-change benches and the design benches of single blocks, which no row reads (for example `BENCH=select_lo_below` or `BENCH=check_thresholds`). `make logic`, `make reset` and `make flow` run the debounce's bench, reset test and flow alone (design notes, section 7). `make plots RUN=FOLDER` draws the datasheet's figures from the sign-off run in FOLDER (for example `build/signoff/tetrel_window`). `make crossings` runs the block benches once at the crossings of the ranges, outside CI (design notes, section 4). `.ci/run` installs what is missing, checks that every tool is present, runs `make check`, and prints its wall and processor time.
 
 ## 4. Layout of the project
 
