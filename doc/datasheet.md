@@ -194,7 +194,7 @@ The wake-up below is the first decision after the release from which HI and LO s
 
 ## 11. Select changes
 
-A change of SEL_HI or SEL_LO moves its bus across up to half of VREF, and the charge comes out of the one string that feeds both selectors, so both thresholds move for a few decisions. The table below gives the figures of four select-change benches, each walking one select through every code from 000 to 111 and back one code at a time and then through the full jumps, with VIN 5 mV from the threshold of the other channel and then 5 mV from the new threshold of the moved one, below it or above it (`signoff sim signoff/tetrel_window.toml select_lo_below select_lo_above select_hi_below select_hi_above --corner CORNER`, extracted, revision 79a405e, run alongside other simulations). Decision 1 is the first after the change. Each figure is the worst of the four benches.
+A change of SEL_HI or SEL_LO moves its bus across up to half of VREF, and the charge comes out of the one string that feeds both selectors, so both thresholds move for a few decisions. The table below gives the figures of four select-change benches, each walking one select through every code from 000 to 111 and back one code at a time and then through the full jumps, with VIN 5 mV from the threshold of the other channel and then 5 mV from the new threshold of the moved one, below it or above it (`signoff sim signoff/tetrel_window.toml select_lo_below select_lo_above select_hi_below select_hi_above --corner CORNER`, extracted, revision 79a405e, run alongside other simulations). Decision 1 is the first after the change. The counts are sums over the four benches, and every other figure is the worst of them.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
