@@ -7,8 +7,7 @@ import os
 import sys
 
 from .stimulus import steps
-from .top import window_mean
-from .waves import MeasureError, level, read_table, value_at
+from .waves import MeasureError, level, read_table, value_at, window_mean
 
 PERIOD     = 20e-9
 FIRST_EDGE = 10e-9

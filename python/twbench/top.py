@@ -7,7 +7,7 @@ import os
 import sys
 
 from .stimulus import steps
-from .waves import MeasureError, crossings, level, read_table, value_at
+from .waves import MeasureError, crossings, level, read_table, value_at, window_mean
 
 PERIOD     = 20e-9
 FIRST_EDGE = 10e-9
@@ -493,22 +493,6 @@ def worst_wakeup(found):
         raise MeasureError("no release to take a wake-up from")
     return (max(outputs for _, outputs, _ in found), max(bias for _, _, bias in found),
             max(max(outputs, bias) for _, outputs, bias in found))
-
-
-def window_mean(times, values, start, stop):
-    """Mean of a sampled waveform over [start, stop], trapezoids on the samples."""
-    if stop <= start or times[0] > start or times[-1] < stop:
-        raise MeasureError("the current window lies outside the run")
-    total = 0.0
-    for index in range(1, len(times)):
-        left, right = max(times[index - 1], start), min(times[index], stop)
-        if right <= left:
-            continue
-        span = times[index] - times[index - 1]
-        at_left = values[index - 1] + (values[index] - values[index - 1]) * (left - times[index - 1]) / span
-        at_right = values[index - 1] + (values[index] - values[index - 1]) * (right - times[index - 1]) / span
-        total += (at_left + at_right) / 2 * (right - left)
-    return total / (stop - start)
 
 
 def supply_current(table, start, stop):

@@ -75,6 +75,22 @@ def crossings(times, values, level, start, stop, rising=None):
     return found
 
 
+def window_mean(times, values, start, stop):
+    """Mean of a sampled waveform over [start, stop], trapezoids on the samples."""
+    if stop <= start or times[0] > start or times[-1] < stop:
+        raise MeasureError(f"the window {start:.4g} s to {stop:.4g} s lies outside the run")
+    total = 0.0
+    for index in range(1, len(times)):
+        left, right = max(times[index - 1], start), min(times[index], stop)
+        if right <= left:
+            continue
+        span = times[index] - times[index - 1]
+        at_left = values[index - 1] + (values[index] - values[index - 1]) * (left - times[index - 1]) / span
+        at_right = values[index - 1] + (values[index] - values[index - 1]) * (right - times[index - 1]) / span
+        total += (at_left + at_right) / 2 * (right - left)
+    return total / (stop - start)
+
+
 def level(value, supply):
     """Logic level of a sampled output: 1, 0, or None between 30% and 70% of supply."""
     if value >= 0.7 * supply:

@@ -4,7 +4,7 @@
 
 import pytest
 
-from twbench.waves import MeasureError, crossings, level, read_table, value_at
+from twbench.waves import MeasureError, crossings, level, read_table, value_at, window_mean
 
 
 def write(tmp_path, text):
@@ -64,3 +64,16 @@ def test_levels():
     assert level(1.0, 1.2) == 1
     assert level(0.1, 1.2) == 0
     assert level(0.6, 1.2) is None
+
+
+def test_window_mean_known_answer():
+    times, values = [0.0, 1.0, 2.0, 4.0], [0.0, 2.0, 2.0, 0.0]
+    assert window_mean(times, values, 0.0, 4.0) == pytest.approx(5.0 / 4.0)
+    assert window_mean(times, values, 0.5, 1.5) == pytest.approx(1.75)
+
+
+@pytest.mark.parametrize("start, stop", [(-1.0, 1.0), (1.0, 5.0), (2.0, 2.0), (3.0, 1.0)])
+def test_window_mean_outside_the_run_fails(start, stop):
+    with pytest.raises(MeasureError):
+        window_mean([0.0, 1.0, 4.0], [1.0, 1.0, 1.0], start, stop)
+
