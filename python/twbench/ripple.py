@@ -27,11 +27,11 @@ STEP           = 50e-12
 MAX_STEP       = 1e-9
 
 # Two reference transients resolve the trip without ripple to 0.25 mV, and
-# three with ripple resolve each phase to 0.5 mV, which keeps one run
-# within 200 CPU s on the extracted blocks. A trip without ripple lies
-# within 4 mV of its tap at every corner and crossing (tap error and
-# nominal offset), and a shift beyond 1.75 mV, near the 2 mV limit, ends
-# the run with no figure rather than with a wrong one.
+# three with ripple resolve each phase to 0.5 mV, which keeps one run under
+# the 300 CPU s that it may take on the extracted blocks. A trip without
+# ripple lies within 4 mV of its tap at every corner and crossing (tap
+# error and nominal offset), and a shift beyond 1.5 mV ends the run with no
+# figure rather than with a wrong one.
 #
 # The reference transients carry no ripple, so their slots are one period
 # long and each judged decision follows the one of the slot before. The
