@@ -27,7 +27,7 @@ STEP           = 50e-12
 MAX_STEP       = 1e-9
 
 # Two reference transients resolve the trip without ripple to 0.25 mV, and
-# three with ripple resolve each phase to 0.5 mV, which keeps one run under
+# three with ripple resolve each phase to 0.5 mV, which keeps one run near
 # the 300 CPU s that it may take on the extracted blocks. A trip without
 # ripple lies within 4 mV of its tap at every corner and crossing (tap
 # error and nominal offset), and a shift beyond 1.5 mV ends the run with no

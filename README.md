@@ -150,7 +150,7 @@ The table below gives the time of one run of each bench in the CI run of revisio
 
 The four select-change benches (`select_lo_below`, `select_lo_above`, `select_hi_below`, `select_hi_above`) have no row, so CI does not run them. Each takes 173 s to 251 s at one corner (datasheet, section 11). The ripple bench exceeds the 200 s aimed at for one run, and that stands in `signoff/pending`.
 
-The CI run of revision 2cca31c, on a clean clone with an empty HOME and 8 cores and nothing else running, took 1,070 s of wall time and 7,365 s of processor time (7,265 s user and 99 s system, as `time` prints it around `.ci/run`), against 8,000 s. The offset bench at three corners takes 3,382 s of it and the ripple bench 1,685 s. The CI run of revision 9cba661, whose benches differ only by one shared PWL builder that writes the same stimuli, gave the same figure in every row of every configuration, in 1,067 s of wall time and 7,025 s of processor time (6,930 s user and 95 s system).
+The CI run of revision 2cca31c, on a clean clone with an empty HOME and 8 cores and nothing else running, took 1,070 s of wall time and 7,365 s of processor time (7,265 s user and 99 s system, as `time` prints it around `.ci/run`), against 8,000 s. The offset bench at three corners takes 3,382 s of it and the ripple bench 1,685 s. The CI run of revision 9cba661, whose benches differ only by one shared PWL builder that writes the same stimuli, gave the same figure in every row of every configuration, in 1,067 s of wall time and 7,025 s of processor time (6,930 s user and 95 s system), and its ripple runs took 249 s to 289 s.
 
 ## 6. Layout rules
 
