@@ -43,8 +43,9 @@ def control(cm, vdd):
 .control
 save v(out)
 * Every operating point of this bench goes to gmin stepping, so the plain
-* Newton attempt is skipped.
-option noopiter
+* Newton attempt is skipped. KLU gives the same trips as the default
+* solver and saves about 10 % of a search.
+option noopiter klu
 alter @vclk[pulse] = [ {clock} ]
 
 let lower = {LOW!r}

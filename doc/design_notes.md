@@ -124,7 +124,7 @@ With the selects synchronised the debounce grew to 30 flops, and the flow stoppe
 
 ### 2.21 Processor time of the ripple and offset searches
 
-With the thresholds extracted one ripple run took 386 CPU s at ff_hot and 250 MHz on a loaded machine, against 300 s for one run. Three changes were made (section 5.2). KLU solves each time point of the ripple and top benches about a fifth faster than the Sparse solver with the same trips, but with KLU 4 of 16 offset searches at ss_cold stopped with too many iterations at the first read, so the offset bench keeps the Sparse solver. The offset search itself became one transient with one decision a trial (section 5.1), which took a search from about 10 s to about 7 s at ss_cold.
+With the thresholds extracted one ripple run took 386 CPU s at ff_hot and 250 MHz on a loaded machine, against 300 s for one run. Three changes were made (section 5.2). KLU solves each time point of the ripple and top benches about a fifth faster than the Sparse solver with the same trips, but with KLU 4 of 16 offset searches at ss_cold then stopped with too many iterations at the first read. Once every search paused first before the first edge (section 2.22), KLU ran all 160 searches of the offset bench at ss_cold with the same sigma at every common mode as the CI run of revision 2cca31c, in 974 CPU s (`make bench BENCH=offset CORNER=ss_cold`, extracted), and the offset bench now uses it. The offset search itself became one transient with one decision a trial (section 5.1), which took a search from about 10 s to about 7 s at ss_cold.
 
 ### 2.22 Too many iterations at the first pause of a search
 
@@ -253,7 +253,7 @@ The two searches are compared below on the extracted core at ff_hot, where the k
 | VDD - 0.0075 | 3 | -0.3906 | -0.3906 |
 | VDD - 0.0075 | 4 | 5.3906 | 5.3906 |
 
-A relative tolerance of 3e-4 saved another 17 % at ss_cold and moved three of 16 trips by one last interval, and KLU saved 22 % with the same trials, but with KLU 4 of 16 searches at ss_cold stopped with too many iterations at the first read. Neither is used.
+A relative tolerance of 3e-4 saved another 17 % at ss_cold and moved three of 16 trips by one last interval, and KLU saved 22 % with the same trials, but with KLU 4 of 16 searches at ss_cold stopped with too many iterations at the first read. The tolerance is not used. KLU is used since the warm-up pause of section 2.22: at tt, 8 searches at a common mode of 0.0025 V took 44.6 CPU s with KLU and 49.8 s without, with the same trips.
 
 ### 5.2 Ripple
 
