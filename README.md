@@ -36,7 +36,7 @@ VREF stays 50 mV below the supply, so that the top HI threshold lies below VDD a
 
 ## 2. Results
 
-Every figure below comes from the CI run of revision 2cca31c on a clean clone (`.ci/run`, which runs `signoff run` on all four configurations), and every configuration ended in SIGNOFF PASS. In every bench of the whole IP the three leaf blocks are their extractions (Magic's capacitance of the drawn core with the junctions of its input wells added, section 7, and of the drawn threshold block and bias, section 8), joined by the estimated wiring of tw_top, and the debounce runs as RTL in Icarus. Offset is the sigma of 20 fixed-seed mismatch samples at each of the eight staircase common modes, and every other figure uses nominal devices. The model rows compare the real-number model, fitted at each corner, with fresh runs of the extracted core. The datasheet (`doc/datasheet.md`) gives the curves behind these rows.
+Every row figure below comes from the CI run of revision b38b1a7 on a clean clone (`.ci/run`, which runs `signoff run` on all four configurations), and every configuration ended in SIGNOFF PASS. In every bench of the whole IP the three leaf blocks are their extractions (Magic's capacitance of the drawn core with the junctions of its input wells added, section 7, and of the drawn threshold block and bias, section 8), joined by the estimated wiring of tw_top, and the debounce runs as RTL in Icarus. Offset is the sigma of 20 fixed-seed mismatch samples at each of the eight staircase common modes, and every other figure uses nominal devices. The model rows compare the real-number model, fitted at each corner, with fresh runs of the extracted core. The datasheet (`doc/datasheet.md`) gives the curves behind these rows.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Status |
 |---|---|---|---|---|---|---|
@@ -128,29 +128,29 @@ Two commands cover normal use:
 
 ## 5. Bench run times
 
-The table below gives the time of one run of each bench in the CI run of revision 2cca31c, taken from the first to the last file that the run wrote in its folder. Every bench run is one ngspice or Icarus process of one thread, so this is its processor time give or take the start of the process, on a machine of 8 cores that ran eight simulations at once. Such a load puts 10 % to 40 % on the time of a run alone.
+The table below gives the time of one run of each bench in the CI run of revision b38b1a7, taken from the first to the last file that the run wrote in its folder. Every bench run is one ngspice or Icarus process of one thread, so this is its processor time give or take the start of the process, on a machine of 8 cores that ran eight simulations at once. Such a load puts 10 % to 40 % on the time of a run alone.
 
 | Bench | Runs at one corner | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| staircase | 2 transients (nominal supply and 1.0 V) | 40 s and 43 s | 40 s and 45 s | 48 s and 49 s |
-| delay | 1 transient | 60 s | 58 s | 68 s |
-| offset | 160 searches, each one transient in one ngspice process | 7.1 s a search, 1,136 s | 7.0 s, 1,116 s | 7.1 s, 1,130 s |
-| ripple, 10 MHz | one ngspice process of 10 transients | 261 s | 289 s | 251 s |
-| ripple, 250 MHz | one ngspice process of 10 transients | 301 s | 287 s | 296 s |
-| top | 1 transient with the debounce in Icarus | 191 s | 229 s | 203 s |
-| pd_current | 1 transient | 52 s | 71 s | 44 s |
-| input_current | 1 transient at 105 C | 64 s | 65 s | 63 s |
-| model | 2 ngspice processes (55 trip trials, 6 transients) and one Icarus run | 152 s | 162 s | 143 s |
-| logic | one Icarus run of the model and the debounce, no corner | 1.9 s | | |
-| reset | Icarus on the RTL and on the synthesised netlist, with the synthesis, no corner | 6.0 s | | |
-| flow | the stock OpenROAD flow on 2 cores, timing at two corners and the reset test of the routed netlist, no corner | 71 s (wall) | | |
-| tw_core sign-off | DRC, LVS, extraction, core row at three corners and two faults | 48 s (wall, all corners) | | |
-| tw_thresholds sign-off | DRC, LVS, extraction, tap row at three corners and one fault | 36 s (wall, all corners) | | |
-| tw_bias sign-off | DRC, LVS, extraction and bias row at three corners | 9 s (wall, all corners) | | |
+| staircase | 2 transients (nominal supply and 1.0 V) | 38 s and 35 s | 38 s and 34 s | 42 s and 35 s |
+| delay | 1 transient | 47 s | 46 s | 49 s |
+| offset | 160 searches, each one transient in one ngspice process | 5.3 s a search, 847 s | 6.0 s, 953 s | 5.2 s, 832 s |
+| ripple, 10 MHz | one ngspice process of 10 transients | 174 s | 188 s | 171 s |
+| ripple, 250 MHz | one ngspice process of 10 transients | 208 s | 208 s | 202 s |
+| top | 1 transient with the debounce in Icarus | 156 s | 170 s | 153 s |
+| pd_current | 1 transient | 40 s | 52 s | 40 s |
+| input_current | 1 transient at 105 C | 44 s | 40 s | 43 s |
+| model | 2 ngspice processes (55 trip trials, 6 transients) and one Icarus run | 103 s | 104 s | 114 s |
+| logic | one Icarus run of the model and the debounce, no corner | 1.4 s | | |
+| reset | Icarus on the RTL and on the synthesised netlist, with the synthesis, no corner | 4.7 s | | |
+| flow | the stock OpenROAD flow on 2 cores, timing at two corners and the reset test of the routed netlist, no corner | 51 s (wall) | | |
+| tw_core sign-off | DRC, LVS, extraction, core row at three corners and two faults | 38 s (sum of the checks' wall times, all corners) | | |
+| tw_thresholds sign-off | DRC, LVS, extraction, tap row at three corners and one fault | 31 s (sum of the checks' wall times, all corners) | | |
+| tw_bias sign-off | DRC, LVS, extraction and bias row at three corners | 8 s (sum of the checks' wall times, all corners) | | |
 
-The four select-change benches (`select_lo_below`, `select_lo_above`, `select_hi_below`, `select_hi_above`) have no row, so CI does not run them. Each takes 173 s to 251 s at one corner (datasheet, section 11). The ripple bench exceeds the 200 s aimed at for one run, and that stands in `signoff/pending`.
+The four select-change benches (`select_lo_below`, `select_lo_above`, `select_hi_below`, `select_hi_above`) have no row, so CI does not run them. Each takes 173 s to 251 s at one corner (datasheet, section 11). One ripple run at 250 MHz took 202 s to 208 s, above the 200 s aimed at for one run, and that stands in `signoff/pending`.
 
-The CI run of revision 2cca31c, on a clean clone with an empty HOME and 8 cores and nothing else running, took 1,070 s of wall time and 7,365 s of processor time (7,265 s user and 99 s system, as `time` prints it around `.ci/run`), against 8,000 s. The offset bench at three corners takes 3,382 s of it and the ripple bench 1,685 s. The CI run of revision 9cba661, whose benches differ only by one shared PWL builder that writes the same stimuli, gave the same figure in every row of every configuration, in 1,067 s of wall time and 7,025 s of processor time (6,930 s user and 95 s system), and its ripple runs took 249 s to 289 s.
+The CI run of revision b38b1a7, on a clean clone with an empty HOME and 8 cores and nothing else running, took 813 s of wall time and 5,552 s of processor time (5,475 s user and 77 s system, as `time` prints it around `.ci/run`), against 8,000 s. The offset bench at three corners takes 2,631 s of it and the ripple bench 1,150 s. It gave the same figure in every row of every configuration as the CI runs of revisions 2cca31c and 9cba661, which took 7,365 s and 7,025 s of processor time in 1,070 s and 1,067 s of wall time. Revision b38b1a7 differs from them by the KLU solver in the offset searches, which saves about 10 % of a search (design notes, section 5.1); the rest of the difference lies in the load of the machine, as every other bench ran 20 % to 30 % faster too.
 
 ## 6. Layout rules
 

@@ -14,7 +14,7 @@ The figures of this datasheet come from simulations of three kinds of netlist, a
 | schematic | the hand-written SPICE netlists of every block, with estimated wire loads |
 | model | the real-number SystemVerilog model, fitted at each corner to fresh runs of the extracted core |
 
-Unless a table says otherwise, the run is the CI run of revision 2cca31c on a clean clone (`signoff run` on every configuration), with nominal devices. The debounce runs as RTL in Icarus inside the whole-circuit benches, so its current is not part of any simulated total. The three corners are listed below.
+Unless a table says otherwise, the run is the CI run of revision 2cca31c on a clean clone (`signoff run` on every configuration), with nominal devices. The CI run of revision b38b1a7, whose offset searches use another solver, gave the same figure in every row of every configuration. The debounce runs as RTL in Icarus inside the whole-circuit benches, so its current is not part of any simulated total. The three corners are listed below.
 
 | Corner | Devices | Supply | Temperature |
 |---|---|---|---|
