@@ -253,7 +253,7 @@ The two searches are compared below on the extracted core at ff_hot, where the k
 | VDD - 0.0075 | 3 | -0.3906 | -0.3906 |
 | VDD - 0.0075 | 4 | 5.3906 | 5.3906 |
 
-A relative tolerance of 3e-4 saved another 17 % at ss_cold and moved three of 16 trips by one last interval, and KLU saved 22 % with the same trials, but with KLU 4 of 16 searches at ss_cold stopped with too many iterations at the first read. The tolerance is not used. KLU is used since the warm-up pause of section 2.22: at tt, 8 searches at a common mode of 0.0025 V took 44.6 CPU s with KLU and 49.8 s without, with the same trips.
+A relative tolerance of 3e-4 saved another 17 % at ss_cold and moved three of 16 trips by one last interval, and KLU saved 22 % with the same trials, but with KLU 4 of 16 searches at ss_cold stopped with too many iterations at the first read. The tolerance is not used. KLU is used since the warm-up pause of section 2.22: at tt, 8 searches at a common mode of 0.0025 V took 44.6 CPU s with KLU and 49.8 s without, with the same trips (`signoff sim signoff/tetrel_window.toml offset --corner tt --samples 8 --at cm=0.0025`, extracted, on revision 5cfd7b5 with and without the KLU option).
 
 ### 5.2 Ripple
 
