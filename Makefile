@@ -14,6 +14,13 @@ CORE_PEX := build/extracted/tw_core.spice
 CORE_NETLIST := build/extracted/tw_core_wells.spice
 KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
+# The kit's PCell library writes each preprocessed module into the temporary
+# folder under a fixed name and deletes it after loading, so two KLayout runs
+# at once (the faults of one configuration) delete each other's files. Each
+# run gets a temporary folder of its own, removed when its shell exits.
+KLAYOUT := scratch=$$(mktemp -d) && trap 'rm -rf "$$scratch"' EXIT && \
+           TMPDIR=$$scratch KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz
+
 # klayout is pinned to the Python module that the machine's KLayout carries
 VENV_PACKAGES := pytest klayout==0.30.12
 
@@ -64,7 +71,7 @@ gds: $(CORE_GDS)
 
 # The layout script writes the record of the input wells beside the GDS.
 $(CORE_GDS) $(CORE_WELLS) &: layout/tw_core.py
-	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -r layout/tw_core.py
+	$(KLAYOUT) -r layout/tw_core.py
 
 # Magic's netlist of the core with the junctions of the input wells, which
 # its rules leave out. signoff/tw_core.toml simulates this netlist.
@@ -78,9 +85,9 @@ $(CORE_NETLIST): $(CORE_PEX) $(CORE_WELLS) python/twlayout/wells.py
 
 # The pictures in doc/ are generated and committed.
 png: gds bias-gds thresholds-gds
-	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -rd cell=tw_core -rd height=760 -r layout/picture.py
-	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -rd cell=tw_bias -rd height=170 -r layout/picture.py
-	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -rd cell=tw_thresholds -rd height=500 -r layout/picture.py
+	$(KLAYOUT) -rd cell=tw_core -rd height=760 -r layout/picture.py
+	$(KLAYOUT) -rd cell=tw_bias -rd height=170 -r layout/picture.py
+	$(KLAYOUT) -rd cell=tw_thresholds -rd height=500 -r layout/picture.py
 
 # LU.b and the wide-metal spacing, measured by the project's own script
 rules: venv gds bias-rules thresholds-rules
@@ -99,7 +106,7 @@ blocks: bias-pex thresholds-pex
 bias-gds: $(BIAS_GDS)
 
 $(BIAS_GDS): layout/tw_bias.py
-	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -r layout/tw_bias.py
+	$(KLAYOUT) -r layout/tw_bias.py
 
 bias-pex: $(BIAS_PEX)
 
@@ -112,7 +119,7 @@ bias-rules: venv bias-gds
 thresholds-gds: $(THRESHOLDS_GDS)
 
 $(THRESHOLDS_GDS): layout/tw_thresholds.py
-	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -r layout/tw_thresholds.py
+	$(KLAYOUT) -r layout/tw_thresholds.py
 
 thresholds-pex: $(THRESHOLDS_PEX)
 

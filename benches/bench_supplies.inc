@@ -3,9 +3,10 @@
 * ----------------------------------------------------------------------------
 
 * ------------------------------------------------------------ supplies
+.param ibias=5u
 VVDD    VDD   0   {vdd}
 VVSS    VSS   0   0
-IIBIAS  VSS   IBIAS 5u
+IIBIAS  VSS   IBIAS {ibias}
 
 * ------------------------------------------------------------ clock
 * 50 MHz, 100 ps edges through 200 Ohm, first rising edge at 10 ns
