@@ -24,7 +24,7 @@ KLAYOUT := scratch=$$(mktemp -d) && trap 'rm -rf "$$scratch"' EXIT && \
 # klayout is pinned to the Python module that the machine's KLayout carries
 VENV_PACKAGES := pytest klayout==0.30.12
 
-.PHONY: all build stimulus rtl gds wells png venv unit rules signoff check tt bench logic reset flow crossings plotvenv plots clean
+.PHONY: all build stimulus rtl gds wells png venv unit rules signoff check tt bench logic reset flow crossings fault-repeats bias-mismatch plotvenv plots clean
 .PHONY: blocks bias-gds bias-pex bias-rules thresholds-gds thresholds-pex thresholds-rules
 
 all: build
@@ -32,8 +32,11 @@ all: build
 # ---------------------------------------------------------------- build
 build: stimulus rtl gds wells blocks
 
+SELECT_WALKS := benches/select_lo_stimulus.inc benches/select_hi_stimulus.inc
+SELECT_JUMPS := benches/select_lo_jumps_stimulus.inc benches/select_hi_jumps_stimulus.inc
+
 stimulus: benches/staircase_stimulus.inc benches/top_stimulus.inc benches/top_blocks.inc \
-          benches/select_lo_stimulus.inc benches/select_hi_stimulus.inc
+          $(SELECT_WALKS) $(SELECT_JUMPS)
 
 benches/staircase_stimulus.inc: python/twbench/staircase.py
 	PYTHONPATH=python $(PYTHON) -m twbench.staircase --stimulus $@
@@ -41,8 +44,11 @@ benches/staircase_stimulus.inc: python/twbench/staircase.py
 benches/top_stimulus.inc: python/twbench/top.py
 	PYTHONPATH=python $(PYTHON) -m twbench.top --stimulus $@
 
-benches/select_%_stimulus.inc: python/twbench/select_change.py
+$(SELECT_WALKS): benches/select_%_stimulus.inc: python/twbench/select_change.py
 	PYTHONPATH=python $(PYTHON) -m twbench.select_change --moved $* --stimulus $@
+
+$(SELECT_JUMPS): benches/select_%_jumps_stimulus.inc: python/twbench/select_change.py
+	PYTHONPATH=python $(PYTHON) -m twbench.select_change --moved $* --sequence jumps --stimulus $@
 
 # The top bench places the body of tw_top at its own top level, where
 # ngspice's .probe can reach the supply pin of each block.
@@ -174,6 +180,25 @@ crossings: build
 	        || failed=1; \
 	done; exit $$failed
 
+# ---------------------------------------------------------------- repeated fault checks
+# The fault check of every configuration with two or more faults, which
+# the sign-off command builds at the same time, run FAULT_REPEATS times in
+# a row. Each run's output is kept, and the target fails if any run failed.
+FAULT_REPEATS ?= 10
+
+fault-repeats: build
+	@mkdir -p build/fault_repeats; failed=0; \
+	for config in $(CONFIGS); do \
+	    [ $$(grep -c '^\[\[fault\]\]' $$config) -ge 2 ] || continue; \
+	    name=$$(basename $$config .toml); \
+	    for run in $$(seq $(FAULT_REPEATS)); do \
+	        log=build/fault_repeats/$$name.$$run.log; \
+	        if signoff run $$config --only faults > $$log 2>&1; then result=pass; else result=FAIL; failed=1; fi; \
+	        echo "$$name run $$run: $$result, $$(tail -n 1 $$log)"; \
+	        grep -l 'FileNotFoundError' $$log || true; \
+	    done; \
+	done; exit $$failed
+
 # ---------------------------------------------------------------- datasheet figures
 # Each figure is drawn from the run named on the command line, for example
 #   make plots RUN=build/signoff/tetrel_window
@@ -196,6 +221,22 @@ plots: plotvenv
 	$(PLOT) ripple $(RIPPLE_RUN) -o doc/ripple_phase.png
 	$(PLOT) currents $(TOP_RUN) -o doc/supply_current.png
 	$(PLOT) delay $(MODEL_RUN) -o doc/model_delay.png
+
+# ---------------------------------------------------------------- bias mismatch
+# 300 fixed-seed samples of the extracted bias at each corner, outside CI,
+# and the spread of both outputs against IBIAS / 2.
+BIAS_CORNERS := tt ss_cold ff_hot
+BIAS_SAMPLES := 300
+BIAS_JOBS    ?= 3
+
+bias-mismatch: bias-pex
+	@failed=0; for corner in $(BIAS_CORNERS); do \
+	    echo "== bias mismatch $$corner"; \
+	    bash -c 'TIMEFORMAT="cpu %U s user, %S s system, wall %R s"; time signoff sim signoff/tw_bias.toml bias -j $(BIAS_JOBS) --corner '$$corner' --samples $(BIAS_SAMPLES) --out build/bias_mismatch/'$$corner \
+	        || failed=1; \
+	done; \
+	PYTHONPATH=python $(PYTHON) -m twbench.bias_spread --samples $(BIAS_SAMPLES) $(addprefix build/bias_mismatch/,$(BIAS_CORNERS)) \
+	    && exit $$failed
 
 clean:
 	rm -rf build

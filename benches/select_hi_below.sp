@@ -37,7 +37,7 @@ option reltol=5e-4
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(hi) v(lo) v(thh) v(thl) v(vin)
-tran 0.1n 2086n 0 1n
+tran 0.1n 2406n 0 1n
 let clk = v(clk)
 let hi = v(hi)
 let lo = v(lo)
