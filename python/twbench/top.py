@@ -40,13 +40,17 @@ SELECT_SKIP = 3
 # Decisions after a select change that the datasheet declares invalid, on
 # the channel whose select moved and on the other one, and decisions after
 # a step of VREF, on both channels.
-# The taps settle within 1 mV by the third decision after a change on the
-# channel that moved and by the second on the other, because both buses
-# draw their charge from the one string (select-change benches, extracted,
-# ss_cold).
+# Both buses draw their charge from the one string, so at ss_cold both taps
+# are still several millivolts off at the second decision after a change
+# at the falling edge or just before a rising edge (select-change benches,
+# extracted).
 INVALID_MOVED    = 2
-INVALID_UNMOVED  = 1
+INVALID_UNMOVED  = 2
 REFERENCE_SETTLE = 3
+
+# Instant of a select change against the rising edge of the first decision
+# after it: 2 ns after the edge before, or 0.3 ns before its own edge.
+SELECT_PHASES = {"after_edge": CHANGE - PERIOD, "before_edge": -0.3e-9}
 
 # A tail mirror gate within this of its value at the end of the stretch
 # after a release counts as settled (about 6 % of the tail current).
@@ -74,7 +78,8 @@ TOP_NETLIST = "analog/tw_top.sp"
 TOP_CELL    = "tw_top"
 
 # ------------------------------------------------------------ schedule
-# One row a stretch of decisions: count, VIN, VREF, SEL_HI, SEL_LO, PD.
+# One row a stretch of decisions: count, VIN, VREF, SEL_HI, SEL_LO, PD and
+# the phase of a select change into the stretch (after_edge where left out).
 # VIN is a threshold name and an offset ("lo", -0.005), or volts.
 # VREF is volts or a formula of vdd. Decisions right after PD or a
 # change of VREF or a select are not judged (see decisions()).
@@ -83,8 +88,8 @@ TOP_CELL    = "tw_top"
 def schedule():
     rows = []
 
-    def add(count, vin, vref=1.0, sel_hi=0, sel_lo=0, pd=0):
-        rows.append((count, vin, vref, sel_hi, sel_lo, pd))
+    def add(count, vin, vref=1.0, sel_hi=0, sel_lo=0, pd=0, phase="after_edge"):
+        rows.append((count, vin, vref, sel_hi, sel_lo, pd, phase))
 
     # power-down and release with the input dark
     add(3, 0.0, pd=1)
@@ -102,9 +107,11 @@ def schedule():
         add(2, ("hi", +0.005), vref)
 
         # highest selects, one channel at a time, with the input 5 mV from
-        # the threshold of the channel that stays
-        add(3, ("hi", -0.005), vref, 0, 7)
-        add(3, ("lo", +0.005), vref, 7, 7)
+        # the threshold of the channel that stays. One of the two changes
+        # falls 0.3 ns before a rising edge, the other 2 ns after one.
+        late = ("before_edge", "after_edge") if vref == 1.0 else ("after_edge", "before_edge")
+        add(3, ("hi", -0.005), vref, 0, 7, phase=late[0])
+        add(3, ("lo", +0.005), vref, 7, 7, phase=late[1])
         for target in (("lo", -0.005), ("lo", +0.005), ("hi", -0.005), ("hi", +0.005)):
             add(2, target, vref, 7, 7)
 
@@ -129,6 +136,12 @@ def thresholds(vref, sel_hi, sel_lo):
     return vref * (9 + sel_hi) / 16, vref * (1 + sel_lo) / 16
 
 
+def stretches_of(rows):
+    """Schedule rows with the phase filled in where a row leaves it out."""
+    for row in rows:
+        yield (*row, "after_edge") if len(row) == 6 else row
+
+
 def decisions(vdd):
     """Per decision: VIN, VREF, SEL_HI, SEL_LO, PD, the thresholds, the number
     after the last release, and whether HI and LO are judged.
@@ -137,7 +150,7 @@ def decisions(vdd):
     previous = None
     since = {"vref": 0, "sel_hi": 0, "sel_lo": 0}
     number = None
-    for count, vin, vref, sel_hi, sel_lo, pd in schedule():
+    for count, vin, vref, sel_hi, sel_lo, pd, phase in stretches_of(schedule()):
         for _ in range(count):
             volts_ref = evaluate(vref, vdd)
             th_hi, th_lo = thresholds(volts_ref, sel_hi, sel_lo)
@@ -165,7 +178,7 @@ def decisions(vdd):
                          and since["sel_hi"] >= INVALID_UNMOVED)
             found.append({"vin": volts_in, "vref": volts_ref, "sel_hi": sel_hi, "sel_lo": sel_lo, "pd": pd,
                           "th_hi": th_hi, "th_lo": th_lo, "number": number,
-                          "judged_hi": judged_hi, "judged_lo": judged_lo,
+                          "judged_hi": judged_hi, "judged_lo": judged_lo, "phase": phase,
                           "select_moved": since["sel_hi"] == 0 or since["sel_lo"] == 0})
     return found
 
@@ -227,16 +240,26 @@ def held(steps):
     return dropped
 
 
+def select_change_time(index, phase):
+    """Instant of a select change into decision index."""
+    return edge(index) + SELECT_PHASES[phase]
+
+
 def ignored(steps):
     """Indices of the decisions that the debounce ignores after a select change.
 
-    The selects change while CLK is high after the decision before the
-    first one with the new setting, so that decision is in progress.
+    The debounce ignores the decision that it samples at the first falling
+    edge after the change and SELECT_SKIP more. A change while CLK is high
+    meets the decision before the first one with the new setting in
+    progress, and a change while CLK is low comes after that decision's
+    falling edge.
     """
     found = set()
     for index, step in enumerate(steps):
         if index and step["select_moved"]:
-            found.update(range(index - 1, index + SELECT_SKIP))
+            when = select_change_time(index, step["phase"])
+            first = index - 1 if when < edge(index - 1) + PERIOD / 2 else index
+            found.update(range(first, first + SELECT_SKIP + 1))
     return found
 
 
@@ -282,13 +305,20 @@ def expected(vdd):
 
 
 # ------------------------------------------------------------ stimulus
-def pwl_points(values, released=()):
+def pwl_points(values, released=(), phases=None):
     """Corners of a PWL that moves after the edge before each change.
 
     A change at the first decision after a release moves with PD, RELEASE
-    after the edge, and every other one CHANGE after it.
+    after the edge. Every other one moves CHANGE after it, or at the phase
+    that phases gives for that decision where the source is a select.
     """
-    return steps(values, lambda index: edge(index - 1) + (RELEASE if index in released else CHANGE), RAMP)
+    def start(index):
+        if index in released:
+            return edge(index - 1) + RELEASE
+        if phases is not None:
+            return select_change_time(index, phases[index])
+        return edge(index - 1) + CHANGE
+    return steps(values, start, RAMP)
 
 
 def write_stimulus(path):
@@ -305,15 +335,16 @@ def write_stimulus(path):
     def spice(value):
         return f"{{{value}}}" if isinstance(value, str) else f"{value:.6g}"
 
-    sources = [("IPHOTO", "VSS PHOTO", [f"({value})/{LOAD:g}" if isinstance(value, str) else value / LOAD for value in symbolic["vin"]]),
-               ("VVREF", "VREF VSS", symbolic["vref"]),
-               ("VPDS", "PDS VSS", [f"{'vdd' if value else 0}" if value else 0 for value in symbolic["pd"]])]
+    phases = symbolic["phase"]
+    sources = [("IPHOTO", "VSS PHOTO", [f"({value})/{LOAD:g}" if isinstance(value, str) else value / LOAD for value in symbolic["vin"]], None),
+               ("VVREF", "VREF VSS", symbolic["vref"], None),
+               ("VPDS", "PDS VSS", [f"{'vdd' if value else 0}" if value else 0 for value in symbolic["pd"]], None)]
     for bit in range(3):
-        sources.append((f"VSELH{bit}", f"SEL_HI{bit} VSS", ["vdd" if (value >> bit) & 1 else 0 for value in symbolic["sel_hi"]]))
-        sources.append((f"VSELL{bit}", f"SEL_LO{bit} VSS", ["vdd" if (value >> bit) & 1 else 0 for value in symbolic["sel_lo"]]))
+        sources.append((f"VSELH{bit}", f"SEL_HI{bit} VSS", ["vdd" if (value >> bit) & 1 else 0 for value in symbolic["sel_hi"]], phases))
+        sources.append((f"VSELL{bit}", f"SEL_LO{bit} VSS", ["vdd" if (value >> bit) & 1 else 0 for value in symbolic["sel_lo"]], phases))
     released = set(releases([{"pd": value} for value in symbolic["pd"]]))
-    for name, nodes, values in sources:
-        points = " ".join(f"{time * 1e9:.3f}n {spice(value)}" for time, value in pwl_points(values, released))
+    for name, nodes, values, timing in sources:
+        points = " ".join(f"{time * 1e9:.3f}n {spice(value)}" for time, value in pwl_points(values, released, timing))
         lines.append(f"{name} {nodes} PWL({points})")
     lines += ["", f"* {len(symbolic['vin'])} decisions, last strobe at {(edge(len(symbolic['vin']) - 1) + STROBE) * 1e9:.0f} ns", ""]
     with open(path, "w") as handle:
@@ -366,8 +397,8 @@ def write_blocks(source, path):
 
 def decisions_symbolic():
     """Stimulus values per decision, with the supply left as a formula."""
-    found = {"vin": [], "vref": [], "sel_hi": [], "sel_lo": [], "pd": []}
-    for count, vin, vref, sel_hi, sel_lo, pd in schedule():
+    found = {"vin": [], "vref": [], "sel_hi": [], "sel_lo": [], "pd": [], "phase": []}
+    for count, vin, vref, sel_hi, sel_lo, pd, phase in stretches_of(schedule()):
         for _ in range(count):
             if isinstance(vin, tuple):
                 fraction = (9 + sel_hi) / 16 if vin[0] == "hi" else (1 + sel_lo) / 16
@@ -379,6 +410,7 @@ def decisions_symbolic():
             found["sel_hi"].append(sel_hi)
             found["sel_lo"].append(sel_lo)
             found["pd"].append(pd)
+            found["phase"].append(phase)
     return found
 
 

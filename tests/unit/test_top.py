@@ -122,6 +122,40 @@ def test_ignored_decisions_leave_the_count(monkeypatch):
     assert levels[first_set - 1] == 0 and levels[first_set] == 1
 
 
+def test_ignored_window_follows_the_phase_of_the_change(monkeypatch):
+    # a change 2 ns after an edge meets the decision before it in progress,
+    # and one 0.3 ns before an edge comes after that decision's falling edge
+    for phase, first in (("after_edge", 39), ("before_edge", 40)):
+        rows = [(3, 0.5, 1.0, 0, 0, 1), (37, 0.5, 1.0, 0, 0, 0), (10, 0.5, 1.0, 0, 1, 0, phase)]
+        monkeypatch.setattr(top, "schedule", lambda: rows)
+        assert top.ignored(top.decisions(1.2)) == set(range(first, first + top.SELECT_SKIP + 1))
+
+
+def test_selects_move_at_both_phases():
+    symbolic = top.decisions_symbolic()
+    steps = top.decisions(1.2)
+    changes = [index for index, step in enumerate(steps) if index and step["select_moved"]
+               and not step["pd"] and not steps[index - 1]["pd"]]
+    assert {steps[index]["phase"] for index in changes} == set(top.SELECT_PHASES)
+    late = [index for index in changes if steps[index]["phase"] == "before_edge"]
+    assert late
+    for index in late:
+        when = top.edge(index) - 0.3e-9
+        assert top.edge(index) - 1e-9 < when < top.edge(index)
+        for name in ("sel_hi", "sel_lo"):
+            codes = symbolic[name]
+            if codes[index] != codes[index - 1]:
+                points = top.pwl_points(codes, (), symbolic["phase"])
+                assert (pytest.approx(when), codes[index - 1]) in points
+
+
+def test_other_channel_judged_only_after_the_invalid_decisions():
+    steps = top.decisions(1.2)
+    late = next(index for index, step in enumerate(steps) if step["select_moved"] and step["phase"] == "before_edge")
+    assert steps[late]["sel_lo"] != steps[late - 1]["sel_lo"]
+    assert [steps[late + offset]["judged_hi"] for offset in range(3)] == [False, False, True]
+
+
 def test_released_above_hi_keeps_los_for_the_held_decisions():
     steps, rows = top.decisions(1.2), top.expected(1.2)
     name, release, end, hi, lo = top.stretches(1.2)[1]
