@@ -8,7 +8,9 @@ module tw_debounce_reference #(
     parameter string NAME          = "debounce",
     parameter int    RUN           = 8,     // decisions that toggle LOS
     parameter int    IGNORED_EDGES = 11,    // falling edges after the release
-    parameter int    SELECT_SKIP   = 3,     // decisions invalid after a select change
+    parameter int    SELECT_SKIP   = 3,     // decisions ignored after the one in progress at a select change
+    parameter int    INVALID       = 2,     // decisions declared invalid after a select change
+    parameter real   PERIOD_NS     = 20.0,
     parameter int    LATENCY       = 2      // periods from a decision's falling edge to LOS
 ) (
     input  logic       clk,
@@ -37,6 +39,7 @@ module tw_debounce_reference #(
     realtime     last_fall     = -1.0;
     realtime     last_pd_rise  = -1.0;
     realtime     last_select   = -1.0e9;
+    realtime     last_rise     = -1.0e9;
     realtime     falls [SELECT_SKIP + 2];
 
     int judged_los        = 0;
@@ -49,6 +52,7 @@ module tw_debounce_reference #(
     int release_checks    = 0;
     int select_inside     = 0;
     int pd_clears_on_hi   = 0;
+    int invalid_checks    = 0;
 
     initial begin
         foreach (history[index])
@@ -142,6 +146,16 @@ module tw_debounce_reference #(
         // decision in progress at the change and the SELECT_SKIP after it.
         ignored = last_select > falls[SELECT_SKIP + 1];
 
+        // Every decision that the datasheet declares invalid, one of the
+        // first INVALID after a change, must fall inside that window.
+        if (started && !pd && ignored_left == 0 && last_select < last_rise
+                && last_rise - last_select < INVALID * PERIOD_NS) begin
+            invalid_checks++;
+            if (!ignored)
+                fail($sformatf("decision %0.3f ns after a select change is declared invalid but counted",
+                               last_rise - last_select));
+        end
+
         // HI and LO are not required to be right until the debounce counts
         hi_known = (outcome[3] | outcome[2]) != (outcome[1] | outcome[0]);
         lo_known = (outcome[3] | outcome[1]) != (outcome[2] | outcome[0]);
@@ -193,6 +207,7 @@ module tw_debounce_reference #(
 
     // LOS is read half a period after it may change
     always @(posedge clk) begin
+        last_rise = $realtime;
         if (started && known(history[LATENCY])) begin
             judged_los++;
             if (!pd && ignored_left > 0)

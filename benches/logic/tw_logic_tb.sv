@@ -11,7 +11,8 @@ module tw_logic_tb;
     localparam int  STEPS          = 8;
     localparam real LOAD_OHM       = 2000.0;
     localparam real GUARD_V        = 0.008;
-    localparam int  SELECT_SKIP    = 3;        // invalid decisions of a moved channel
+    localparam int  SELECT_SKIP    = 3;        // decisions that the debounce ignores after a change
+    localparam int  INVALID        = 2;        // invalid decisions of both channels after a change
     localparam int  VREF_SETTLE    = 3;        // periods after a step of VREF
 
     // A run that judges fewer than these is void, so that a shortened or
@@ -24,6 +25,7 @@ module tw_logic_tb;
     localparam int MIN_BOTH_INSIDE      = 14;
     localparam int MIN_RELEASE_CHECKS   = 50;
     localparam int MIN_SELECT_INSIDE    = 40;
+    localparam int MIN_INVALID_CHECKS   = 80;
     localparam int MIN_PD_CLEARS_ON_HI  = 3;
 
     // ------------------------------------------------------------ clock
@@ -51,8 +53,7 @@ module tw_logic_tb;
     int      noise_seed      = 17;
     int      step_count      = 0;
     realtime vref_moved      = -1.0e9;
-    realtime hi_moved        = -1.0e9;
-    realtime lo_moved        = -1.0e9;
+    realtime select_moved    = -1.0e9;
     logic    forced          = 1'b0;
     logic    forced_hi       = 1'b0;
     logic    forced_lo       = 1'b0;
@@ -94,12 +95,22 @@ module tw_logic_tb;
     endtask
 
     task automatic select(input int code_hi, input int code_lo);
-        if (sel_hi !== code_hi[2:0])
-            hi_moved = $realtime;
-        if (sel_lo !== code_lo[2:0])
-            lo_moved = $realtime;
+        if (sel_hi !== code_hi[2:0] || sel_lo !== code_lo[2:0])
+            select_moved = $realtime;
         sel_hi = code_hi[2:0];
         sel_lo = code_lo[2:0];
+    endtask
+
+    // A change in the last nanosecond before the falling edge, where the
+    // debounce samples the selects, off the grid of input steps.
+    task automatic select_before_sampling(input int code_hi, input int code_lo);
+        align(7);
+        fork
+            begin
+                #(STEP_NS / 2.0 + 0.75);
+                select(code_hi, code_lo);
+            end
+        join_none
     endtask
 
     task automatic set_vref(input real volts);
@@ -133,9 +144,8 @@ module tw_logic_tb;
     // ------------------------------------------------------------ expected decisions
     // The possible (HI, LO) of each decision come from VIN against the
     // nominal thresholds. Inside the guard band both answers are possible,
-    // and so is either answer of a channel whose select moved, for
-    // SELECT_SKIP decisions, and of both channels for three periods after a
-    // step of VREF. The other channel is judged from the first decision.
+    // and so is either answer of both channels for the INVALID decisions
+    // after a select change and for three periods after a step of VREF.
     function automatic logic [1:0] possible(input real volts, input real threshold, input logic above);
         if (volts > threshold + GUARD_V)
             return above ? 2'b10 : 2'b01;
@@ -160,10 +170,10 @@ module tw_logic_tb;
             hi_values = 2'b11;
             lo_values = 2'b11;
         end
-        if ($realtime - hi_moved < SELECT_SKIP * PERIOD_NS)
+        if ($realtime - select_moved < INVALID * PERIOD_NS) begin
             hi_values = 2'b11;
-        if ($realtime - lo_moved < SELECT_SKIP * PERIOD_NS)
             lo_values = 2'b11;
+        end
         if (pd) begin
             model_outcome <= 4'b0001;
             model_judge   <= 2'b11;
@@ -177,7 +187,7 @@ module tw_logic_tb;
         end
     end
 
-    tw_debounce_reference #(.NAME("model"), .SELECT_SKIP(SELECT_SKIP)) model_reference (
+    tw_debounce_reference #(.NAME("model"), .SELECT_SKIP(SELECT_SKIP), .INVALID(INVALID)) model_reference (
         .clk(clk), .pd(pd), .sel_hi(sel_hi), .sel_lo(sel_lo), .outcome(model_outcome),
         .judge_outputs(model_judge), .hi(hi), .lo(lo), .los(los)
     );
@@ -201,7 +211,7 @@ module tw_logic_tb;
         .hi(direct_hi), .lo(direct_lo), .los(direct_los)
     );
 
-    tw_debounce_reference #(.NAME("direct"), .SELECT_SKIP(SELECT_SKIP)) direct_reference (
+    tw_debounce_reference #(.NAME("direct"), .SELECT_SKIP(SELECT_SKIP), .INVALID(INVALID)) direct_reference (
         .clk(clk), .pd(direct_pd), .sel_hi(direct_sel_hi), .sel_lo(direct_sel_lo),
         .outcome(direct_outcome), .judge_outputs(2'b00),
         .hi(direct_hi), .lo(direct_lo), .los(direct_los)
@@ -376,6 +386,21 @@ module tw_logic_tb;
             hold(250.0, 12);
         end
 
+        // select changes in the last nanosecond before the sampling edge,
+        // inside each count, with the invalid decisions after them forced to
+        // the answer that would break the count
+        hold(250.0, 20);
+        for (int position = 1; position <= 6; position++) begin
+            hold(60.0, position);
+            select_before_sampling(3, 4);
+            force_channels(1'b0, 1'b0, INVALID);
+            hold(60.0, 12);
+            hold(250.0, position);
+            select_before_sampling(3, 3);
+            force_channels(1'b0, 1'b1, INVALID);
+            hold(250.0, 12);
+        end
+
         // overload after a loss of signal that the input set keeps LOS
         hold(0.0, 12);
         hold(450.0, 30);
@@ -479,6 +504,8 @@ module tw_logic_tb;
         $display("ignored decisions inside a count after a select change: %0d model, %0d direct; LOS set by PD cleared above HI: %0d model, %0d direct",
                  model_reference.select_inside, direct_reference.select_inside,
                  model_reference.pd_clears_on_hi, direct_reference.pd_clears_on_hi);
+        $display("invalid decisions after a select change, each inside the ignored window: %0d model, %0d direct",
+                 model_reference.invalid_checks, direct_reference.invalid_checks);
 
         if (judged_los < MIN_JUDGED_LOS)
             $fatal(1, "only %0d LOS values judged, fewer than %0d", judged_los, MIN_JUDGED_LOS);
@@ -491,6 +518,8 @@ module tw_logic_tb;
                 || model_reference.release_checks < MIN_RELEASE_CHECKS
                 || model_reference.select_inside < MIN_SELECT_INSIDE
                 || direct_reference.select_inside < MIN_SELECT_INSIDE
+                || model_reference.invalid_checks < MIN_INVALID_CHECKS
+                || direct_reference.invalid_checks < MIN_INVALID_CHECKS
                 || model_reference.pd_clears_on_hi < MIN_PD_CLEARS_ON_HI)
             $fatal(1, "a case of the bench was not reached");
 
