@@ -32,6 +32,12 @@ let const.supply = v(vdd)
 let gate = v(ibias)
 echo "ibias_v = $&gate"
 
+* signed error of each output at 5 uA and 0.6 V
+let signed_hi = (i(vmhi) / 2.5e-6 - 1) * 100
+let signed_lo = (i(vmlo) / 2.5e-6 - 1) * 100
+echo "signed_error_hi_pct = $&signed_hi"
+echo "signed_error_lo_pct = $&signed_lo"
+
 * error against IBIAS / 2, outputs at 0.3 V to 0.9 V, IBIAS at 4, 5 and 6 uA
 while const.microamps < 7
   let const.bias = const.microamps * 1e-6
@@ -64,11 +70,17 @@ echo "pd_ihi_na = $&off_hi"
 echo "pd_ilo_na = $&off_lo"
 
 * wake-up: PD falls at 20 ns, time until both outputs stay within 2 %
+* of their own final value, which a mismatch sample may hold below 98 %
+* of IBIAS / 2
 alter vpd dc = 0
 tran 0.1n 300n
-meas tran settle_hi when i(vmhi) = 2.45e-6 cross = last
-meas tran settle_lo when i(vmlo) = 2.45e-6 cross = last
-let peak = max(vecmax(i(vmhi)), vecmax(i(vmlo))) / 2.5e-6 * 100 - 100
+meas tran final_hi find i(vmhi) at = 300n
+meas tran final_lo find i(vmlo) at = 300n
+let level_hi = 0.98 * final_hi
+let level_lo = 0.98 * final_lo
+meas tran settle_hi when i(vmhi) = $&level_hi cross = last
+meas tran settle_lo when i(vmlo) = $&level_lo cross = last
+let peak = max(vecmax(i(vmhi)) / final_hi, vecmax(i(vmlo)) / final_lo) * 100 - 100
 let wake = (max(settle_hi, settle_lo) - 20.05e-9) * 1e9
 echo "wake_ns = $&wake"
 echo "wake_overshoot_pct = $&peak"
