@@ -181,21 +181,22 @@ crossings: build
 	done; exit $$failed
 
 # ---------------------------------------------------------------- repeated fault checks
-# The fault check of every configuration with two or more faults, which
-# the sign-off command builds at the same time, run FAULT_REPEATS times in
-# a row. Each run's output is kept, and the target fails if any run failed.
+# The fault check of every configuration with two or more faults, whose
+# builds the sign-off command starts at the same time, run FAULT_REPEATS
+# times in a row. FAULT_CONFIGS narrows the list. Each run's output is kept
+# in build/fault_repeats, and the target fails if any run failed.
 FAULT_REPEATS ?= 10
+FAULT_CONFIGS ?= $(foreach config,$(CONFIGS),$(if $(filter-out 0 1,$(shell grep -c '^\[\[fault\]\]' $(config))),$(config)))
 
 fault-repeats: build
 	@mkdir -p build/fault_repeats; failed=0; \
-	for config in $(CONFIGS); do \
-	    [ $$(grep -c '^\[\[fault\]\]' $$config) -ge 2 ] || continue; \
+	for config in $(FAULT_CONFIGS); do \
 	    name=$$(basename $$config .toml); \
 	    for run in $$(seq $(FAULT_REPEATS)); do \
 	        log=build/fault_repeats/$$name.$$run.log; \
 	        if signoff run $$config --only faults > $$log 2>&1; then result=pass; else result=FAIL; failed=1; fi; \
-	        echo "$$name run $$run: $$result, $$(tail -n 1 $$log)"; \
-	        grep -l 'FileNotFoundError' $$log || true; \
+	        found=$$(grep -rl FileNotFoundError $$log build/signoff/$$name | wc -l); \
+	        echo "$$name run $$run: $$result, $$found logs with FileNotFoundError, $$(tail -n 1 $$log)"; \
 	    done; \
 	done; exit $$failed
 

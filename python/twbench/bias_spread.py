@@ -4,13 +4,13 @@
 
 import argparse
 import csv
-import math
 import os
 import re
 import statistics
 import sys
 from dataclasses import dataclass
 
+from .ngspice import figures
 from .waves import MeasureError
 
 ROW       = "bias_error"
@@ -18,8 +18,6 @@ BENCH     = "bias"
 LIMIT_PCT = 2.0
 FIGURES   = ("signed_error_hi_pct", "signed_error_lo_pct", "error_pct")
 
-FIGURE_LINE = re.compile(r"^\s*(\w+)\s*=\s*(\S*)\s*$")
-ERROR_LINE  = re.compile(r"^\s*Error\b")
 
 
 @dataclass
@@ -40,32 +38,17 @@ def read_figures(path):
     """Figures of one run log. An ngspice error anywhere in it voids the run."""
     try:
         with open(path) as handle:
-            lines = handle.read().splitlines()
+            text = handle.read()
     except OSError as error:
         raise MeasureError(f"cannot read {path}: {error}") from None
 
-    found = {}
-    for number, line in enumerate(lines, start=1):
-        if ERROR_LINE.match(line):
-            raise MeasureError(f"{path} line {number}: {line.strip()}")
-        match = FIGURE_LINE.match(line)
-        if not match or match.group(1) not in FIGURES:
-            continue
-        name, word = match.groups()
-        try:
-            value = float(word)
-        except ValueError:
-            raise MeasureError(f"{path} line {number}: {name} is not a number") from None
-        if not math.isfinite(value):
-            raise MeasureError(f"{path} line {number}: {name} is not finite")
-        if name == "error_pct" and value < 0:
-            raise MeasureError(f"{path} line {number}: error_pct is negative")
-        found[name] = value
-
+    found = figures(text, 0, path)
     missing = [name for name in FIGURES if name not in found]
     if missing:
-        raise MeasureError(f"{path} has no {', '.join(missing)}")
-    return found
+        raise MeasureError(f"{path} has no readable {', '.join(missing)}")
+    if found["error_pct"] < 0:
+        raise MeasureError(f"{path}: error_pct is negative")
+    return {name: found[name] for name in FIGURES}
 
 
 def nominal_corner(path):
