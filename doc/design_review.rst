@@ -173,7 +173,7 @@ After the specification was signed off on the extracted core, one fresh reviewer
    * - F1
      - A change of SEL_LO from 000 to 111 pulled TH_HI 44 mV low at the next rising edge and 10 mV low at the one after (ss_cold), so HI read 1 twice with VIN 5 mV below TH_HI and SEL_HI unchanged. The benches skipped three decisions on both channels and hid it.
      - high
-     - Flat selectors of small long-channel switches, one decoded tap cell a tap, with decoders that break before they make (bus 30 fF to 70 fF besides the core's input, against 260 fF to 380 fF). TH_HI now moves 17.8 mV at the first edge and 0.8 mV at the second. The core's threshold input of about 180 fF behind the string sets that floor, so the first decision of the other channel and the first two of the moved one are declared invalid, and the debounce takes the selects and ignores the decision in progress and three more after any change (design notes, section 2.14).
+     - Flat selectors of small long-channel switches, one decoded tap cell a tap, with decoders that break before they make (bus 30 fF to 70 fF besides the core's input, against 260 fF to 380 fF). TH_HI now moves 17.8 mV at the first edge and 0.8 mV at the second. The core's threshold input of about 180 fF behind the string sets that floor, so the first decision of the other channel and the first two of the moved one were declared invalid (the first two of both channels since H2, section 6), and the debounce takes the selects and ignores the decision in progress and three more after any change (design notes, section 2.14).
      - four select-change benches (walks of each select and full jumps, VIN 5 mV either side, three corners, outside CI); top bench, which judges both channels after every select change except the declared decisions; logic bench cases of select changes inside every count
    * - F2
      - The delay at ss_cold is 4.32 ns with IBIAS at 6 uA.
@@ -253,8 +253,8 @@ The revision for F1 to F8 (flat selectors, thick-oxide foot switch, the debounce
    * - G6
      - The bias row holds on nominal devices, while mismatch puts each output about 2.7 % from IBIAS / 2 at one sigma at ss_cold.
      - low
-     - The datasheet states the row on nominal devices.
-     - not covered (open item bias_mismatch)
+     - The datasheet states the row on nominal devices and the spread under mismatch (section 6, H3).
+     - ``make bias-mismatch``, 300 samples at three corners; the item stays open (bias_mismatch)
    * - G7
      - In power-down IBIAS of 6 uA sits at 5.1 mV (ss_cold) to 6.2 mV (ss at 105 C), against "under 5 mV", and at 4 uA the mirror wakes in up to 58 ns, against 44 ns to 51 ns.
      - low
@@ -262,3 +262,33 @@ The revision for F1 to F8 (flat selectors, thick-oxide foot switch, the debounce
      - bias bench prints the pin voltage and the wake-up at three corners
 
 The reviewer also found sound: the tap source impedance at ss_cold (23.1 kOhm at worst, at tap 9 with VREF = 1.03 V, against 25 kOhm), the selector leakage at ff_hot (0.38 mV at most over all 64 code pairs at VREF = 1.32 V), the foot switch (16.3 Ohm on at ss_cold, 7.7 nA off at ff_hot), the ignore window against asynchronous select changes (the first judged decision comes at least 70 ns after a change, when the taps lie within 0.32 mV), the hold after PD, break-before-make of the decoders by their logic, and the bias accuracy on nominal devices (within 1.9 % over 0.3 V to 0.9 V and IBIAS of 4 uA to 6 uA).
+
+6. Review of the drawn thresholds and bias
+------------------------------------------
+
+After the thresholds and the bias were drawn (revision 3d623c0), the landed design was run once more by one fresh reviewer: the whole of CI on a clean clone with an empty HOME, select changes at phases of the clock that no bench used, and the bias bench with mismatch. Each finding was then fixed or measured as the table gives, and the runs named in the last column exist in the project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - CI on a clean clone failed at the faults of tw_core with FileNotFoundError in the kit's PCell library, because two layout builds started at once and each deleted the preprocessed PCell modules of the other from the shared temporary folder. The layout script of the core, started twice at once fifteen times over, failed in 2 of 30 runs.
+     - high
+     - Every KLayout run that the Makefile starts has a temporary folder of its own (design notes, section 2.23).
+     - ``make fault-repeats`` with the fault check of tw_core ten times in a row, no failure (design notes, section 8); the fault check of the models configuration, whose faults start one layout build, was run once in each CI run and not repeated, because it reruns the whole specification as its baseline
+   * - H2
+     - Every select change of the benches fell 2 ns after a rising edge. A change 0.3 ns before a rising edge made the second decision of the other channel wrong at all three corners, and one at the falling edge did so at ss_cold, where the datasheet declared only the first invalid.
+     - medium
+     - The datasheet declares the first two decisions of both channels invalid after any change, which the debounce's window of three decisions covers wherever the change falls (datasheet, section 11; design notes, section 2.24).
+     - eight select-change benches with changes at four phases (0.3 ns before a rising edge, at the falling edge, 2 ns and 0.3 ns after a rising edge), full jumps and walks of both selects, VIN on both sides, three corners, outside CI; top bench with a select change 0.3 ns before a rising edge, which judges every decision from the third after a change; logic bench with changes 0.5 ns before the sampling edge and the invalid decisions forced wrong
+   * - H3
+     - The bias row holds on nominal devices only. 300 mismatch samples at ss_cold put an output 3.8 % from IBIAS / 2 at the median and up to 11.7 %, above 2 % in 272 samples.
+     - low
+     - Not fixed. The datasheet gives the spread of each output and of their difference at three corners, and the delay at a tail 3 sigma high and low at ss_cold (3.52 ns and 2.86 ns against 4 ns). The item stays open (bias_mismatch).
+     - ``make bias-mismatch`` with 300 samples at three corners; delay bench at ss_cold with IBIAS scaled by 3 sigma either way (datasheet, section 3)

@@ -32,7 +32,7 @@ The pins of the IP are listed in the table below. The two channels, the threshol
 | LO | output | high while VIN lay below the LO threshold at the last rising edge of CLK |
 | LOS | output | set after eight consecutive decisions below LO, cleared after eight decisions inside the window. A decision above HI restarts the count, and HI with LO counts as above HI. A LOS that PD set is also cleared by eight decisions above HI, until a decision below LO hands it to the input |
 
-VREF stays 50 mV below the supply, so that the top HI threshold lies below VDD and an input at the supply is still seen as an overload. After PD falls, the debounce synchronises the release in two periods of CLK and holds its count cleared while the bias settles, so that the eleventh decision after the release is the first that it counts. After a change of either select, the first decision of the other channel and the first two of the moved one are not valid, and the debounce ignores the decision in progress and the three after it, neither counting nor clearing them.
+VREF stays 50 mV below the supply, so that the top HI threshold lies below VDD and an input at the supply is still seen as an overload. After PD falls, the debounce synchronises the release in two periods of CLK and holds its count cleared while the bias settles, so that the eleventh decision after the release is the first that it counts. After a change of either select, the first two decisions of both channels are not valid, wherever the change falls against the clock, and the debounce ignores the decision in progress and the three after it, neither counting nor clearing them.
 
 ## 2. Results
 
@@ -105,7 +105,7 @@ Two commands cover normal use:
 | `make tt` | runs the whole circuit (both channels, thresholds, bias and the debounce) at the typical corner and prints its wrong decisions and supply current |
 | `make check` | the tests: unit tests of the measurement code, the project's own layout rules on the three drawn blocks, `signoff run` on every configuration in `signoff/`, and the list of open items |
 
-`make bench BENCH=delay CORNER=ss_cold` runs one bench at one corner while designing, and the same command runs the select-change benches and the design benches of single blocks, which no row reads (for example `BENCH=select_lo_below` or `BENCH=check_thresholds`). `make logic`, `make reset` and `make flow` run the debounce's bench, reset test and flow alone (design notes, section 7). `make plots RUN=FOLDER` draws the datasheet's figures from the sign-off run in FOLDER (for example `build/signoff/tetrel_window`). `make crossings` runs the block benches once at the crossings of the ranges, outside CI (design notes, section 4). `.ci/run` installs what is missing, checks that every tool is present, runs `make check`, and prints its wall and processor time.
+`make bench BENCH=delay CORNER=ss_cold` runs one bench at one corner while designing, and the same command runs the select-change benches and the design benches of single blocks, which no row reads (for example `BENCH=select_lo_below` or `BENCH=check_thresholds`). `make logic`, `make reset` and `make flow` run the debounce's bench, reset test and flow alone (design notes, section 7). `make plots RUN=FOLDER` draws the datasheet's figures from the sign-off run in FOLDER (for example `build/signoff/tetrel_window`). `make crossings` runs the block benches once at the crossings of the ranges, outside CI (design notes, section 4). `make bias-mismatch` runs the bias bench with 300 mismatch samples at each corner (datasheet, section 3), and `make fault-repeats` runs the fault check of every configuration with two or more faults ten times in a row (design notes, section 8), both outside CI. `.ci/run` installs what is missing, checks that every tool is present, runs `make check`, and prints its wall and processor time.
 
 ## 4. Layout of the project
 
@@ -148,7 +148,7 @@ The table below gives the time of one run of each bench in the CI run of revisio
 | tw_thresholds sign-off | DRC, LVS, extraction, tap row at three corners and one fault | 31 s (sum of the checks' wall times, all corners) | | |
 | tw_bias sign-off | DRC, LVS, extraction and bias row at three corners | 8 s (sum of the checks' wall times, all corners) | | |
 
-The four select-change benches (`select_lo_below`, `select_lo_above`, `select_hi_below`, `select_hi_above`) have no row, so CI does not run them. Each takes 173 s to 251 s at one corner (datasheet, section 11). One ripple run at 250 MHz took 202 s to 208 s, above the 200 s aimed at for one run, and that stands in `signoff/pending`.
+The eight select-change benches (`select_lo_below`, `select_lo_above`, `select_hi_below`, `select_hi_above` and the same with `_jumps` after `select_lo` or `select_hi`) have no row, so CI does not run them. At one corner the four walk benches take 163 s to 219 s each and the four jumps benches 134 s to 155 s, as the mean of four run together (datasheet, section 11). One ripple run at 250 MHz took 202 s to 208 s, above the 200 s aimed at for one run, and that stands in `signoff/pending`.
 
 The CI run of revision b38b1a7, on a clean clone with an empty HOME and 8 cores and nothing else running, took 813 s of wall time and 5,552 s of processor time (5,475 s user and 77 s system, as `time` prints it around `.ci/run`), against 8,000 s. The offset bench at three corners takes 2,631 s of it and the ripple bench 1,150 s. It gave the same figure in every row of every configuration as the CI runs of revisions 2cca31c and 9cba661, which took 7,365 s and 7,025 s of processor time in 1,070 s and 1,067 s of wall time. Revision b38b1a7 differs from them by the KLU solver in the offset searches, which saves about 10 % of a search (design notes, section 5.1); the rest of the difference lies in the load of the machine, as every other bench ran 20 % to 30 % faster too.
 

@@ -34,8 +34,8 @@ The pins of the IP are listed in the table below.
 | IBIAS | analog input | bias current, 5 uA into the NMOS mirror. In power-down the pin still sinks the bias current, at under 10 mV |
 | CLK | digital input | 50 MHz, decisions at the rising edge. Stop it in power-down for the lowest current (section 10) |
 | PD | digital input | power-down, active high, asynchronous. It must be high for at least two periods of CLK at start-up, after the supply has settled and with the selects driven |
-| SEL_HI[2:0] | digital input | HI threshold code, asynchronous to CLK, held for at least two periods of CLK between changes |
-| SEL_LO[2:0] | digital input | LO threshold code, asynchronous to CLK, held for at least two periods of CLK between changes |
+| SEL_HI[2:0] | digital input | HI threshold code, asynchronous to CLK, held for at least two periods of CLK between changes. The first two decisions of both channels after a change are not valid (section 11) |
+| SEL_LO[2:0] | digital input | LO threshold code, asynchronous to CLK, held for at least two periods of CLK between changes. The first two decisions of both channels after a change are not valid (section 11) |
 | HI | digital output | VIN lay above the HI threshold at the last rising edge |
 | LO | digital output | VIN lay below the LO threshold at the last rising edge |
 | LOS | digital output | loss of signal, debounced (section 12). It follows the eighth decision of a run 50 ns after that decision's rising edge, plus the clock-to-output delay of the debounce |
@@ -74,6 +74,20 @@ The taps deviate from the ideal fractions by the resistance of the string's foot
 | Worst tap error, block alone | 1 mV | 0.213 mV | 0.270 mV | 0.332 mV |
 
 With the cores attached and VIN on either side of a threshold, the tap averaged over a clock period lies 0.16 mV to 0.35 mV from its ideal value at every corner (select-change benches, extracted, section 11), so no DC current from the cores reaches the string. At the rising edge the kickback of the cores moves a tap by up to 1.9 mV at ss_cold, and by up to 4.5 mV when the other channel's input lies far from its own threshold, because both buses hang on one string. That move decays within the period and is part of every figure that decides against a tap, such as the offset, delay and ripple rows. The tap source impedance, string and switch together, is at most 22.5 kOhm (ss_cold, tap 9, check_thresholds bench on the schematic of the block).
+
+The bias mirror hands each channel's tail a copy of IBIAS / 2. Its row (error of each output at most 2 % over outputs of 0.3 V to 0.9 V and IBIAS of 4 uA to 6 uA, 1.22 %, 0.86 % and 1.57 % at tt, ss_cold and ff_hot) holds on nominal devices. The table below gives the spread under the kit's mismatch models, from 300 fixed-seed samples of the extracted bias at each corner (`make bias-mismatch`, revision a175087). The mean and sigma are those of the signed error at IBIAS = 5 uA with both outputs at 0.6 V, positive where an output sinks more than IBIAS / 2. The median, the worst case and the count are those of each sample's largest error over the whole range of the row.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| IBN_HI, mean and sigma | +0.47 %, 2.37 % | +0.25 %, 2.89 % | +0.69 %, 1.91 % |
+| IBN_LO, mean and sigma | +0.59 %, 2.32 % | +0.39 %, 2.84 % | +0.80 %, 1.85 % |
+| IBN_HI - IBN_LO, sigma | 2.46 % | 3.01 % | 1.99 % |
+| Largest error over the range, median of the samples | 3.45 % | 3.80 % | 3.37 % |
+| Largest error over the range, worst sample | 9.65 % | 11.73 % | 7.92 % |
+| Samples above 2 % | 263 of 300 | 272 of 300 | 286 of 300 |
+| Processor time of the 300 samples | 280 s | 318 s | 317 s |
+
+The two outputs share the input device, so their difference spreads little more than one output alone. A tail current 3 sigma off at ss_cold (8.7 % of IBIAS / 2) was represented by scaling IBIAS to 5.43 uA and 4.57 uA, which moves both tails and the whole bias together on nominal devices (delay bench, `signoff sim signoff/tetrel_window.toml delay --corner ss_cold --at ibias=...`, extracted, revision ea50eea). The delay at 5 mV was then 3.52 ns at the high end and 2.86 ns at the low end, against 3.13 ns at 5 uA and the 4 ns of section 4.
 
 ## 4. Decision delay
 
@@ -194,19 +208,33 @@ The wake-up below is the first decision after the release from which HI and LO s
 
 ## 11. Select changes
 
-A change of SEL_HI or SEL_LO moves its bus across up to half of VREF, and the charge comes out of the one string that feeds both selectors, so both thresholds move for a few decisions. The table below gives the figures of four select-change benches, each walking one select through every code from 000 to 111 and back one code at a time and then through the full jumps, with VIN 5 mV from the threshold of the other channel and then 5 mV from the new threshold of the moved one, below it or above it (`signoff sim signoff/tetrel_window.toml select_lo_below select_lo_above select_hi_below select_hi_above --corner CORNER`, extracted, revision 79a405e, run alongside other simulations). Decision 1 is the first after the change. The counts are sums over the four benches, and every other figure is the worst of them.
+A change of SEL_HI or SEL_LO moves its bus across up to half of VREF, and the charge comes out of the one string that feeds both selectors, so both thresholds move for a few decisions. The selects are asynchronous to CLK, so every change is simulated at four phases of the clock: 0.3 ns before a rising edge, at the falling edge, 2 ns after a rising edge, and 0.3 ns after a rising edge, while that decision is still being made. Decision 1 is the first whose rising edge comes after the change, and decision 0 is the one in progress when a change comes within 5 ns after its edge.
+
+Eight select-change benches cover both selects with VIN 5 mV below or 5 mV above a threshold. The four walk benches take one select through every code one step at a time and through both full jumps, with the four phases in turn, and the four jumps benches make both full jumps (000 to 111 and back) at every phase. Each runs first with VIN 5 mV from the threshold of the other channel, whose select stays, and then 5 mV from the new threshold of the moved one. The table below gives their figures (`signoff sim signoff/tetrel_window.toml BENCH --corner CORNER -j 4` for the four benches of each sequence, extracted, nominal devices, revision bf1bd40). The counts are sums over the eight benches, and every other figure is the worst of them.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Wrong decisions of the other channel, four benches | 5 | 13 | 2 |
-| Wrong decisions of the moved channel, four benches | 4 | 9 | 2 |
-| Other channel right from decision | 2 | 2 | 2 |
-| Moved channel right from decision | 2 | 3 | 2 |
-| Both taps within 1 mV of their final value from decision | 2 | 3 | 2 |
-| Largest move of the other channel's tap at decision 1 | 14.7 mV | 24.2 mV | 10.3 mV |
-| Wall time of one bench, one thread, on a machine running eight simulations | 185 s to 196 s | 226 s to 251 s | 173 s to 185 s |
+| Wrong decisions of the other channel, decisions 1 and 2 | 19 | 25 | 17 |
+| Wrong decisions of the moved channel, decisions 1 and 2 | 38 | 41 | 31 |
+| Wrong decisions in progress at a change (decision 0) | 0 | 0 | 0 |
+| Other channel right from decision | 3 | 3 | 3 |
+| Moved channel right from decision | 3 | 3 | 3 |
+| Both taps within 1 mV of their final value from decision | 3 | 4 | 3 |
+| Largest move of the other channel's tap at the first decisions | 48.4 mV | 64.2 mV | 39.5 mV |
+| Processor time of the eight benches | 1,192 s | 1,495 s | 1,345 s |
 
-Every wrong decision after a change is the first one on the channel whose select stayed and the first or second on the moved one. The datasheet therefore declares invalid the first decision of the other channel and the first two of the moved one after any change. The debounce ignores the decision in progress when a change reaches it and the three after it, neither counting nor clearing them, so a run that a change interrupts continues after it. The selects pass a two-stage synchroniser in the debounce and HI and LO pass two stages too, so the window covers the first three decisions after a change wherever it falls against the clock. A change must be held for at least two periods of CLK, because a shorter pulse can move the taps without being seen.
+The phase decides whether the second decision can still be wrong. The table below gives, for each phase, the decision from which each channel was right at every corner, and the time of that decision after the change.
+
+| Phase of the change | Other channel right from | Moved channel right from | That decision after the change |
+|---|---|---|---|
+| 0.3 ns before a rising edge | 3 | 3 | 40.3 ns |
+| at the falling edge | 3 (2 at ff_hot) | 3 (2 at ff_hot) | 50 ns |
+| 2 ns after a rising edge | 2 | 2 | 38 ns |
+| 0.3 ns after a rising edge | 2 | 2 | 39.7 ns |
+
+A full jump pulls the other channel's tap by up to 112 mV within 4 ns at ss_cold, and the tap returns with a time constant of about 9.5 ns, set by the string's 12 kOhm at the tap and the capacitance of both buses and both core inputs. The second decision comes 20.3 ns after a change just before a rising edge and 30 ns after one at the falling edge, when the tap can still be 5 mV off (design notes, section 2.24). No decision in progress at a change was wrong. After any change of either select, the first two decisions of both channels are therefore not valid, and HI and LO are valid again from the third decision after the change.
+
+The debounce ignores the decision in progress when a change reaches it and the three after it, neither counting nor clearing them, so a run that a change interrupts continues after it. The selects pass a two-stage synchroniser in the debounce and HI and LO pass two stages too, so the window covers the first three decisions after a change wherever it falls against the clock, one more than the two that are invalid. The logic bench checks this with changes 0.5 ns before the falling edge, at which the debounce samples the selects, and with the two invalid decisions forced to the answer that would break the run (section 12). The whole-circuit bench moves SEL_LO 0.3 ns before a rising edge and SEL_HI 2 ns after one at VREF = 1.0 V, and the reverse at 0.9 V, and judges every decision from the third after each change. A change must be held for at least two periods of CLK, because a shorter pulse can move the taps without being seen.
 
 ## 12. Debounce
 
@@ -219,7 +247,7 @@ The debounce samples HI and LO at the falling edge of CLK, two periods late, tog
 | above HI, or HI with LO | count cleared | count cleared | count, LOS cleared at the eighth in a row |
 | in the window of a select change | count kept | count kept | count kept |
 
-The self-checking bench (logic bench, model and RTL in Icarus, CI run) judged 17,917 decisions of each channel and 18,714 LOS values over photocurrent fades into the dark and back, a HI decision inside a count, HI with LO, select changes inside every count at both clock edges, PD pulses with the input above HI, in the window and dark before and after, and releases of PD while CLK is high with VIN at 0 V, with no failure. The reset test found no unknown output after the shortest PD pulse of two periods at start-up, on the RTL and on the synthesised netlist.
+The self-checking bench (logic bench, model and RTL in Icarus, `make logic` at revision 5d9a893) judged 18,320 decisions of each channel and 19,196 LOS values over photocurrent fades into the dark and back, a HI decision inside a count, HI with LO, select changes inside every count at both clock edges and 0.5 ns before the falling edge with the two invalid decisions after them forced wrong, PD pulses with the input above HI, in the window and dark before and after, and releases of PD while CLK is high with VIN at 0 V, with no failure. The reset test found no unknown output after the shortest PD pulse of two periods at start-up, on the RTL and on the synthesised netlist.
 
 The debounce was placed and routed by the kit's stock OpenROAD flow (flow bench, CI run), with the results below. Slack is taken with a 5 % derate, each corner with only its own Liberty, and HI and LO settling 4 ns after the rising edge. The selects are synchronised, so they are false paths.
 

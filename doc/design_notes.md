@@ -96,7 +96,7 @@ The power estimate of the routed debounce (section 7.3) was 53.5 uW with 10 flop
 
 ### 2.14 Select change on a shared string
 
-A change of SEL_LO from 000 to 111 pulled TH_HI 43.6 mV low at the next rising edge and 9.7 mV low at the one after (select_lo_below bench, ss_cold, first selector), so HI was wrong twice with VIN 5 mV below TH_HI and SEL_HI unchanged. Each bus carried 260 fF to 380 fF of 20 um transmission gates, and moving it across half of VREF drew its charge out of the one string that feeds both selectors. The selectors were redrawn as one decoded tap cell a tap with small switches (NMOS alone on taps 1 to 4, NMOS and PMOS on taps 5 to 12, PMOS alone on taps 13 to 16), which carry 30 fF to 70 fF a bus. TH_HI then moved 17.8 mV and 0.8 mV at the same two edges. A sweep of the switch width gave 26.2 mV at twice the width, 17.6 mV at 1.5 times and 20.9 mV at half, so the switches sit at the optimum, and the floor is the core's threshold input (172 fF to 183 fF, AC at ss_cold, not the 55 fF of its well junctions alone) behind 13 kOhm to 14 kOhm of string. The first decision of the channel whose select stayed can therefore still be wrong, and on the extraction at ss_cold the moved channel was wrong up to its second decision. Both are declared invalid in the datasheet, and the debounce takes the selects and ignores the decision in progress at a change and the three after it.
+A change of SEL_LO from 000 to 111 pulled TH_HI 43.6 mV low at the next rising edge and 9.7 mV low at the one after (select_lo_below bench, ss_cold, first selector), so HI was wrong twice with VIN 5 mV below TH_HI and SEL_HI unchanged. Each bus carried 260 fF to 380 fF of 20 um transmission gates, and moving it across half of VREF drew its charge out of the one string that feeds both selectors. The selectors were redrawn as one decoded tap cell a tap with small switches (NMOS alone on taps 1 to 4, NMOS and PMOS on taps 5 to 12, PMOS alone on taps 13 to 16), which carry 30 fF to 70 fF a bus. TH_HI then moved 17.8 mV and 0.8 mV at the same two edges. A sweep of the switch width gave 26.2 mV at twice the width, 17.6 mV at 1.5 times and 20.9 mV at half, so the switches sit at the optimum, and the floor is the core's threshold input (172 fF to 183 fF, AC at ss_cold, not the 55 fF of its well junctions alone) behind 13 kOhm to 14 kOhm of string. The first decision of the channel whose select stayed can therefore still be wrong, and on the extraction at ss_cold the moved channel was wrong up to its second decision. Both are declared invalid in the datasheet, and the debounce takes the selects and ignores the decision in progress at a change and the three after it. Changes at other phases of the clock later made the second decision of the other channel wrong too (section 2.24).
 
 ### 2.15 Selector leakage at 105 C
 
@@ -129,6 +129,18 @@ With the thresholds extracted one ripple run took 386 CPU s at ff_hot and 250 MH
 ### 2.22 Too many iterations at the first pause of a search
 
 The first CI run with the one-transient offset search lost 67 of its 480 searches: ngspice reported "too many iterations without convergence" at the first pause and the measurement code voided the run. The report came at the first pause wherever that pause lay, even 0.1 ns into the transient before anything moved, and every later pause of the same run was clean, with all ten trials printed. It is the last code of the operating point, whose gmin stepping completed, handed back at the first pause. The search now pauses once at 0.1 ns before the first edge, and only that pause may carry the code (unit tests). Forty searches at tt (`signoff sim signoff/tetrel_window.toml offset --corner tt --at cm=0.0025,vdd-0.0075 --samples 20`) then all gave a figure, 11 of them past that code, with sigmas of 1.30 mV and 2.04 mV.
+
+### 2.23 Two layout builds at once
+
+A CI run on a clean clone of revision 3d623c0 failed at the faults of tw_core: the build of stage2_gates_crossed stopped in the kit's PCell library with FileNotFoundError on pnpMPA_code_pre.py in the temporary folder, and KLayout then failed in the core's layout script. The library writes each preprocessed PCell module into the temporary folder under a fixed name and deletes it after loading, and the sign-off command builds the two faults of tw_core at the same time, so each build could delete the other's files. Every KLayout run that the Makefile starts (the three layout scripts and the pictures) now gets a temporary folder of its own through TMPDIR, removed when its shell exits. The project's rule script reads GDS files with the klayout Python module and does not load the kit's PCells. `make fault-repeats FAULT_CONFIGS=signoff/tw_core.toml` then ran the fault check of tw_core ten times in a row with no failure (section 8).
+
+### 2.24 Select change just before a decision
+
+Every select change of the benches fell 2 ns after a rising edge, and the datasheet declared invalid only the first decision of the other channel after a change. A change of SEL_LO from 000 to 111 0.3 ns before a rising edge, with VIN 5 mV below TH_HI, left the first decision right, because it came before the taps had moved, and made the second wrong at all three corners. The change pulls TH_HI down by up to 112 mV within 4 ns at ss_cold, and the tap returns with a time constant of about 9.5 ns, the string's 12 kOhm at the tap against both buses and both core inputs, so it is still 4.7 mV low 30 ns after the change (select_lo_jumps_below, ss_cold, extracted). A change at the falling edge puts the second decision 30 ns after it, and one just before a rising edge 20.3 ns. The select-change benches now move each select at four phases (0.3 ns before a rising edge, at the falling edge, and 2 ns and 0.3 ns after a rising edge), and the datasheet declares the first two decisions of both channels invalid after any change (datasheet, section 11). Shortening the settling would take a lower string impedance, which costs string current, or less capacitance on the buses, whose floor is the core's threshold input (section 2.14). The debounce already ignores the first three decisions after a change wherever it falls, so its window covers both.
+
+### 2.25 Wake-up of the bias under mismatch
+
+The bias bench took the wake-up after PD as the last crossing of 2.45 uA, 98 % of IBIAS / 2, by each output. Under mismatch an output that settles below that level never crosses it, and the measure failed in 37 to 89 of 300 samples a corner, which voided those runs. The bench now measures each output against 98 % of its own value at the end of the transient. All 900 samples of `make bias-mismatch` then ran, and the nominal wake-up reads 48.0 ns at tt, 44.7 ns at ss_cold and 53.8 ns at ff_hot.
 
 ## 3. Offset and wake-up of the second build
 
@@ -384,7 +396,7 @@ The debounce is checked by three command benches of `signoff/tetrel_window.toml`
 
 ### 7.1 Logic bench
 
-The bench (`benches/logic/tw_logic_tb.sv`) drives the real-number model `tw_window_model` with VIN equal to the photocurrent times 2 kOhm, updated every 2.5 ns and 1.25 ns away from every clock edge. The expected HI and LO of each decision come from VIN at the rising edge against the nominal thresholds, VREF x (9 + SEL_HI) / 16 and VREF x (1 + SEL_LO) / 16. Within 8 mV of a threshold either answer is accepted, and so is any answer in the three periods after VREF or a select has moved. The debounce table is written again in `benches/logic/tw_debounce_reference.sv`, which follows the set of (LOS, count) pairs that the accepted answers allow. LOS is judged half a period after each falling edge wherever every pair of the set agrees, and HI and LO are judged at each falling edge from the first counted decision after a release. LOS may change only at a falling edge of CLK or when PD rises. The design's own HI, LO and LOS never enter the expected values.
+The bench (`benches/logic/tw_logic_tb.sv`) drives the real-number model `tw_window_model` with VIN equal to the photocurrent times 2 kOhm, updated every 2.5 ns and 1.25 ns away from every clock edge. The expected HI and LO of each decision come from VIN at the rising edge against the nominal thresholds, VREF x (9 + SEL_HI) / 16 and VREF x (1 + SEL_LO) / 16. Within 8 mV of a threshold either answer is accepted, and so is any answer in the three periods after VREF has moved and at the first two decisions of both channels after a select has moved, which the datasheet declares invalid. The reference also checks that each of those two decisions falls inside the window that the debounce ignores after a change. The debounce table is written again in `benches/logic/tw_debounce_reference.sv`, which follows the set of (LOS, count) pairs that the accepted answers allow. LOS is judged half a period after each falling edge wherever every pair of the set agrees, and HI and LO are judged at each falling edge from the first counted decision after a release. LOS may change only at a falling edge of CLK or when PD rises. The design's own HI, LO and LOS never enter the expected values.
 
 The cases of the bench are listed below. The default VREF is 1.0 V with both selects at 3, which gives thresholds of 0.75 V and 0.25 V.
 
@@ -404,22 +416,24 @@ The cases of the bench are listed below. The default VREF is 1.0 V with both sel
 | Long record | 40 fades of random depth, time constant and length, with 4 mV rms of noise |
 | Direct stream | a second `tw_debounce` fed 5,000 seeded decisions straight from the bench, in runs of 1 to 12 of each kind including HI with LO, with random PD pulses and select changes at eight phases of the clock |
 | Select changes inside a count | at every count position from 1 to 7, SEL_LO moved in a run below LO and SEL_HI in a run inside the window, each change 1.25 ns before or after a rising or a falling edge |
+| Select changes before the sampling edge | at every count position from 1 to 6, a select moved 0.5 ns before a falling edge in a run below LO and in a run inside the window, with the two invalid decisions after it forced to the answer that would break the run |
 | Overload after an input-set LOS | 12 dark decisions, 30 above HI (LOS stays set), 12 in the window |
 | PD before and after | the input above HI, in the window and dark before a PD pulse, each with the same three after it, released with CLK high or low |
 | PD-set LOS through the dark | PD, 30 dark decisions, 20 above HI (LOS stays set, because the dark decisions hand it to the input), 20 in the window |
 
 The model's thresholds cannot give HI and LO together, so that case is made by forcing the model's channel outputs from 1.25 ns before a rising edge and releasing them at the same phase, and by the direct stream. The guard band of 8 mV is the specification's limit on the offset sigma. The bench passed with the model's offset defaults raised to 6 mV at every common mode and failed with 10 mV, on a copy of the model outside the project.
 
-A run is void, and the bench exits with an error, unless it judged at least 15,000 LOS values and 7,000 HI and LO decisions, saw at least 100 assertions and 100 clearings of the expected LOS, 14 HI decisions and 14 HI-with-LO decisions inside a count of the model, and 50 LOS values inside release windows. The results are given below.
+A run is void, and the bench exits with an error, unless it judged at least 15,000 LOS values and 15,000 HI and LO decisions, saw at least 100 assertions and 100 clearings of the expected LOS, 14 HI decisions and 14 HI-with-LO decisions inside a count of the model, 50 LOS values inside release windows, and 80 invalid decisions after select changes for each debounce. The results are given below.
 
 | Figure | Value |
 |---|---|
-| LOS values judged (model and direct stream) | 18,714 |
-| HI and LO decisions judged, each channel apart | 17,917 |
+| LOS values judged (model and direct stream) | 19,196 |
+| HI and LO decisions judged, each channel apart | 18,320 |
+| Invalid decisions after a select change, each inside the ignored window | 98 (model) and 328 (direct stream) |
 | Failures (`logic.failures`) | 0 |
-| Processor time | 2.2 s |
+| Processor time | 1.5 s |
 
-Copies of the RTL with one slip each were run through the bench outside the project, with the results below. The last slip changes nothing that the outputs can show, because the count stays cleared until the settling count ends.
+These figures come from `make logic` on the bench with the select changes before the sampling edge. Copies of the RTL with one slip each were run through the bench outside the project, with the results below. The rows of the select window were run on the bench of this revision, and the others on the bench before the select changes before the sampling edge and the check of the invalid decisions were added. The last slip changes nothing that the outputs can show, because the count stays cleared until the settling count ends.
 
 | Slip | Failures |
 |---|---|
@@ -432,9 +446,9 @@ Copies of the RTL with one slip each were run through the bench outside the proj
 | PD clears LOS | 653 |
 | The count kept when LOS toggles | 48 |
 | The count not cleared while settling | 0 |
-| SELECT_SKIP of 2 or 4 instead of 3 | 88 and 162 |
+| SELECT_SKIP of 1, 2 or 4 instead of 3 | 328, 100 and 174 |
 | An ignored decision clears the count | 310 |
-| No select window at all | 562 |
+| No select window at all | 584 |
 | A change taken one synchroniser stage early | 59 |
 | SEL_LO left out of the synchroniser | 300 |
 | HI and LO delayed by one flop instead of two | 307 |
