@@ -186,6 +186,7 @@ crossings: build
 # times in a row. FAULT_CONFIGS narrows the list. Each run's output is kept
 # in build/fault_repeats, and the target fails if any run failed.
 FAULT_REPEATS ?= 10
+FAULT_JOBS    ?= $(shell nproc)
 FAULT_CONFIGS ?= $(foreach config,$(CONFIGS),$(if $(filter-out 0 1,$(shell grep -c '^\[\[fault\]\]' $(config))),$(config)))
 
 fault-repeats: build
@@ -194,7 +195,7 @@ fault-repeats: build
 	    name=$$(basename $$config .toml); \
 	    for run in $$(seq $(FAULT_REPEATS)); do \
 	        log=build/fault_repeats/$$name.$$run.log; \
-	        if signoff run $$config --only faults > $$log 2>&1; then result=pass; else result=FAIL; failed=1; fi; \
+	        if signoff run $$config --only faults -j $(FAULT_JOBS) > $$log 2>&1; then result=pass; else result=FAIL; failed=1; fi; \
 	        found=$$(grep -rl FileNotFoundError $$log build/signoff/$$name | wc -l); \
 	        echo "$$name run $$run: $$result, $$found logs with FileNotFoundError, $$(tail -n 1 $$log)"; \
 	    done; \
