@@ -1,8 +1,8 @@
 # ----------------------------------------------------------------------------
 # picture.py   picture of one block's layout for the documents
 # ----------------------------------------------------------------------------
-# klayout -zz -rd cell=tw_core -rd height=760 -r layout/picture.py, after
-# the block's own layout script
+# make png runs it for each block after the block's own layout script, with
+# the cell and its picture height given as -rd cell=tw_core -rd height=760
 
 import os
 import pya

@@ -1,8 +1,8 @@
 # ----------------------------------------------------------------------------
 # tw_bias.py   layout of the bias mirror
 # ----------------------------------------------------------------------------
-# klayout -zz -r layout/tw_bias.py, with KLAYOUT_PATH on the kit's klayout
-# folder. Writes build/gds/tw_bias.gds.
+# make bias-gds runs it in KLayout on the kit's klayout folder, with a
+# temporary folder of its own. Writes build/gds/tw_bias.gds.
 
 import os
 import pya

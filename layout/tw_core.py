@@ -1,8 +1,8 @@
 # ----------------------------------------------------------------------------
 # tw_core.py   layout of one comparator channel
 # ----------------------------------------------------------------------------
-# klayout -zz -r layout/tw_core.py, with KLAYOUT_PATH on the kit's klayout
-# folder. Writes build/gds/tw_core.gds and the input-well record beside it.
+# make gds runs it in KLayout on the kit's klayout folder, with a temporary
+# folder of its own. Writes build/gds/tw_core.gds and the input-well record.
 
 import os
 import pya

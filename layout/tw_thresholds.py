@@ -1,8 +1,8 @@
 # ----------------------------------------------------------------------------
 # tw_thresholds.py   layout of the reference string and tap selectors
 # ----------------------------------------------------------------------------
-# klayout -zz -r layout/tw_thresholds.py, with KLAYOUT_PATH on the kit's
-# klayout folder. Writes build/gds/tw_thresholds.gds.
+# make thresholds-gds runs it in KLayout on the kit's klayout folder, with a
+# temporary folder of its own. Writes build/gds/tw_thresholds.gds.
 
 import math
 import os

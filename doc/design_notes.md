@@ -492,3 +492,11 @@ The constraints (`flow/constraint.sdc`) give CLK a period of 20 ns with 0.1 ns o
 The figures come from `make flow` on the debounce with the selects (revision 3c0e900), and `signoff sim signoff/tetrel_window.toml flow --corner tt` on the same RTL gave the same slacks. The selects are false paths, because they are synchronised and held for at least two periods. The clock tree step runs without dummy loads (design failures, section 2.20). A first run gave the inputs an input delay of 10 ns, the whole half period, and missed the setup row by 0.864 ns at the slow corner, because an input that may change up to the sampling edge leaves no time for the gates behind it. The input delay is now the 4 ns that the delay row bounds at 5 mV of overdrive. A decision nearer its threshold resolves later, at the latch's regeneration rate, and one that lands inside the setup window of the falling edge would need an overdrive of femtovolts by the model's delay law. Such a decision is not constrained, because either answer is correct that close to a threshold, and a late sample can only move the count by one decision.
 
 OpenSTA estimates the power of the routed debounce with `flow/power.tcl` (typical Liberty at 1.2 V and 25 C, the routed database and parasitics, 50 MHz, an activity of 0.05 on HI and LO and none on PD). On the routed debounce of the CI run of revision a25b6c7, with 10 flops, it gave 53.5 uW, about 45 uA at 1.2 V: 64 % in the registers, most of it their internal power at every clock edge, 20 % in the clock tree and 16 % in the gates. On the route of revision 3c0e900, with the 30 flops that the select synchroniser needs, it gives 127 uW, about 106 uA: 67 % in the registers and 26 % in the clock tree. It was run by hand with the environment of `flow/timing.tcl` (TIMING_LIBERTY, TIMING_ODB, TIMING_SPEF, TIMING_SDC), and no CI step runs it. An earlier estimate of 37 uW, from a route made before the input delay was settled and with settings that were not kept, is replaced by this one. The supply-current row of the top bench does not include the debounce, because it runs in Icarus there, and the estimate lies well above the 10 uA that the power budget gives bias and logic together.
+
+## 8. Repeated fault checks
+
+The sign-off command builds the faults of a configuration at the same time, so a layout build of one fault can meet that of another (section 2.23). `make fault-repeats` runs `signoff run CONFIG --only faults -j N` (N from `nproc`) on every configuration with two or more faults, ten times in a row, keeps each run's output in `build/fault_repeats`, and counts the logs of the run that hold FileNotFoundError. Its runs of this revision, on 8 cores with no other simulation running, are listed below.
+
+| Configuration | Faults and their builds | Runs | Failed | Logs with FileNotFoundError | Time of all runs |
+|---|---|---|---|---|---|
+| tw_core | quad_well_on_wrong_input (`make -B gds`) and stage2_gates_crossed (`make -B wells`), two layout builds at once | 10 | 0 | 0 | 291 s wall, 777 s of processor time |
