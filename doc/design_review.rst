@@ -281,7 +281,7 @@ After the thresholds and the bias were drawn (revision 3d623c0), the landed desi
      - CI on a clean clone failed at the faults of tw_core with FileNotFoundError in the kit's PCell library, because two layout builds started at once and each deleted the preprocessed PCell modules of the other from the shared temporary folder. The layout script of the core, started twice at once fifteen times over, failed in 2 of 30 runs.
      - high
      - Every KLayout run that the Makefile starts has a temporary folder of its own (design notes, section 2.23).
-     - ``make fault-repeats`` with the fault check of tw_core ten times in a row, no failure (design notes, section 8); the fault check of the models configuration, whose faults start one layout build, was run once in each CI run and not repeated, because it reruns the whole specification as its baseline
+     - ``make fault-repeats``: the fault check of tw_core ten times in a row with no failure, and that of the models configuration, whose faults start one layout build, six times with no failure before the run was stopped, because each run reruns the whole specification as its baseline (design notes, section 8)
    * - H2
      - Every select change of the benches fell 2 ns after a rising edge. A change 0.3 ns before a rising edge made the second decision of the other channel wrong at all three corners, and one at the falling edge did so at ss_cold, where the datasheet declared only the first invalid.
      - medium

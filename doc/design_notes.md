@@ -495,8 +495,11 @@ OpenSTA estimates the power of the routed debounce with `flow/power.tcl` (typica
 
 ## 8. Repeated fault checks
 
-The sign-off command builds the faults of a configuration at the same time, so a layout build of one fault can meet that of another (section 2.23). `make fault-repeats` runs `signoff run CONFIG --only faults -j N` (N from `nproc`) on every configuration with two or more faults, ten times in a row, keeps each run's output in `build/fault_repeats`, and counts the logs of the run that hold FileNotFoundError. Its runs of this revision, on 8 cores with no other simulation running, are listed below.
+The sign-off command builds the faults of a configuration at the same time, so a layout build of one fault can meet that of another (section 2.23). `make fault-repeats` runs `signoff run CONFIG --only faults -j N` (N from `nproc`) on every configuration with two or more faults, ten times in a row, keeps each run's output in `build/fault_repeats`, and counts the logs of the run that hold FileNotFoundError. Its runs of revisions 543f01a and 53952ff, which differ in comments only, on 8 cores with no other simulation running, are listed below.
 
 | Configuration | Faults and their builds | Runs | Failed | Logs with FileNotFoundError | Time of all runs |
 |---|---|---|---|---|---|
 | tw_core | quad_well_on_wrong_input (`make -B gds`) and stage2_gates_crossed (`make -B wells`), two layout builds at once | 10 | 0 | 0 | 291 s wall, 777 s of processor time |
+| tetrel_window | latch_pmos_pair_narrow (`make -B wells`) and debounce_hi_counts_in_window (no build), one layout build | 6 of 10 | 0 | 0 | 1,260 s to 1,383 s wall a run |
+
+The fault check of tetrel_window reruns the whole specification as its clean baseline, with the offset and ripple searches, so each run took about 22 minutes on 8 cores. Six runs ended, all passed, and a seventh was stopped by hand before its end to leave the machine to the CI run, so the ten runs of that configuration were not completed. Its faults start only one layout build, so the two builds of section 2.23 cannot meet there. The race itself is rare: on this machine the core's layout script started twice at once, each in a copy of the project with one shared temporary folder, ran 80 times without a failure, where the review saw 2 failures in 30 runs.
