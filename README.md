@@ -36,7 +36,7 @@ VREF stays 50 mV below the supply, so that the top HI threshold lies below VDD a
 
 ## 2. Results
 
-Every row figure below comes from the CI run of revision b38b1a7 on a clean clone (`.ci/run`, which runs `signoff run` on all four configurations), and every configuration ended in SIGNOFF PASS. In every bench of the whole IP the three leaf blocks are their extractions (Magic's capacitance of the drawn core with the junctions of its input wells added, section 7, and of the drawn threshold block and bias, section 8), joined by the estimated wiring of tw_top, and the debounce runs as RTL in Icarus. Offset is the sigma of 20 fixed-seed mismatch samples at each of the eight staircase common modes, and every other figure uses nominal devices. The model rows compare the real-number model, fitted at each corner, with fresh runs of the extracted core. The datasheet (`doc/datasheet.md`) gives the curves behind these rows.
+Every row figure below comes from the CI run of revision e7879ed on a clean clone (`.ci/run`, which runs `signoff run` on all four configurations), and every configuration ended in SIGNOFF PASS. It gave the same figure in every row as the CI run of revision b38b1a7. In every bench of the whole IP the three leaf blocks are their extractions (Magic's capacitance of the drawn core with the junctions of its input wells added, section 7, and of the drawn threshold block and bias, section 8), joined by the estimated wiring of tw_top, and the debounce runs as RTL in Icarus. Offset is the sigma of 20 fixed-seed mismatch samples at each of the eight staircase common modes, and every other figure uses nominal devices. The model rows compare the real-number model, fitted at each corner, with fresh runs of the extracted core. The datasheet (`doc/datasheet.md`) gives the curves behind these rows.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Status |
 |---|---|---|---|---|---|---|
@@ -128,29 +128,29 @@ Two commands cover normal use:
 
 ## 5. Bench run times
 
-The table below gives the time of one run of each bench in the CI run of revision b38b1a7, taken from the first to the last file that the run wrote in its folder. Every bench run is one ngspice or Icarus process of one thread, so this is its processor time give or take the start of the process, on a machine of 8 cores that ran eight simulations at once. Such a load puts 10 % to 40 % on the time of a run alone.
+The table below gives the time of one run of each bench in the CI run of revision e7879ed, taken from the first to the last file that the run wrote in its folder. Every bench run is one ngspice or Icarus process of one thread, so this is its processor time give or take the start of the process, on a machine of 8 cores that ran eight simulations at once. Such a load puts 10 % to 40 % on the time of a run alone.
 
 | Bench | Runs at one corner | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| staircase | 2 transients (nominal supply and 1.0 V) | 38 s and 35 s | 38 s and 34 s | 42 s and 35 s |
-| delay | 1 transient | 47 s | 46 s | 49 s |
-| offset | 160 searches, each one transient in one ngspice process | 5.3 s a search, 847 s | 6.0 s, 953 s | 5.2 s, 832 s |
-| ripple, 10 MHz | one ngspice process of 10 transients | 174 s | 188 s | 171 s |
-| ripple, 250 MHz | one ngspice process of 10 transients | 208 s | 208 s | 202 s |
-| top | 1 transient with the debounce in Icarus | 156 s | 170 s | 153 s |
-| pd_current | 1 transient | 40 s | 52 s | 40 s |
-| input_current | 1 transient at 105 C | 44 s | 40 s | 43 s |
-| model | 2 ngspice processes (55 trip trials, 6 transients) and one Icarus run | 103 s | 104 s | 114 s |
-| logic | one Icarus run of the model and the debounce, no corner | 1.4 s | | |
-| reset | Icarus on the RTL and on the synthesised netlist, with the synthesis, no corner | 4.7 s | | |
-| flow | the stock OpenROAD flow on 2 cores, timing at two corners and the reset test of the routed netlist, no corner | 51 s (wall) | | |
-| tw_core sign-off | DRC, LVS, extraction, core row at three corners and two faults | 38 s (sum of the checks' wall times, all corners) | | |
-| tw_thresholds sign-off | DRC, LVS, extraction, tap row at three corners and one fault | 31 s (sum of the checks' wall times, all corners) | | |
-| tw_bias sign-off | DRC, LVS, extraction and bias row at three corners | 8 s (sum of the checks' wall times, all corners) | | |
+| staircase | 2 transients (nominal supply and 1.0 V) | 40 s and 33 s | 36 s and 32 s | 41 s and 34 s |
+| delay | 1 transient | 46 s | 46 s | 44 s |
+| offset | 160 searches, each one transient in one ngspice process | 5.3 s a search, 843 s | 5.9 s, 941 s | 5.4 s, 860 s |
+| ripple, 10 MHz | one ngspice process of 10 transients | 185 s | 205 s | 170 s |
+| ripple, 250 MHz | one ngspice process of 10 transients | 217 s | 212 s | 206 s |
+| top | 1 transient with the debounce in Icarus | 133 s | 148 s | 123 s |
+| pd_current | 1 transient | 40 s | 50 s | 43 s |
+| input_current | 1 transient at 105 C | 41 s | 42 s | 41 s |
+| model | 2 ngspice processes (55 trip trials, 6 transients) and one Icarus run | 105 s | 105 s | 114 s |
+| logic | one Icarus run of the model and the debounce, no corner | 1 s | | |
+| reset | Icarus on the RTL and on the synthesised netlist, with the synthesis, no corner | 5 s | | |
+| flow | the stock OpenROAD flow on 2 cores, timing at two corners and the reset test of the routed netlist, no corner | 52 s (wall) | | |
+| tw_core sign-off | DRC, LVS, extraction, core row at three corners and two faults | 35 s (sum of the checks' wall times, all corners) | | |
+| tw_thresholds sign-off | DRC, LVS, extraction, tap row at three corners and one fault | 40 s (sum of the checks' wall times, all corners) | | |
+| tw_bias sign-off | DRC, LVS, extraction and bias row at three corners | 6 s (sum of the checks' wall times, all corners) | | |
 
-The eight select-change benches (`select_lo_below`, `select_lo_above`, `select_hi_below`, `select_hi_above` and the same with `_jumps` after `select_lo` or `select_hi`) have no row, so CI does not run them. At one corner the four walk benches take 163 s to 219 s each and the four jumps benches 134 s to 155 s, as the mean of four run together (datasheet, section 11). One ripple run at 250 MHz took 202 s to 208 s, above the 200 s aimed at for one run, and that stands in `signoff/pending`.
+The eight select-change benches (`select_lo_below`, `select_lo_above`, `select_hi_below`, `select_hi_above` and the same with `_jumps` after `select_lo` or `select_hi`) have no row, so CI does not run them. At one corner the four walk benches take 163 s to 219 s each and the four jumps benches 134 s to 155 s, as the mean of four run together (datasheet, section 11). One ripple run took 170 s to 217 s, and the runs above the 200 s aimed at for one run stand in `signoff/pending`.
 
-The CI run of revision b38b1a7, on a clean clone with an empty HOME and 8 cores and nothing else running, took 813 s of wall time and 5,552 s of processor time (5,475 s user and 77 s system, as `time` prints it around `.ci/run`), against 8,000 s. The offset bench at three corners takes 2,631 s of it and the ripple bench 1,150 s. It gave the same figure in every row of every configuration as the CI runs of revisions 2cca31c and 9cba661, which took 7,365 s and 7,025 s of processor time in 1,070 s and 1,067 s of wall time. Revision b38b1a7 differs from them by the KLU solver in the offset searches, which saves about 10 % of a search (design notes, section 5.1); the rest of the difference lies in the load of the machine, as every other bench ran 20 % to 30 % faster too.
+The CI run of revision e7879ed, on a clean clone with an empty HOME and 8 cores and nothing else running, took 826 s of wall time and 5,589 s of processor time (5,514 s user and 75 s system, as `time` prints it around `.ci/run`), against 8,000 s. The offset bench at three corners takes 2,644 s of it and the ripple bench 1,195 s. The CI run of revision b38b1a7 gave the same figure in every row of every configuration in 813 s of wall time and 5,552 s of processor time.
 
 ## 6. Layout rules
 

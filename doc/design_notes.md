@@ -136,7 +136,7 @@ A CI run on a clean clone of revision 3d623c0 failed at the faults of tw_core: t
 
 ### 2.24 Select change just before a decision
 
-Every select change of the benches fell 2 ns after a rising edge, and the datasheet declared invalid only the first decision of the other channel after a change. A change of SEL_LO from 000 to 111 0.3 ns before a rising edge, with VIN 5 mV below TH_HI, left the first decision right, because it came before the taps had moved, and made the second wrong at all three corners. The change pulls TH_HI down by up to 112 mV within 4 ns at ss_cold, and the tap returns with a time constant of about 9.5 ns, the string's 12 kOhm at the tap against both buses and both core inputs, so it is still 4.7 mV low 30 ns after the change (select_lo_jumps_below, ss_cold, extracted). A change at the falling edge puts the second decision 30 ns after it, and one just before a rising edge 20.3 ns. The select-change benches now move each select at four phases (0.3 ns before a rising edge, at the falling edge, and 2 ns and 0.3 ns after a rising edge), and the datasheet declares the first two decisions of both channels invalid after any change (datasheet, section 11). Shortening the settling would take a lower string impedance, which costs string current, or less capacitance on the buses, whose floor is the core's threshold input (section 2.14). The debounce already ignores the first three decisions after a change wherever it falls, so its window covers both.
+Every select change of the benches fell 2 ns after a rising edge, and the datasheet declared invalid only the first decision of the other channel after a change. A change of SEL_LO from 000 to 111 0.3 ns before a rising edge, with VIN 5 mV below TH_HI, left the first decision right, because it came before the taps had moved, and made the second wrong at all three corners. The change pulls TH_HI down by up to 112 mV within 4 ns at ss_cold, and the tap returns with a time constant of about 9.5 ns, the string's 12 kOhm at the tap against both buses and both core inputs, so it is still 4.7 mV low 30 ns after the change (select_lo_jumps_below, ss_cold, extracted, revision bf1bd40). A change at the falling edge puts the second decision 30 ns after it, and one just before a rising edge 20.3 ns. The select-change benches now move each select at four phases (0.3 ns before a rising edge, at the falling edge, and 2 ns and 0.3 ns after a rising edge), and the datasheet declares the first two decisions of both channels invalid after any change (datasheet, section 11). Shortening the settling would take a lower string impedance, which costs string current, or less capacitance on the buses, whose floor is the core's threshold input (section 2.14). The debounce already ignores the first three decisions after a change wherever it falls, so its window covers both.
 
 ### 2.25 Wake-up of the bias under mismatch
 
