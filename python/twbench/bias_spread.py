@@ -19,7 +19,6 @@ LIMIT_PCT = 2.0
 FIGURES   = ("signed_error_hi_pct", "signed_error_lo_pct", "error_pct")
 
 
-
 @dataclass
 class Spread:
     samples: int

@@ -6,6 +6,7 @@ import argparse
 import os
 import sys
 
+from .select_change import PHASES
 from .stimulus import steps
 from .waves import MeasureError, crossings, level, read_table, value_at, window_mean
 
@@ -49,8 +50,9 @@ INVALID_UNMOVED  = 2
 REFERENCE_SETTLE = 3
 
 # Instant of a select change against the rising edge of the first decision
-# after it: 2 ns after the edge before, or 0.3 ns before its own edge.
-SELECT_PHASES = {"after_edge": CHANGE - PERIOD, "before_edge": -0.3e-9}
+# after it: 2 ns after the edge before, or 0.3 ns before its own edge, as
+# the select-change benches define them.
+SELECT_PHASES = {name: PHASES[name] for name in ("after_edge", "before_edge")}
 
 # A tail mirror gate within this of its value at the end of the stretch
 # after a release counts as settled (about 6 % of the tail current).

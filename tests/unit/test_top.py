@@ -140,7 +140,7 @@ def test_selects_move_at_both_phases():
     late = [index for index in changes if steps[index]["phase"] == "before_edge"]
     assert late
     for index in late:
-        when = top.edge(index) - 0.3e-9
+        when = top.select_change_time(index, "before_edge")
         assert top.edge(index) - 1e-9 < when < top.edge(index)
         for name in ("sel_hi", "sel_lo"):
             codes = symbolic[name]
