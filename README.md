@@ -152,6 +152,8 @@ The eight select-change benches (`select_lo_below`, `select_lo_above`, `select_h
 
 The CI run of revision e7879ed, on a clean clone with an empty HOME and 8 cores and nothing else running, took 826 s of wall time and 5,589 s of processor time (5,514 s user and 75 s system, as `time` prints it around `.ci/run`), against 8,000 s. The offset bench at three corners takes 2,644 s of it and the ripple bench 1,195 s. The CI run of revision b38b1a7 gave the same figure in every row of every configuration in 813 s of wall time and 5,552 s of processor time.
 
+The last CI run, of revision e4d3c02 (which differs from e7879ed in the measurement code's structure and in documents, with the same stimuli), gave the same figure in every row of every configuration and ended in SIGNOFF PASS on all four. On the same clean clone set-up it took 966 s of wall time and 6,455 s of processor time (6,368 s user and 87 s system), every bench 10 % to 30 % slower than in the run of e7879ed, with no other simulation of this project running. The offset bench took 2,921 s of it, and one ripple run 225 s to 270 s, within the 300 s of one run.
+
 ## 6. Layout rules
 
 Beside the kit's DRC, which the sign-off command runs, two of the kit's rules are measured on each drawn block by a script of the project's own. `make rules` runs it on `build/gds/tw_core.gds`, `build/gds/tw_thresholds.gds` and `build/gds/tw_bias.gds`, and it can be run on any GDS as `PYTHONPATH=python build/venv/bin/python -m twlayout.rules GDS [--top CELL]`. `make check` runs it, and each of the three blocks gives zero on every count.
