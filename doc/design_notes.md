@@ -138,6 +138,8 @@ A CI run on a clean clone of revision 3d623c0 failed at the faults of tw_core: t
 
 Every select change of the benches fell 2 ns after a rising edge, and the datasheet declared invalid only the first decision of the other channel after a change. A change of SEL_LO from 000 to 111 0.3 ns before a rising edge, with VIN 5 mV below TH_HI, left the first decision right, because it came before the taps had moved, and made the second wrong at all three corners. The change pulls TH_HI down by up to 112 mV within 4 ns at ss_cold, and the tap returns with a time constant of about 9.5 ns, the string's 12 kOhm at the tap against both buses and both core inputs, so it is still 4.7 mV low 30 ns after the change (select_lo_jumps_below, ss_cold, extracted, revision bf1bd40). A change at the falling edge puts the second decision 30 ns after it, and one just before a rising edge 20.3 ns. The select-change benches now move each select at four phases (0.3 ns before a rising edge, at the falling edge, and 2 ns and 0.3 ns after a rising edge), and the datasheet declares the first two decisions of both channels invalid after any change (datasheet, section 11). Shortening the settling would take a lower string impedance, which costs string current, or less capacitance on the buses, whose floor is the core's threshold input (section 2.14). The debounce already ignores the first three decisions after a change wherever it falls, so its window covers both.
 
+The first walk benches with the four phases gave each single step three decisions, as before. At ss_cold the select_hi walks then stopped with TH_HI still moving by 1.1 mV between the last two decisions after a step at the falling edge, because that change leaves only 50 ns to the third decision. Every change whose first decision comes within half a period (just before a rising edge or at the falling edge) now gets one decision more.
+
 ### 2.25 Wake-up of the bias under mismatch
 
 The bias bench took the wake-up after PD as the last crossing of 2.45 uA, 98 % of IBIAS / 2, by each output. Under mismatch an output that settles below that level never crosses it, and the measure failed in 37 to 89 of 300 samples a corner, which voided those runs. The bench now measures each output against 98 % of its own value at the end of the transient. All 900 samples of `make bias-mismatch` then ran, and the nominal wake-up reads 48.0 ns at tt, 44.7 ns at ss_cold and 53.8 ns at ff_hot.
