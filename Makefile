@@ -24,7 +24,7 @@ KLAYOUT := scratch=$$(mktemp -d) && trap 'rm -rf "$$scratch"' EXIT && \
 # klayout is pinned to the Python module that the machine's KLayout carries
 VENV_PACKAGES := pytest klayout==0.30.12
 
-.PHONY: all build stimulus rtl gds wells png venv unit rules signoff check tt bench logic reset flow crossings fault-repeats bias-mismatch plotvenv plots clean
+.PHONY: all build stimulus rtl gds wells png venv unit rules signoff check tt bench logic reset flow crossings fault-repeats bias-mismatch offset-large plotvenv plots clean
 .PHONY: blocks bias-gds bias-pex bias-rules thresholds-gds thresholds-pex thresholds-rules
 
 all: build
@@ -76,7 +76,7 @@ unit: venv build
 gds: $(CORE_GDS)
 
 # The layout script writes the record of the input wells beside the GDS.
-$(CORE_GDS) $(CORE_WELLS) &: layout/tw_core.py
+$(CORE_GDS) $(CORE_WELLS) &: layout/tw_core.py layout/drawing.py
 	$(KLAYOUT) -r layout/tw_core.py
 
 # Magic's netlist of the core with the junctions of the input wells, which
@@ -111,7 +111,7 @@ blocks: bias-pex thresholds-pex
 
 bias-gds: $(BIAS_GDS)
 
-$(BIAS_GDS): layout/tw_bias.py
+$(BIAS_GDS): layout/tw_bias.py layout/drawing.py
 	$(KLAYOUT) -r layout/tw_bias.py
 
 bias-pex: $(BIAS_PEX)
@@ -124,7 +124,7 @@ bias-rules: venv bias-gds
 
 thresholds-gds: $(THRESHOLDS_GDS)
 
-$(THRESHOLDS_GDS): layout/tw_thresholds.py
+$(THRESHOLDS_GDS): layout/tw_thresholds.py layout/drawing.py
 	$(KLAYOUT) -r layout/tw_thresholds.py
 
 thresholds-pex: $(THRESHOLDS_PEX)
@@ -238,6 +238,31 @@ bias-mismatch: bias-pex
 	        || failed=1; \
 	done; \
 	PYTHONPATH=python $(PYTHON) -m twbench.bias_spread --samples $(BIAS_SAMPLES) $(addprefix build/bias_mismatch/,$(BIAS_CORNERS)) \
+	    && exit $$failed
+
+# ---------------------------------------------------------------- offset from a large sample
+# OFFSET_SAMPLES fixed-seed samples of the offset bench at one common mode of
+# each corner, outside CI, with the sigma, mean and processor time of each
+# corner in build/offset_large/summary.txt. Sample N runs with seed N, so the
+# first 20 are CI's own. The common mode is VDD - 7.5 mV, the highest of
+# CI's eight, where the offset tables of the README (section 2) and the
+# datasheet (section 5) give the largest sigma at tt, ss_cold and ff_hot
+# alike, the sigma rising with the common mode at every corner. Only the
+# line of bash's time goes to CORNER.time beside each folder, and the
+# messages of signoff stay on the terminal.
+OFFSET_CORNERS ?= tt ss_cold ff_hot
+OFFSET_CM      := vdd-0.0075
+OFFSET_SAMPLES ?= 200
+OFFSET_JOBS    ?= $(shell nproc)
+OFFSET_OUT     := build/offset_large
+
+offset-large: build
+	@mkdir -p $(OFFSET_OUT); failed=0; for corner in $(OFFSET_CORNERS); do \
+	    echo "== offset $$corner, $(OFFSET_SAMPLES) samples at cm=$(OFFSET_CM)"; \
+	    bash -c 'TIMEFORMAT="%U %S %R"; { time signoff sim signoff/tetrel_window.toml offset -j $(OFFSET_JOBS) --corner '$$corner' --samples $(OFFSET_SAMPLES) --at cm=$(OFFSET_CM) --out $(OFFSET_OUT)/'$$corner' 2>&3; } 3>&2 2>$(OFFSET_OUT)/'$$corner.time \
+	        || failed=1; \
+	done; \
+	PYTHONPATH=python $(PYTHON) -m twbench.offset_spread --samples $(OFFSET_SAMPLES) --summary $(OFFSET_OUT)/summary.txt $(addprefix $(OFFSET_OUT)/,$(OFFSET_CORNERS)) \
 	    && exit $$failed
 
 clean:

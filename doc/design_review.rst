@@ -34,7 +34,7 @@ The plan was reviewed before design by reviewers who had only the specification 
      - The ripple search alone would take 2,500 to 7,300 CPU seconds, and faults and layout checks were not counted.
      - high
      - One transient serves eight phases of a bisection step, and the bench runs two cores with bias and thresholds only.
-     - measured CPU time of each bench in the README (exists)
+     - measured CPU time of each bench in the design notes, section 12 (exists)
    * - D5
      - A latch that carries the whole offset budget needs about 27 uA a channel, which breaks the supply budget.
      - medium
@@ -124,7 +124,7 @@ The first build was measured against the specification on the schematic, and the
      - The ripple search at 250 MHz ran 15 transients of about 110 s each in sequence and hit the sign-off command's 30-minute limit at all three corners on a busy host. CI took 15,200 CPU s and failed, and passed in 941 s only on an idle 8-core host, so a 2-core machine had no margin.
      - high
      - Each search runs inside one ngspice process with a counted number of trials (ten a search) or transients (twelve a run), and the top bench's step limit and tolerance were relaxed (design notes, 2.8 and section 5). One ripple run at ff_hot and 250 MHz still needs about 297 CPU s, at the limit of 300 s, and stands open.
-     - CPU time of each bench and of the whole run in the README; the CI run on a clean clone took 6,709 CPU s and 935 s on 8 cores
+     - CPU time of each bench in the design notes, section 12, and of the whole run in the README; the CI run on a clean clone took 6,709 CPU s and 935 s on 8 cores
    * - P4
      - After PD fell, LO was wrong for the first nine decisions at tt (VIN at 0 V) and the debounce counts from the eleventh, so the wake-up margin was one decision, and two at ff_hot.
      - medium

@@ -5,7 +5,12 @@
 # temporary folder of its own. Writes build/gds/tw_bias.gds.
 
 import os
+import sys
+
 import pya
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from drawing import CUT, Drawing
 
 OUTPUT = os.environ.get("TW_BIAS_GDS", "build/gds/tw_bias.gds")
 
@@ -27,10 +32,6 @@ LAYER = {
     "Via1":        (19, 0),
 }
 
-GRID      = 0.005
-CUT       = 0.16
-CUT_SPACE = 0.18
-VIA       = 0.19
 TRACK     = 0.20
 PITCH     = 0.42
 LINE      = 0.20     # Metal1 lines from strips and gates to the tracks
@@ -40,70 +41,29 @@ layout.dbu = 0.001
 layout.technology_name = "sg13g2"
 top = layout.create_cell("tw_bias")
 layers = {name: layout.layer(*number) for name, number in LAYER.items()}
-library_cells = {}
 
-
-def snap(value):
-    return round(value / GRID) * GRID
-
-
-def rect(layer, x1, y1, x2, y2):
-    x1, y1, x2, y2 = snap(x1), snap(y1), snap(x2), snap(y2)
-    top.shapes(layers[layer]).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-
-def cuts(x1, y1, x2, y2):
-    """Cont array centred in a box."""
-    def places(low, high):
-        count = max(1, int((high - low + CUT_SPACE) // (CUT + CUT_SPACE)))
-        start = (low + high) / 2 - (count * CUT + (count - 1) * CUT_SPACE) / 2
-        return [start + i * (CUT + CUT_SPACE) for i in range(count)]
-    for x in places(x1, x2):
-        for y in places(y1, y2):
-            rect("Cont", x, y, x + CUT, y + CUT)
-
-
-def via1(x, y):
-    rect("Via1", x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
-    rect("Metal1", x - 0.145, y - 0.105, x + 0.145, y + 0.105)
-
-
-def label(layer, text, x, y):
-    top.shapes(layers[layer + ".text"]).insert(pya.DText(text, pya.DTrans(x, y)))
-    rect(layer + ".pin", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+draw = Drawing(layout, top, layers)
+rect, via1, label, tie_rail = draw.rect, draw.via1, draw.label, draw.tie_rail
+variant, place, boxes = draw.variant, draw.place, draw.boxes
 
 
 def nmos(w, l, ng, x, y):
     """Places the kit's nmos with its Activ corner at (x, y) and returns the
     left edges of its source and drain strips."""
     strips, _ = device_shape(w, l, ng)
-    cell = library_cells[(w, l, ng)]
-    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x, y)))
+    place(variant("nmos", {"w": w, "l": l, "ng": str(ng)}), x, y)
     return [strip + x for strip in strips]
 
 
 def device_shape(w, l, ng):
     """Strip edges and Activ box of the kit's nmos at the origin."""
-    key = (w, l, ng)
-    if key not in library_cells:
-        library_cells[key] = layout.create_cell("nmos", "SG13_dev", {"w": w, "l": l, "ng": str(ng)})
-    cell = library_cells[key]
-    strips = pya.Region(cell.begin_shapes_rec(layers["Metal1"])).merged()
-    activ = pya.Region(cell.begin_shapes_rec(layers["Activ"])).bbox().to_dtype(layout.dbu)
-    return sorted(polygon.bbox().left * layout.dbu for polygon in strips.each()), activ
+    cell = variant("nmos", {"w": w, "l": l, "ng": str(ng)})
+    return [box.left for box in boxes(cell, "Metal1")], boxes(cell, "Activ")[0]
 
 
 def line(x, y1, y2):
     """Metal1 line centred on a strip of 0.16 um."""
     rect("Metal1", x + 0.08 - LINE / 2, y1, x + 0.08 + LINE / 2, y2)
-
-
-def tie_rail(y, x1, x2):
-    """Substrate tie along the row: Activ under pSD, one row of contacts."""
-    rect("Activ", x1, y, x2, y + 0.40)
-    rect("pSD", x1 - 0.10, y - 0.10, x2 + 0.10, y + 0.50)
-    cuts(x1 + 0.07, y + 0.07, x2 - 0.07, y + 0.33)
-    rect("Metal1", x1, y + 0.05, x2, y + 0.35)
 
 
 # ============================================================================
@@ -207,8 +167,8 @@ via1(PD_X + 1.28, TRACK_Y["PD"])
 # Ties, tracks and ports
 # ============================================================================
 
-tie_rail(BOTTOM_TIE, 0.0, RIGHT)
-tie_rail(TOP_TIE, 0.0, RIGHT)
+tie_rail(0.0, BOTTOM_TIE, RIGHT)
+tie_rail(0.0, TOP_TIE, RIGHT)
 
 SPANS = {
     "IBN_HI": (0.0, max(drains["IBN_HI"]) + 0.30),

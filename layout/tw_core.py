@@ -5,7 +5,12 @@
 # folder of its own. Writes build/gds/tw_core.gds and the input-well record.
 
 import os
+import sys
+
 import pya
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from drawing import CUT, PAD_X, PAD_Y, Drawing, LayoutError, snap
 
 OUTPUT = os.environ.get("TW_CORE_GDS", "build/gds/tw_core.gds")
 WELLS  = os.path.splitext(OUTPUT)[0] + "_wells.txt"
@@ -32,23 +37,13 @@ LAYER = {
     "ThickGateOx": (44, 0),
 }
 
-GRID      = 0.005
-CUT       = 0.16     # Cont
-CUT_SPACE = 0.18
-VIA       = 0.19     # Via1, Via2
 PITCH     = 0.42     # Metal2 tracks
 TRACK     = 0.20     # Metal2 and Metal3 width
 LINE      = 0.16     # Metal1 width
-PAD_X     = 0.29     # Metal1 under a Via1, end caps across the line
-PAD_Y     = 0.21
 GAP       = 0.50     # Activ to Activ inside a row
 REACH     = 0.41     # Metal1 or Metal3 lines of two nets closer than this touch
 END_GAP   = 0.50     # end to end of two wires on one track
 SHIELD    = 0.60     # a shield track beyond the ends of what it guards
-
-class LayoutError(Exception):
-    pass
-
 
 layout = pya.Layout()
 layout.dbu = 0.001
@@ -56,39 +51,9 @@ layout.technology_name = "sg13g2"
 top = layout.create_cell("tw_core")
 layers = {name: layout.layer(*number) for name, number in LAYER.items()}
 
-
-def snap(value):
-    return round(value / GRID) * GRID
-
-
-def rect(layer, x1, y1, x2, y2):
-    x1, y1, x2, y2 = snap(x1), snap(y1), snap(x2), snap(y2)
-    top.shapes(layers[layer]).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-
-def cuts(x1, y1, x2, y2):
-    """Cont array centred in a box, one column or row where it is narrow."""
-    def places(low, high):
-        count = max(1, int((high - low + CUT_SPACE) // (CUT + CUT_SPACE)))
-        start = (low + high) / 2 - (count * CUT + (count - 1) * CUT_SPACE) / 2
-        return [start + i * (CUT + CUT_SPACE) for i in range(count)]
-    for x in places(x1, x2):
-        for y in places(y1, y2):
-            rect("Cont", x, y, x + CUT, y + CUT)
-
-
-def via1(x, y):
-    rect("Via1", x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
-    rect("Metal1", x - PAD_X / 2, y - PAD_Y / 2, x + PAD_X / 2, y + PAD_Y / 2)
-
-
-def via2(x, y):
-    rect("Via2", x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
-
-
-def label(layer, text, x, y):
-    top.shapes(layers[layer + ".text"]).insert(pya.DText(text, pya.DTrans(x, y)))
-    rect(layer + ".pin", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+draw = Drawing(layout, top, layers)
+rect, cuts, via1, via2, label = draw.rect, draw.cuts, draw.via1, draw.via2, draw.label
+variant, place, boxes = draw.variant, draw.place, draw.boxes
 
 
 def base(key):
@@ -103,23 +68,6 @@ def base(key):
 # leave on one side (sd = "down" or "up") and its gates are joined by a poly
 # bar with one contact on the other side.
 
-library = pya.Library.library_by_name("SG13_dev", "sg13g2")
-variants = {}
-
-
-def variant(pcell, params):
-    key = (pcell, tuple(sorted(params.items())))
-    if key not in variants:
-        variants[key] = layout.create_cell(pcell, "SG13_dev", params)
-    return variants[key]
-
-
-def boxes(cell, name, x=0.0, y=0.0):
-    region = pya.Region(cell.begin_shapes_rec(layers[name])).merged()
-    found = [polygon.bbox().to_dtype(layout.dbu).moved(x, y) for polygon in region.each()]
-    return sorted(found, key=lambda box: box.left)
-
-
 class Pin:
     def __init__(self, net, x, y, toward, key=None):
         self.net, self.x, self.y, self.toward = net, x, y, toward
@@ -128,8 +76,7 @@ class Pin:
 
 class Device:
     def __init__(self, pcell, params, x, y):
-        cell = variant(pcell, params)
-        top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x, y)))
+        cell = place(variant(pcell, params), x, y)
         self.activ = boxes(cell, "Activ", x, y)[0]
         self.strips = [box for box in boxes(cell, "Metal1", x, y) if box.height() > 0.1 and box.width() < 0.2]
         self.fingers = [box for box in boxes(cell, "GatPoly", x, y) if box.top > self.activ.top]
@@ -820,8 +767,7 @@ def quad(x, y):
 def load(x, y, w, length, segments, spacing, nets):
     params = {"w": w, "l": length, "b": "0", "NumberOfSegments": segments,
               "SegmentConnection": "Serial", "SegmentSpacing": spacing}
-    cell = variant("rppd", params)
-    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x, y)))
+    cell = place(variant("rppd", params), x, y)
     heads = sorted(boxes(cell, "Metal1", x, y), key=lambda box: (box.bottom, box.left))
     bottom = [box for box in heads if box.top < y]
     ends = [bottom[0], bottom[-1]]

@@ -6,8 +6,12 @@
 
 import math
 import os
+import sys
 
 import pya
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from drawing import CUT, PAD_X, PAD_Y, Drawing, LayoutError
 
 OUTPUT = os.environ.get("TW_THRESHOLDS_GDS", "build/gds/tw_thresholds.gds")
 
@@ -33,69 +37,25 @@ LAYER = {
     "ThickGateOx": (44, 0),
 }
 
-GRID        = 0.005
-CUT         = 0.16
-CUT_SPACE   = 0.18
-VIA         = 0.19
 TRACK       = 0.20     # Metal2 tracks and Metal3 columns
 WIDE_TRACK  = 0.56     # Metal2 feed on two track pitches
 PITCH       = 0.42
 LINE        = 0.16     # Metal1 from pins to tracks
-PAD_X       = 0.29     # Metal1 under a Via1
-PAD_Y       = 0.21
 GAP         = 0.50     # Activ to Activ in a row
 WIRE        = 0.30     # Metal2 of the string's returns and taps
 FEED        = 0.60     # Metal2 that carries the string current at its ends
 COLUMN_FEED = 1.00     # Metal3 of the foot, with two vias at every stop
-
-
-class LayoutError(Exception):
-    pass
-
 
 layout = pya.Layout()
 layout.dbu = 0.001
 layout.technology_name = "sg13g2"
 top = layout.create_cell("tw_thresholds")
 layers = {name: layout.layer(*number) for name, number in LAYER.items()}
-library_cells = {}
 GATE_PADS = []       # Metal1 of the gate contacts, for the clearance check
 
-
-def snap(value):
-    return round(value / GRID) * GRID
-
-
-def rect(layer, x1, y1, x2, y2):
-    x1, y1, x2, y2 = snap(x1), snap(y1), snap(x2), snap(y2)
-    top.shapes(layers[layer]).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-
-def cuts(x1, y1, x2, y2):
-    """Cont array centred in a box."""
-    def places(low, high):
-        count = max(1, int((high - low + CUT_SPACE) // (CUT + CUT_SPACE)))
-        start = snap((low + high) / 2 - (count * CUT + (count - 1) * CUT_SPACE) / 2)
-        return [start + i * (CUT + CUT_SPACE) for i in range(count)]
-    for x in places(x1, x2):
-        for y in places(y1, y2):
-            rect("Cont", x, y, x + CUT, y + CUT)
-
-
-def via1(x, y):
-    rect("Via1", x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
-    rect("Metal1", x - PAD_X / 2, y - PAD_Y / 2, x + PAD_X / 2, y + PAD_Y / 2)
-
-
-def via2(x, y):
-    rect("Via2", x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
-
-
-def stacked(x, y):
-    """Metal1 to Metal3, with a Metal2 pad of the minimum area."""
-    via1(x, y)
-    via2(x, y)
-    rect("Metal2", x - 0.20, y - 0.18, x + 0.20, y + 0.18)
+draw = Drawing(layout, top, layers, snap_cuts=True)
+rect, cuts, via1, via2, stacked, label = draw.rect, draw.cuts, draw.via1, draw.via2, draw.stacked, draw.label
+variant, place, boxes, tie_rail = draw.variant, draw.place, draw.boxes, draw.tie_rail
 
 
 def via_offsets(width):
@@ -111,36 +71,9 @@ def horizontal(layer, y, x1, x2, width):
     rect(layer, x1, y - width / 2, x2, y + width / 2)
 
 
-def label(layer, text, x, y):
-    top.shapes(layers[layer + ".text"]).insert(pya.DText(text, pya.DTrans(x, y)))
-    rect(layer + ".pin", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
-
-
 def overlaps(low1, high1, low2, high2, margin):
     return low1 < high2 + margin and low2 < high1 + margin
 
-
-def pcell(name, params, x, y):
-    key = (name, tuple(sorted(params.items())))
-    if key not in library_cells:
-        library_cells[key] = layout.create_cell(name, "SG13_dev", params)
-    cell = library_cells[key]
-    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x, y)))
-    return cell
-
-
-def shapes_of(cell, name, x=0.0, y=0.0):
-    region = pya.Region(cell.begin_shapes_rec(layers[name])).merged()
-    found = [polygon.bbox().to_dtype(layout.dbu).moved(x, y) for polygon in region.each()]
-    return sorted(found, key=lambda box: (box.left, box.bottom))
-
-
-def tie_rail(x1, y, x2, height=0.40):
-    """Substrate tie: Activ under pSD, one row of contacts, Metal1 on top."""
-    rect("Activ", x1, y, x2, y + height)
-    rect("pSD", x1 - 0.10, y - 0.10, x2 + 0.10, y + height + 0.10)
-    cuts(x1 + 0.07, y + 0.07, x2 - 0.07, y + height - 0.07)
-    rect("Metal1", x1, y + 0.05, x2, y + height - 0.05)
 
 
 # ============================================================================
@@ -158,13 +91,10 @@ class Pin:
 
 def geometry(kind, w, l, ng):
     """Activ, strips and fingers of the kit's device at the origin."""
-    key = (kind, (("l", l), ("ng", str(ng)), ("w", w)))
-    if key not in library_cells:
-        library_cells[key] = layout.create_cell(kind, "SG13_dev", {"w": w, "l": l, "ng": str(ng)})
-    cell = library_cells[key]
-    activ = shapes_of(cell, "Activ")[0]
-    strips = [box for box in shapes_of(cell, "Metal1") if box.width() < 0.2]
-    fingers = [box for box in shapes_of(cell, "GatPoly") if box.top > activ.top]
+    cell = variant(kind, {"w": w, "l": l, "ng": str(ng)})
+    activ = boxes(cell, "Activ")[0]
+    strips = [box for box in boxes(cell, "Metal1") if box.width() < 0.2]
+    fingers = [box for box in boxes(cell, "GatPoly") if box.top > activ.top]
     return cell, activ, strips, fingers
 
 
@@ -198,7 +128,7 @@ def device(entry, x, row, resolve):
         return [Pin(*resolve(strips), x + 0.15, edge, toward)]
 
     cell, activ, boxes, fingers = geometry(kind, w, l, ng)
-    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x, y)))
+    place(cell, x, y)
     pins = [Pin(*resolve(net), x + box.center().x, edge, toward) for net, box in zip(strips.split(), boxes)]
     if len(strips.split()) != len(boxes):
         raise LayoutError(f"{name}: {len(boxes)} strips, {len(strips.split())} nets")
@@ -571,8 +501,8 @@ gap_x.insert(0, gap_x[0] - STRING_PITCH)
 heads = []
 for index in range(SEGMENTS + 2):
     x = SLICES[1].left - 1.0 + (index - 1) * STRING_PITCH
-    cell = pcell("rppd", SEGMENT, x, STRING_Y)
-    ends = shapes_of(cell, "Metal1", x, STRING_Y)
+    cell = place(variant("rppd", SEGMENT), x, STRING_Y)
+    ends = boxes(cell, "Metal1", x, STRING_Y)
     heads.append((min(ends, key=lambda box: box.bottom), max(ends, key=lambda box: box.bottom)))
 HEAD_HIGH = heads[0][1].center().y
 STRING_LEFT = heads[0][0].left - 1.20

@@ -36,7 +36,7 @@ VREF stays 50 mV below the supply, so that the top HI threshold lies below VDD a
 
 ## 2. Results
 
-Every row figure below comes from the CI run of revision e7879ed on a clean clone (`.ci/run`, which runs `signoff run` on all four configurations), and every configuration ended in SIGNOFF PASS. It gave the same figure in every row as the CI run of revision b38b1a7. In every bench of the whole IP the three leaf blocks are their extractions (Magic's capacitance of the drawn core with the junctions of its input wells added, section 7, and of the drawn threshold block and bias, section 8), joined by the estimated wiring of tw_top, and the debounce runs as RTL in Icarus. Offset is the sigma of 20 fixed-seed mismatch samples at each of the eight staircase common modes, and every other figure uses nominal devices. The model rows compare the real-number model, fitted at each corner, with fresh runs of the extracted core. The datasheet (`doc/datasheet.md`) gives the curves behind these rows.
+Every row figure below comes from the CI run of revision e7879ed on a clean clone (`.ci/run`, which runs `signoff run` on all four configurations), and every configuration ended in SIGNOFF PASS. It gave the same figure in every row as the CI run of revision b38b1a7. In every bench of the whole IP the three leaf blocks are their extractions (Magic's capacitance of the drawn core with the junctions of its input wells added, and of the drawn threshold block and bias, design notes, sections 9 and 10), joined by the estimated wiring of tw_top, and the debounce runs as RTL in Icarus. Offset is the sigma of 20 fixed-seed mismatch samples at each of the eight staircase common modes, and every other figure uses nominal devices. The model rows compare the real-number model, fitted at each corner, with fresh runs of the extracted core. The datasheet (`doc/datasheet.md`) gives the curves behind these rows.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Status |
 |---|---|---|---|---|---|---|
@@ -105,14 +105,14 @@ Two commands cover normal use:
 | `make tt` | runs the whole circuit (both channels, thresholds, bias and the debounce) at the typical corner and prints its wrong decisions and supply current |
 | `make check` | the tests: unit tests of the measurement code, the project's own layout rules on the three drawn blocks, `signoff run` on every configuration in `signoff/`, and the list of open items |
 
-`make bench BENCH=delay CORNER=ss_cold` runs one bench at one corner while designing, and the same command runs the select-change benches and the design benches of single blocks, which no row reads (for example `BENCH=select_lo_below` or `BENCH=check_thresholds`). `make logic`, `make reset` and `make flow` run the debounce's bench, reset test and flow alone (design notes, section 7). `make plots RUN=FOLDER` draws the datasheet's figures from the sign-off run in FOLDER (for example `build/signoff/tetrel_window`). `make crossings` runs the block benches once at the crossings of the ranges, outside CI (design notes, section 4). `make bias-mismatch` runs the bias bench with 300 mismatch samples at each corner (datasheet, section 3), and `make fault-repeats` runs the fault check of every configuration with two or more faults ten times in a row (design notes, section 8), both outside CI. `.ci/run` installs what is missing, checks that every tool is present, runs `make check`, and prints its wall and processor time.
+`make bench BENCH=delay CORNER=ss_cold` runs one bench at one corner while designing, and the same command runs the select-change benches and the design benches of single blocks, which no row reads (for example `BENCH=select_lo_below` or `BENCH=check_thresholds`). `make logic`, `make reset` and `make flow` run the debounce's bench, reset test and flow alone (design notes, section 7). `make plots RUN=FOLDER` draws the datasheet's figures from the sign-off run in FOLDER (for example `build/signoff/tetrel_window`). `make crossings` runs the block benches once at the crossings of the ranges, outside CI (design notes, section 4). `make bias-mismatch` runs the bias bench with 300 mismatch samples at each corner (datasheet, section 3), and `make fault-repeats` runs the fault check of every configuration with two or more faults ten times in a row (design notes, section 8), both outside CI. `make offset-large`, also outside CI, runs the offset bench with 200 fixed-seed mismatch samples at VDD - 7.5 mV, the common mode of the largest sigma, at each corner, and writes the sigma, mean, sample count and processor time of each corner to `build/offset_large/summary.txt`. `.ci/run` installs what is missing, checks that every tool is present, runs `make check`, and prints its wall and processor time (design notes, section 12).
 
 ## 4. Layout of the project
 
 | Folder | Contents |
 |---|---|
 | `analog/` | one hand-written SPICE subcircuit a block |
-| `layout/` | the KLayout scripts that draw the core, the threshold block and the bias, and the one that draws their pictures |
+| `layout/` | the KLayout scripts that draw the core, the threshold block and the bias, the one that draws their pictures, and their shared drawing primitives (`drawing.py`) |
 | `rtl/` | the debounce in SystemVerilog |
 | `model/` | the real-number SystemVerilog model of a channel and of the whole IP |
 | `benches/` | ngspice testbenches and their generated stimulus files, and the Icarus benches of the debounce in `benches/logic/` |
@@ -125,97 +125,3 @@ Two commands cover normal use:
 | `tests/cases/` | the planted faults, as patches |
 | `crossings/` | the configuration of the once-only runs at the crossings of the ranges |
 | `doc/` | the datasheet with its figures, the design notes and the design review |
-
-## 5. Bench run times
-
-The table below gives the time of one run of each bench in the CI run of revision e7879ed, taken from the first to the last file that the run wrote in its folder. Every bench run is one ngspice or Icarus process of one thread, so this is its processor time give or take the start of the process, on a machine of 8 cores that ran eight simulations at once. Such a load puts 10 % to 40 % on the time of a run alone.
-
-| Bench | Runs at one corner | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| staircase | 2 transients (nominal supply and 1.0 V) | 40 s and 33 s | 36 s and 32 s | 41 s and 34 s |
-| delay | 1 transient | 46 s | 46 s | 44 s |
-| offset | 160 searches, each one transient in one ngspice process | 5.3 s a search, 843 s | 5.9 s, 941 s | 5.4 s, 860 s |
-| ripple, 10 MHz | one ngspice process of 10 transients | 185 s | 205 s | 170 s |
-| ripple, 250 MHz | one ngspice process of 10 transients | 217 s | 212 s | 206 s |
-| top | 1 transient with the debounce in Icarus | 133 s | 148 s | 123 s |
-| pd_current | 1 transient | 40 s | 50 s | 43 s |
-| input_current | 1 transient at 105 C | 41 s | 42 s | 41 s |
-| model | 2 ngspice processes (55 trip trials, 6 transients) and one Icarus run | 105 s | 105 s | 114 s |
-| logic | one Icarus run of the model and the debounce, no corner | 1 s | | |
-| reset | Icarus on the RTL and on the synthesised netlist, with the synthesis, no corner | 5 s | | |
-| flow | the stock OpenROAD flow on 2 cores, timing at two corners and the reset test of the routed netlist, no corner | 52 s (wall) | | |
-| tw_core sign-off | DRC, LVS, extraction, core row at three corners and two faults | 35 s (sum of the checks' wall times, all corners) | | |
-| tw_thresholds sign-off | DRC, LVS, extraction, tap row at three corners and one fault | 40 s (sum of the checks' wall times, all corners) | | |
-| tw_bias sign-off | DRC, LVS, extraction and bias row at three corners | 6 s (sum of the checks' wall times, all corners) | | |
-
-The eight select-change benches (`select_lo_below`, `select_lo_above`, `select_hi_below`, `select_hi_above` and the same with `_jumps` after `select_lo` or `select_hi`) have no row, so CI does not run them. At one corner the four walk benches take 163 s to 219 s each and the four jumps benches 134 s to 155 s, as the mean of four run together (datasheet, section 11). One ripple run took 170 s to 217 s, and the runs above the 200 s aimed at for one run stand in `signoff/pending`.
-
-The CI run of revision e7879ed, on a clean clone with an empty HOME and 8 cores and nothing else running, took 826 s of wall time and 5,589 s of processor time (5,514 s user and 75 s system, as `time` prints it around `.ci/run`), against 8,000 s. The offset bench at three corners takes 2,644 s of it and the ripple bench 1,195 s. The CI run of revision b38b1a7 gave the same figure in every row of every configuration in 813 s of wall time and 5,552 s of processor time.
-
-The last CI run, of revision e4d3c02 (which differs from e7879ed in the measurement code's structure and in documents, with the same stimuli), gave the same figure in every row of every configuration and ended in SIGNOFF PASS on all four. On the same clean clone set-up it took 966 s of wall time and 6,455 s of processor time (6,368 s user and 87 s system), every bench 10 % to 30 % slower than in the run of e7879ed, with no other simulation of this project running. The offset bench took 2,921 s of it, and one ripple run 225 s to 270 s, within the 300 s of one run.
-
-## 6. Layout rules
-
-Beside the kit's DRC, which the sign-off command runs, two of the kit's rules are measured on each drawn block by a script of the project's own. `make rules` runs it on `build/gds/tw_core.gds`, `build/gds/tw_thresholds.gds` and `build/gds/tw_bias.gds`, and it can be run on any GDS as `PYTHONPATH=python build/venv/bin/python -m twlayout.rules GDS [--top CELL]`. `make check` runs it, and each of the three blocks gives zero on every count.
-
-The script prints one count a line, as `name = number`. Each count is the number of separate marker areas, so a space that breaks both rules of a layer, or two wide lines facing each other, counts once. The counts and the limits behind them are listed below.
-
-| Count | Rules | Limit |
-|---|---|---|
-| `lu_b_violations` | LU.b | every part of N+Activ inside PWell lies within 20 um of a substrate tie |
-| `metal1_wide_space_violations` | M1.e, M1.f | 0.22 um beside a line wider than 0.3 um over a parallel run above 1 um, and 0.6 um where width and run both exceed 10 um |
-| `metal2_wide_space_violations` to `metal5_wide_space_violations` | Mn.e, Mn.f | 0.24 um beside a line wider than 0.39 um over a parallel run above 1 um, and 0.6 um where width and run both exceed 10 um |
-| `topmetal2_wide_space_violations` | TM2.bR | 5 um beside a line wider than 5 um over a parallel run above 50 um, outside IND |
-| `metal_wide_space_violations` | | sum of the five metal counts above |
-
-The limits and the derived layers are those of the SG13G2 Layout Rules (sections 4.2, 5.16, 5.17, 5.25 and 7.2.2). N+Activ is Activ outside pSD and nSD:block, or under nSD:drawing. PWell is the area outside NWell and PWell:block, or under PWell:drawing. A substrate tie is Activ under pSD inside PWell. The wide part of a line and its parallel run are derived as in the kit's KLayout deck. The wide part is what survives shrinking and regrowing the metal by half the width limit, and the run is the projected length over which the space is short. LU.b is measured on every part of an N+ area, as the rule text says, where that deck passes a whole N+ shape if any of it is near a tie. The 20 um reach is a true distance in every direction, so the corner of a tie reaches 20 um along its diagonal too.
-
-The script exits with 0 when every count is zero and with 1 when any is above zero. It exits with 2 and prints no count when the layout cannot be measured: the file is missing or unreadable, the named top cell is missing, there is no single top cell and none is named, or the cell holds no Activ or no Metal1. A layout with N+Activ in PWell and no substrate tie at all gets a note, and all of its N+ areas count against LU.b.
-
-## 7. Core layout
-
-The channel core `tw_core` is drawn by `layout/tw_core.py` from the kit's PCells, and `make gds` writes `build/gds/tw_core.gds` from it. The four thick-oxide input units sit in a row (XM1A, XM2A, XM2B, XM1B), each in its own n-well tied by an n+ ring, inside a p+ ladder, and the rppd loads lie beside them. Below them lie row A (tails, stage 2 and the latch input pair, with the clamps and equalisers of the preamp at its end), row N (NMOS) and row C (PMOS), with Metal2 channels between the rows. Stage 2 is common-centroid with end dummies, the latch input pair is common-centroid in two-finger units, and each cross-coupled pair has a dummy at both ends.
-
-The routing is built around the differential pairs. The stage-1 drains and the stage-2 outputs run in the channel above row A and in the upper half of the channel below it, where no clocked net runs, and each pair lies on two neighbouring tracks of equal length between two shields of one supply. The latch and its reset devices form mirror-image blocks in rows N and C, centred under the latch input pair, with the set-reset input inverters at their ends, and FP, FN, SET and RESET run as mirrored pairs between shields in the same way. SET and RESET keep one empty track from each other and from their shields, because the capacitance of the latch outputs sets most of the decision time. INP and INN lie in the top channel with a VSS shield between them, so that the full swing of the signal through 2 kOhm does not couple into the threshold behind 25 kOhm. The nets of the set-reset logic and the clock buffer are placed on the open tracks of each channel by the script.
-
-`signoff/tw_core.toml` checks the cell alone (DRC, LVS and a capacitance-only extraction) and runs the core bench on the extracted netlist. The bench makes eight decisions at 5 mV, at four common modes, with the signal behind 2 kOhm, the threshold behind 25 kOhm and an ideal 2.5 uA drawn from IBN.
-
-### 7.1 Input-well junctions
-
-The MOS model holds no junction between the n-well of a bulk-driven device and the substrate, and the kit's Magic rules extract no capacitance there. The netlist that `signoff/tw_core.toml` simulates is therefore Magic's netlist with one capacitor from INP or INN to VSS for each input well. `make wells`, which `make build` runs, writes it to `build/extracted/tw_core_wells.spice`. The layout script records the net, area and perimeter of each input well in `build/gds/tw_core_wells.txt`, and `python/twlayout/wells.py` sizes each capacitor at the zero-bias junction of the kit's n-well to substrate model (doutcaparea_mod of ddnwpsub at xd = 0, in the kit's diode model library), 0.0701 fF/um2 of area and 0.471 fF/um of perimeter. Each well is 105.0 um2 with a perimeter of 42.44 um, which gives 27.35 fF a well and 54.7 fF on each input. Note that the kit's model also has a corner term (doutcapcorner_mod, about 5.6 fF a well at zero bias), which these capacitors leave out.
-
-### 7.2 Figures
-
-The figures of `signoff run signoff/tw_core.toml` and of the two extracted netlists of this revision are listed below.
-
-| Figure | Value |
-|---|---|
-| Area (`tw_core.area_um2`) | 4,444 um2 |
-| Wiring capacitance of the simulated netlist (`tw_core.wiring_fF`) | 597.6 fF |
-| Wiring capacitance of Magic's netlist alone | 488.2 fF |
-| Input-well junction | 27.35 fF a well, 4 wells |
-| Wiring capacitance on INP and on INN, Magic | 30.6 fF and 30.7 fF (26.1 fF and 26.3 fF to VSS) |
-| Core bench, wrong decisions of 8, simulated netlist | 0 at tt, ss_cold and ff_hot |
-
-The pairs balance as follows in Magic's netlist of this revision, where the capacitance between two nets is the sum of the capacitors between them.
-
-| Pair | Totals | Between the two | Largest difference to one third net |
-|---|---|---|---|
-| INP, INN | 30.6 fF, 30.7 fF | 0.08 fF | 2.07 fF (D1) |
-| D1, D2 | 47.5 fF, 47.8 fF | 16.0 fF | 2.07 fF (INP) |
-| AMPP, AMPN | 23.5 fF, 23.4 fF | 10.0 fF | 0.37 fF (D2) |
-| FP, FN | 12.0 fF, 12.1 fF | 3.3 fF | 0.38 fF (SET) |
-| SET, RESET | 12.7 fF, 12.8 fF | 3.0 fF | 0.39 fF (FP) |
-
-By reading the drawing, not by extracting single devices, every difference above 0.25 fF lies inside the devices and is mirrored on the other side of the pair. The strips of D1 cross the INP wells as those of D2 cross the INN wells, and each output strip of stage 2 and of the cross-coupled pairs lies beside its own gate. The stage-1 drains couple at most 0.04 fF to any switching net (EQ). The stage-2 outputs couple 0.34 fF to FN or FP and 0.27 fF to the latch tail, which by the same reading lies inside the latch input devices that they drive.
-
-The first drawing missed two decisions of the core bench at ff_hot, and its causes and the redrawing are in the design notes, section 2.9.
-
-Two planted faults come with the core, as patches that the sign-off command applies to a copy of the project. `tests/cases/quad_well_on_wrong_input.patch` joins the well of XM1B to INN in the layout script, and LVS finds the mismatch. `tests/cases/stage2_gates_crossed.patch` takes the stage-2 gates from the wrong stage-1 drains in the schematic and in the layout script alike, so LVS still matches, and the core row finds eight wrong decisions of eight. The picture `doc/tw_core_layout.png` is generated by `make png` (`layout/picture.py`) and committed.
-
-## 8. Threshold block and bias layout
-
-The threshold block `tw_thresholds` is drawn by `layout/tw_thresholds.py` and the bias `tw_bias` by `layout/tw_bias.py`, both from the kit's PCells, and `make build` writes and extracts both (`make thresholds-gds`, `make bias-gds` and their `-pex` targets). The string is one row of 18 rppd segments in one orientation, 16 in the string and a dummy at each end with both heads on VSS. Every tap leaves downwards into one selector slice a tap at the string's pitch, the decoders of each slice sit in n-wells on VDD and its switches and VREF-level gates in n-wells on VREF, and the thick-oxide foot switch has a row of its own under the LO selector. TH_HI and TH_LO run on the top track of their channel beside the taps, away from VREF. The bias is one row of self-cascode units (dummy, input, HI, LO, input, dummy) between two substrate ties.
-
-`signoff/tw_thresholds.toml` and `signoff/tw_bias.toml` check each block alone (DRC, LVS and a capacitance-only extraction) and hold one row each: the worst tap error of the extracted threshold block over every pair of codes at VREF = 0.9 V and 1.0 V, at most 1 mV, and the error of each bias output against IBIAS / 2 over 0.3 V to 0.9 V of output and IBIAS of 4 uA to 6 uA, at most 2 %. In `signoff/tetrel_window.toml` both blocks carry their layouts, so every bench of the IP simulates all three leaves extracted. The planted fault `tests/cases/string_dummy_in_string.patch` lets the loop that joins the bottom heads of the string run one segment too far, so the right dummy is wired into the string next to VREF, and LVS finds the short. The pictures `doc/tw_thresholds_layout.png` and `doc/tw_bias_layout.png` are generated by `make png`.
-

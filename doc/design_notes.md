@@ -32,33 +32,15 @@ With 100 um2 of input device a side, the delay bench at ss_cold still missed bot
 
 ### 2.3 Bias too slow after power-down
 
-The top bench at tt (schematic) gave seven wrong outputs. With the input dark, LO was still low at the twelfth and thirteenth decisions after PD fell, and those in-window decisions cleared LOS four decisions early. PD holds the tail mirror gate at VDD, and after the release the 2.5 uA of IBN alone must pull it down by one Vsg. The gate carried 2.2 pF of tail devices (sixteen 8 um2 units) and 3.5 pF of bypass capacitor, which is about 1.5 us of slewing. The tail units were cut to 2 um2 (2u/1u, same current density) and the bypass capacitor to 9 um2, so the gate holds about 0.7 pF and settles in about 0.2 us. The tails' own gate capacitance to VDD now does most of the bypassing that the capacitor did.
-
-The same run showed that the latch evaluates once when PD falls while CLK is high. That decision is not judged, because the debounce ignores it, and the bench no longer expects HI and LO to be low at a strobe after the release.
+The top bench at tt (schematic) gave seven wrong outputs. With the input dark, LO was still low at the twelfth and thirteenth decisions after PD fell, and those in-window decisions cleared LOS four decisions early. PD holds the tail mirror gate at VDD, and after the release the 2.5 uA of IBN alone must pull it down by one Vsg. The gate carried 2.2 pF of tail devices (sixteen 8 um2 units) and 3.5 pF of bypass capacitor, which is about 1.5 us of slewing. The tail units were cut to 2 um2 (2u/1u, same current density) and the bypass capacitor to 9 um2, so the gate holds about 0.7 pF and settles in about 0.2 us, and the tails' own gate capacitance to VDD now does most of the bypassing. The latch also evaluates once when PD falls while CLK is high, and since the debounce ignores that decision, the bench no longer judges it.
 
 ### 2.4 Ripple shift at 250 MHz
 
-The ripple bench at tt, 250 MHz (schematic) gave a worst shift of 2.56 mV against the limit of 2 mV. The channels on the middle taps of the string missed (HI on tap 9: 2.44 mV, LO on tap 8: 2.56 mV), the LO channel on tap 1 gave 1.56 mV and the HI channel on the top tap 0.06 mV. The shift grows with the source impedance of the threshold, so the ripple reaches the tap node through the selector. The transmission gates are 20 um wide, and the gates of the seven off PMOS devices and the on NMOS device sit at VDD, which puts roughly 0.1 pF from VDD onto a node of up to 12.5 kOhm. The row stayed open with this figure. The next attempt was to take that capacitance off the tap node (narrower gates with their wells and gates referred to quiet nodes) without letting the source impedance pass 25 kOhm.
-
-In the second attempt the wells of the transmission-gate PMOS devices were moved from VDD to VREF. No tap lies above VREF, so the drain and source junctions stay reversed, and their capacitance, the largest part of what the tap node sees, now returns to a quiet node. The gate widths were kept, because the check_thresholds bench at ss_cold (`signoff sim ... check_thresholds --corner ss_cold`, schematic) still gives a worst source impedance of 19.7 kOhm (tap 8, VREF at 1.08 V) against the 25 kOhm of the delay and offset benches. The ripple bench at tt, 250 MHz (`signoff sim ... ripple --corner tt --at ripple_hz=2.5e8`, schematic) then gave a worst shift of 1.875 mV (HI on tap 9: 1.625 mV, LO on tap 1: 1.125 mV, HI on tap 16: 0.125 mV, LO on tap 8: 1.875 mV), inside the limit with one step of the search's 0.25 mV resolution to spare. The same run at 10 MHz (`... --at ripple_hz=1e7`) missed with 2.375 mV on the middle taps, and at ff_hot, 250 MHz it gave 2.625 mV. At 10 MHz the shift followed the slope of the supply from phase to phase, with a time constant of about 1.2 ns, so it was a current of C dV/dt into the tap node. The gates of the seven off PMOS devices of the selected multiplexer sat at VDD, and their overlap on the output node carried that current.
-
-In the third attempt each tap has a second inverter, on VREF, that drives the PMOS gate between 0 V and VREF. An off PMOS gate then sits at VREF, which is quiet and above every tap, and only the gate of the one on NMOS device still follows VDD. The worst source impedance stays at 19.7 kOhm (check_thresholds, ss_cold). The ripple bench (schematic) then gave 0.625 mV at tt, ss_cold and ff_hot at 10 MHz, and 0.625 mV at tt and 0.875 mV at ff_hot at 250 MHz. Note that the bench shifts the ripple phase in a step at the start of each slot, 38 ns before the judged edge, which is harsher than a continuous sinusoid. A one-off variant of the bench with a continuous phase (not kept in the project) gave 1.875 mV where the stepped bench gave 2.375 mV (second attempt, tt, 10 MHz), so the stepped bench is kept.
+The ripple bench at tt, 250 MHz (schematic) gave a worst shift of 2.56 mV against the limit of 2 mV, on the middle taps of the string, so the ripple reached the tap node through the selector. The gates of the seven off PMOS devices and of the on NMOS device of the 20 um transmission gates sat at VDD, which put roughly 0.1 pF from VDD onto a node of up to 12.5 kOhm, and the drain and source junctions, the largest part of what the tap node sees, lay in wells on VDD. The wells were first moved to VREF, above every tap. That gave 1.875 mV at 250 MHz but 2.375 mV at 10 MHz, where the shift followed the slope of the supply with a time constant of about 1.2 ns, a current of C dV/dt through the gate overlap of the off PMOS devices. Each tap now has a second inverter, on VREF, that drives its PMOS gate between 0 V and VREF, so an off gate sits at a quiet node above every tap. The worst source impedance stayed at 19.7 kOhm (check_thresholds, ss_cold) against the 25 kOhm of the delay and offset benches, and the ripple bench (schematic) gave 0.625 mV at every corner at 10 MHz, and 0.625 mV at tt and 0.875 mV at ff_hot at 250 MHz. The bench steps the ripple phase at the start of each slot, 38 ns before the judged edge, and is kept so, because a one-off variant with a continuous phase gave less (1.875 mV against 2.375 mV, second attempt, tt, 10 MHz).
 
 ### 2.5 Offset at ff_hot
 
-The offset bench at ff_hot (`signoff sim ... offset --corner ff_hot`, schematic, 20 fixed-seed mismatch samples at each of the eight common modes) gave a sigma of 11.3 mV near ground and 13.4 mV at 0.3025 V against the limit of 8 mV. Six of its 160 searches gave no figure: five trip points lay beyond the search window of ±30 mV, and one run stopped on a singular matrix. The same samples give 4.05 to 6.60 mV at tt and 2.41 to 3.71 mV at ss_cold, and sample by sample the ff_hot offsets are 2.1 to 2.7 times the tt ones. One group of mismatch terms is therefore referred to the input through a gain that falls at ff_hot.
-
-The check_preamp bench (`signoff sim ... check_preamp --corner CORNER`, schematic, nominal devices) gives that gain, from the wells to the latch inputs, as 1.68 near ground and 1.03 near the supply at tt, 2.56 and 1.67 at ss_cold, and 1.06 and 0.64 at ff_hot. The latch's own offset, from cross-coupled devices of 0.9 um2 and 1 um2 and input devices of 6.4 um2, thus reaches the input almost undivided, and multiplied by 1.6 at ff_hot near the supply. The search window was then widened to ±60 mV. The run at ff_hot with the wider window gave a sigma of 11.3 mV near ground rising to 19.4 mV at VDD - 7.5 mV, and at 0.5025 V one sample still gave no figure, because the measurement code took a singular matrix that ngspice met and passed during gmin stepping of the operating point as a failure. That warning is now read as part of the stepping when ngspice reports the stepping as completed. The first attempt was an analysis at ff_hot and 0.3025 V, made with one-off copies of the offset deck that are not kept in the project. With the mismatch of the latch's devices switched off, sample 8 moved from +20.6 mV to +0.4 mV, while the preamp's own output offset stayed the same, so the latch's mismatch dominates. With nominal devices and 10 mV in series with one gate of the latch, the trip point moved by 21 mV for an input device, 12 mV for a cross-coupled PMOS device, 10 mV for a cross-coupled NMOS device and not at all for the reset devices. At the instant of decision the preamp therefore passes only about 0.5 V/V to the latch at ff_hot. Three changes were then tried on copies of the core. Against a sigma of 13.4 mV for the 20 samples, cross-coupled devices of four times the area gave 15.9 mV, and latch input devices of twice the width gave 10.8 mV. A stage-2 load of 45 kOhm, stage-2 devices three times as wide, or both, gave no decision at the judged edges of the delay bench at ss_cold, because stage 2 no longer recovered from full opposite overdrive within a period. No change closes the gap, so the design is unchanged. The sign-off command judges the offset row on its samples at tt alone, where it is met, so the figure at ff_hot is kept as an open item of the project's own list. The next attempt needs more gain ahead of the latch without a longer recovery, for example stage-2 outputs that are equalised while the latch is in reset, so that a larger load never has to recover from a full swing.
-
-The second attempt follows the revised plan, which one fresh reviewer read before it was built (design review, section 3). Stage 1 is now four thick-oxide units, and each stage has an NMOS switch across its outputs that the SR stage turns on once the latch has decided and off when CLK falls, so that both stages start every evaluation from balance. Stage-1 loads of about 16 kOhm (rppd, w = 1 um, l = 60 um) hold the drains near 0.16 V, where the pair stays saturated at ff_hot with its wells at 0 V (stage-1 source-drain voltage 0.15 V in the check_preamp bench). NMOS diode clamps (w = 2 um, l = 0.5 um) hold the drain of a side that carries the whole tail at 0.24 V at ff_hot, 0.29 V at tt and 0.33 V at ss_cold. Stage 2 is a pair of sg13_lv_pmos (w = 12 um, l = 1 um) with 40 kOhm loads. The check_preamp bench (schematic, nominal devices) gives the gains below, from the wells.
-
-| Corner | Stage 1, well near 0 V | Stage 1, well near VDD | To the latch, near 0 V | To the latch, near VDD |
-|---|---|---|---|---|
-| tt | 1.70 | 1.17 | 7.23 | 4.99 |
-| ss_cold | 2.19 | 1.52 | 11.5 | 8.00 |
-| ff_hot | 1.09 | 0.78 | 3.70 | 2.64 |
-
-The gain ahead of the latch is four to five times that of the first build at every corner. The offset bench at ff_hot (`signoff sim signoff/tetrel_window.toml offset --corner ff_hot --samples 20`, schematic, 20 samples at each common mode) then gave a sigma of 2.95 mV to 4.17 mV, the worst at VDD - 7.5 mV. The figures at every corner are in section 3.
+The offset bench at ff_hot (schematic of the first build, 20 fixed-seed samples at each common mode) gave a sigma of 11.3 mV near ground, 13.4 mV at 0.3025 V and, once the search window was widened from ±30 mV to ±60 mV, 19.4 mV at VDD - 7.5 mV, against the limit of 8 mV. Sample by sample the ff_hot offsets were 2.1 to 2.7 times those at tt. The gain from the wells to the latch inputs (check_preamp, schematic, nominal devices) was 1.68 near ground and 1.03 near the supply at tt, 2.56 and 1.67 at ss_cold, and 1.06 and 0.64 at ff_hot, so the latch's own offset reached the input almost undivided. With the latch's mismatch switched off, sample 8 at ff_hot and 0.3025 V moved from +20.6 mV to +0.4 mV (one-off copies of the deck, not kept). Latch input devices of twice the width gave 10.8 mV and cross-coupled devices of four times the area 15.9 mV against 13.4 mV, and a larger stage-2 gain kept stage 2 from recovering from full overdrive within a period in the delay bench at ss_cold. The second build follows the revised plan (design review, section 3). Stage 1 is four thick-oxide units with rppd loads of about 16 kOhm (w = 1 um, l = 60 um), which hold the drains near 0.16 V, where the pair stays saturated at ff_hot with its wells at 0 V (stage-1 source-drain voltage 0.15 V). NMOS diode clamps hold the drain of a side that carries the whole tail at 0.24 V at ff_hot, 0.29 V at tt and 0.33 V at ss_cold, and stage 2 is a pair of sg13_lv_pmos (w = 12 um, l = 1 um) with 40 kOhm loads. An NMOS switch across the outputs of each stage, turned on by the SR stage once the latch has decided and off when CLK falls, starts every evaluation from balance, so the larger loads never recover from a full swing. The gain to the latch became 7.23 near ground and 4.99 near VDD at tt, 11.5 and 8.00 at ss_cold, and 3.70 and 2.64 at ff_hot, and the offset at ff_hot 2.95 mV to 4.17 mV (section 3). The measurement code no longer takes a singular matrix that ngspice meets and passes during gmin stepping as a failure.
 
 ### 2.6 Thick-oxide units and the threshold kick
 
@@ -66,7 +48,7 @@ The first thick-oxide units were w = 50 um and l = 1 um, as in the plan. The del
 
 ### 2.7 Wake-up margin after PD
 
-The top bench at tt (schematic) of the first build gave HI and LO right from the tenth decision after PD fell, while the debounce counts from the eleventh, so the margin was one decision. A one-off transient of the bias and one preamp (not kept in the project) showed where the time went. The NMOS mirror of tw_bias held 768 um2 of gate on IBIAS, which the 5 uA input current took about 100 ns to charge before any output current flowed, and only then did the 2.5 uA of IBN start to pull the tail mirror gate down from VDD. The bias devices were scaled to a quarter of their length and width (bottom devices 2 um by 8 um, top devices 8 um by 1 um, the same ratios), about 100 um2 in all. The output currents still move by under 1.6 % from 0.3 V to 0.9 V at every corner (check_bias bench). The top bench now prints the wake-up twice: the first decision from which HI and LO stay right, and the first from which both tail mirror gates stay within 5 mV of their final value, because an unbiased latch can give the right answer by chance. The later of the two is the wake-up, and the margin is counted against the debounce's first counted decision. The figures are in section 3.
+The top bench at tt (schematic) of the first build gave HI and LO right from the tenth decision after PD fell, while the debounce counts from the eleventh, so the margin was one decision. A one-off transient of the bias and one preamp (not kept in the project) showed that the NMOS mirror of tw_bias held 768 um2 of gate on IBIAS, which the 5 uA input current took about 100 ns to charge before the 2.5 uA of IBN started to pull the tail mirror gate down from VDD. The bias devices were scaled to a quarter of their length and width (bottom devices 2 um by 8 um, top devices 8 um by 1 um, the same ratios), about 100 um2 in all, and the output currents still move by under 1.6 % from 0.3 V to 0.9 V at every corner (check_bias bench). The top bench now also takes the wake-up from the tail mirror gates, because an unbiased latch can give the right answer by chance. The figures are in section 3.
 
 ### 2.8 Run time of the top bench
 
@@ -74,9 +56,7 @@ With the thick-oxide core the top bench took 296 CPU s at tt and 333 CPU s at ss
 
 ### 2.9 Coupling in the first drawing of the core
 
-The first drawing passed DRC and LVS, but the core bench on its extraction (`signoff sim signoff/tw_core.toml core --corner ff_hot`) got two of its eight decisions wrong, the -5 mV ones at 0.6 V and just under the supply. The schematic got all of them right. A decision that followed a +5 mV one needed 5 mV to 8 mV the other way, so the drawing added offset that depended on the previous decision. The extraction showed the stage-1 drains, which sit behind 16 kOhm, coupled to switching nets (4.0 fF from the latch node FN to D2 and 2.4 fF to D1, 2.2 fF from FP to D1, and about 1 fF from nets of the SR stage), and the latch inputs unequal (AMPP 15.3 fF, AMPN 20.7 fF, with 6.7 fF from AMPP to D2). Every coupling from a switching net into a stage-1 drain brings the latch's kick into stage 1, unequally. The core was redrawn with the stage-1 drains and the stage-2 outputs in tracks of their own between VSS shields, every pair on neighbouring tracks of equal length, and the latch and its reset devices in mirror-image blocks. The stage-1 drains now couple at most 0.04 fF to any switching net, and the members of each pair match within 0.25 fF in their coupling to every third net. The core bench then got every decision right at tt, ss_cold and ff_hot, and the decision after a +5 mV one turned at +0.5 mV to +1.0 mV, close to the static offset of 0.64 mV to 0.76 mV that the offset bench gives at ff_hot with nominal devices.
-
-With the junctions of the input wells added to the extraction (27.35 fF a well, README section 7) and the INP and INN tracks side by side (7.8 fF between them), the delay bench made no decision at the supply-side judged edges at every corner. INP swings from rail to rail through 2 kOhm while INN sits behind 25 kOhm, so the coupling between them kicks the threshold. A VSS track now runs between them, and 0.08 fF remains.
+The first drawing passed DRC and LVS, but the core bench on its extraction (`signoff sim signoff/tw_core.toml core --corner ff_hot`) got two of its eight decisions wrong, the -5 mV ones at 0.6 V and just under the supply, which the schematic got right. A decision that followed a +5 mV one needed 5 mV to 8 mV the other way. Switching nets coupled into the stage-1 drains behind 16 kOhm (4.0 fF from the latch node FN to D2 and 2.4 fF to D1, 2.2 fF from FP to D1, and about 1 fF from nets of the SR stage), and the latch inputs were unequal (AMPP 15.3 fF, AMPN 20.7 fF, with 6.7 fF from AMPP to D2), so the latch's kick reached stage 1 unequally. The core was redrawn with the stage-1 drains and stage-2 outputs on shielded tracks of equal length and the latch in mirror-image blocks (section 9). The stage-1 drains now couple at most 0.04 fF to any switching net, every difference above 0.25 fF between the members of a pair lies inside the devices (section 9.2), and the core bench got every decision right at tt, ss_cold and ff_hot. The decision after a +5 mV one then turned at +0.5 mV to +1.0 mV, close to the static offset of 0.64 mV to 0.76 mV that the offset bench gives at ff_hot with nominal devices. When the input-well junctions were added (27.35 fF a well, section 9.1), the delay bench made no decision at the supply-side judged edges at every corner, because INP and INN ran side by side (7.8 fF between them) and the rail-to-rail swing of INP through 2 kOhm kicked INN behind 25 kOhm. A VSS track now runs between them, and 0.08 fF remains.
 
 ### 2.10 Supply current of the extracted core
 
@@ -96,7 +76,7 @@ The power estimate of the routed debounce (section 7.3) was 53.5 uW with 10 flop
 
 ### 2.14 Select change on a shared string
 
-A change of SEL_LO from 000 to 111 pulled TH_HI 43.6 mV low at the next rising edge and 9.7 mV low at the one after (select_lo_below bench, ss_cold, first selector), so HI was wrong twice with VIN 5 mV below TH_HI and SEL_HI unchanged. Each bus carried 260 fF to 380 fF of 20 um transmission gates, and moving it across half of VREF drew its charge out of the one string that feeds both selectors. The selectors were redrawn as one decoded tap cell a tap with small switches (NMOS alone on taps 1 to 4, NMOS and PMOS on taps 5 to 12, PMOS alone on taps 13 to 16), which carry 30 fF to 70 fF a bus. TH_HI then moved 17.8 mV and 0.8 mV at the same two edges. A sweep of the switch width gave 26.2 mV at twice the width, 17.6 mV at 1.5 times and 20.9 mV at half, so the switches sit at the optimum, and the floor is the core's threshold input (172 fF to 183 fF, AC at ss_cold, not the 55 fF of its well junctions alone) behind 13 kOhm to 14 kOhm of string. The first decision of the channel whose select stayed can therefore still be wrong, and on the extraction at ss_cold the moved channel was wrong up to its second decision. Both are declared invalid in the datasheet, and the debounce takes the selects and ignores the decision in progress at a change and the three after it. Changes at other phases of the clock later made the second decision of the other channel wrong too (section 2.24).
+A change of SEL_LO from 000 to 111 pulled TH_HI 43.6 mV low at the next rising edge and 9.7 mV low at the one after (select_lo_below bench, ss_cold, first selector), so HI was wrong twice with VIN 5 mV below TH_HI and SEL_HI unchanged. Each bus carried 260 fF to 380 fF of 20 um transmission gates, and moving it across half of VREF drew its charge out of the one string that feeds both selectors. The selectors were redrawn as one decoded tap cell a tap with small switches (NMOS alone on taps 1 to 4, NMOS and PMOS on taps 5 to 12, PMOS alone on taps 13 to 16), which carry 30 fF to 70 fF a bus, and TH_HI then moved 17.8 mV and 0.8 mV at the same two edges. Switches of twice, 1.5 times and half the width gave 26.2 mV, 17.6 mV and 20.9 mV, so the floor is the core's threshold input (172 fF to 183 fF, AC at ss_cold, not the 55 fF of its well junctions alone) behind 13 kOhm to 14 kOhm of string. The first decisions after a change are therefore declared invalid in the datasheet, and the debounce takes the selects and ignores the decision in progress at a change and the three after it (section 2.24).
 
 ### 2.15 Selector leakage at 105 C
 
@@ -136,9 +116,7 @@ A CI run on a clean clone of revision 3d623c0 failed at the faults of tw_core: t
 
 ### 2.24 Select change just before a decision
 
-Every select change of the benches fell 2 ns after a rising edge, and the datasheet declared invalid only the first decision of the other channel after a change. A change of SEL_LO from 000 to 111 0.3 ns before a rising edge, with VIN 5 mV below TH_HI, left the first decision right, because it came before the taps had moved, and made the second wrong at all three corners. The change pulls TH_HI down by up to 112 mV within 4 ns at ss_cold, and the tap returns with a time constant of about 9.5 ns, the string's 12 kOhm at the tap against both buses and both core inputs, so it is still 4.7 mV low 30 ns after the change (select_lo_jumps_below, ss_cold, extracted, revision bf1bd40). A change at the falling edge puts the second decision 30 ns after it, and one just before a rising edge 20.3 ns. The select-change benches now move each select at four phases (0.3 ns before a rising edge, at the falling edge, and 2 ns and 0.3 ns after a rising edge), and the datasheet declares the first two decisions of both channels invalid after any change (datasheet, section 11). Shortening the settling would take a lower string impedance, which costs string current, or less capacitance on the buses, whose floor is the core's threshold input (section 2.14). The debounce already ignores the first three decisions after a change wherever it falls, so its window covers both.
-
-The first walk benches with the four phases gave each single step three decisions, as before. At ss_cold the select_hi walks then stopped with TH_HI still moving by 1.1 mV between the last two decisions after a step at the falling edge, because that change leaves only 50 ns to the third decision. Every change whose first decision comes within half a period (just before a rising edge or at the falling edge) now gets one decision more.
+Every select change of the benches fell 2 ns after a rising edge, and the datasheet declared invalid only the first decision of the other channel after a change. A change of SEL_LO from 000 to 111 0.3 ns before a rising edge, with VIN 5 mV below TH_HI, left the first decision right and made the second wrong at all three corners. The change pulls TH_HI down by up to 112 mV within 4 ns at ss_cold, and the tap returns with a time constant of about 9.5 ns, the string's 12 kOhm at the tap against both buses and both core inputs, so it is still 4.7 mV low 30 ns after the change (select_lo_jumps_below, ss_cold, extracted, revision bf1bd40). The second decision comes 20.3 ns after a change just before a rising edge and 30 ns after one at the falling edge. The select-change benches now move each select at four phases of the clock, and the datasheet declares the first two decisions of both channels invalid after any change (datasheet, section 11), which the debounce's window of three decisions covers wherever the change falls. A shorter settling would take a lower string impedance, which costs string current, or less capacitance on the buses, whose floor is the core's threshold input (section 2.14). In the walk benches a change whose first decision comes within half a period gets one decision more, because at ss_cold TH_HI still moved by 1.1 mV between the last two decisions after a step at the falling edge.
 
 ### 2.25 Wake-up of the bias under mismatch
 
@@ -156,7 +134,7 @@ The offset bench (`signoff sim signoff/tetrel_window.toml offset --corner CORNER
 
 The worst figure, 4.17 mV at ff_hot, is about half the specification's 8 mV, so the row holds even if the true sigma lies 16 % above the figure of 20 samples. Each corner took about 3,300 CPU s with the search of that revision, one ngspice process a trial.
 
-On the extracted core (Magic's capacitance with the input-well junctions, README section 7) and with the stage-1 tail at 15 uA, the same bench gives the figures below (`signoff sim signoff/tetrel_window.toml offset --corner CORNER --samples 20`, the search with its ±60 mV window and trials at a relative tolerance of 1e-4). Every search gave a figure.
+On the extracted core (Magic's capacitance with the input-well junctions, section 9.1) and with the stage-1 tail at 15 uA, the same bench gives the figures below (`signoff sim signoff/tetrel_window.toml offset --corner CORNER --samples 20`, the search with its ±60 mV window and trials at a relative tolerance of 1e-4). Every search gave a figure.
 
 | Common mode (V) | 0.0025 | 0.1025 | 0.2025 | 0.3025 | 0.5025 | 0.8025 | 0.9975 | VDD - 0.0075 |
 |---|---|---|---|---|---|---|---|---|
@@ -505,3 +483,96 @@ The sign-off command builds the faults of a configuration at the same time, so a
 | tetrel_window | latch_pmos_pair_narrow (`make -B wells`) and debounce_hi_counts_in_window (no build), one layout build | 6 of 10 | 0 | 0 | 1,260 s to 1,383 s wall a run |
 
 The fault check of tetrel_window reruns the whole specification as its clean baseline, with the offset and ripple searches, so each run took about 22 minutes on 8 cores. Six runs ended, all passed, and a seventh was stopped by hand before its end to leave the machine to the CI run, so the ten runs of that configuration were not completed. Its faults start only one layout build, so the two builds of section 2.23 cannot meet there. The race itself is rare: on this machine the core's layout script started twice at once, each in a copy of the project with one shared temporary folder, ran 80 times without a failure, where the review saw 2 failures in 30 runs.
+
+## 9. Core layout
+
+The channel core `tw_core` is drawn by `layout/tw_core.py` from the kit's PCells, and `make gds` writes `build/gds/tw_core.gds` from it. The four thick-oxide input units sit in a row (XM1A, XM2A, XM2B, XM1B), each in its own n-well tied by an n+ ring, inside a p+ ladder, and the rppd loads lie beside them. Below them lie row A (tails, stage 2 and the latch input pair, with the clamps and equalisers of the preamp at its end), row N (NMOS) and row C (PMOS), with Metal2 channels between the rows. Stage 2 is common-centroid with end dummies, the latch input pair is common-centroid in two-finger units, and each cross-coupled pair has a dummy at both ends.
+
+The routing is built around the differential pairs. The stage-1 drains and the stage-2 outputs run in the channel above row A and in the upper half of the channel below it, where no clocked net runs, and each pair lies on two neighbouring tracks of equal length between two shields of one supply. The latch and its reset devices form mirror-image blocks in rows N and C, centred under the latch input pair, with the set-reset input inverters at their ends, and FP, FN, SET and RESET run as mirrored pairs between shields in the same way. SET and RESET keep one empty track from each other and from their shields, because the capacitance of the latch outputs sets most of the decision time. INP and INN lie in the top channel with a VSS shield between them, so that the full swing of the signal through 2 kOhm does not couple into the threshold behind 25 kOhm. The nets of the set-reset logic and the clock buffer are placed on the open tracks of each channel by the script.
+
+`signoff/tw_core.toml` checks the cell alone (DRC, LVS and a capacitance-only extraction) and runs the core bench on the extracted netlist. The bench makes eight decisions at 5 mV, at four common modes, with the signal behind 2 kOhm, the threshold behind 25 kOhm and an ideal 2.5 uA drawn from IBN.
+
+### 9.1 Input-well junctions
+
+The MOS model holds no junction between the n-well of a bulk-driven device and the substrate, and the kit's Magic rules extract no capacitance there. The netlist that `signoff/tw_core.toml` simulates is therefore Magic's netlist with one capacitor from INP or INN to VSS for each input well. `make wells`, which `make build` runs, writes it to `build/extracted/tw_core_wells.spice`. The layout script records the net, area and perimeter of each input well in `build/gds/tw_core_wells.txt`, and `python/twlayout/wells.py` sizes each capacitor at the zero-bias junction of the kit's n-well to substrate model (doutcaparea_mod of ddnwpsub at xd = 0, in the kit's diode model library), 0.0701 fF/um2 of area and 0.471 fF/um of perimeter. Each well is 105.0 um2 with a perimeter of 42.44 um, which gives 27.35 fF a well and 54.7 fF on each input. Note that the kit's model also has a corner term (doutcapcorner_mod, about 5.6 fF a well at zero bias), which these capacitors leave out.
+
+### 9.2 Figures
+
+The figures of `signoff run signoff/tw_core.toml` and of the two extracted netlists of this revision are listed below.
+
+| Figure | Value |
+|---|---|
+| Area (`tw_core.area_um2`) | 4,444 um2 |
+| Wiring capacitance of the simulated netlist (`tw_core.wiring_fF`) | 597.6 fF |
+| Wiring capacitance of Magic's netlist alone | 488.2 fF |
+| Input-well junction | 27.35 fF a well, 4 wells |
+| Wiring capacitance on INP and on INN, Magic | 30.6 fF and 30.7 fF (26.1 fF and 26.3 fF to VSS) |
+| Core bench, wrong decisions of 8, simulated netlist | 0 at tt, ss_cold and ff_hot |
+
+The pairs balance as follows in Magic's netlist of this revision, where the capacitance between two nets is the sum of the capacitors between them.
+
+| Pair | Totals | Between the two | Largest difference to one third net |
+|---|---|---|---|
+| INP, INN | 30.6 fF, 30.7 fF | 0.08 fF | 2.07 fF (D1) |
+| D1, D2 | 47.5 fF, 47.8 fF | 16.0 fF | 2.07 fF (INP) |
+| AMPP, AMPN | 23.5 fF, 23.4 fF | 10.0 fF | 0.37 fF (D2) |
+| FP, FN | 12.0 fF, 12.1 fF | 3.3 fF | 0.38 fF (SET) |
+| SET, RESET | 12.7 fF, 12.8 fF | 3.0 fF | 0.39 fF (FP) |
+
+By reading the drawing, not by extracting single devices, every difference above 0.25 fF lies inside the devices and is mirrored on the other side of the pair. The strips of D1 cross the INP wells as those of D2 cross the INN wells, and each output strip of stage 2 and of the cross-coupled pairs lies beside its own gate. The stage-1 drains couple at most 0.04 fF to any switching net (EQ). The stage-2 outputs couple 0.34 fF to FN or FP and 0.27 fF to the latch tail, which by the same reading lies inside the latch input devices that they drive.
+
+The first drawing missed two decisions of the core bench at ff_hot, and its causes and the redrawing are in section 2.9.
+
+Two planted faults come with the core, as patches that the sign-off command applies to a copy of the project. `tests/cases/quad_well_on_wrong_input.patch` joins the well of XM1B to INN in the layout script, and LVS finds the mismatch. `tests/cases/stage2_gates_crossed.patch` takes the stage-2 gates from the wrong stage-1 drains in the schematic and in the layout script alike, so LVS still matches, and the core row finds eight wrong decisions of eight. The picture `doc/tw_core_layout.png` is generated by `make png` (`layout/picture.py`) and committed.
+
+## 10. Threshold block and bias layout
+
+The threshold block `tw_thresholds` is drawn by `layout/tw_thresholds.py` and the bias `tw_bias` by `layout/tw_bias.py`, both from the kit's PCells, and `make build` writes and extracts both (`make thresholds-gds`, `make bias-gds` and their `-pex` targets). The string is one row of 18 rppd segments in one orientation, 16 in the string and a dummy at each end with both heads on VSS. Every tap leaves downwards into one selector slice a tap at the string's pitch, the decoders of each slice sit in n-wells on VDD and its switches and VREF-level gates in n-wells on VREF, and the thick-oxide foot switch has a row of its own under the LO selector. TH_HI and TH_LO run on the top track of their channel beside the taps, away from VREF. The bias is one row of self-cascode units (dummy, input, HI, LO, input, dummy) between two substrate ties.
+
+`signoff/tw_thresholds.toml` and `signoff/tw_bias.toml` check each block alone (DRC, LVS and a capacitance-only extraction) and hold one row each: the worst tap error of the extracted threshold block over every pair of codes at VREF = 0.9 V and 1.0 V, at most 1 mV, and the error of each bias output against IBIAS / 2 over 0.3 V to 0.9 V of output and IBIAS of 4 uA to 6 uA, at most 2 %. In `signoff/tetrel_window.toml` both blocks carry their layouts, so every bench of the IP simulates all three leaves extracted. The planted fault `tests/cases/string_dummy_in_string.patch` lets the loop that joins the bottom heads of the string run one segment too far, so the right dummy is wired into the string next to VREF, and LVS finds the short. The pictures `doc/tw_thresholds_layout.png` and `doc/tw_bias_layout.png` are generated by `make png`.
+
+## 11. Layout rules
+
+Beside the kit's DRC, which the sign-off command runs, two of the kit's rules are measured on each drawn block by a script of the project's own. `make rules` runs it on `build/gds/tw_core.gds`, `build/gds/tw_thresholds.gds` and `build/gds/tw_bias.gds`, and it can be run on any GDS as `PYTHONPATH=python build/venv/bin/python -m twlayout.rules GDS [--top CELL]`. `make check` runs it, and each of the three blocks gives zero on every count.
+
+The script prints one count a line, as `name = number`. Each count is the number of separate marker areas, so a space that breaks both rules of a layer, or two wide lines facing each other, counts once. The counts and the limits behind them are listed below.
+
+| Count | Rules | Limit |
+|---|---|---|
+| `lu_b_violations` | LU.b | every part of N+Activ inside PWell lies within 20 um of a substrate tie |
+| `metal1_wide_space_violations` | M1.e, M1.f | 0.22 um beside a line wider than 0.3 um over a parallel run above 1 um, and 0.6 um where width and run both exceed 10 um |
+| `metal2_wide_space_violations` to `metal5_wide_space_violations` | Mn.e, Mn.f | 0.24 um beside a line wider than 0.39 um over a parallel run above 1 um, and 0.6 um where width and run both exceed 10 um |
+| `topmetal2_wide_space_violations` | TM2.bR | 5 um beside a line wider than 5 um over a parallel run above 50 um, outside IND |
+| `metal_wide_space_violations` | | sum of the five metal counts above |
+
+The limits and the derived layers are those of the SG13G2 Layout Rules (sections 4.2, 5.16, 5.17, 5.25 and 7.2.2). N+Activ is Activ outside pSD and nSD:block, or under nSD:drawing. PWell is the area outside NWell and PWell:block, or under PWell:drawing. A substrate tie is Activ under pSD inside PWell. The wide part of a line and its parallel run are derived as in the kit's KLayout deck. The wide part is what survives shrinking and regrowing the metal by half the width limit, and the run is the projected length over which the space is short. LU.b is measured on every part of an N+ area, as the rule text says, where that deck passes a whole N+ shape if any of it is near a tie. The 20 um reach is a true distance in every direction, so the corner of a tie reaches 20 um along its diagonal too.
+
+The script exits with 0 when every count is zero and with 1 when any is above zero. It exits with 2 and prints no count when the layout cannot be measured: the file is missing or unreadable, the named top cell is missing, there is no single top cell and none is named, or the cell holds no Activ or no Metal1. A layout with N+Activ in PWell and no substrate tie at all gets a note, and all of its N+ areas count against LU.b.
+
+## 12. Bench run times
+
+The table below gives the time of one run of each bench in the CI run of revision e7879ed, taken from the first to the last file that the run wrote in its folder. Every bench run is one ngspice or Icarus process of one thread, so this is its processor time give or take the start of the process, on a machine of 8 cores that ran eight simulations at once. Such a load puts 10 % to 40 % on the time of a run alone.
+
+| Bench | Runs at one corner | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| staircase | 2 transients (nominal supply and 1.0 V) | 40 s and 33 s | 36 s and 32 s | 41 s and 34 s |
+| delay | 1 transient | 46 s | 46 s | 44 s |
+| offset | 160 searches, each one transient in one ngspice process | 5.3 s a search, 843 s | 5.9 s, 941 s | 5.4 s, 860 s |
+| ripple, 10 MHz | one ngspice process of 10 transients | 185 s | 205 s | 170 s |
+| ripple, 250 MHz | one ngspice process of 10 transients | 217 s | 212 s | 206 s |
+| top | 1 transient with the debounce in Icarus | 133 s | 148 s | 123 s |
+| pd_current | 1 transient | 40 s | 50 s | 43 s |
+| input_current | 1 transient at 105 C | 41 s | 42 s | 41 s |
+| model | 2 ngspice processes (55 trip trials, 6 transients) and one Icarus run | 105 s | 105 s | 114 s |
+| logic | one Icarus run of the model and the debounce, no corner | 1 s | | |
+| reset | Icarus on the RTL and on the synthesised netlist, with the synthesis, no corner | 5 s | | |
+| flow | the stock OpenROAD flow on 2 cores, timing at two corners and the reset test of the routed netlist, no corner | 52 s (wall) | | |
+| tw_core sign-off | DRC, LVS, extraction, core row at three corners and two faults | 35 s (sum of the checks' wall times, all corners) | | |
+| tw_thresholds sign-off | DRC, LVS, extraction, tap row at three corners and one fault | 40 s (sum of the checks' wall times, all corners) | | |
+| tw_bias sign-off | DRC, LVS, extraction and bias row at three corners | 6 s (sum of the checks' wall times, all corners) | | |
+
+The eight select-change benches (`select_lo_below`, `select_lo_above`, `select_hi_below`, `select_hi_above` and the same with `_jumps` after `select_lo` or `select_hi`) have no row, so CI does not run them. At one corner the four walk benches take 163 s to 219 s each and the four jumps benches 134 s to 155 s, as the mean of four run together (datasheet, section 11). One ripple run took 170 s to 217 s, and the runs above the 200 s aimed at for one run stand in `signoff/pending`.
+
+The CI run of revision e7879ed, on a clean clone with an empty HOME and 8 cores and nothing else running, took 826 s of wall time and 5,589 s of processor time (5,514 s user and 75 s system, as `time` prints it around `.ci/run`), against 8,000 s. The offset bench at three corners takes 2,644 s of it and the ripple bench 1,195 s. The CI run of revision b38b1a7 gave the same figure in every row of every configuration in 813 s of wall time and 5,552 s of processor time.
+
+The last CI run, of revision e4d3c02 (which differs from e7879ed in the measurement code's structure and in documents, with the same stimuli), gave the same figure in every row of every configuration and ended in SIGNOFF PASS on all four. On the same clean clone set-up it took 966 s of wall time and 6,455 s of processor time (6,368 s user and 87 s system), every bench 10 % to 30 % slower than in the run of e7879ed, with no other simulation of this project running. The offset bench took 2,921 s of it, and one ripple run 225 s to 270 s, within the 300 s of one run.
