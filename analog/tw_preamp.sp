@@ -13,17 +13,17 @@ XPDOFF  IBN  PDB  VDD  VDD  sg13_lv_pmos w=1u   l=0.13u ng=1
 * ------------------------------------------------------------ tail mirror
 * unit 2u/1u carries 2.5 uA. The mirror gate must settle from VDD within
 * a few decisions after PD falls, on 2.5 uA, so its capacitance is kept
-* near 0.7 pF: sixteen tail fingers plus the gate capacitor.
+* small: eight tail fingers plus the gate capacitor.
 XBIAS   IBN  IBN  VDD  VDD  sg13_lv_pmos w=2u   l=1u   ng=1
 
 * gate held to VDD, with the tails' own Cgs, against supply ripple
 XCAP    VDD  IBN  VDD  VDD  sg13_lv_pmos w=3u   l=3u   ng=1
 
-* stage-1 tail, 6 units = 15 uA
-XT1     CS1  IBN  VDD  VDD  sg13_lv_pmos w=12u  l=1u   ng=6
+* stage-1 tail, 4 units = 10 uA
+XT1     CS1  IBN  VDD  VDD  sg13_lv_pmos w=8u   l=1u   ng=4
 
-* stage-2 tail, 8 units = 20 uA
-XT2     CS2  IBN  VDD  VDD  sg13_lv_pmos w=16u  l=1u   ng=8
+* stage-2 tail, 4 units = 10 uA
+XT2     CS2  IBN  VDD  VDD  sg13_lv_pmos w=8u   l=1u   ng=4
 
 * ------------------------------------------------------------ stage 1
 * Thick-oxide pair, gates at VSS and wells as inputs. Its body effect is
@@ -35,11 +35,11 @@ XM2A    D2   VSS  CS1  INN  sg13_hv_pmos w=50u  l=0.5u ng=5
 XM2B    D2   VSS  CS1  INN  sg13_hv_pmos w=50u  l=0.5u ng=5
 XM1B    D1   VSS  CS1  INP  sg13_hv_pmos w=50u  l=0.5u ng=5
 
-* loads 21 kOhm at 7.5 uA a side: drains at 0.16 V, at most 0.18 V at ff
+* loads 31.5 kOhm at 5 uA a side: drains at 0.16 V, at most 0.18 V at ff
 * with wcs resistors, where the pair is still saturated with its wells
-* at 0 V. The stage-1 tail is 15 uA to keep the supply current in budget.
-XR1     D1   VSS  VSS  rppd w=1u l=80u b=0
-XR2     D2   VSS  VSS  rppd w=1u l=80u b=0
+* at 0 V
+XR1     D1   VSS  VSS  rppd w=1u l=120u b=0
+XR2     D2   VSS  VSS  rppd w=1u l=120u b=0
 
 * drain clamps
 * A side that carries the whole tail rises to about 0.38 V with wcs
@@ -61,9 +61,21 @@ XEQ1    D1   EQ   D2   VSS  sg13_lv_nmos w=1u   l=0.13u ng=1
 XM3     OUTN D2   CS2  VDD  sg13_lv_pmos w=12u  l=1u   ng=2
 XM4     OUTP D1   CS2  VDD  sg13_lv_pmos w=12u  l=1u   ng=2
 
-* loads 40 kOhm, output common mode near 0.4 V
-XR3     OUTN VSS  VSS  rppd w=0.5u l=75u b=0
-XR4     OUTP VSS  VSS  rppd w=0.5u l=75u b=0
+* loads
+* Each side is a diode and a device gated by the other output, on a shared
+* rppd source resistor of 8.4 kOhm. The diode sets the output common mode
+* at VGS + I RS, 0.16 V to 0.38 V over the corners, which moves by 12 mV
+* when IBIAS is 20 % high where I R on rppd loads moved 80 mV. The cross
+* device cancels 12/16 of the diode's conductance for the differential
+* signal, and RS halves both the rest and the current that the devices'
+* threshold mismatch injects. The ratio must stay below one under
+* mismatch, or the stage latches (stage2_hysteresis bench).
+XND3    OUTN OUTN LSN  VSS  sg13_lv_nmos w=16u  l=0.5u ng=5
+XND4    OUTP OUTP LSP  VSS  sg13_lv_nmos w=16u  l=0.5u ng=5
+XNX3    OUTN OUTP LSN  VSS  sg13_lv_nmos w=12u  l=0.5u ng=5
+XNX4    OUTP OUTN LSP  VSS  sg13_lv_nmos w=12u  l=0.5u ng=5
+XRS3    LSN  VSS  VSS  rppd w=1u l=48u b=0
+XRS4    LSP  VSS  VSS  rppd w=1u l=48u b=0
 
 XEQ2    OUTP EQ   OUTN VSS  sg13_lv_nmos w=1u   l=0.13u ng=1
 

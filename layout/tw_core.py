@@ -107,7 +107,8 @@ class Device:
     def tie(self, net, side):
         """Gate contact joined on Metal1 to the strip of net, as a diode."""
         pin = self.gate(net, side)
-        strip = self.strips[self.nets.index(net)]
+        strip = min((strip for name, strip in zip(self.nets, self.strips) if name == net),
+                    key=lambda strip: abs(strip.center().x - pin.x))
         edge = self.activ.bottom if side == "down" else self.activ.top
         near = pin.y - pin.toward * 0.26
         rect("Metal1", min(pin.x - 0.13, strip.left), min(pin.y, near),
@@ -358,7 +359,7 @@ class Channel:
         for number, (net, x, low, high) in enumerate(verticals):
             for other_net, other_x, other_low, other_high in verticals[number + 1:]:
                 if net != other_net and abs(x - other_x) < REACH and overlaps(low, high, other_low, other_high, 0.18):
-                    raise LayoutError(f"{self.name}: {net} at {x:.2f} touches {other_net} at {other_x:.2f}")
+                    raise LayoutError(f"{self.name}: {net} at {x:.2f} {low:.2f}..{high:.2f} touches {other_net} at {other_x:.2f} {other_low:.2f}..{other_high:.2f}")
 
 
 # ============================================================================
@@ -488,9 +489,11 @@ def upright(x, y1, y2):
 # device, a tie or a space. Strips list the nets of the source and drain
 # strips from the left. A gate written "=NET" is tied to the strip of NET.
 
-def row(segments, y, sd, flipped=()):
+def row(segments, y, sd, flipped=(), beside=()):
     """The strips of a device in flipped leave on the gate side of the row
-    and its gate on the other, and its pins join the other channel."""
+    and its gate on the other, and its pins join the other channel. The
+    gate of a device in beside leaves with its strips, between two of
+    them, so it needs an odd finger count."""
     gate_side = "up" if sd == "down" else "down"
     sd_pins, gate_pins, devices = [], [], {}
     left = right = None
@@ -507,12 +510,16 @@ def row(segments, y, sd, flipped=()):
                 continue
             device = mos(kind, w, l, ng, x, y)
             strips_side, gate_to = (gate_side, sd) if name in flipped else (sd, gate_side)
+            if name in beside:
+                gate_to = sd
             pins = device.sd(nets, strips_side)
             if gate.startswith("="):
                 device.tie(gate[1:], gate_to)
             else:
                 pin = device.gate(gate, gate_to)
-            if name in flipped:
+            if name in beside:
+                sd_pins += pins + ([] if gate.startswith("=") else [pin])
+            elif name in flipped:
                 gate_pins += pins
                 sd_pins += [] if gate.startswith("=") else [pin]
             else:
@@ -564,10 +571,10 @@ DUMMY = "VDD VDD"
 ROW_A = [
     # name      kind    w       l       ng  strips                                  gate
     ("T1",     "ntap", "2.0",  "0.8",  0,  "VDD",                                  None),
-    ("XT1",    "pmos", "12u",  "1u",   6,  "VDD CS1 VDD CS1 VDD CS1 VDD",          "IBN"),
+    ("XT1",    "pmos", "8u",   "1u",   4,  "VDD CS1 VDD CS1 VDD",                  "IBN"),
     ("XBIAS",  "pmos", "2u",   "1u",   1,  "VDD IBN",                              "IBN"),
     ("XCAP",   "pmos", "3u",   "3u",   1,  "VDD VDD",                              "IBN"),
-    ("XT2",    "pmos", "16u",  "1u",   8,  "VDD CS2 VDD CS2 VDD CS2 VDD CS2 VDD",  "IBN"),
+    ("XT2",    "pmos", "8u",   "1u",   4,  "VDD CS2 VDD CS2 VDD",                  "IBN"),
     ("S1",     "space", "0.3", "",     0,  "",                                     None),
     ("T2",     "ntap", "2.0",  "0.8",  0,  "VDD",                                  None),
     ("DM1",    "pmos", "6u",   "1u",   1,  DUMMY,                                  "VDD"),
@@ -602,6 +609,19 @@ ROW_G = [
     ("XEQ2",   "nmos", "1u",   "0.13u", 1, "AMPP AMPN",                            "EQ"),
     ("S7",     "space", "0.1", "",     0,  "",                                     None),
     ("P8",     "ptap", "2.0",  "0.6",  0,  "VSS",                                  None),
+]
+
+# Stage-2 loads, beside the stage-1 loads. Each side is a diode and a
+# device gated by the other output on a shared source, mirror-imaged about
+# the row's centre. Every pin leaves downwards into channel 0, gates
+# between the strips.
+ROW_L = [
+    ("P9",     "ptap", "3.2",  "0.6",  0,  "VSS",                                  None),
+    ("XNX3",   "nmos", "12u",  "0.5u", 5,  "LSN AMPN LSN AMPN LSN AMPN",           "AMPP"),
+    ("XND3",   "nmos", "16u",  "0.5u", 5,  "AMPN LSN AMPN LSN AMPN LSN",           "=AMPN"),
+    ("XND4",   "nmos", "16u",  "0.5u", 5,  "LSP AMPP LSP AMPP LSP AMPP",           "=AMPP"),
+    ("XNX4",   "nmos", "12u",  "0.5u", 5,  "AMPP LSP AMPP LSP AMPP LSP",           "AMPN"),
+    ("P10",    "ptap", "3.2",  "0.6",  0,  "VSS",                                  None),
 ]
 
 ROW_N = [
@@ -787,7 +807,7 @@ def load(x, y, w, length, segments, spacing, nets):
 
 CHT = Channel("top", "VSS(INP+INN) INP VSS'(INP+INN) INN VSS''(INP+INN)", pairs=[("INP", "INN")])
 CH0 = Channel("ch0", "IBN/VDD CS2 VSS(AMPP+AMPN) AMPP AMPN VSS'(AMPP+AMPN+D2+D1) D2 D1 "
-                     "VSS''(D2+D1) CS1",
+                     "VSS''(D2+D1) CS1 LSN LSP",
               pairs=[("AMPP", "AMPN"), ("D2", "D1")])
 CH1 = Channel("ch1", "VSS * * * * * */VSS'(RESET+SET) */-(RESET+SET) */RESET */-(RESET+SET) */SET "
                      "*/-(RESET+SET) VSS''(RESET+SET+FP+FN+D2+D1) "
@@ -840,17 +860,19 @@ for gate in g_gates:
 
 BAND = CH0.top + 2.77
 quad_down, quad_up, oxide, unit_wells = quad(LEFT + 2.37, BAND)
-r1_pins, r1_box = load(oxide.right + 0.8, CH0.top + 0.9, "1u", "20u", 4, "2u", "D1 VSS")
-r2_pins, r2_box = load(r1_box.right + 0.8, CH0.top + 0.9, "1u", "20u", 4, "2u", "D2 VSS")
-r3_pins, r3_box = load(r2_box.right + 0.8, CH0.top + 0.9, "0.5u", "12.5u", 6, "1.5u", "AMPN VSS")
-r4_pins, r4_box = load(r3_box.right + 0.8, CH0.top + 0.9, "0.5u", "12.5u", 6, "1.5u", "VSS AMPP")
+r1_pins, r1_box = load(oxide.right + 0.8, CH0.top + 0.9, "1u", "20u", 6, "2u", "D1 VSS")
+r2_pins, r2_box = load(r1_box.right + 1.3, CH0.top + 0.9, "1u", "20u", 6, "2u", "D2 VSS")
+row_l, l_sd, _, l_left, l_right = row([(r2_box.right + 0.8, ROW_L)], CH0.top + 1.0, "down",
+                                      beside={name for name, *_ in ROW_L})
+r5_pins, r5_box = load(l_right + 0.8, CH0.top + 0.9, "1u", "24u", 2, "2u", "LSN VSS")
+r6_pins, r6_box = load(r5_box.right + 0.8, CH0.top + 0.9, "1u", "24u", 2, "2u", "VSS LSP")
 CHT.place(max(oxide.top, r1_box.top) + 0.3)
-RIGHT = max(r4_box.right, g_right + 0.5)
+RIGHT = max(r6_box.right + 0.5, g_right + 0.5)
 
 CH3.add(c_gates)
 CH2.add(c_sd + n_gates)
 CH1.add(n_sd + a_sd + g_gates)
-CH0.add(a_gates + g_sd + quad_down + r1_pins + r2_pins + r3_pins + r4_pins)
+CH0.add(a_gates + g_sd + quad_down + r1_pins + r2_pins + l_sd + r5_pins + r6_pins)
 CHT.add(quad_up)
 
 # ---------------------------------------------------------------- columns
