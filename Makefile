@@ -58,9 +58,16 @@ benches/top_blocks.inc: analog/tw_top.sp python/twbench/top.py
 rtl: build/rtl/tw_debounce.vvp
 
 # The top bench runs the RTL in ngspice through a wrapper with one-bit ports.
+# The debounce's clock gate is the kit's cell, so the kit's cell models are
+# compiled with it, and their warnings about conditional timing arcs go to
+# a log.
+CELL_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+
 build/rtl/tw_debounce.vvp: rtl/tw_debounce.sv benches/debounce_cosim.sv
 	mkdir -p build/rtl
-	iverilog -g2012 -s tw_debounce_cosim -o $@ benches/debounce_cosim.sv rtl/tw_debounce.sv
+	iverilog -g2012 -s tw_debounce_cosim -o $@ benches/debounce_cosim.sv rtl/tw_debounce.sv \
+	    $(CELL_VERILOG)/sg13g2_udp.v $(CELL_VERILOG)/sg13g2_stdcell.v > build/rtl/tw_debounce.log 2>&1 \
+	    || { grep -v 'ifnone with an edge' build/rtl/tw_debounce.log; exit 1; }
 
 # ---------------------------------------------------------------- tests
 # A venv made before klayout joined the list gets it on the next run.

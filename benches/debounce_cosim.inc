@@ -5,6 +5,9 @@
 * The RTL runs from a vvp built at the project root (make rtl) with
 *   iverilog -g2012 -s tw_debounce_cosim -o build/rtl/tw_debounce.vvp
 *       benches/debounce_cosim.sv rtl/tw_debounce.sv
+*       $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/sg13g2_udp.v
+*       $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/sg13g2_stdcell.v
+* where the kit's cell models give the debounce's clock gate.
 * $ROOT stands for the project root and must be replaced before ngspice
 * reads this file. ngspice lowers the case of the sim_args path, and Icarus
 * then hangs on a file that it cannot open, so a path given by hand must be

@@ -45,8 +45,10 @@ set xtrtol=7
 * The whole circuit runs 2.8 us. A 1 ns step limit and a relative
 * tolerance of 1e-3 keep it near 230 CPU s at ss_cold, where 5e-4 took
 * 262 s, and the supply current moved by 0.1 % at most between the two.
-* KLU solves each time point about a fifth faster than the Sparse solver.
-option reltol=1e-3 klu
+* The default Sparse solver is kept, because with the cross-coupled loads
+* of stage 2 KLU took six times as many Newton iterations (15,358 against
+* 2,551 over the first 150 ns at tt) and four times the processor time.
+option reltol=1e-3
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(hi) v(lo) v(los) i(vvdd) i(vvref) v(ibnh) v(ibnl)

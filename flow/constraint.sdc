@@ -27,7 +27,8 @@ set_input_transition 0.2 [get_ports {hi lo pd}]
 # register but the first stage of the two synchronisers and of the decision
 # delay already holds its reset value at D, and those first stages are
 # ignored for the settling decisions, so only a delay bound is kept, and no
-# hold or removal check.
+# hold or removal check. The same bound covers PD into the clock gate's
+# input, which it holds high.
 set_max_delay 10.0 -from [get_ports pd]
 set_false_path -hold -from [get_ports pd]
 

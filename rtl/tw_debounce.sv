@@ -41,6 +41,10 @@ module tw_debounce (
     logic toward_clear;
     logic toward_toggle;
 
+    logic clk_n;
+    logic clock_enable;
+    logic gated_clk;
+
     // decision classes
     // HI with LO counts as above HI.
     assign below_lo  = lo_delay[1] & ~hi_delay[1];
@@ -63,10 +67,33 @@ module tw_debounce (
     // which saves a third row of six flops.
     assign ignored = select_moved || select_hold != '0;
 
+    // clock gate
     // HI and LO change just after the rising edge and are held until the next
-    // one, so every flop here runs on the falling edge, in the middle of the
-    // valid window.
-    always_ff @(negedge clk or posedge pd) begin
+    // one, so every flop here takes the falling edge, in the middle of the
+    // valid window, as the rising edge of the inverted clock behind the kit's
+    // gate. The gate passes only the edges at which some flop would change,
+    // so a steady stretch clocks no flop.
+    // PD holds the inverted clock high, so that a running CLK moves nothing
+    // behind it. The one edge that this can pass, when PD rises while CLK is
+    // high, finds every flop in reset, and the release passes none.
+    // The selects reach the enable unsynchronised. A change at the closing
+    // edge of the gate's latch can shorten the gated edge only when no other
+    // term holds the enable, and then only the first synchroniser stage has
+    // a D unlike its Q.
+    assign clk_n = !clk || pd;
+
+    assign clock_enable =
+        settle != SETTLE_BITS'(SETTLE_SKIP)
+        || {sel_hi, sel_lo} != select_meta || select_meta != select_sync || ignored
+        || hi != hi_delay[0] || hi_delay[0] != hi_delay[1]
+        || lo != lo_delay[0] || lo_delay[0] != lo_delay[1]
+        || toward_toggle || count != '0 || (below_lo && set_by_pd);
+
+    sg13g2_lgcp_1 clock_gate (
+        .CLK(clk_n), .GATE(clock_enable), .GCLK(gated_clk)
+    );
+
+    always_ff @(posedge gated_clk or posedge pd) begin
         if (pd) begin
             release_meta <= 1'b0;
             released     <= 1'b0;

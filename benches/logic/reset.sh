@@ -42,7 +42,7 @@ run() {
 }
 
 total=0
-run rtl "${bench[@]}" rtl/tw_debounce.sv
+run rtl "${bench[@]}" rtl/tw_debounce.sv "$cells/sg13g2_udp.v" "$cells/sg13g2_stdcell.v"
 run netlist "${bench[@]}" "$netlist" "$cells/sg13g2_udp.v" "$cells/sg13g2_stdcell.v"
 echo "netlist: $netlist"
 echo "unknown_outputs = $total"

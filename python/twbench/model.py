@@ -358,7 +358,13 @@ def run_model(folder, source):
     bench = os.path.join(folder, "model_bench.sv")
     with open(bench, "w") as handle:
         handle.write(source)
-    sources = sorted(glob.glob(os.path.join(ROOT, "model", "*.sv"))) + [os.path.join(ROOT, "rtl", "tw_debounce.sv")]
+    # The debounce's clock gate is the kit's cell.
+    cells = os.path.join(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "verilog")
+    sources = sorted(glob.glob(os.path.join(ROOT, "model", "*.sv"))) + [
+        os.path.join(ROOT, "rtl", "tw_debounce.sv"),
+        os.path.join(cells, "sg13g2_udp.v"),
+        os.path.join(cells, "sg13g2_stdcell.v"),
+    ]
     compiled = os.path.join(folder, "model_bench.vvp")
     for command in (["iverilog", "-g2012", "-s", "model_bench", "-o", compiled, bench, *sources],
                     ["vvp", "-n", compiled]):

@@ -6,6 +6,7 @@ import argparse
 import os
 import sys
 
+from . import debounce_power
 from .select_change import PHASES
 from .stimulus import steps
 from .waves import MeasureError, crossings, level, read_table, value_at, window_mean
@@ -548,6 +549,33 @@ def block_currents(table, start, stop):
     return found, error
 
 
+def deck_header(deck):
+    """The kit's model lines and options at the head of the bench's own deck,
+    which the sign-off command wrote for this corner."""
+    lines = []
+    with open(deck) as handle:
+        for line in handle:
+            if line.startswith(".include cells.spice"):
+                break
+            if line.startswith((".lib ", ".include ", ".option ", ".temp ")):
+                lines.append(line)
+    if not any(line.startswith(".lib ") for line in lines):
+        raise MeasureError(f"{deck} starts with no model library")
+    return "".join(lines)
+
+
+def debounce_current(folder, vdd):
+    """Steady in-window current of the routed debounce on the kit's transistor
+    cells, at the corner of the bench's deck, in amperes."""
+    work = os.path.join(folder, "debounce")
+    os.makedirs(work, exist_ok=True)
+    header = os.path.join(work, "header.spice")
+    with open(header, "w") as handle:
+        handle.write(deck_header(os.path.join(folder, "run.sp")))
+    netlist = debounce_power.build_netlist(work)
+    return debounce_power.steady_window(header, netlist, work, vdd)
+
+
 def current_window(vdd):
     """Twenty active periods in the first in-window stretch at VREF = 1.0 V."""
     _, first_light = dark_stretch(vdd)
@@ -583,6 +611,7 @@ def main(argv=None):
         current = supply_current(table, start, stop) + arguments.ibias
         blocks, error = block_currents(table, start, stop)
         woken = wakeups(table, arguments.vdd)
+        debounce = debounce_current(os.path.dirname(os.path.abspath(arguments.data)), arguments.vdd)
         print(f"errors = {len(wrong) + len(fell)}")
         for name, outputs, bias in woken:
             print(f"wakeup_{name}_outputs_decisions = {outputs}")
@@ -597,6 +626,8 @@ def main(argv=None):
             print(f"{figure} = {value * 1e6:.3f}")
         print(f"ibias_ua = {arguments.ibias * 1e6:.3f}")
         print(f"block_sum_error_ua = {error * 1e6:.4f}")
+        print(f"idd_debounce_transistors_ua = {debounce * 1e6:.3f}")
+        print(f"ip_idd_ua = {(current + debounce) * 1e6:.3f}")
     except MeasureError as error:
         print(f"top: {error}", file=sys.stderr)
         return 1

@@ -362,3 +362,20 @@ def test_wakeup_bias_still_moving_fails():
 def test_wakeup_bias_gate_stuck_at_supply_fails():
     with pytest.raises(MeasureError):
         top.wakeup_bias(wake_table((1, 1, 1), (99, 1, 1)), 1.2, top.stretches(1.2)[0])
+
+
+def test_deck_header_keeps_models_and_options(tmp_path):
+    deck = tmp_path / "run.sp"
+    deck.write_text("* run at tt\n.lib /kit/cornerMOSlv.lib mos_tt\n.include /kit/bondpad.lib\n"
+                    ".option seed=1 reltol=1e-4\n.temp 27\n.param vdd=1.2\n.include cells.spice\n"
+                    ".lib /kit/late.lib x\nXHI a b tw_core\n")
+    header = top.deck_header(deck)
+    assert header.splitlines() == [".lib /kit/cornerMOSlv.lib mos_tt", ".include /kit/bondpad.lib",
+                                   ".option seed=1 reltol=1e-4", ".temp 27"]
+
+
+def test_deck_header_without_models_fails(tmp_path):
+    deck = tmp_path / "run.sp"
+    deck.write_text("* run at tt\n.temp 27\n.include cells.spice\n")
+    with pytest.raises(MeasureError):
+        top.deck_header(deck)
