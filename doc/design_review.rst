@@ -292,3 +292,68 @@ After the thresholds and the bias were drawn (revision 3d623c0), the landed desi
      - low
      - Not fixed. The datasheet gives the spread of each output and of their difference at three corners, and the delay at a tail 3 sigma high and low at ss_cold (3.52 ns and 2.86 ns against 4 ns). The item stays open (bias_mismatch).
      - ``make bias-mismatch`` with 300 samples at three corners; delay bench at ss_cold with IBIAS scaled by 3 sigma either way (datasheet, section 3)
+
+7. Review of the stage-2 loads
+------------------------------
+
+The loads of stage 2 changed from rppd resistors to NMOS devices (design notes, section 2.26), so the new plan of the preamplifier went to a fresh reviewer with the specification alone, before the core was redrawn. That plan had no source resistors, a cross device of 14/16 of the diode and a latch pair of half the width. A second fresh reviewer then read the plan as built: source resistors of 12.6 kOhm, a cross device of 12/16 and the latch pair at its full width. Both reviewers ran small decks of their own on the kit's models, with their own stand-ins for stage 1 and the latch, so their figures are indicative. Each case was then run on the project's extracted core where the last column says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - K1
+     - After full overdrive reversed to 5 mV, the first decision is wrong at every corner, because the latch's reset kicks both stage-2 outputs below ground, where the loads are off.
+     - high
+     - None needed on the project's netlist. Stepping from full overdrive to 5 mV at 20 ns down to 6 ns before an edge on the extracted core gave the right decision for every step 10 ns or more before the edge at tt, ss_cold and ff_hot (8 ns or more before the change of loads). The delay row steps 18 ns before the judged edge.
+     - delay bench and delay_ibias_range row (exist); the step-lead sweep was a design run on revision c2bdf54, outside CI
+   * - K2, L2
+     - Stage 2 settles to only 60 % to 90 % of its DC output within the 10 ns between the release of EQ and the next edge, so the gain at the edge lies below the DC gain.
+     - medium
+     - Taken as a design figure. On the schematic of the first loads a static 5 mV gave 11.1 mV at the edge at ff_hot (19.1 mV at tt) against 12.7 mV (23.8 mV) with the rppd loads. The offset row measures the trip point at the edge, so it carries the lower gain.
+     - offset_sigma row at eight common modes and three corners (exists)
+   * - K3
+     - At ff_hot the loads sit at 0.11 V, below their saturation voltage, and the stage-2 gain falls by a third.
+     - medium
+     - The source resistors lift the output common mode at ff_hot to 0.19 V (stage2_hysteresis bench, extracted).
+     - stage2_hysteresis bench prints the output common mode and the DC gain at every corner (exists)
+   * - K4, L1
+     - The offset was given at one common mode of the preamp alone. The threshold mismatch of the loads reaches the input through a stage-1 gain near one at ff_hot, and 20 samples leave the 8 mV row uncertain.
+     - medium
+     - The first loads gave 8.16 mV at ff_hot near the supply on the extracted core, over the limit. The source resistors and the cross device at 12/16 brought it to 5.51 mV (design notes, section 2.26). The 200-sample run gives the figure with a large sample.
+     - offset_sigma row (exists); ``make offset-large`` with 200 samples, outside CI (datasheet, section 5)
+   * - K5, L6
+     - Thirty or twenty samples cannot show the margin of the positive-feedback loop below a loop gain of one. By hand the margin is 7.4 sigma for the first loads and more than 10 sigma as built.
+     - low
+     - A row of the project's own holds the hysteresis at every sample of three corners, and a planted fault with the cross devices wider than the diodes shows that the row sees a latching stage.
+     - stage2_hysteresis row and the fault stage2_cross_wider_than_diode (exist)
+   * - K6, L5
+     - During the wake-up after PD both channels decide on their own offsets, which could count as eight dark decisions and set LOS.
+     - medium
+     - None needed. The debounce clears its count for the first ten decisions after the release, and the top bench gives the wake-up as 5 decisions at tt and ss_cold.
+     - wake_up row on the top bench (exists); wake-up at IBIAS 4 uA and 6 uA stays open (wake_up_bias_range)
+   * - L3
+     - The latch's reset drives the stage-2 outputs to -0.19 V at ff_hot and -0.35 V at 1.32 V in the reviewer's stand-in, and the common mode is still 45 mV low at the next edge.
+     - medium
+     - Not changed. The offset and delay rows run the real latch on the extracted core and carry the effect.
+     - offset_sigma, delay and delay_ibias_range rows (exist)
+   * - L4
+     - The plan gave no ripple figure for the new stage.
+     - medium
+     - The ripple rows run the extracted core with the new stage at 10 MHz and 250 MHz at three corners.
+     - ripple_shift row (exists)
+   * - L7
+     - The IBIAS range is covered at ss_cold alone.
+     - low
+     - The delay row runs again at 4 uA and 6 uA at every corner.
+     - delay_ibias_range row (exists); offset and ripple at 4 uA and 6 uA are not run
+   * - L8
+     - The 1.0 V stretch row of the staircase may fail at ss_cold with the latch input near 0.43 V.
+     - low
+     - Run as before.
+     - low_supply row at three corners (exists)

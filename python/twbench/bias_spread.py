@@ -3,7 +3,6 @@
 # ----------------------------------------------------------------------------
 
 import argparse
-import csv
 import os
 import re
 import statistics
@@ -11,7 +10,7 @@ import sys
 from dataclasses import dataclass
 
 from .ngspice import figures
-from .waves import MeasureError
+from .waves import MeasureError, values_row
 
 ROW       = "bias_error"
 BENCH     = "bias"
@@ -52,18 +51,10 @@ def read_figures(path):
 
 def nominal_corner(path):
     """Corner of the nominal row in values.csv, which must come from the layout."""
-    try:
-        with open(path, newline="") as handle:
-            rows = [row for row in csv.DictReader(handle) if row.get("row") == ROW]
-    except OSError as error:
-        raise MeasureError(f"cannot read {path}: {error}") from None
-    except csv.Error as error:
-        raise MeasureError(f"{path} is not a table: {error}") from None
-    if len(rows) != 1:
-        raise MeasureError(f"{path} holds {len(rows)} rows {ROW}, not one")
-    if rows[0].get("netlist") != "layout":
-        raise MeasureError(f"{path} gives {ROW} on the {rows[0].get('netlist')} netlist, not the layout")
-    corner = rows[0].get("where") or ""
+    row = values_row(path, ROW)
+    if row.get("netlist") != "layout":
+        raise MeasureError(f"{path} gives {ROW} on the {row.get('netlist')} netlist, not the layout")
+    corner = row.get("where") or ""
     if not re.fullmatch(r"\w+", corner):
         raise MeasureError(f"{path} names no single corner for {ROW}")
     return corner

@@ -12,7 +12,7 @@ from collections import namedtuple
 
 from .ngspice import Context, session
 from .stimulus import steps
-from .waves import MeasureError, level, read_table, value_at, window_mean
+from .waves import MeasureError, level, read_table, read_text, value_at, window_mean
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
@@ -314,13 +314,6 @@ def spice_netlist(module, caps, pins, outputs):
     return "\n".join(header + lines + [f".ends {SUBCKT}", ""]), sum(loads.values())
 
 
-def read(path):
-    try:
-        with open(path) as handle:
-            return handle.read()
-    except OSError as error:
-        raise MeasureError(f"cannot read {path} ({error.strerror})") from None
-
 
 def build_netlist(folder, environment=os.environ):
     """Runs the flow into folder, types its routed netlist as SPICE, and returns the file's path."""
@@ -337,10 +330,10 @@ def build_netlist(folder, environment=os.environ):
         raise MeasureError(f"the flow failed: {done.stdout.strip()[-300:]}")
 
     results = os.path.join(flow, FLOW_RESULTS)
-    module = read_verilog(read(os.path.join(results, "6_final.v")))
-    caps = read_spef(read(os.path.join(results, "6_final.spef")))
-    text, total = spice_netlist(module, caps, cell_pins(read(os.path.join(kit, CELL_SPICE))),
-                                cell_outputs(read(os.path.join(kit, CELL_VERILOG))))
+    module = read_verilog(read_text(os.path.join(results, "6_final.v")))
+    caps = read_spef(read_text(os.path.join(results, "6_final.spef")))
+    text, total = spice_netlist(module, caps, cell_pins(read_text(os.path.join(kit, CELL_SPICE))),
+                                cell_outputs(read_text(os.path.join(kit, CELL_VERILOG))))
     path = os.path.join(folder, NETLIST)
     with open(path, "w") as handle:
         handle.write(f"* {NETLIST}   routed tw_debounce, {len(module.instances)} cells, "

@@ -9,7 +9,7 @@ import os
 import re
 import sys
 
-from .waves import MeasureError
+from .waves import MeasureError, read_text
 
 CORNERS = ("slow", "fast")
 
@@ -90,13 +90,6 @@ def corner_slack(log):
     return tuple(slack)
 
 
-def read(path):
-    try:
-        with open(path) as handle:
-            return handle.read()
-    except OSError as error:
-        raise MeasureError(f"cannot read {path} ({error.strerror})") from None
-
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Violations and worst slack of the routed debounce.")
@@ -106,12 +99,12 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         count = violations(
-            read(os.path.join(arguments.reports, "5_route_drc.rpt")),
-            read(os.path.join(arguments.reports, "drt_antennas.log")),
-            read(os.path.join(arguments.logs, "5_2_route.json")),
-            read(os.path.join(arguments.logs, "5_2_route.log")),
+            read_text(os.path.join(arguments.reports, "5_route_drc.rpt")),
+            read_text(os.path.join(arguments.reports, "drt_antennas.log")),
+            read_text(os.path.join(arguments.logs, "5_2_route.json")),
+            read_text(os.path.join(arguments.logs, "5_2_route.log")),
         )
-        slack = {corner: corner_slack(read(os.path.join(arguments.timing, f"{corner}.log"))) for corner in CORNERS}
+        slack = {corner: corner_slack(read_text(os.path.join(arguments.timing, f"{corner}.log"))) for corner in CORNERS}
         for corner, (setup, hold) in slack.items():
             print(f"setup_slack_{corner}_ns = {setup:.4f}")
             print(f"hold_slack_{corner}_ns = {hold:.4f}")

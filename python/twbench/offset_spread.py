@@ -3,7 +3,6 @@
 # ----------------------------------------------------------------------------
 
 import argparse
-import csv
 import math
 import os
 import re
@@ -12,7 +11,7 @@ import sys
 from dataclasses import dataclass
 
 from .ngspice import figures
-from .waves import MeasureError
+from .waves import MeasureError, values_row
 
 ROW    = "offset_sigma"
 BENCH  = "offset"
@@ -58,20 +57,12 @@ def read_trip(path):
 
 def read_row(path):
     """Corner, common mode, sample count and sigma of the offset row in values.csv."""
-    try:
-        with open(path, newline="") as handle:
-            rows = [row for row in csv.DictReader(handle) if row.get("row") == ROW]
-    except OSError as error:
-        raise MeasureError(f"cannot read {path}: {error}") from None
-    except csv.Error as error:
-        raise MeasureError(f"{path} is not a table: {error}") from None
-    if len(rows) != 1:
-        raise MeasureError(f"{path} holds {len(rows)} rows {ROW}, not one")
-    match = WHERE.fullmatch(rows[0].get("where") or "")
+    row = values_row(path, ROW)
+    match = WHERE.fullmatch(row.get("where") or "")
     if not match:
         raise MeasureError(f"{path} gives {ROW} at no single corner and common mode")
     try:
-        sigma = float(rows[0].get("value"))
+        sigma = float(row.get("value"))
     except (TypeError, ValueError):
         raise MeasureError(f"{path} gives no number for {ROW}") from None
     return match[1], match[2], int(match[3]), sigma

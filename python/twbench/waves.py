@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import bisect
+import csv
 import math
 
 
@@ -98,3 +99,25 @@ def level(value, supply):
     if value <= 0.3 * supply:
         return 0
     return None
+
+
+def read_text(path):
+    try:
+        with open(path) as handle:
+            return handle.read()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path} ({error.strerror})") from None
+
+
+def values_row(path, name):
+    """The one row called name in a values.csv of the sign-off command."""
+    try:
+        with open(path, newline="") as handle:
+            rows = [row for row in csv.DictReader(handle) if row.get("row") == name]
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from None
+    except csv.Error as error:
+        raise MeasureError(f"{path} is not a table: {error}") from None
+    if len(rows) != 1:
+        raise MeasureError(f"{path} holds {len(rows)} rows {name}, not one")
+    return rows[0]

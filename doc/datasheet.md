@@ -2,7 +2,7 @@
 
 tetrel-window is a clocked window comparator for IHP SG13G2. At every rising edge of a 50 MHz clock it compares the sense node VIN with two thresholds tapped from a resistor string on VREF, asserts HI when VIN lies above the HI threshold and LO when it lies below the LO threshold, and holds both outputs until the next edge. A synthesised debounce turns the decisions into a loss-of-signal flag, LOS. The IP serves as the loss-of-signal and overload detector for the average photocurrent of an optical receiver, whose sense node may sit anywhere from ground to the supply.
 
-Each channel has a bulk-driven pair of thick-oxide PMOS devices with grounded gates, so the inputs drive the n-wells and any common mode from 0 V to VDD reaches the latch as a small difference just above ground. A static PMOS gain stage follows the pair and drives a PMOS-input StrongARM latch and an SR latch. Both static stages are equalised after the latch has decided. The thresholds are taps of an rppd string, chosen by transmission gates. An NMOS mirror distributes the bias current.
+Each channel has a bulk-driven pair of thick-oxide PMOS devices with grounded gates, so the inputs drive the n-wells and any common mode from 0 V to VDD reaches the latch as a small difference just above ground. A static PMOS gain stage follows the pair. Its loads are NMOS diodes, each beside an NMOS gated by the other output on a shared source resistor, so its output common mode is a gate-source voltage that hardly follows the bias current. It drives a PMOS-input StrongARM latch and an SR latch. Both static stages are equalised after the latch has decided. The thresholds are taps of an rppd string, chosen by transmission gates. An NMOS mirror distributes the bias current.
 
 ## 1. Sources of the figures
 
@@ -31,7 +31,7 @@ The pins of the IP are listed in the table below.
 | VDD, VSS | supply | 1.08 V to 1.32 V |
 | VIN | analog input | sense node, 0 V to VDD |
 | VREF | analog input | top of the threshold string, 0.9 V to VDD - 50 mV |
-| IBIAS | analog input | bias current, 5 uA into the NMOS mirror. In power-down the pin still sinks the bias current, at under 10 mV |
+| IBIAS | analog input | bias current, 4 uA to 6 uA (5 uA typical) into the NMOS mirror. In power-down the pin still sinks the bias current, at under 10 mV |
 | CLK | digital input | 50 MHz, decisions at the rising edge. Stop it in power-down for the lowest current (section 10) |
 | PD | digital input | power-down, active high, asynchronous. It must be high for at least two periods of CLK at start-up, after the supply has settled and with the selects driven |
 | SEL_HI[2:0] | digital input | HI threshold code, asynchronous to CLK, held for at least two periods of CLK between changes. The first two decisions of both channels after a change are not valid (section 11) |
@@ -51,10 +51,10 @@ The IP is specified over the conditions below.
 | VIN | 0 | | VDD | V |
 | VIN source impedance | | 2 | | kOhm |
 | VREF | 0.9 | 1.0 | VDD - 0.05 | V |
-| IBIAS | | 5 | | uA |
+| IBIAS | 4 | 5 | 6 | uA |
 | CLK frequency | | 50 | | MHz |
 
-IBIAS is specified at 5 uA. At 6 uA the delay at ss_cold reaches 4.32 ns, over the 4 ns of section 4, because the stage-2 output common mode follows the bias current (design review, F2), so no range of IBIAS is given yet.
+Every row holds with IBIAS anywhere from 4 uA to 6 uA where it was run there: the bias row over that range, and the delay at both ends (section 4). The offset, ripple and wake-up rows were run at 5 uA only.
 
 VIN may be driven up to 0.3 V beyond either rail through the 2 kOhm source impedance, and decisions are right again from the first rising edge after VIN has returned to the range 0 V to VDD. At -0.3 V and ff_hot 1.48 uA flows out of VIN in simulation. The n-well to substrate diodes of the four input wells are not in the extracted netlist, which carries only their capacitance, and by the kit's diode model they add about 0.42 uA at -0.3 V and ff_hot. These figures come from the design review's runs on the extracted core (design review, F6) and were not run again on the drawn blocks.
 
@@ -73,7 +73,7 @@ The taps deviate from the ideal fractions by the resistance of the string's foot
 |---|---|---|---|---|
 | Worst tap error, block alone | 1 mV | 0.213 mV | 0.270 mV | 0.332 mV |
 
-With the cores attached and VIN on either side of a threshold, the tap averaged over a clock period lies 0.16 mV to 0.35 mV from its ideal value at every corner (select-change benches, extracted, section 11), so no DC current from the cores reaches the string. At the rising edge the kickback of the cores moves a tap by up to 1.9 mV at ss_cold, and by up to 4.5 mV when the other channel's input lies far from its own threshold, because both buses hang on one string. That move decays within the period and is part of every figure that decides against a tap, such as the offset, delay and ripple rows. The tap source impedance, string and switch together, is at most 22.5 kOhm (ss_cold, tap 9, check_thresholds bench on the schematic of the block).
+With the cores attached and VIN on either side of a threshold, the tap averaged over a clock period lies 0.15 mV to 0.36 mV from its ideal value at every corner (select-change benches, extracted, section 11), so no DC current from the cores reaches the string. At the rising edge the kickback of the cores moves a tap by up to 1.6 mV at ss_cold, and by up to 4.3 mV when the other channel's input lies far from its own threshold, because both buses hang on one string. That move decays within the period and is part of every figure that decides against a tap, such as the offset, delay and ripple rows. The tap source impedance, string and switch together, is at most 22.5 kOhm (ss_cold, tap 9, check_thresholds bench on the schematic of the block).
 
 The bias mirror hands each channel's tail a copy of IBIAS / 2. Its row (error of each output at most 2 % over outputs of 0.3 V to 0.9 V and IBIAS of 4 uA to 6 uA, 1.22 %, 0.86 % and 1.57 % at tt, ss_cold and ff_hot) holds on nominal devices. The table below gives the spread under the kit's mismatch models, from 300 fixed-seed samples of the extracted bias at each corner (`make bias-mismatch`, revision a175087). The mean and sigma are those of the signed error at IBIAS = 5 uA with both outputs at 0.6 V, positive where an output sinks more than IBIAS / 2. The median, the worst case and the count are those of each sample's largest error over the whole range of the row.
 
@@ -161,15 +161,15 @@ At tt each rising edge costs 2.72 pJ from VDD for both channels together (113.6 
 
 ## 8. Input-referred noise
 
-The noise figures are estimates. ngspice has no periodic noise analysis and its devices are silent in a transient, so the two static stages of one extracted core are taken from .noise at the operating point before an evaluation (latch in reset), integrated from 1 kHz to 10 GHz and divided by the gain. The latch is added from a replica of its input pair at the start of an evaluation, referred through the preamp gain (noise bench, `signoff sim signoff/tetrel_window.toml noise --corner tt,ss_cold,ff_hot` on revision 2cca31c, extracted, which gave the figures of the earlier run of revision b7e2376 to the digits of the table). The common modes are 0.0025 V (low), 0.5025 V (mid) and VDD - 0.0075 V (high). No row reads these figures, so the CI run does not make them.
+The noise figures are estimates. ngspice has no periodic noise analysis and its devices are silent in a transient, so the two static stages of one extracted core are taken from .noise at the operating point before an evaluation (latch in reset), integrated from 1 kHz to 10 GHz and divided by the gain. The latch is added from a replica of its input pair at the start of an evaluation, referred through the preamp gain (noise bench, `signoff sim signoff/tetrel_window.toml noise --corner tt,ss_cold,ff_hot` on the circuit of revision bbf96c3, extracted). The common modes are 0.0025 V (low), 0.5025 V (mid) and VDD - 0.0075 V (high). No row reads these figures, so the CI run does not make them.
 
 | Corner | Common mode | Preamp gain | Static stages | Latch | Total |
 |---|---|---|---|---|---|
-| tt | low / mid / high | 7.76 / 6.52 / 5.42 | 225 / 262 / 308 uV | 74 / 88 / 106 uV | 237 / 277 / 326 uV rms |
-| ss_cold | low / mid / high | 12.5 / 10.4 / 8.77 | 164 / 191 / 218 uV | 29 / 35 / 41 uV | 167 / 194 / 222 uV rms |
-| ff_hot | low / mid / high | 3.75 / 3.34 / 2.73 | 371 / 418 / 505 uV | 235 / 264 / 322 uV | 439 / 494 / 599 uV rms |
+| tt | low / mid / high | 12.1 / 10.2 / 8.56 | 151 / 173 / 202 uV | 50 / 60 / 71 uV | 159 / 183 / 214 uV rms |
+| ss_cold | low / mid / high | 17.2 / 14.4 / 12.1 | 117 / 134 / 153 uV | 21 / 25 / 30 uV | 119 / 137 / 156 uV rms |
+| ff_hot | low / mid / high | 5.92 / 5.35 / 4.41 | 234 / 262 / 313 uV | 161 / 178 / 216 uV | 284 / 317 / 381 uV rms |
 
-The source resistors (2 kOhm and 25 kOhm) account for about 100 uV to 130 uV of the static-stage figures. At the worst estimate (599 uV rms at ff_hot near VDD) a 5 mV step lies more than eight sigmas above the noise.
+The gains are DC gains with the latch in reset. The source resistors (2 kOhm and 25 kOhm) account for 62 uV to 85 uV of the static-stage figures. At the worst estimate (381 uV rms at ff_hot near VDD) a 5 mV step lies more than thirteen sigmas above the noise.
 
 ## 9. Input current
 
@@ -210,18 +210,18 @@ The wake-up below is the first decision after the release from which HI and LO s
 
 A change of SEL_HI or SEL_LO moves its bus across up to half of VREF, and the charge comes out of the one string that feeds both selectors, so both thresholds move for a few decisions. The selects are asynchronous to CLK, so every change is simulated at four phases of the clock: 0.3 ns before a rising edge, at the falling edge, 2 ns after a rising edge, and 0.3 ns after a rising edge, while that decision is still being made. Decision 1 is the first whose rising edge comes after the change, and decision 0 is the one in progress when a change comes within 5 ns after its edge.
 
-Eight select-change benches cover both selects with VIN 5 mV below or 5 mV above a threshold. The four walk benches take one select through every code one step at a time and through both full jumps, with the four phases in turn, and the four jumps benches make both full jumps (000 to 111 and back) at every phase. Each runs first with VIN 5 mV from the threshold of the other channel, whose select stays, and then 5 mV from the new threshold of the moved one. The table below gives their figures (`signoff sim signoff/tetrel_window.toml BENCH --corner CORNER -j 4` for the four benches of each sequence, extracted, nominal devices, revision bf1bd40). The counts are sums over the eight benches, and every other figure is the worst of them.
+Eight select-change benches cover both selects with VIN 5 mV below or 5 mV above a threshold. The four walk benches take one select through every code one step at a time and through both full jumps, with the four phases in turn, and the four jumps benches make both full jumps (000 to 111 and back) at every phase. Each runs first with VIN 5 mV from the threshold of the other channel, whose select stays, and then 5 mV from the new threshold of the moved one. The table below gives their figures (`signoff sim signoff/tetrel_window.toml BENCH --corner CORNER -j 4` for all eight benches, extracted, nominal devices, the circuit of revision bbf96c3). The counts are sums over the eight benches, and every other figure is the worst of them.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Wrong decisions of the other channel, decisions 1 and 2 | 19 | 25 | 17 |
-| Wrong decisions of the moved channel, decisions 1 and 2 | 38 | 41 | 31 |
+| Wrong decisions of the other channel, decisions 1 and 2 | 18 | 23 | 15 |
+| Wrong decisions of the moved channel, decisions 1 and 2 | 43 | 43 | 42 |
 | Wrong decisions in progress at a change (decision 0) | 0 | 0 | 0 |
 | Other channel right from decision | 3 | 3 | 3 |
 | Moved channel right from decision | 3 | 3 | 3 |
 | Both taps within 1 mV of their final value from decision | 3 | 4 | 3 |
-| Largest move of the other channel's tap at the first decisions | 48.4 mV | 64.2 mV | 39.5 mV |
-| Processor time of the eight benches | 1,192 s | 1,495 s | 1,345 s |
+| Largest move of the other channel's tap at the first decisions | 47.6 mV | 62.9 mV | 39.1 mV |
+| Processor time of the eight benches | 1,075 s | 1,372 s | 1,047 s |
 
 The phase decides whether the second decision can still be wrong. The table below gives, for each phase, the decision from which each channel was right at every corner, and the time of that decision after the change.
 
@@ -229,7 +229,7 @@ The phase decides whether the second decision can still be wrong. The table belo
 |---|---|---|---|
 | 0.3 ns before a rising edge | 3 | 3 | 40.3 ns |
 | at the falling edge | 3 (2 at ff_hot) | 3 (2 at ff_hot) | 50 ns |
-| 2 ns after a rising edge | 2 | 2 | 38 ns |
+| 2 ns after a rising edge | 2 | 3 at ss_cold, 2 elsewhere | 58 ns at ss_cold, 38 ns elsewhere |
 | 0.3 ns after a rising edge | 2 | 2 | 39.7 ns |
 
 A full jump pulls the other channel's tap by up to 112 mV within 4 ns at ss_cold, and the tap returns with a time constant of about 9.5 ns, set by the string's 12 kOhm at the tap and the capacitance of both buses and both core inputs. The second decision comes 20.3 ns after a change just before a rising edge and 30 ns after one at the falling edge, when the tap can still be 5 mV off (design notes, section 2.24). No decision in progress at a change was wrong. After any change of either select, the first two decisions of both channels are therefore not valid, and HI and LO are valid again from the third decision after the change.

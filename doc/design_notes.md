@@ -72,7 +72,7 @@ The logic bench at first saw HI = 1 with VIN at 0.5 V, because the model compute
 
 ### 2.13 Supply current of the debounce
 
-The power estimate of the routed debounce (section 7.3) was 53.5 uW with 10 flops, about 45 uA at 1.2 V, against the 10 uA that the power budget gives bias and logic together. Since the debounce synchronises the selects it has 30 flops, and the estimate is 127 uW, about 106 uA: 67 % in the registers and 26 % in the clock tree, most of it at every clock edge whether a flop changes or not. It is not mended and stands in `signoff/pending`. No row of the specification covers it, because the supply-current row counts the channels, the string and the bias.
+The power estimate of the routed debounce (section 7.3) was 53.5 uW with 10 flops, about 45 uA at 1.2 V, against the 10 uA that the power budget gives bias and logic together. Since the debounce synchronises the selects it has 30 flops, and the estimate is 127 uW, about 106 uA: 67 % in the registers and 26 % in the clock tree, most of it at every clock edge whether a flop changes or not. On transistors the routed netlist drew 55 uA at tt in a steady stretch (section 7.4). Every flop now takes its clock from the kit's clock gate, which passes only the edges at which some flop would change, and a steady stretch draws 1.6 uA at tt (section 2.28).
 
 ### 2.14 Select change on a shared string
 
@@ -121,6 +121,24 @@ Every select change of the benches fell 2 ns after a rising edge, and the datash
 ### 2.25 Wake-up of the bias under mismatch
 
 The bias bench took the wake-up after PD as the last crossing of 2.45 uA, 98 % of IBIAS / 2, by each output. Under mismatch an output that settles below that level never crosses it, and the measure failed in 37 to 89 of 300 samples a corner, which voided those runs. The bench now measures each output against 98 % of its own value at the end of the transient. All 900 samples of `make bias-mismatch` then ran, and the nominal wake-up reads 48.0 ns at tt, 44.7 ns at ss_cold and 53.8 ns at ff_hot.
+
+### 2.26 Stage-2 output common mode and the bias current
+
+Stage 2 ran 10 uA a side into rppd loads of 40 kOhm, so its output common mode was I R, about 0.40 V at ss_cold, and followed IBIAS. The PMOS-input latch slows steeply as its input common mode rises at 1.08 V and -40 C, and the delay at 5 mV reached 4.32 ns at ss_cold with IBIAS at 6 uA (design review, F2). A schematic sweep gave 1.70 ns, 2.06 ns and 2.73 ns at 4 uA, 5 uA and 6 uA. Each stage-2 load is now an NMOS diode beside an NMOS gated by the other output, on a shared rppd source resistor, and the output common mode is the diode's VGS plus I RS, which moves by about 20 mV for 20 % of IBIAS where I R moved 80 mV. The extracted core then gave 2.49 ns, 2.59 ns and 2.74 ns at ss_cold for 4 uA, 5 uA and 6 uA (`signoff sim signoff/tetrel_window.toml delay --corner ss_cold --at ibias=...`, revision c2bdf54). The loads were reviewed before they were drawn (design review, section 7).
+
+The first loads had no source resistor, a cross device of 14/16 of the diode and 5 uA of stage-2 current. At the falling edge the latch's reset kicked both outputs about 0.5 V below ground, where the diodes are off and only the tail current recharges them, so the output common mode at the next rising edge was 0.17 V at 4 uA and 0.33 V at 6 uA (ss_cold, schematic). Stage 2 went back to 10 uA. With 10 uA and the cross device at 14/16 the offset at ff_hot near the supply was 8.16 mV on the extracted core (20 samples), over the specification's 8 mV, where the rppd loads had given 3.36 mV. Smaller or larger latch pairs, longer load devices and longer stage-1 loads did not bring it down, and source degeneration did: 12.6 kOhm under each side, with the cross device at 12/16, gave 5.51 mV (`signoff sim ... offset --corner ff_hot --samples 20 --at cm=vdd-0.0075`, extracted). The latch input pair kept its 16 um.
+
+### 2.27 Supply current of the whole IP
+
+The whole IP drew 138.6 uA at tt without the debounce, and the routed debounce about 55 uA more (section 7.4), against about 100 uA in the power budget. Three attempts were made on the channels. Stage 1 at 10 uA with longer loads and stage 2 at 10 uA on the loads of section 2.26 brought the top bench to 108.9 uA at tt, and the clock gate of the debounce brought its steady current to 1.6 uA, so the whole IP draws 110.5 uA (top bench, extracted). A latch input pair of half the width saved 2.5 uA a channel on the schematic and was not kept, because the offset at ff_hot rose to 5.51 mV against 5.11 mV with the full pair (40 samples, schematic). Stage 2 at 5 uA was not kept, because its output common mode at the decision edge followed IBIAS (section 2.26). The stretch row ip_current stays open at 110.5 uA.
+
+### 2.28 Clock gate of the debounce
+
+The first gated debounce read 7.9 uA in a steady stretch, because the measured window started 1 ns before the rising edge, where the last gated clock pulse was still falling. The windows now start 1.5 ns after the edge, before the inputs move at 2 ns. An inverter from CLK into the clock gate left 1.12 uA with PD high and CLK running at tt, and the gate's clock input is now the NAND of CLK and not-PD, which PD holds still (0.03 uA). The first gated RTL passed the RTL benches and broke every other Icarus compile, because the instantiated kit cell had no model there, so the kit's cell models are now compiled with the RTL everywhere.
+
+### 2.29 KLU and the cross-coupled loads
+
+With the new stage-2 loads the top bench took 12 minutes at tt against about 2 minutes before. Over the first 150 ns KLU needed 15,358 Newton iterations for 885 time points, the Sparse solver 2,551, and the count moved between 2,700 and 29,600 with small changes to the deck, such as the current probes. The top deck now uses the Sparse solver, and the whole bench took 330 s at ss_cold, the transistor run of the debounce included.
 
 ## 3. Offset and wake-up of the second build
 
@@ -436,7 +454,7 @@ These figures come from `make logic` on the bench with the select changes before
 | The PD flag never cleared | 1,174 |
 | A PD-set LOS not handed to the input by a dark decision | 53 |
 
-The planted fault `tests/cases/debounce_hi_counts_in_window.patch` leaves HI out of the in-window term, so that a HI decision helps to clear LOS. `signoff run signoff/tetrel_window.toml --only faults` reported it caught by the logic_bench row with 497 failures, in 47 s of wall time.
+The planted fault `tests/cases/debounce_hi_counts_in_window.patch` leaves HI out of the in-window term, so that a HI decision helps to clear LOS. `signoff run signoff/tetrel_window.toml --only faults` reported it caught by the logic_bench row with 497 failures, in 47 s of wall time. On the clock-gated RTL the logic bench, run by hand on a patched copy, gives 631 failures, as the RTL before the gate did with the same patch.
 
 ### 7.2 Reset test
 
@@ -463,15 +481,31 @@ The constraints (`flow/constraint.sdc`) give CLK a period of 20 ns with 0.1 ns o
 
 | Figure | Slow | Fast |
 |---|---|---|
-| Worst setup slack | 3.865 ns | 4.448 ns |
-| Worst hold slack | 0.379 ns | 0.100 ns |
+| Worst setup slack | 3.457 ns | 4.281 ns |
+| Worst hold slack | 0.385 ns | 0.103 ns |
+| Setup and hold slack of the clock gate's enable | 4.80 ns and 1.08 ns | 5.45 ns and 0.39 ns |
 | Routing and antenna violations | 0 | |
-| Design area after routing, without fill | 2,629 um2 (68 % of the core, 30 flops) | |
-| Processor time of the whole script | 53 s user, 15 s system | |
+| Design area after routing, without fill | 2,694 um2 (69 % of the core, 30 flops, 145 cells) | |
+| Processor time of the whole script | 45 s user, 11 s system | |
 
-The figures come from `make flow` on the debounce with the selects (revision 3c0e900), and `signoff sim signoff/tetrel_window.toml flow --corner tt` on the same RTL gave the same slacks. The selects are false paths, because they are synchronised and held for at least two periods. The clock tree step runs without dummy loads (design failures, section 2.20). A first run gave the inputs an input delay of 10 ns, the whole half period, and missed the setup row by 0.864 ns at the slow corner, because an input that may change up to the sampling edge leaves no time for the gates behind it. The input delay is now the 4 ns that the delay row bounds at 5 mV of overdrive. A decision nearer its threshold resolves later, at the latch's regeneration rate, and one that lands inside the setup window of the falling edge would need an overdrive of femtovolts by the model's delay law. Such a decision is not constrained, because either answer is correct that close to a threshold, and a late sample can only move the count by one decision.
+The figures come from `make flow` on the clock-gated debounce (the RTL of revision bbf96c3). Before the gate the same flow gave setup slacks of 3.805 ns and 4.424 ns and hold slacks of 0.366 ns and 0.097 ns with 154 cells. The selects are false paths, because they are synchronised and held for at least two periods. The clock tree step runs without dummy loads (design failures, section 2.20). A first run gave the inputs an input delay of 10 ns, the whole half period, and missed the setup row by 0.864 ns at the slow corner, because an input that may change up to the sampling edge leaves no time for the gates behind it. The input delay is now the 4 ns that the delay row bounds at 5 mV of overdrive. A decision nearer its threshold resolves later, at the latch's regeneration rate, and one that lands inside the setup window of the falling edge would need an overdrive of femtovolts by the model's delay law. Such a decision is not constrained, because either answer is correct that close to a threshold, and a late sample can only move the count by one decision.
 
-OpenSTA estimates the power of the routed debounce with `flow/power.tcl` (typical Liberty at 1.2 V and 25 C, the routed database and parasitics, 50 MHz, an activity of 0.05 on HI and LO and none on PD). On the routed debounce of the CI run of revision a25b6c7, with 10 flops, it gave 53.5 uW, about 45 uA at 1.2 V: 64 % in the registers, most of it their internal power at every clock edge, 20 % in the clock tree and 16 % in the gates. On the route of revision 3c0e900, with the 30 flops that the select synchroniser needs, it gives 127 uW, about 106 uA: 67 % in the registers and 26 % in the clock tree. It was run by hand with the environment of `flow/timing.tcl` (TIMING_LIBERTY, TIMING_ODB, TIMING_SPEF, TIMING_SDC), and no CI step runs it. An earlier estimate of 37 uW, from a route made before the input delay was settled and with settings that were not kept, is replaced by this one. The supply-current row of the top bench does not include the debounce, because it runs in Icarus there, and the estimate lies well above the 10 uA that the power budget gives bias and logic together.
+OpenSTA estimates the power of the routed debounce with `flow/power.tcl` (typical Liberty at 1.2 V and 25 C, the routed database and parasitics, 50 MHz, an activity of 0.05 on HI and LO and none on PD). On the routed debounce of the CI run of revision a25b6c7, with 10 flops, it gave 53.5 uW, about 45 uA at 1.2 V: 64 % in the registers, most of it their internal power at every clock edge, 20 % in the clock tree and 16 % in the gates. On the route of revision 3c0e900, with the 30 flops that the select synchroniser needs, it gives 127 uW, about 106 uA: 67 % in the registers and 26 % in the clock tree. It was run by hand with the environment of `flow/timing.tcl` (TIMING_LIBERTY, TIMING_ODB, TIMING_SPEF, TIMING_SDC), and no CI step runs it. An earlier estimate of 37 uW, from a route made before the input delay was settled and with settings that were not kept, is replaced by this one. The estimate was about twice what the transistors draw (section 7.4), and no figure of the project rests on it now.
+
+### 7.4 Debounce on transistors
+
+The debounce_power bench (`python/twbench/debounce_power.py`) runs the flow into its own folder at each corner, types the routed Verilog as SPICE instances of the kit's standard-cell transistor netlists, and adds each net's wiring capacitance from the flow's SPEF (0.32 pF in all). CLK has 100 ps edges through 200 Ohm, and HI and LO move 2 ns after each rising edge, as a core's outputs do. The record is PD for four edges, 16 dark decisions, 13 in-window decisions and a fade of 24 decisions into LOS and back out, 1.15 us in all. LOS is read before every rising edge against the debounce's table, and a wrong read or a failed simulation voids the run. Each steady stretch is measured over its last three decisions, once LOS and the count have settled, and the fade over all of its decisions. The top bench runs the same netlist through 23 in-window decisions for its figure of the whole IP.
+
+The table below gives the mean supply current of each stretch, before and after the clock gate (runs of the bench by `signoff sim signoff/tetrel_window.toml debounce_power --corner C` on the RTL before and after revision bbf96c3).
+
+| Stretch | tt before | tt after | ss_cold before | ss_cold after | ff_hot before | ff_hot after |
+|---|---|---|---|---|---|---|
+| PD high, CLK running | 54.97 uA | 0.032 uA | 47.76 uA | 0.0037 uA | 67.74 uA | 2.347 uA |
+| Steady dark | 54.99 uA | 1.547 uA | 47.79 uA | 1.327 uA | 67.94 uA | 4.650 uA |
+| Steady in-window | 55.06 uA | 1.553 uA | 47.81 uA | 1.332 uA | 68.02 uA | 4.627 uA |
+| Fade | 61.05 uA | 50.63 uA | 53.01 uA | 43.77 uA | 75.41 uA | 62.87 uA |
+
+At ff_hot 2.3 uA of the steady current is leakage, which PD does not remove (datasheet, section 10). A relative tolerance of 1e-4 moved the steady figures by 2 % and the fade by 0.6 % for 2.3 times the processor time, and a step limit of 0.2 ns moved every mean by 0.3 % at most. One run takes 245 s to 262 s of processor time, of which the flow takes about 60 s.
 
 ## 8. Repeated fault checks
 
