@@ -2,7 +2,7 @@
 
 tetrel-window is a clocked window comparator for IHP SG13G2 (1.08 V to 1.32 V, -40 C to 105 C). It watches the average photocurrent of an optical receiver and reports whether the sense node VIN lies above a HI threshold, below a LO threshold, or between them, at every rising edge of a 50 MHz clock. A synthesised debounce turns the LO decisions into a loss-of-signal flag (LOS).
 
-Each channel's input is a bulk-driven pair of thick-oxide PMOS devices with grounded gates and the inputs on the wells, so the comparator works at any common mode from ground to the supply. A static gate-driven PMOS stage follows the pair and drives a PMOS-input StrongARM latch and an SR latch. Both static stages are equalised once the latch has decided, until CLK falls, and NMOS diode clamps bound the stage-1 drains in full overdrive. The thresholds are taps of an rppd string on the reference VREF, chosen by transmission-gate selectors.
+Each channel's input is a bulk-driven pair of thick-oxide PMOS devices with grounded gates and the inputs on the wells, so the comparator works at any common mode from ground to the supply. A static gate-driven PMOS stage follows the pair on NMOS diode loads, each beside an NMOS gated by the other output on a shared source resistor, so that its output common mode hardly follows the bias current. It drives a PMOS-input StrongARM latch and an SR latch. Both static stages are equalised once the latch has decided, until CLK falls, and NMOS diode clamps bound the stage-1 drains in full overdrive. The thresholds are taps of an rppd string on the reference VREF, chosen by transmission-gate selectors.
 
 ```
 VIN ──2k──┬─────────────────────────── INP ┐
@@ -23,7 +23,7 @@ The pins of the IP are listed in the table below. The two channels, the threshol
 | VDD, VSS | supply | 1.08 V to 1.32 V |
 | VIN | input | sense node, 0 V to VDD, driven through 2 kOhm |
 | VREF | input | top of the threshold string, 0.9 V to VDD - 50 mV |
-| IBIAS | input | 5 uA bias current into the NMOS mirror. In power-down the pin still sinks it, at under 10 mV |
+| IBIAS | input | 4 uA to 6 uA (5 uA typical) bias current into the NMOS mirror. In power-down the pin still sinks it, at under 10 mV |
 | CLK | input | 50 MHz clock, decisions at the rising edge |
 | PD | input | power-down, high active. It turns off the tails, the string and the bias, holds the latches in reset, clears HI and LO, resets the debounce and sets LOS. It must be high for at least two periods of CLK at start-up, and CLK should be stopped while it is high |
 | SEL_HI[2:0] | input | HI threshold VREF x (9 + code) / 16, asynchronous, held for at least two periods of CLK between changes |
@@ -94,7 +94,7 @@ The project needs these tools, which this machine provides:
 | Icarus Verilog | the debounce inside the whole-circuit bench, the real-number model in the model bench, and the debounce's logic bench and reset test |
 | KLayout 0.30 | the layouts of the core, the threshold block and the bias, and their pictures, from the kit's PCells |
 | Yosys with read_slang | synthesis of the debounce inside the flow |
-| OpenROAD with its flow scripts (ORFS) in `FLOW_HOME` | place and route and timing of the debounce |
+| OpenROAD with its flow scripts (ORFS) in `FLOW_HOME` | place and route and timing of the debounce, and the routed netlist that the debounce_power and top benches simulate on the kit's transistor cells |
 | IHP SG13G2 under `PDK_ROOT` | device models |
 | Python 3 | measurement code of the benches and its tests (pytest, installed into `build/venv`), and the datasheet's figures (matplotlib, installed into `build/plotvenv` by `make plots` only) |
 
@@ -102,7 +102,7 @@ Two commands cover normal use:
 
 | Command | What it does |
 |---|---|
-| `make tt` | runs the whole circuit (both channels, thresholds, bias and the debounce) at the typical corner and prints its wrong decisions and supply current |
+| `make tt` | runs the whole circuit (both channels, thresholds, bias and the debounce) at the typical corner and prints its wrong decisions, its supply current and that of the whole IP with the debounce on transistors |
 | `make check` | the tests: unit tests of the measurement code, the project's own layout rules on the three drawn blocks, `signoff run` on every configuration in `signoff/`, and the list of open items |
 
 `make bench BENCH=delay CORNER=ss_cold` runs one bench at one corner while designing, and the same command runs the select-change benches and the design benches of single blocks, which no row reads (for example `BENCH=select_lo_below` or `BENCH=check_thresholds`). `make logic`, `make reset` and `make flow` run the debounce's bench, reset test and flow alone (design notes, section 7). `make plots RUN=FOLDER` draws the datasheet's figures from the sign-off run in FOLDER (for example `build/signoff/tetrel_window`). `make crossings` runs the block benches once at the crossings of the ranges, outside CI (design notes, section 4). `make bias-mismatch` runs the bias bench with 300 mismatch samples at each corner (datasheet, section 3), and `make fault-repeats` runs the fault check of every configuration with two or more faults ten times in a row (design notes, section 8), both outside CI. `make offset-large`, also outside CI, runs the offset bench with 200 fixed-seed mismatch samples at VDD - 7.5 mV, the common mode of the largest sigma, at each corner, and writes the sigma, mean, sample count and processor time of each corner to `build/offset_large/summary.txt`. `.ci/run` installs what is missing, checks that every tool is present, runs `make check`, and prints its wall and processor time (design notes, section 12).
