@@ -325,7 +325,7 @@ The loads of stage 2 changed from rppd resistors to NMOS devices (design notes, 
    * - K4, L1
      - The offset was given at one common mode of the preamp alone. The threshold mismatch of the loads reaches the input through a stage-1 gain near one at ff_hot, and 20 samples leave the 8 mV row uncertain.
      - medium
-     - The first loads gave 8.16 mV at ff_hot near the supply on the extracted core, over the limit. The source resistors and the cross device at 12/16 brought it to 5.51 mV (design notes, section 2.26). The 200-sample run gives the figure with a large sample.
+     - The first loads gave 8.16 mV at ff_hot near the supply on the extracted core, over the limit. The source resistors and the cross device at 12/16 brought it to 5.51 mV (design notes, section 2.26). 200 samples at that common mode give 4.97 mV at ff_hot, 3.15 mV at tt and 2.80 mV at ss_cold.
      - offset_sigma row (exists); ``make offset-large`` with 200 samples, outside CI (datasheet, section 5)
    * - K5, L6
      - Thirty or twenty samples cannot show the margin of the positive-feedback loop below a loop gain of one. By hand the margin is 7.4 sigma for the first loads and more than 10 sigma as built.

@@ -32,7 +32,7 @@ CURRENTS = [
     ("idd_thresholds_ua",  "string selectors (VDD)"),
     ("ibias_ua",           "bias input (IBIAS)"),
     ("idd_bias_ua",        "bias mirror (VDD)"),
-    ("idd_debounce_ua",    "debounce (VDD)"),
+    ("idd_debounce_transistors_ua", "debounce on transistors (VDD)"),
 ]
 
 
@@ -353,14 +353,15 @@ def block_currents(run, corner):
     """Current of each block in uA and the total, from the top bench."""
     folder = spec_folder(run) / "top" / corner
     figures = printed(folder / "post.log")
-    missing = [name for name, _ in CURRENTS if name not in figures] + [name for name in ["idd_ua"] if name not in figures]
+    missing = [name for name, _ in CURRENTS if name not in figures] + \
+        [name for name in ["idd_ua", "ip_idd_ua"] if name not in figures]
     if missing:
         raise PlotError(f"{folder} prints no {', '.join(missing)}")
-    return {name: figures[name] for name, _ in CURRENTS}, figures["idd_ua"], folder
+    return {name: figures[name] for name, _ in CURRENTS}, (figures["idd_ua"], figures["ip_idd_ua"]), folder
 
 
 def plot_currents(run, output, corner="tt"):
-    currents, total, folder = block_currents(run, corner)
+    currents, (analog, total), folder = block_currents(run, corner)
     kind = netlist_kind([folder])
     pyplot = figure()
     axes = pyplot.gca()
@@ -372,8 +373,8 @@ def plot_currents(run, output, corner="tt"):
     axes.set_xlabel("current (uA)")
     axes.set_xlim(0, max(values) * 1.2)
     axes.tick_params(axis="y", labelsize=8)
-    axes.set_title(f"Supply current by block, {corner}: {total:.1f} uA in all (limit {limit('supply_current'):g} uA)",
-                   fontsize=9)
+    axes.set_title(f"Supply current by block, {corner}: {total:.1f} uA\n"
+                   f"{analog:.1f} uA without the debounce, limit {limit('supply_current'):g} uA", fontsize=9)
     return finish(pyplot, output, caption(run_name(run), kind))
 
 

@@ -162,19 +162,21 @@ def top_run(tmp_path, skip=None):
     folder.mkdir(parents=True)
     figures = {"errors": 0, "idd_ua": 138.828, "idd_core_hi_ua": 56.669, "idd_core_lo_ua": 57.147,
                "idd_thresholds_ua": 0.004, "iref_thresholds_ua": 20.007, "idd_bias_ua": 0.0,
-               "idd_debounce_ua": 0.0, "ibias_ua": 5.0, "block_sum_error_ua": 0.0}
+               "idd_debounce_ua": 0.0, "ibias_ua": 5.0, "block_sum_error_ua": 0.0,
+               "idd_debounce_transistors_ua": 1.555, "ip_idd_ua": 140.383}
     (folder / "post.log").write_text("".join(f"{name} = {value}\n" for name, value in figures.items() if name != skip))
     return tmp_path
 
 
 def test_block_currents_known_answer(tmp_path):
-    currents, total, _ = plots.block_currents(top_run(tmp_path), "tt")
-    assert total == 138.828
+    currents, (analog, total), _ = plots.block_currents(top_run(tmp_path), "tt")
+    assert analog == 138.828
+    assert total == 140.383
     assert currents["idd_core_lo_ua"] == 57.147
     assert sum(currents.values()) == pytest.approx(total, abs=2e-3)
 
 
-@pytest.mark.parametrize("skip", ["idd_debounce_ua", "idd_ua"])
+@pytest.mark.parametrize("skip", ["idd_debounce_transistors_ua", "idd_ua", "ip_idd_ua"])
 def test_block_currents_missing_figure_fails(tmp_path, skip):
     with pytest.raises(PlotError):
         plots.block_currents(top_run(tmp_path, skip), "tt")

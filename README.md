@@ -36,52 +36,56 @@ VREF stays 50 mV below the supply, so that the top HI threshold lies below VDD a
 
 ## 2. Results
 
-Every row figure below comes from the CI run of revision e7879ed on a clean clone (`.ci/run`, which runs `signoff run` on all four configurations), and every configuration ended in SIGNOFF PASS. It gave the same figure in every row as the CI run of revision b38b1a7. In every bench of the whole IP the three leaf blocks are their extractions (Magic's capacitance of the drawn core with the junctions of its input wells added, and of the drawn threshold block and bias, design notes, sections 9 and 10), joined by the estimated wiring of tw_top, and the debounce runs as RTL in Icarus. Offset is the sigma of 20 fixed-seed mismatch samples at each of the eight staircase common modes, and every other figure uses nominal devices. The model rows compare the real-number model, fitted at each corner, with fresh runs of the extracted core. The datasheet (`doc/datasheet.md`) gives the curves behind these rows.
+Every row figure below comes from the CI run of revision cc918f2 on a clean clone (`.ci/run`, which runs `signoff run` on all four configurations), and every configuration ended in SIGNOFF PASS. The run took 1,104 s of wall time and 6,568 s of processor time on 8 cores. In every bench of the whole IP the three leaf blocks are their extractions (Magic's capacitance of the drawn core with the junctions of its input wells added, and of the drawn threshold block and bias, design notes, sections 9 and 10), joined by the estimated wiring of tw_top, and the debounce runs as RTL in Icarus. The debounce's current comes from its routed netlist on the kit's transistor cells. Offset is the sigma of 20 fixed-seed mismatch samples at each of the eight staircase common modes, the hysteresis row takes 20 samples at each corner, and every other figure uses nominal devices. The model rows compare the real-number model, fitted at each corner, with fresh runs of the extracted core. The datasheet (`doc/datasheet.md`) gives the curves behind these rows.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Status |
 |---|---|---|---|---|---|---|
 | Whole circuit, wrong decisions | 0 | 0 | 0 | 0 | top | met |
 | Staircase, wrong decisions at 50 MHz | 0 | 0 | 0 | 0 | staircase | met |
-| Decision delay at 5 mV after full overdrive | 4 ns | 1.66 ns | 3.13 ns | 1.19 ns | delay | met |
-| Offset sigma, worst common mode | 8 mV | 2.04 mV | 1.79 mV | 3.36 mV | offset | met |
+| Decision delay at 5 mV after full overdrive | 4 ns | 1.42 ns | 2.59 ns | 1.11 ns | delay | met |
+| Offset sigma, worst common mode | 8 mV | 3.23 mV | 2.85 mV | 5.51 mV | offset | met |
 | Ripple shift, 50 mVpp at 10 MHz | 2 mV | 0.25 mV | 0.25 mV | 0.25 mV | ripple | met |
 | Ripple shift, 50 mVpp at 250 MHz | 2 mV | 0.25 mV | 0.25 mV | 0.25 mV | ripple | met |
-| Supply current, both channels, string and bias | 150 uA | 138.6 uA | (127.9 uA) | (151.4 uA) | top | met |
-| Input current at 0 V, 105 C (stretch) | 1 uA | 0.0076 uA | 0.017 uA | 0.0032 uA | input_current | met |
+| Supply current, both channels, string and bias | 150 uA | 108.8 uA | (97.8 uA) | (122.8 uA) | top | met |
+| Input current at 0 V, 105 C (stretch) | 1 uA | 0.0051 uA | 0.011 uA | 0.0024 uA | input_current | met |
 | Staircase at a 1.0 V supply (stretch) | 0 | 0 | 0 | 0 | staircase | met |
-| Model trip point against the transistors | 1 mV | 0.018 mV | 0.020 mV | 0.030 mV | model | met |
-| Model delay against the transistors | 20 % | 4.19 % | 9.24 % | 2.88 % | model | met |
+| Model trip point against the transistors | 1 mV | 0.004 mV | 0.020 mV | 0.046 mV | model | met |
+| Model delay against the transistors | 20 % | 3.63 % | 7.11 % | 3.11 % | model | met |
 | Debounce bench failures | 0 | 0 | | | logic | met |
 | Unknown outputs after reset | 0 | 0 | | | reset | met |
 | Routing and antenna violations of the debounce | 0 | 0 | | | flow | met |
-| Worst setup slack, slow and fast, 5 % derate | 0 ns | 3.80 ns | | | flow | met |
+| Worst setup slack, slow and fast, 5 % derate | 0 ns | 3.46 ns | | | flow | met |
 | Worst hold slack, slow and fast, 5 % derate | 0 ns | 0.10 ns | | | flow | met |
 | Core alone, wrong decisions of 8 | 0 | 0 | 0 | 0 | core (tw_core) | met |
 | Worst tap error of the threshold block alone | 1 mV | 0.213 mV | 0.270 mV | 0.332 mV | taps (tw_thresholds) | met |
 | Bias outputs against IBIAS / 2, 0.3 V to 0.9 V, IBIAS 4 uA to 6 uA | 2 % | 1.22 % | 0.86 % | 1.57 % | bias (tw_bias) | met |
-| Wake-up after PD, worst of three inputs (own) | 7 | 6 | 6 | 6 | top | met |
+| Wake-up after PD, worst of three inputs (own) | 7 | 5 | 5 | 5 | top | met |
+| Stage-2 hysteresis, every mismatch sample (own) | 0.05 mV | 0.0001 mV | 0.0003 mV | 0.00001 mV | stage2_hysteresis | met |
+| Decision delay at IBIAS 4 uA and 6 uA (own) | 4 ns | 1.43 ns | 2.74 ns | 1.11 ns | delay | met |
 | Power-down current, VDD and VREF, CLK stopped (own) | 1 uA | 0.003 uA | 0.0001 uA | 0.32 uA | pd_current | met |
-| Power-down current, VDD and VREF, CLK running (own, stretch) | 1 uA | 1.30 uA | 1.19 uA | 1.79 uA | pd_current | missed |
+| Debounce on transistors, steady stretch (own) | 5 uA | 1.55 uA | | | debounce_power | met |
+| Whole IP with the debounce on transistors (own, stretch) | 100 uA | 110.4 uA | (99.2 uA) | (127.4 uA) | top | missed |
+| Power-down current, VDD and VREF, CLK running (own, stretch) | 1 uA | 1.35 uA | 1.23 uA | 1.83 uA | pd_current | missed |
 
-The supply current is specified at tt alone, so the other corners are given in parentheses for information. The delay is the worst of eight steps from full overdrive to 5 mV, at both rail-near common modes and at a threshold of 0.5 V behind 25 kOhm, in both directions. The ripple search resolves 0.5 mV with ripple against a reference resolved to 0.25 mV, so every channel's worst shift lies below 0.5 mV. The debounce rows are judged once, with no corner of the analog blocks, and the flow times its own slow and fast corners. Rows marked own are the project's, not the specification's. The open items are listed with their reasons in `signoff/pending`, which CI prints.
+The supply-current rows are specified at tt alone, so the other corners are given in parentheses for information. The delay is the worst of eight steps from full overdrive to 5 mV, at both rail-near common modes and at a threshold of 0.5 V behind 25 kOhm, in both directions. The ripple search resolves 0.5 mV with ripple against a reference resolved to 0.25 mV, so every channel's worst shift lies below 0.5 mV. The debounce rows are judged once, with no corner of the analog blocks, and the flow times its own slow and fast corners. Rows marked own are the project's, not the specification's. The open items are listed with their reasons in `signoff/pending`, which CI prints.
 
-The offset sigma at each common mode, from the same run, is given below.
+The offset sigma at each common mode, from the same run, is given below. With 200 samples at VDD - 7.5 mV (`make offset-large`, outside CI) it reads 3.15 mV, 2.80 mV and 4.97 mV at tt, ss_cold and ff_hot (datasheet, section 5).
 
 | Common mode (V) | 0.0025 | 0.1025 | 0.2025 | 0.3025 | 0.5025 | 0.8025 | 0.9975 | VDD - 0.0075 |
 |---|---|---|---|---|---|---|---|---|
-| tt (mV) | 1.30 | 1.38 | 1.46 | 1.50 | 1.64 | 1.81 | 1.93 | 2.04 |
-| ss_cold (mV) | 1.20 | 1.24 | 1.30 | 1.36 | 1.47 | 1.64 | 1.75 | 1.79 |
-| ff_hot (mV) | 2.39 | 2.41 | 2.48 | 2.58 | 2.71 | 2.98 | 3.15 | 3.36 |
+| tt (mV) | 2.14 | 2.26 | 2.35 | 2.43 | 2.63 | 2.92 | 3.08 | 3.23 |
+| ss_cold (mV) | 1.90 | 2.01 | 2.08 | 2.18 | 2.36 | 2.61 | 2.79 | 2.85 |
+| ff_hot (mV) | 3.91 | 3.98 | 4.11 | 4.25 | 4.51 | 4.90 | 5.17 | 5.51 |
 
 The top bench also prints the wake-up after PD falls, for three inputs at the release: dark, 5 mV above the HI threshold and 5 mV below the LO threshold. The first decision after the release is number 1, and the debounce counts from number 11. The wake-up is the later of the first decision from which HI and LO stay right and the first from which both tail mirror gates stay within 5 mV of their final value, and the table gives the worst of the three inputs.
 
 | Corner | HI and LO right from | Tail mirror gates settled from | Wake-up | Margin |
 |---|---|---|---|---|
-| tt | 4 | 6 | 6 | 5 |
-| ss_cold | 5 | 6 | 6 | 5 |
-| ff_hot | 3 | 6 | 6 | 5 |
+| tt | 4 | 5 | 5 | 6 |
+| ss_cold | 5 | 5 | 5 | 6 |
+| ff_hot | 3 | 5 | 5 | 6 |
 
-The staircase bench also prints the excursion of the stage-1 drains and of the threshold-side well at the evaluate edge: 18.2 mV and 1.57 mV at tt, 5.0 mV and 0.56 mV at ss_cold, and 62.7 mV and 5.48 mV at ff_hot. The benches were run once at the crossings of the ranges (slow and hot, fast and cold, each process at the other supply, and passives against transistors) on the schematic before the core was drawn, and every row held there (design notes, section 4). The threshold block's own benches were run at the crossings on its schematic (design notes, section 4), and the whole IP has not been run at the crossings with all three leaves extracted.
+The staircase bench also prints the excursion of the stage-1 drains and of the threshold-side well at the evaluate edge: 11.0 mV and 1.08 mV at tt, 4.2 mV and 0.44 mV at ss_cold, and 21.7 mV and 2.04 mV at ff_hot. The benches were run once at the crossings of the ranges (slow and hot, fast and cold, each process at the other supply, and passives against transistors) on the schematic of an earlier core before it was drawn, and every row held there (design notes, section 4). The threshold block's own benches were run at the crossings on its schematic (design notes, section 4), and the whole IP has not been run at the crossings with the present core or with all three leaves extracted.
 
 ## 3. Set-up
 

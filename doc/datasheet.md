@@ -14,7 +14,7 @@ The figures of this datasheet come from simulations of three kinds of netlist, a
 | schematic | the hand-written SPICE netlists of every block, with estimated wire loads |
 | model | the real-number SystemVerilog model, fitted at each corner to fresh runs of the extracted core |
 
-Unless a table says otherwise, the run is the CI run of revision 2cca31c on a clean clone (`signoff run` on every configuration), with nominal devices. The CI run of revision b38b1a7, whose offset searches use another solver, gave the same figure in every row of every configuration. The debounce runs as RTL in Icarus inside the whole-circuit benches, so its current is not part of any simulated total. The three corners are listed below.
+Unless a table says otherwise, the run is the CI run of revision cc918f2 on a clean clone (`signoff run` on every configuration), with nominal devices. The debounce runs as RTL in Icarus inside the whole-circuit benches. Its current comes from its routed netlist on the kit's transistor cells, which the top bench and the debounce_power bench simulate apart (sections 7 and 12). The three corners are listed below.
 
 | Corner | Devices | Supply | Temperature |
 |---|---|---|---|
@@ -87,7 +87,7 @@ The bias mirror hands each channel's tail a copy of IBIAS / 2. Its row (error of
 | Samples above 2 % | 263 of 300 | 272 of 300 | 286 of 300 |
 | Processor time of the 300 samples | 280 s | 318 s | 317 s |
 
-The two outputs share the input device, so their difference spreads little more than one output alone. A tail current 3 sigma off at ss_cold (8.7 % of IBIAS / 2) was represented by scaling IBIAS to 5.43 uA and 4.57 uA, which moves both tails and the whole bias together on nominal devices (delay bench, `signoff sim signoff/tetrel_window.toml delay --corner ss_cold --at ibias=...`, extracted, revision ea50eea). The delay at 5 mV was then 3.52 ns at the high end and 2.86 ns at the low end, against 3.13 ns at 5 uA and the 4 ns of section 4.
+The two outputs share the input device, so their difference spreads little more than one output alone. A tail current 3 sigma off at ss_cold (8.7 % of IBIAS / 2) was represented by scaling IBIAS to 5.43 uA and 4.57 uA, which moves both tails and the whole bias together on nominal devices (delay bench, `signoff sim signoff/tetrel_window.toml delay --corner ss_cold --at ibias=...`, extracted, the circuit of revision bbf96c3). The delay at 5 mV was then 2.65 ns at the high end and 2.54 ns at the low end, against 2.59 ns at 5 uA and the 4 ns of section 4.
 
 ## 4. Decision delay
 
@@ -95,20 +95,30 @@ The delay is taken from CLK crossing VDD/2 to HI or LO crossing VDD/2. It follow
 
 | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Delay at 5 mV after full overdrive | 4 ns | 1.66 ns | 3.13 ns | 1.19 ns |
+| Delay at 5 mV after full overdrive | 4 ns | 1.42 ns | 2.59 ns | 1.11 ns |
+
+The same bench runs with IBIAS at both ends of its range (delay_ibias_range row, a row of the project's own). The stage-2 output common mode is the gate-source voltage of its diode loads plus their source resistor's drop, so it moves by about 20 mV over the range, and the delay with it.
+
+| IBIAS | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| 4 uA | 4 ns | 1.41 ns | 2.49 ns | 1.11 ns |
+| 5 uA | 4 ns | 1.42 ns | 2.59 ns | 1.11 ns |
+| 6 uA | 4 ns | 1.43 ns | 2.74 ns | 1.10 ns |
+
+An input that steps from full overdrive to 5 mV is resolved at a rising edge 10 ns or more after the step at every corner, and the delay row steps 18 ns before its edge (a sweep of the step from 20 ns to 6 ns before the edge, extracted, the circuit of revision c2bdf54, outside CI).
 
 The model bench measures the delay of one extracted core with the input settled, both directions, at five common modes. The table below gives the mean of the two directions at mid supply (VDD/2), for the transistors and for the model fitted at the same corner (model bench, CI run).
 
 | Overdrive | tt, extracted | tt, model | ss_cold, extracted | ss_cold, model | ff_hot, extracted | ff_hot, model |
 |---|---|---|---|---|---|---|
-| 0.5 mV | 1.72 ns | 1.73 ns | 3.27 ns | 3.35 ns | 1.25 ns | 1.25 ns |
-| 2 mV | 1.59 ns | 1.58 ns | 3.04 ns | 2.92 ns | 1.14 ns | 1.14 ns |
-| 5 mV | 1.50 ns | 1.47 ns | 2.82 ns | 2.64 ns | 1.07 ns | 1.07 ns |
-| 20 mV | 1.34 ns | 1.32 ns | 2.30 ns | 2.21 ns | 0.95 ns | 0.95 ns |
-| 50 mV | 1.21 ns | 1.22 ns | 1.84 ns | 1.93 ns | 0.88 ns | 0.88 ns |
-| VDD | 1.04 ns | 1.04 ns | 1.58 ns | 1.57 ns | 0.78 ns | 0.78 ns |
+| 0.5 mV | 1.50 ns | 1.50 ns | 2.70 ns | 2.75 ns | 1.17 ns | 1.17 ns |
+| 2 mV | 1.37 ns | 1.36 ns | 2.47 ns | 2.43 ns | 1.06 ns | 1.06 ns |
+| 5 mV | 1.28 ns | 1.27 ns | 2.31 ns | 2.22 ns | 0.99 ns | 0.99 ns |
+| 20 mV | 1.14 ns | 1.14 ns | 1.96 ns | 1.90 ns | 0.88 ns | 0.89 ns |
+| 50 mV | 1.05 ns | 1.05 ns | 1.64 ns | 1.69 ns | 0.82 ns | 0.81 ns |
+| VDD | 0.99 ns | 0.98 ns | 1.49 ns | 1.49 ns | 0.74 ns | 0.74 ns |
 
-The delay grows by 0.03 ns to 0.12 ns from a common mode of 0.05 V to one of VDD - 0.05 V. Rising decisions are slower than falling ones by up to 0.05 ns at tt and 0.1 ns at ss_cold.
+At 5 mV the delay grows by 0.02 ns to 0.06 ns from a common mode of 0.05 V to one of VDD - 0.05 V. Rising decisions are slower than falling ones by up to 0.05 ns at tt and 0.1 ns at ss_cold.
 
 ![Decision delay against overdrive](model_delay.png)
 
@@ -118,11 +128,19 @@ The offset is the sigma of the trip point over 20 fixed-seed mismatch samples at
 
 | Common mode (V) | 0.0025 | 0.1025 | 0.2025 | 0.3025 | 0.5025 | 0.8025 | 0.9975 | VDD - 0.0075 |
 |---|---|---|---|---|---|---|---|---|
-| tt (mV) | 1.30 | 1.38 | 1.46 | 1.50 | 1.64 | 1.81 | 1.93 | 2.04 |
-| ss_cold (mV) | 1.20 | 1.24 | 1.30 | 1.36 | 1.47 | 1.64 | 1.75 | 1.79 |
-| ff_hot (mV) | 2.39 | 2.41 | 2.48 | 2.58 | 2.71 | 2.98 | 3.15 | 3.36 |
+| tt (mV) | 2.14 | 2.26 | 2.35 | 2.43 | 2.63 | 2.92 | 3.08 | 3.23 |
+| ss_cold (mV) | 1.90 | 2.01 | 2.08 | 2.18 | 2.36 | 2.61 | 2.79 | 2.85 |
+| ff_hot (mV) | 3.91 | 3.98 | 4.11 | 4.25 | 4.51 | 4.90 | 5.17 | 5.51 |
 
-The limit is 8 mV at every common mode. With nominal devices the trip point lies 0.37 mV to 0.92 mV above the threshold (model bench, extracted), and the model carries this as its offset.
+Twenty samples give the sigma to about 16 % at one sigma. The table below gives the sigma of 200 fixed-seed samples at VDD - 7.5 mV, the common mode of the largest sigma, with seeds 1 to 200, so that the first 20 are those of CI (`make offset-large`, extracted, the circuit of revision bbf96c3). The processor time is that of the whole run of each corner.
+
+| Corner | 200 samples | The first 20 of them | Mean | Processor time |
+|---|---|---|---|---|
+| tt | 3.15 mV | 3.23 mV | -0.44 mV | 1,037 s |
+| ss_cold | 2.80 mV | 2.85 mV | -0.31 mV | 1,047 s |
+| ff_hot | 4.97 mV | 5.51 mV | -0.53 mV | 957 s |
+
+The limit is 8 mV at every common mode. With nominal devices the trip point lies 0.02 mV to 0.25 mV below the threshold (model bench, extracted), and the model carries this as its offset. The offset rose at ff_hot from 3.36 mV with the rppd loads of stage 2 to 5.51 mV with the present loads (design notes, section 2.26).
 
 ![Offset sigma against common mode](offset_sigma.png)
 
@@ -145,17 +163,19 @@ The current of each block is averaged over the same window of the whole-circuit 
 
 | Block | Supply | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| HI core | VDD | 56.6 uA | 52.3 uA | 61.5 uA |
-| LO core | VDD | 57.0 uA | 52.2 uA | 63.0 uA |
+| HI core | VDD | 41.7 uA | 37.3 uA | 47.2 uA |
+| LO core | VDD | 42.1 uA | 37.1 uA | 48.6 uA |
 | String | VREF | 20.0 uA | 18.4 uA | 21.9 uA |
-| Selectors | VDD | 0.000 uA | 0.000 uA | 0.025 uA |
+| Selectors | VDD | 0.001 uA | 0.000 uA | 0.025 uA |
 | Bias mirror | IBIAS | 5.0 uA | 5.0 uA | 5.0 uA |
 | Bias mirror | VDD | 0.000 uA | 0.000 uA | 0.000 uA |
-| Total | | 138.6 uA | 127.9 uA | 151.4 uA |
+| Total of the specification's row | | 108.8 uA | 97.8 uA | 122.8 uA |
+| Debounce on transistors, steady in-window stretch | VDD | 1.6 uA | 1.3 uA | 4.6 uA |
+| Whole IP | | 110.4 uA | 99.2 uA | 127.4 uA |
 
-The specification limits the total to 150 uA at tt. The figures at ss_cold and ff_hot are given for information. The debounce runs in Icarus in this bench and draws no current there. OpenSTA estimates 127 uW for the routed debounce (section 12), about 106 uA at 1.2 V, which is not part of the totals above and exceeds the 10 uA that the power budget gives bias and logic together.
+The specification limits the row's total to 150 uA at tt, and the figures at ss_cold and ff_hot are given for information. The debounce runs in Icarus in the bench's transient, and the bench adds the current of its routed netlist on the kit's transistor cells through 23 in-window decisions at the same corner. The power budget gives the whole IP about 100 uA, and the row of the project's own that holds it there at tt stays open at 110.4 uA (design notes, section 2.27). Each channel draws 10 uA in stage 1, 10 uA in stage 2 and 2.5 uA in its mirror reference, and about 19 uA in the switching of its latch, SR stage and clock buffer.
 
-At tt each rising edge costs 2.72 pJ from VDD for both channels together (113.6 uA x 1.2 V / 50 MHz) and 0.40 pJ from VREF, so one decision of one channel costs about 1.4 pJ from VDD. Most of it is the static current of the two preamp stages, so the energy does not fall with the clock rate.
+A decision of one channel costs 1.00 pJ from VDD at tt (41.9 uA x 1.2 V / 50 MHz, the mean of the two cores), 0.81 pJ at ss_cold (37.2 uA x 1.08 V) and 1.26 pJ at ff_hot (47.9 uA x 1.32 V). The string adds 0.40 pJ from VREF at tt for each rising edge, shared by both channels. Most of the energy is the static current of the two preamp stages, so it does not fall with the clock rate.
 
 ![Supply current by block](supply_current.png)
 
@@ -177,7 +197,7 @@ The input current is the current into VIN with VIN at 0 V, where both channels a
 
 | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Input current, VIN = 0 V, 105 C | 1 uA | 0.0076 uA | 0.017 uA | 0.0032 uA |
+| Input current, VIN = 0 V, 105 C | 1 uA | 0.0051 uA | 0.011 uA | 0.0024 uA |
 
 The MOS model has no parasitic PNP from the source through the n-well to the substrate, so that share of the current is not simulated.
 
@@ -185,16 +205,17 @@ The MOS model has no parasitic PNP from the source through the n-well to the sub
 
 PD high turns off the tails, the string and the bias, holds the latches in reset, clears HI and LO, resets the debounce and sets LOS, with or without a clock. The debounce has no other reset, so PD must be high for at least two periods of CLK at start-up. IBIAS is still sunk in power-down, through a switch that holds the pin under 10 mV, so the bias source stays inside its compliance and needs no recovery when PD falls. The source may also be turned off.
 
-The current in power-down is given below for each pin, with VIN at 0 V through 2 kOhm and VREF at VDD - 50 mV (pd_current bench, extracted, CI run). The debounce's current is not included, because it runs in Icarus, and its clock tree keeps switching while PD holds its flops in reset, so CLK should be stopped in power-down.
+The current in power-down is given below for each pin, with VIN at 0 V through 2 kOhm and VREF at VDD - 50 mV (pd_current bench, extracted, CI run). The debounce runs in Icarus in that bench, and its row gives the routed netlist on transistors (debounce_power bench at tt in the CI run, at ss_cold and ff_hot in the runs of design notes, section 7.4). PD holds the debounce's clock gate still, so its clock does not switch in power-down.
 
 | Pin | CLK | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| VDD | running | 1.303 uA | 1.191 uA | 1.775 uA |
-| VDD | stopped | 0.003 uA | 0.0001 uA | 0.311 uA |
+| VDD, analog blocks | running | 1.346 uA | 1.233 uA | 1.812 uA |
+| VDD, analog blocks | stopped | 0.003 uA | 0.0001 uA | 0.302 uA |
 | VREF | either | 0.0002 uA | 0.00003 uA | 0.013 uA |
+| VDD, debounce on transistors | running | 0.032 uA | 0.004 uA | 2.35 uA |
 | IBIAS | either | 5.0 uA sunk | 5.0 uA sunk | 5.0 uA sunk |
 
-The project holds VDD and VREF together to 1 uA with the clock stopped, and that row is met. With the clock running both cores draw 0.65 uA (tt) to 0.87 uA (ff_hot) each in their clock input gates, and the row at 1 uA stays open (design notes, section 2.17).
+The project holds VDD and VREF of the analog blocks together to 1 uA with the clock stopped, and that row is met. With the clock running both cores draw 0.62 uA (ss_cold) to 0.89 uA (ff_hot) each in their clock input gates, and the row at 1 uA stays open (design notes, section 2.17). At ff_hot the debounce leaks 2.3 uA through its standard cells whatever the clock does, which no row counts yet (debounce_leakage in the list of open items).
 
 After PD falls, the debounce synchronises the release in two periods of CLK and holds its count cleared for eleven more falling edges, and HI and LO reach it two periods late, so the eleventh decision after the release is the first that it counts. HI and LO are valid from the tenth decision. A LOS that PD has set is cleared by eight consecutive decisions that are not below LO, so an input in the window or above HI at the release clears it. The first counted decision below LO hands it to the input, whose LOS only in-window decisions clear.
 
@@ -202,9 +223,9 @@ The wake-up below is the first decision after the release from which HI and LO s
 
 | Corner | Dark | 5 mV above HI | 5 mV below LO | Wake-up | Margin to the first counted decision |
 |---|---|---|---|---|---|
-| tt | 6 | 6 | 6 | 6 | 5 |
-| ss_cold | 6 | 6 | 6 | 6 | 5 |
-| ff_hot | 6 | 6 | 6 | 6 | 5 |
+| tt | 5 | 5 | 5 | 5 | 6 |
+| ss_cold | 5 | 5 | 5 | 5 | 6 |
+| ff_hot | 5 | 5 | 5 | 5 | 6 |
 
 ## 11. Select changes
 
@@ -247,18 +268,29 @@ The debounce samples HI and LO at the falling edge of CLK, two periods late, tog
 | above HI, or HI with LO | count cleared | count cleared | count, LOS cleared at the eighth in a row |
 | in the window of a select change | count kept | count kept | count kept |
 
-The self-checking bench (logic bench, model and RTL in Icarus, `make logic` at revision 5d9a893) judged 18,320 decisions of each channel and 19,196 LOS values over photocurrent fades into the dark and back, a HI decision inside a count, HI with LO, select changes inside every count at both clock edges and 0.5 ns before the falling edge with the two invalid decisions after them forced wrong, PD pulses with the input above HI, in the window and dark before and after, and releases of PD while CLK is high with VIN at 0 V, with no failure. The reset test found no unknown output after the shortest PD pulse of two periods at start-up, on the RTL and on the synthesised netlist.
+The self-checking bench (logic bench, model and the clock-gated RTL in Icarus, CI run) judged 18,320 decisions of each channel and 19,196 LOS values over photocurrent fades into the dark and back, a HI decision inside a count, HI with LO, select changes inside every count at both clock edges and 0.5 ns before the falling edge with the two invalid decisions after them forced wrong, PD pulses with the input above HI, in the window and dark before and after, and releases of PD while CLK is high with VIN at 0 V, with no failure. The reset test found no unknown output after the shortest PD pulse of two periods at start-up, on the RTL and on the synthesised netlist.
+
+Every flop of the debounce takes its clock from the kit's latch-based clock gate (sg13g2_lgcp_1), which passes only the edges at which some flop would change. A steady stretch, in the dark or inside the window, therefore clocks no flop, and PD holds the gate's clock input still. The behaviour at the pins is that of the table above.
 
 The debounce was placed and routed by the kit's stock OpenROAD flow (flow bench, CI run), with the results below. Slack is taken with a 5 % derate, each corner with only its own Liberty, and HI and LO settling 4 ns after the rising edge. The selects are synchronised, so they are false paths.
 
 | Figure | Slow (1.08 V, 125 C) | Fast (1.32 V, -40 C) |
 |---|---|---|
-| Worst setup slack | 3.80 ns | 4.42 ns |
-| Worst hold slack | 0.37 ns | 0.10 ns |
+| Worst setup slack | 3.46 ns | 4.28 ns |
+| Worst hold slack | 0.38 ns | 0.10 ns |
 | Routing and antenna violations | 0 | |
-| Design area after routing, without fill | 2,629 um2 (68 % of the core, 30 flops) | |
+| Design area after routing, without fill | 2,694 um2 (69 % of the core, 30 flops, 145 cells) | |
 
-OpenSTA estimates 127 uW for the routed debounce at 50 MHz (typical Liberty, about 106 uA at 1.2 V, `flow/power.tcl` on a route of the same RTL), most of it in the registers and the clock tree at every edge. That is an estimate, not a simulation, and it lies far above the 10 uA that the power budget gives bias and logic together.
+The supply current of the routed netlist on the kit's transistor cells, with each net's wiring capacitance from the flow's parasitics, is given below for each stretch of a record of decisions at 50 MHz (debounce_power bench at tt in the CI run, and at ss_cold and ff_hot in `signoff sim signoff/tetrel_window.toml debounce_power --corner C` on the same RTL, design notes, section 7.4). The project holds the steady stretches to 5 uA at tt, and that row is met.
+
+| Stretch | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| PD high, CLK running | 0.032 uA | 0.004 uA | 2.35 uA |
+| Steady dark | 1.55 uA | 1.33 uA | 4.65 uA |
+| Steady inside the window | 1.55 uA | 1.33 uA | 4.63 uA |
+| Fade into LOS and out, 24 decisions | 50.6 uA | 43.8 uA | 62.9 uA |
+
+A fade clocks the flops at most edges, because the count moves. At ff_hot 2.3 uA of every figure is the leakage of the standard cells at 105 C.
 
 ## 13. Real-number model
 
@@ -266,19 +298,19 @@ The model `tw_window_model` contains two channels, the threshold taps and the de
 
 | Parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| T | 0.1126 ns | 0.3096 ns | 0.0806 ns |
-| Va | 2,439 V | 25.4 V | 2,805 V |
-| Floor | 1.043 ns | 1.577 ns | 0.784 ns |
-| Offset at 0.05 V | 0.566 mV | 0.410 mV | 0.918 mV |
-| Offset at VDD/2 | 0.527 mV | 0.371 mV | 0.801 mV |
-| Offset at VDD - 0.05 V | 0.527 mV | 0.371 mV | 0.762 mV |
+| T | 0.0973 ns | 0.2305 ns | 0.0768 ns |
+| Va | 2,447 V | 74.8 V | 2,010 V |
+| Floor | 0.985 ns | 1.490 ns | 0.745 ns |
+| Offset at 0.05 V | -0.254 mV | -0.137 mV | -0.137 mV |
+| Offset at VDD/2 | -0.176 mV | -0.098 mV | -0.059 mV |
+| Offset at VDD - 0.05 V | -0.176 mV | -0.098 mV | -0.020 mV |
 
 Va lies far above any input because the law also carries the fixed delay of the clock buffer and the SR stage. The model's agreement with fresh runs of the extracted core, on points that the fit did not use, is given below.
 
 | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Trip point error | 1 mV | 0.018 mV | 0.020 mV | 0.030 mV |
-| Delay error | 20 % | 4.19 % | 9.24 % | 2.88 % |
+| Trip point error | 1 mV | 0.004 mV | 0.020 mV | 0.046 mV |
+| Delay error | 20 % | 3.63 % | 7.11 % | 3.11 % |
 
 ## 14. Layout
 
@@ -286,7 +318,7 @@ Each analog block is a leaf cell drawn from the kit's device cells by a script, 
 
 | Block | Area | Wiring capacitance | Content |
 |---|---|---|---|
-| Channel core (tw_core), one a channel | 4,444 um2 | 597.6 fF, with the input-well junctions of 27.35 fF a well | four input units in a common-centroid row, each in its own n-well inside guard rings |
+| Channel core (tw_core), one a channel | 5,984 um2 | 623.8 fF, with the input-well junctions of 27.35 fF a well | four input units in a common-centroid row, each in its own n-well inside guard rings, and the stage-2 loads mirror-imaged in a row beside the stage-1 loads |
 | Threshold block (tw_thresholds) | 6,448 um2 (99.0 um x 65.1 um) | 575.1 fF (TH_HI 16.4 fF, TH_LO 15.3 fF) | 16 rppd segments and a dummy at each end in one row and one orientation, one selector slice a tap under the string, the thick-oxide foot switch in a row of its own |
 | Bias (tw_bias) | 567.1 um2 (58.1 um x 9.8 um) | 50.2 fF | self-cascode units in one row: dummy, input, HI, LO, input, dummy |
 

@@ -532,28 +532,28 @@ The MOS model holds no junction between the n-well of a bulk-driven device and t
 
 ### 9.2 Figures
 
-The figures of `signoff run signoff/tw_core.toml` and of the two extracted netlists of this revision are listed below.
+The figures of `signoff run signoff/tw_core.toml` in the CI run of revision cc918f2 and of the two extracted netlists of that revision, with the stage-2 loads of section 2.26, are listed below.
 
 | Figure | Value |
 |---|---|
-| Area (`tw_core.area_um2`) | 4,444 um2 |
-| Wiring capacitance of the simulated netlist (`tw_core.wiring_fF`) | 597.6 fF |
-| Wiring capacitance of Magic's netlist alone | 488.2 fF |
+| Area (`tw_core.area_um2`) | 5,984 um2 |
+| Wiring capacitance of the simulated netlist (`tw_core.wiring_fF`) | 623.8 fF |
+| Wiring capacitance of Magic's netlist alone | 514.4 fF |
 | Input-well junction | 27.35 fF a well, 4 wells |
-| Wiring capacitance on INP and on INN, Magic | 30.6 fF and 30.7 fF (26.1 fF and 26.3 fF to VSS) |
+| Wiring capacitance on INP and on INN, Magic | 30.5 fF and 30.7 fF (26.1 fF and 26.3 fF to VSS) |
 | Core bench, wrong decisions of 8, simulated netlist | 0 at tt, ss_cold and ff_hot |
 
 The pairs balance as follows in Magic's netlist of this revision, where the capacitance between two nets is the sum of the capacitors between them.
 
 | Pair | Totals | Between the two | Largest difference to one third net |
 |---|---|---|---|
-| INP, INN | 30.6 fF, 30.7 fF | 0.08 fF | 2.07 fF (D1) |
-| D1, D2 | 47.5 fF, 47.8 fF | 16.0 fF | 2.07 fF (INP) |
-| AMPP, AMPN | 23.5 fF, 23.4 fF | 10.0 fF | 0.37 fF (D2) |
+| INP, INN | 30.5 fF, 30.7 fF | 0.08 fF | 2.06 fF (D2) |
+| D1, D2 | 44.5 fF, 44.7 fF | 14.3 fF | 2.06 fF (INP) |
+| AMPP, AMPN | 41.1 fF, 40.9 fF | 16.3 fF | 1.94 fF (LSN) |
 | FP, FN | 12.0 fF, 12.1 fF | 3.3 fF | 0.38 fF (SET) |
 | SET, RESET | 12.7 fF, 12.8 fF | 3.0 fF | 0.39 fF (FP) |
 
-By reading the drawing, not by extracting single devices, every difference above 0.25 fF lies inside the devices and is mirrored on the other side of the pair. The strips of D1 cross the INP wells as those of D2 cross the INN wells, and each output strip of stage 2 and of the cross-coupled pairs lies beside its own gate. The stage-1 drains couple at most 0.04 fF to any switching net (EQ). The stage-2 outputs couple 0.34 fF to FN or FP and 0.27 fF to the latch tail, which by the same reading lies inside the latch input devices that they drive.
+By reading the drawing, not by extracting single devices, every difference above 0.25 fF lies inside the devices and is mirrored on the other side of the pair. The strips of D1 cross the INP wells as those of D2 cross the INN wells, and each output strip of stage 2 and of the cross-coupled pairs lies beside its own gate. The stage-1 drains couple at most 0.04 fF to any switching net (EQ). The stage-2 outputs couple 0.34 fF to FN or FP and 0.27 fF to the latch tail, which by the same reading lies inside the latch input devices that they drive. Each stage-2 output couples to the source node of its own loads (AMPP to LSP 2.44 fF, AMPN to LSN 2.62 fF) and, through the gate of the other side's cross device, to the other source node (AMPP to LSN 0.67 fF, AMPN to LSP 0.53 fF), and those mirror pairs agree within 0.18 fF.
 
 The first drawing missed two decisions of the core bench at ff_hot, and its causes and the redrawing are in section 2.9.
 
@@ -585,28 +585,27 @@ The script exits with 0 when every count is zero and with 1 when any is above ze
 
 ## 12. Bench run times
 
-The table below gives the time of one run of each bench in the CI run of revision e7879ed, taken from the first to the last file that the run wrote in its folder. Every bench run is one ngspice or Icarus process of one thread, so this is its processor time give or take the start of the process, on a machine of 8 cores that ran eight simulations at once. Such a load puts 10 % to 40 % on the time of a run alone.
+The table below gives the time of one run of each bench in the CI run of revision cc918f2, taken from the first to the last file that the run wrote in its folder. Every bench run is one ngspice or Icarus process of one thread, so this is its processor time give or take the start of the process, on a machine of 8 cores that ran eight simulations at once. Such a load puts 10 % to 40 % on the time of a run alone.
 
 | Bench | Runs at one corner | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| staircase | 2 transients (nominal supply and 1.0 V) | 40 s and 33 s | 36 s and 32 s | 41 s and 34 s |
-| delay | 1 transient | 46 s | 46 s | 44 s |
-| offset | 160 searches, each one transient in one ngspice process | 5.3 s a search, 843 s | 5.9 s, 941 s | 5.4 s, 860 s |
-| ripple, 10 MHz | one ngspice process of 10 transients | 185 s | 205 s | 170 s |
-| ripple, 250 MHz | one ngspice process of 10 transients | 217 s | 212 s | 206 s |
-| top | 1 transient with the debounce in Icarus | 133 s | 148 s | 123 s |
-| pd_current | 1 transient | 40 s | 50 s | 43 s |
-| input_current | 1 transient at 105 C | 41 s | 42 s | 41 s |
-| model | 2 ngspice processes (55 trip trials, 6 transients) and one Icarus run | 105 s | 105 s | 114 s |
+| staircase | 2 transients (nominal supply and 1.0 V) | 35 s and 28 s | 33 s and 26 s | 37 s and 32 s |
+| delay | 3 transients (IBIAS 5 uA, 4 uA and 6 uA) | 42 s, 44 s and 41 s | 38 s, 42 s and 40 s | 39 s, 48 s and 45 s |
+| offset | 160 searches, each one transient in one ngspice process | 5.3 s a search, 843 s | 5.5 s, 874 s | 5.0 s, 806 s |
+| ripple, 10 MHz | one ngspice process of 10 transients | 186 s | 193 s | 176 s |
+| ripple, 250 MHz | one ngspice process of 10 transients | 211 s | 207 s | 193 s |
+| top | 1 transient with the debounce in Icarus, the flow, and the routed debounce on transistors | 308 s | 376 s | 310 s |
+| pd_current | 1 transient | 45 s | 49 s | 37 s |
+| input_current | 1 transient at 105 C | 39 s | 38 s | 32 s |
+| model | 2 ngspice processes (55 trip trials, 6 transients) and one Icarus run | 100 s | 104 s | 101 s |
+| stage2_hysteresis | 20 samples, two DC sweeps each | 40 s in all | 49 s | 39 s |
+| debounce_power | the flow and one transient of the routed debounce on transistors, tt only | 215 s | | |
 | logic | one Icarus run of the model and the debounce, no corner | 1 s | | |
-| reset | Icarus on the RTL and on the synthesised netlist, with the synthesis, no corner | 5 s | | |
-| flow | the stock OpenROAD flow on 2 cores, timing at two corners and the reset test of the routed netlist, no corner | 52 s (wall) | | |
-| tw_core sign-off | DRC, LVS, extraction, core row at three corners and two faults | 35 s (sum of the checks' wall times, all corners) | | |
-| tw_thresholds sign-off | DRC, LVS, extraction, tap row at three corners and one fault | 40 s (sum of the checks' wall times, all corners) | | |
-| tw_bias sign-off | DRC, LVS, extraction and bias row at three corners | 6 s (sum of the checks' wall times, all corners) | | |
+| reset | Icarus on the RTL and on the synthesised netlist, with the synthesis, no corner | 4 s | | |
+| flow | the stock OpenROAD flow on 2 cores, timing at two corners and the reset test of the routed netlist, no corner | 54 s (wall) | | |
 
-The eight select-change benches (`select_lo_below`, `select_lo_above`, `select_hi_below`, `select_hi_above` and the same with `_jumps` after `select_lo` or `select_hi`) have no row, so CI does not run them. At one corner the four walk benches take 163 s to 219 s each and the four jumps benches 134 s to 155 s, as the mean of four run together (datasheet, section 11). One ripple run took 170 s to 217 s, and the runs above the 200 s aimed at for one run stand in `signoff/pending`.
+The top bench's transient took about 180 s of its time at ss_cold, the flow about 60 s and the transistor run of the debounce about 90 s. The debounce_power bench runs at tt alone in CI, because its one row is at tt, and at ss_cold and ff_hot it took 262 s and 250 s outside CI (section 7.4).
 
-The CI run of revision e7879ed, on a clean clone with an empty HOME and 8 cores and nothing else running, took 826 s of wall time and 5,589 s of processor time (5,514 s user and 75 s system, as `time` prints it around `.ci/run`), against 8,000 s. The offset bench at three corners takes 2,644 s of it and the ripple bench 1,195 s. The CI run of revision b38b1a7 gave the same figure in every row of every configuration in 813 s of wall time and 5,552 s of processor time.
+The eight select-change benches (`select_lo_below`, `select_lo_above`, `select_hi_below`, `select_hi_above` and the same with `_jumps` after `select_lo` or `select_hi`) have no row, so CI does not run them. Eight of them at one corner took 1,047 s to 1,372 s in all (datasheet, section 11).
 
-The last CI run, of revision e4d3c02 (which differs from e7879ed in the measurement code's structure and in documents, with the same stimuli), gave the same figure in every row of every configuration and ended in SIGNOFF PASS on all four. On the same clean clone set-up it took 966 s of wall time and 6,455 s of processor time (6,368 s user and 87 s system), every bench 10 % to 30 % slower than in the run of e7879ed, with no other simulation of this project running. The offset bench took 2,921 s of it, and one ripple run 225 s to 270 s, within the 300 s of one run.
+The CI run of revision cc918f2, on a clean clone with an empty HOME and 8 cores and nothing else running, took 1,104 s of wall time and 6,568 s of processor time (6,450 s user and 118 s system, as `time` prints it around `.ci/run`), against 8,000 s. The offset bench at three corners takes 2,523 s of it, the ripple bench 1,166 s and the top bench 994 s. The earlier CI runs of revisions e7879ed and e4d3c02, before the transistor runs of the debounce and the new rows, took 5,589 s and 6,455 s of processor time.
