@@ -130,7 +130,7 @@ The first loads had no source resistor, a cross device of 14/16 of the diode and
 
 ### 2.27 Supply current of the whole IP
 
-The whole IP drew 138.6 uA at tt without the debounce, and the routed debounce about 55 uA more (section 7.4), against about 100 uA in the power budget. Three attempts were made on the channels. Stage 1 at 10 uA with longer loads and stage 2 at 10 uA on the loads of section 2.26 brought the top bench to 108.9 uA at tt, and the clock gate of the debounce brought its steady current to 1.6 uA, so the whole IP draws 110.5 uA (top bench, extracted). A latch input pair of half the width saved 2.5 uA a channel on the schematic and was not kept, because the offset at ff_hot rose to 5.51 mV against 5.11 mV with the full pair (40 samples, schematic). Stage 2 at 5 uA was not kept, because its output common mode at the decision edge followed IBIAS (section 2.26). The stretch row ip_current stays open at 110.5 uA.
+The whole IP drew 138.6 uA at tt without the debounce, and the routed debounce about 55 uA more (section 7.4), against about 100 uA in the power budget. Three attempts were made on the channels. Stage 1 at 10 uA with longer loads and stage 2 at 10 uA on the loads of section 2.26 brought the top bench to 108.8 uA at tt, and the clock gate of the debounce brought its steady current to 1.6 uA, so the whole IP draws 110.4 uA (top bench, extracted, CI run of revision cc918f2). A latch input pair of half the width saved 2.5 uA a channel on the schematic and was not kept, because the offset at ff_hot rose to 5.51 mV against 5.11 mV with the full pair (40 samples, schematic). Stage 2 at 5 uA was not kept, because its output common mode at the decision edge followed IBIAS (section 2.26). The stretch row ip_current stays open at 110.4 uA.
 
 ### 2.28 Clock gate of the debounce
 
