@@ -11,7 +11,7 @@ import sys
 from collections import namedtuple
 
 from .ngspice import Context, session
-from .stimulus import steps
+from .stimulus import CHANGE, FIRST_COUNTED, FIRST_EDGE, LATENCY, PERIOD, RAMP, RELEASE, RUN_LENGTH, steps
 from .waves import MeasureError, level, read_table, read_text, value_at, window_mean
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
@@ -346,11 +346,6 @@ def build_netlist(folder, environment=os.environ):
 # first PD_EDGES rising edges and falls RELEASE after the last of them,
 # while CLK is high, so the next edge makes decision 1. HI and LO move
 # CHANGE after the edge of their decision, as a core's latch does.
-PERIOD     = 20e-9
-FIRST_EDGE = 10e-9
-RAMP       = 100e-12
-CHANGE     = 2e-9
-RELEASE    = 5e-9
 PD_EDGES   = 4
 SELECT     = 3
 LOAD       = 20e-15
@@ -365,11 +360,6 @@ CLOCK_OHMS = 200
 BOUNDARY   = 1.5e-9
 READ       = 1e-9
 STEP_LIMIT = 1e-9
-
-# ------------------------------------------------------------ debounce table
-RUN_LENGTH    = 8
-FIRST_COUNTED = 11
-LATENCY       = 2
 
 # Decisions after the release, one letter each: L below LO, W inside the
 # window, H above HI. A steady stretch is measured over its last STEADY

@@ -6,12 +6,9 @@ import argparse
 import os
 import sys
 
-from .stimulus import steps
+from .stimulus import FIRST_EDGE, PERIOD, RAMP, steps
 from .waves import MeasureError, level, read_table, value_at, window_mean
 
-PERIOD     = 20e-9
-FIRST_EDGE = 10e-9
-RAMP       = 100e-12
 STROBE     = 15e-9
 VREF       = 1.0
 OVERDRIVE  = 5e-3

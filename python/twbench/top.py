@@ -8,28 +8,13 @@ import sys
 
 from . import debounce_power
 from .select_change import PHASES
-from .stimulus import steps
+from .stimulus import CHANGE, FIRST_COUNTED, FIRST_EDGE, LATENCY, PERIOD, RAMP, RELEASE, RUN_LENGTH, steps
 from .waves import MeasureError, crossings, level, read_table, value_at, window_mean
 
-PERIOD     = 20e-9
-FIRST_EDGE = 10e-9
-CHANGE     = 2e-9
-RAMP       = 100e-12
 STROBE     = 15e-9
-RELEASE    = 5e-9
 LOAD       = 2e3
-RUN_LENGTH = 8
 
 # ------------------------------------------------------------ debounce timing
-# HI and LO pass two flops before the count, so LOS after a decision shows
-# at the strobe two decisions later.
-LATENCY = 2
-
-# The debounce takes two periods to synchronise the release and holds the
-# count cleared for eleven more falling edges, so with the release while
-# CLK is high the eleventh decision after PD falls is its first count.
-FIRST_COUNTED = 11
-
 # HI and LO must be right from the tenth decision after PD falls, one
 # ahead of the first counted one.
 VALID_AFTER_RELEASE = 10
