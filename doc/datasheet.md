@@ -132,7 +132,7 @@ The offset is the sigma of the trip point over 20 fixed-seed mismatch samples at
 | ss_cold (mV) | 1.90 | 2.01 | 2.08 | 2.18 | 2.36 | 2.61 | 2.79 | 2.85 |
 | ff_hot (mV) | 3.91 | 3.98 | 4.11 | 4.25 | 4.51 | 4.90 | 5.17 | 5.51 |
 
-Twenty samples give the sigma to about 16 % at one sigma. The table below gives the sigma of 200 fixed-seed samples at VDD - 7.5 mV, the common mode of the largest sigma, with seeds 1 to 200, so that the first 20 are those of CI (`make offset-large`, extracted, the circuit of revision bbf96c3). The processor time is that of the whole run of each corner.
+Twenty samples give the sigma to about 16 % at one sigma. The table below gives the sigma of 200 fixed-seed samples at VDD - 7.5 mV, the common mode of the largest sigma, with seeds 1 to 200, so that the first 20 are those of CI (`make offset-large`, extracted, the circuit of revision bbf96c3). The processor time is that of the whole run of each corner. The 20 samples of CI at all eight common modes took 843 s, 874 s and 806 s at tt, ss_cold and ff_hot in the CI run (design notes, section 12).
 
 | Corner | 200 samples | The first 20 of them | Mean | Processor time |
 |---|---|---|---|---|

@@ -126,7 +126,7 @@ The bias bench took the wake-up after PD as the last crossing of 2.45 uA, 98 % o
 
 Stage 2 ran 10 uA a side into rppd loads of 40 kOhm, so its output common mode was I R, about 0.40 V at ss_cold, and followed IBIAS. The PMOS-input latch slows steeply as its input common mode rises at 1.08 V and -40 C, and the delay at 5 mV reached 4.32 ns at ss_cold with IBIAS at 6 uA (design review, F2). A schematic sweep gave 1.70 ns, 2.06 ns and 2.73 ns at 4 uA, 5 uA and 6 uA. Each stage-2 load is now an NMOS diode beside an NMOS gated by the other output, on a shared rppd source resistor, and the output common mode is the diode's VGS plus I RS, which moves by about 20 mV for 20 % of IBIAS where I R moved 80 mV. The extracted core then gave 2.49 ns, 2.59 ns and 2.74 ns at ss_cold for 4 uA, 5 uA and 6 uA (`signoff sim signoff/tetrel_window.toml delay --corner ss_cold --at ibias=...`, revision c2bdf54). The loads were reviewed before they were drawn (design review, section 7).
 
-The first loads had no source resistor, a cross device of 14/16 of the diode and 5 uA of stage-2 current. At the falling edge the latch's reset kicked both outputs about 0.5 V below ground, where the diodes are off and only the tail current recharges them, so the output common mode at the next rising edge was 0.17 V at 4 uA and 0.33 V at 6 uA (ss_cold, schematic). Stage 2 went back to 10 uA. With 10 uA and the cross device at 14/16 the offset at ff_hot near the supply was 8.16 mV on the extracted core (20 samples), over the specification's 8 mV, where the rppd loads had given 3.36 mV. Smaller or larger latch pairs, longer load devices and longer stage-1 loads did not bring it down, and source degeneration did: 12.6 kOhm under each side, with the cross device at 12/16, gave 5.51 mV (`signoff sim ... offset --corner ff_hot --samples 20 --at cm=vdd-0.0075`, extracted). The latch input pair kept its 16 um.
+The first loads had no source resistor, a cross device of 14/16 of the diode and 5 uA of stage-2 current. At the falling edge the latch's reset kicked both outputs about 0.5 V below ground, where the diodes are off and only the tail current recharges them, so the output common mode at the next rising edge was 0.17 V at 4 uA and 0.33 V at 6 uA (ss_cold, schematic). Stage 2 went back to 10 uA. With 10 uA and the cross device at 14/16 the offset at ff_hot near the supply was 8.16 mV on the extracted core (20 samples), over the specification's 8 mV, where the rppd loads had given 3.36 mV. On the schematic, with source resistors of 8.4 kOhm, latch pairs of a half and a quarter of the width or of twice the length, load devices of twice the length and longer stage-1 loads gave 5.1 mV to 6.2 mV (20 or 40 samples at ff_hot), none better than the latch pair of the full width (5.11 mV), and more source degeneration helped: 12.6 kOhm under each side, with the cross device at 12/16, gave 5.51 mV (`signoff sim ... offset --corner ff_hot --samples 20 --at cm=vdd-0.0075`, extracted). The latch input pair kept its 16 um.
 
 ### 2.27 Supply current of the whole IP
 
