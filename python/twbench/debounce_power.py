@@ -11,7 +11,8 @@ import sys
 from collections import namedtuple
 
 from .ngspice import Context, session
-from .stimulus import CHANGE, FIRST_COUNTED, FIRST_EDGE, LATENCY, PERIOD, RAMP, RELEASE, RUN_LENGTH, steps
+from .stimulus import (CHANGE, FIRST_COUNTED, FIRST_EDGE, LATENCY, PERIOD, RAMP, RELEASE, RESET_STATE,
+                       RUN_LENGTH, debounce, edge, steps)
 from .waves import MeasureError, level, read_table, read_text, value_at, window_mean
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
@@ -314,7 +315,6 @@ def spice_netlist(module, caps, pins, outputs):
     return "\n".join(header + lines + [f".ends {SUBCKT}", ""]), sum(loads.values())
 
 
-
 def build_netlist(folder, environment=os.environ):
     """Runs the flow into folder, types its routed netlist as SPICE, and returns the file's path."""
     kit = environment.get("PDK_ROOT")
@@ -379,10 +379,6 @@ WINDOW_RECORD = (Stretch("window", "W" * 23, True),)
 LEVELS = {"L": (0, 1), "W": (0, 0), "H": (1, 0)}
 
 
-def edge(index):
-    return FIRST_EDGE + index * PERIOD
-
-
 def decision_edge(number):
     """Index of the rising edge that makes decision number (from 1)."""
     return PD_EDGES - 1 + number
@@ -396,26 +392,12 @@ def letters(record):
     return text
 
 
-def count(state, letter):
-    """One counted decision on (LOS, count, LOS set by PD)."""
-    los, run, by_pd = state
-    hi, lo = LEVELS[letter]
-    below = lo and not hi
-    inside = not lo and not hi
-    toward = (not below if by_pd else inside) if los else below
-    if not toward:
-        return los, 0, 0 if below else by_pd
-    if run + 1 == RUN_LENGTH:
-        return 1 - los, 0, 0
-    return los, run + 1, by_pd
-
-
 def expected_los(record):
     """LOS after each decision, with the count held cleared up to FIRST_COUNTED."""
-    state, found = (1, 0, 1), []
+    state, found = RESET_STATE, []
     for number, letter in enumerate(letters(record), start=1):
         if number >= FIRST_COUNTED:
-            state = count(state, letter)
+            state = debounce(state, *LEVELS[letter])
         found.append(state[0])
     return found
 

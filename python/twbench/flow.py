@@ -90,7 +90,6 @@ def corner_slack(log):
     return tuple(slack)
 
 
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Violations and worst slack of the routed debounce.")
     parser.add_argument("--reports", required=True, help="the flow's reports folder")

@@ -6,7 +6,7 @@ import argparse
 import os
 import sys
 
-from .stimulus import FIRST_EDGE, PERIOD, RAMP, steps
+from .stimulus import FIRST_EDGE, PERIOD, RAMP, edge, steps
 from .waves import MeasureError, level, read_table, value_at, window_mean
 
 STROBE     = 15e-9
@@ -117,10 +117,6 @@ def decisions(moved, side, sequence="walk", per_change=None):
             rows.append({"segment": number, "after": count, "vin": vin, "phase": segment["phase"],
                          "hi": segment["hi"], "lo": segment["lo"]})
     return rows
-
-
-def edge(index):
-    return FIRST_EDGE + index * PERIOD
 
 
 def stop_time(moved, sequence="walk", per_change=None):

@@ -23,6 +23,31 @@ LATENCY    = 2
 # CLK is high the eleventh decision after PD falls is its first count.
 FIRST_COUNTED = 11
 
+# state of the count after PD: (LOS, count, LOS set by PD)
+RESET_STATE = (1, 0, 1)
+
+
+def edge(index):
+    return FIRST_EDGE + index * PERIOD
+
+
+def debounce(state, hi, lo):
+    """One counted decision of the debounce on (LOS, count, LOS set by PD).
+
+    A LOS that PD set is cleared by decisions that are not below LO, and one
+    that the input set only by decisions inside the window. A decision below
+    LO hands a LOS that PD set to the input.
+    """
+    los, count, by_pd = state
+    below = lo and not hi
+    inside = not lo and not hi
+    toward = below if not los else (not below if by_pd else inside)
+    if not toward:
+        return los, 0, 0 if below else by_pd
+    count += 1
+    if count == RUN_LENGTH:
+        return 1 - los, 0, 0
+    return los, count, by_pd
 
 
 def steps(values, start, ramp):

@@ -8,7 +8,8 @@ import sys
 
 from . import debounce_power
 from .select_change import PHASES
-from .stimulus import CHANGE, FIRST_COUNTED, FIRST_EDGE, LATENCY, PERIOD, RAMP, RELEASE, RUN_LENGTH, steps
+from .stimulus import (CHANGE, FIRST_COUNTED, LATENCY, PERIOD, RAMP, RELEASE, RESET_STATE, debounce, edge,
+                       steps)
 from .waves import MeasureError, crossings, level, read_table, value_at, window_mean
 
 STROBE     = 15e-9
@@ -171,10 +172,6 @@ def decisions(vdd):
     return found
 
 
-def edge(index):
-    return FIRST_EDGE + index * PERIOD
-
-
 def releases(steps):
     """Index of the first decision after each fall of PD."""
     return [index for index, step in enumerate(steps) if index and steps[index - 1]["pd"] and not step["pd"]]
@@ -185,28 +182,6 @@ def release_index(steps):
     if not found:
         raise MeasureError("the schedule never releases PD")
     return found[0]
-
-
-def debounce(state, hi, lo):
-    """One counted decision of the debounce on (LOS, count, LOS set by PD).
-
-    A LOS that PD set is cleared by decisions that are not below LO, and one
-    that the input set only by decisions inside the window. A decision below
-    LO hands a LOS that PD set to the input.
-    """
-    los, count, by_pd = state
-    below = lo and not hi
-    inside = not lo and not hi
-    toward = below if not los else (not below if by_pd else inside)
-    if not toward:
-        return los, 0, 0 if below else by_pd
-    count += 1
-    if count == RUN_LENGTH:
-        return 1 - los, 0, 0
-    return los, count, by_pd
-
-
-RESET_STATE = (1, 0, 1)
 
 
 def held(steps):

@@ -231,7 +231,7 @@ def test_steady_stretches_measure_quiet_decisions(record):
     state, states = (1, 0, 1), []
     for number, letter in enumerate(text, start=1):
         if number >= power.FIRST_COUNTED:
-            state = power.count(state, letter)
+            state = power.debounce(state, *power.LEVELS[letter])
         states.append(state)
     first = 1
     for stretch in record:
