@@ -10,7 +10,7 @@ import sys
 from dataclasses import dataclass
 
 from .ngspice import figures
-from .waves import MeasureError, values_row
+from .waves import MeasureError, read_text, values_row
 
 ROW       = "bias_error"
 BENCH     = "bias"
@@ -34,13 +34,7 @@ class Spread:
 # ------------------------------------------------------------ reading runs
 def read_figures(path):
     """Figures of one run log. An ngspice error anywhere in it voids the run."""
-    try:
-        with open(path) as handle:
-            text = handle.read()
-    except OSError as error:
-        raise MeasureError(f"cannot read {path}: {error}") from None
-
-    found = figures(text, 0, path)
+    found = figures(read_text(path), 0, path)
     missing = [name for name in FIGURES if name not in found]
     if missing:
         raise MeasureError(f"{path} has no readable {', '.join(missing)}")

@@ -11,7 +11,7 @@ import sys
 from dataclasses import dataclass
 
 from .ngspice import figures
-from .waves import MeasureError, values_row
+from .waves import MeasureError, read_text, values_row
 
 ROW    = "offset_sigma"
 BENCH  = "offset"
@@ -42,11 +42,7 @@ class Spread:
 # ------------------------------------------------------------ reading runs
 def read_trip(path):
     """Trip point of one sample in mV, or None where its search gave no figure."""
-    try:
-        with open(path) as handle:
-            text = handle.read()
-    except OSError as error:
-        raise MeasureError(f"cannot read {path}: {error}") from None
+    text = read_text(path)
     try:
         found = figures(text, 0, path)
     except MeasureError:
@@ -70,11 +66,7 @@ def read_row(path):
 
 def read_time(path):
     """User, system and wall time in s, as bash's time prints them with the format %U %S %R."""
-    try:
-        with open(path) as handle:
-            words = handle.read().split()
-    except OSError as error:
-        raise MeasureError(f"cannot read {path}: {error}") from None
+    words = read_text(path).split()
     try:
         times = [float(word) for word in words]
     except ValueError:
