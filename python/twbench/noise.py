@@ -7,7 +7,7 @@ import os
 import sys
 
 from .ngspice import VALUE
-from .waves import MeasureError
+from .waves import MeasureError, read_text
 
 # The deck prints its figures for each common mode as NAME_cm_CASE.
 CASES = ("low", "mid", "high")
@@ -74,12 +74,7 @@ def main(argv=None):
     folder = os.environ.get("SIGNOFF_DIR", ".")
     path = os.path.join(folder, "run.log")
     try:
-        try:
-            with open(path) as handle:
-                text = handle.read()
-        except OSError as error:
-            raise MeasureError(f"cannot read {path}: {error}") from None
-        found = estimate(printed_figures(text))
+        found = estimate(printed_figures(read_text(path)))
     except MeasureError as error:
         print(f"noise: {error}", file=sys.stderr)
         return 1
