@@ -479,8 +479,8 @@ XDUT  CLK PD SH2 SH1 SH0 SL2 SL1 SL0 HI LO LOS VDD 0 {SUBCKT}
 .control
 * Between edges the step limit is 1 ns. A limit of 0.2 ns moved the mean
 * currents by 0.3 % at most, and a relative tolerance of 1e-4 by 2 %, for
-* 1.45 and 2.3 times the processor time. KLU solves each time point about
-* a fifth faster than the Sparse solver.
+* 1.45 and 2.3 times the processor time. KLU took 181 s for the whole
+* record at tt, where the Sparse solver took 214 s.
 set num_threads=1
 option reltol=1e-3 klu noinit
 set wr_singlescale
