@@ -63,13 +63,14 @@ XM4     OUTP D1   CS2  VDD  sg13_lv_pmos w=12u  l=1u   ng=2
 
 * loads
 * Each side is a diode and a device gated by the other output, on a shared
-* rppd source resistor of 8.4 kOhm. The diode sets the output common mode
-* at VGS + I RS, 0.16 V to 0.38 V over the corners, which moves by 12 mV
-* when IBIAS is 20 % high where I R on rppd loads moved 80 mV. The cross
-* device cancels 12/16 of the diode's conductance for the differential
-* signal, and RS halves both the rest and the current that the devices'
-* threshold mismatch injects. The ratio must stay below one under
-* mismatch, or the stage latches (stage2_hysteresis bench).
+* rppd source resistor of 12.6 kOhm. The diode sets the output common mode
+* at VGS + I RS, 0.19 V to 0.41 V over the corners, which moves by about
+* 20 mV when IBIAS is 20 % high where I R on rppd loads moved 80 mV. The
+* cross device cancels 12/16 of the diode's conductance for the
+* differential signal, and RS divides both the rest and the current that
+* the devices' threshold mismatch injects by 1 + gm RS, about three at tt.
+* The ratio must stay below one under mismatch, or the stage latches
+* (stage2_hysteresis bench).
 XND3    OUTN OUTN LSN  VSS  sg13_lv_nmos w=16u  l=0.5u ng=5
 XND4    OUTP OUTP LSP  VSS  sg13_lv_nmos w=16u  l=0.5u ng=5
 XNX3    OUTN OUTP LSN  VSS  sg13_lv_nmos w=12u  l=0.5u ng=5

@@ -42,13 +42,13 @@ XDEB    CLK PD SEL_HI2 SEL_HI1 SEL_HI0 SEL_LO2 SEL_LO1 SEL_LO0 HI LO LOS VDD tw_
 * transient about ten times longer, so trtol is set back to 7.
 set xtrtol=7
 
-* The whole circuit runs 2.8 us. A 1 ns step limit and a relative
-* tolerance of 1e-3 keep it near 230 CPU s at ss_cold, where 5e-4 took
-* 262 s, and the supply current moved by 0.1 % at most between the two.
-* The default Sparse solver is kept, because with the cross-coupled loads
-* of stage 2 KLU took six times as many Newton iterations (15,358 against
-* 2,551 over the first 150 ns at tt) and four times the processor time.
-option reltol=1e-3
+* The whole circuit runs 2.8 us with a 1 ns step limit. A relative
+* tolerance of 2e-3 took the transient at ss_cold from 185 s at 1e-3 to
+* 149 s and moved the supply current by 0.22 % at most. The default Sparse
+* solver is kept, because with the cross-coupled loads of stage 2 KLU took
+* six times as many Newton iterations (15,358 against 2,551 over the first
+* 150 ns at tt) and four times the processor time.
+option reltol=2e-3
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(hi) v(lo) v(los) i(vvdd) i(vvref) v(ibnh) v(ibnl)

@@ -374,7 +374,10 @@ RECORD = (
     Stretch("window", "W" * 13, True),
     Stretch("fade",   "WLLW" + "L" * RUN_LENGTH + "WL" + "W" * (RUN_LENGTH + LATENCY), False),
 )
-WINDOW_RECORD = (Stretch("window", "W" * 23, True),)
+# The top bench's record: a PD-set LOS is handed to the input by the first
+# counted dark decision and never moves again, so the count and LOS are
+# steady from decision 13, seven decisions sooner than inside the window.
+DARK_RECORD = (Stretch("dark", "L" * 16, True),)
 
 LEVELS = {"L": (0, 1), "W": (0, 0), "H": (1, 0)}
 
@@ -536,9 +539,9 @@ def run_record(header, netlist, folder, vdd, record=RECORD, name="debounce_power
     return currents(table, record)
 
 
-def steady_window(header, netlist, folder, vdd, environment=os.environ):
-    """Mean supply current in amperes of a steady stretch inside the window."""
-    return run_record(header, netlist, folder, vdd, WINDOW_RECORD, "debounce_window", environment)["window"]
+def steady_dark(header, netlist, folder, vdd, environment=os.environ):
+    """Mean supply current in amperes of a steady dark stretch."""
+    return run_record(header, netlist, folder, vdd, DARK_RECORD, "debounce_dark", environment)["dark"]
 
 
 def main(argv=None):

@@ -525,15 +525,15 @@ def deck_header(deck):
 
 
 def debounce_current(folder, vdd):
-    """Steady in-window current of the routed debounce on the kit's transistor
-    cells, at the corner of the bench's deck, in amperes."""
+    """Steady dark-stretch current of the routed debounce on the kit's
+    transistor cells, at the corner of the bench's deck, in amperes."""
     work = os.path.join(folder, "debounce")
     os.makedirs(work, exist_ok=True)
     header = os.path.join(work, "header.spice")
     with open(header, "w") as handle:
         handle.write(deck_header(os.path.join(folder, "run.sp")))
     netlist = debounce_power.build_netlist(work)
-    return debounce_power.steady_window(header, netlist, work, vdd)
+    return debounce_power.steady_dark(header, netlist, work, vdd)
 
 
 def current_window(vdd):

@@ -222,7 +222,7 @@ def test_checks_see_each_decision_two_periods_late():
     assert [value for _, value in found[:index - 1]] == [1] * (index - 1)
 
 
-@pytest.mark.parametrize("record", [power.RECORD, power.WINDOW_RECORD])
+@pytest.mark.parametrize("record", [power.RECORD, power.DARK_RECORD])
 def test_steady_stretches_measure_quiet_decisions(record):
     # The falling edges inside a steady window take decisions equal to the
     # LATENCY before them, and process decisions that leave the debounce's
