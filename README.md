@@ -36,7 +36,7 @@ VREF stays 50 mV below the supply, so that the top HI threshold lies below VDD a
 
 ## 2. Results
 
-Every row figure below comes from the CI run of revision cc918f2 on a clean clone (`.ci/run`, which runs `signoff run` on all four configurations), and every configuration ended in SIGNOFF PASS. The run took 1,104 s of wall time and 6,568 s of processor time on 8 cores, and the CI run of revision 7f311a1, which changed the measurement code's structure and no stimulus, gave the same figure in every row in 1,120 s and 6,556 s. In every bench of the whole IP the three leaf blocks are their extractions (Magic's capacitance of the drawn core with the junctions of its input wells added, and of the drawn threshold block and bias, design notes, sections 9 and 10), joined by the estimated wiring of tw_top, and the debounce runs as RTL in Icarus. The debounce's current comes from its routed netlist on the kit's transistor cells. Offset is the sigma of 20 fixed-seed mismatch samples at each of the eight staircase common modes, the hysteresis row takes 20 samples at each corner, and every other figure uses nominal devices. The model rows compare the real-number model, fitted at each corner, with fresh runs of the extracted core. The datasheet (`doc/datasheet.md`) gives the curves behind these rows.
+Every row figure below comes from the CI run of revision f3de47b on a clean clone (`.ci/run`, which runs `signoff run` on all four configurations), and every configuration ended in SIGNOFF PASS. The run took 1,221 s of wall time and 7,172 s of processor time on 8 cores, against 8,000 s. The CI runs of revisions cc918f2 and 7f311a1 took 6,568 s and 6,556 s, with the top bench's transient at a tighter tolerance, and gave the same figure in every row but the supply current. One run of the top bench takes more than the 300 s aimed at for one run, and one ripple run up to 258 s (design notes, section 12; `signoff/pending`). In every bench of the whole IP the three leaf blocks are their extractions (Magic's capacitance of the drawn core with the junctions of its input wells added, and of the drawn threshold block and bias, design notes, sections 9 and 10), joined by the estimated wiring of tw_top, and the debounce runs as RTL in Icarus. The debounce's current comes from its routed netlist on the kit's transistor cells. Offset is the sigma of 20 fixed-seed mismatch samples at each of the eight staircase common modes, the hysteresis row takes 20 samples at each corner, and every other figure uses nominal devices. The model rows compare the real-number model, fitted at each corner, with fresh runs of the extracted core. The datasheet (`doc/datasheet.md`) gives the curves behind these rows.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Status |
 |---|---|---|---|---|---|---|
@@ -46,7 +46,7 @@ Every row figure below comes from the CI run of revision cc918f2 on a clean clon
 | Offset sigma, worst common mode | 8 mV | 3.23 mV | 2.85 mV | 5.51 mV | offset | met |
 | Ripple shift, 50 mVpp at 10 MHz | 2 mV | 0.25 mV | 0.25 mV | 0.25 mV | ripple | met |
 | Ripple shift, 50 mVpp at 250 MHz | 2 mV | 0.25 mV | 0.25 mV | 0.25 mV | ripple | met |
-| Supply current, both channels, string and bias | 150 uA | 108.8 uA | (97.8 uA) | (122.8 uA) | top | met |
+| Supply current, both channels, string and bias | 150 uA | 108.8 uA | (97.8 uA) | (122.5 uA) | top | met |
 | Input current at 0 V, 105 C (stretch) | 1 uA | 0.0051 uA | 0.011 uA | 0.0024 uA | input_current | met |
 | Staircase at a 1.0 V supply (stretch) | 0 | 0 | 0 | 0 | staircase | met |
 | Model trip point against the transistors | 1 mV | 0.004 mV | 0.020 mV | 0.046 mV | model | met |
@@ -64,7 +64,7 @@ Every row figure below comes from the CI run of revision cc918f2 on a clean clon
 | Decision delay at IBIAS 4 uA and 6 uA (own) | 4 ns | 1.43 ns | 2.74 ns | 1.11 ns | delay | met |
 | Power-down current, VDD and VREF, CLK stopped (own) | 1 uA | 0.003 uA | 0.0001 uA | 0.32 uA | pd_current | met |
 | Debounce on transistors, steady stretch (own) | 5 uA | 1.55 uA | | | debounce_power | met |
-| Whole IP with the debounce on transistors (own, stretch) | 100 uA | 110.4 uA | (99.2 uA) | (127.4 uA) | top | missed |
+| Whole IP with the debounce on transistors (own, stretch) | 100 uA | 110.3 uA | (99.1 uA) | (127.1 uA) | top | missed |
 | Power-down current, VDD and VREF, CLK running (own, stretch) | 1 uA | 1.35 uA | 1.23 uA | 1.83 uA | pd_current | missed |
 
 The supply-current rows are specified at tt alone, so the other corners are given in parentheses for information. The delay is the worst of eight steps from full overdrive to 5 mV, at both rail-near common modes and at a threshold of 0.5 V behind 25 kOhm, in both directions. The ripple search resolves 0.5 mV with ripple against a reference resolved to 0.25 mV, so every channel's worst shift lies below 0.5 mV. The debounce rows are judged once, with no corner of the analog blocks, and the flow times its own slow and fast corners. Rows marked own are the project's, not the specification's. The open items are listed with their reasons in `signoff/pending`, which CI prints.

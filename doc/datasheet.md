@@ -14,7 +14,7 @@ The figures of this datasheet come from simulations of three kinds of netlist, a
 | schematic | the hand-written SPICE netlists of every block, with estimated wire loads |
 | model | the real-number SystemVerilog model, fitted at each corner to fresh runs of the extracted core |
 
-Unless a table says otherwise, the run is the CI run of revision cc918f2 on a clean clone (`signoff run` on every configuration), with nominal devices. The debounce runs as RTL in Icarus inside the whole-circuit benches. Its current comes from its routed netlist on the kit's transistor cells, which the top bench and the debounce_power bench simulate apart (sections 7 and 12). The three corners are listed below.
+Unless a table says otherwise, the run is the CI run of revision f3de47b on a clean clone (`signoff run` on every configuration), with nominal devices. It gave the figures of the CI run of revision cc918f2 in every row but those of the top bench, whose transient then ran at a tighter tolerance. The debounce runs as RTL in Icarus inside the whole-circuit benches. Its current comes from its routed netlist on the kit's transistor cells, which the top bench and the debounce_power bench simulate apart (sections 7 and 12). The three corners are listed below.
 
 | Corner | Devices | Supply | Temperature |
 |---|---|---|---|
@@ -132,7 +132,7 @@ The offset is the sigma of the trip point over 20 fixed-seed mismatch samples at
 | ss_cold (mV) | 1.90 | 2.01 | 2.08 | 2.18 | 2.36 | 2.61 | 2.79 | 2.85 |
 | ff_hot (mV) | 3.91 | 3.98 | 4.11 | 4.25 | 4.51 | 4.90 | 5.17 | 5.51 |
 
-Twenty samples give the sigma to about 16 % at one sigma. The table below gives the sigma of 200 fixed-seed samples at VDD - 7.5 mV, the common mode of the largest sigma, with seeds 1 to 200, so that the first 20 are those of CI (`make offset-large`, extracted, the circuit of revision bbf96c3). The processor time is that of the whole run of each corner. The 20 samples of CI at all eight common modes took 843 s, 874 s and 806 s at tt, ss_cold and ff_hot in the CI run (design notes, section 12).
+Twenty samples give the sigma to about 16 % at one sigma. The table below gives the sigma of 200 fixed-seed samples at VDD - 7.5 mV, the common mode of the largest sigma, with seeds 1 to 200, so that the first 20 are those of CI (`make offset-large`, extracted, the circuit of revision bbf96c3). The processor time is that of the whole run of each corner. The 20 samples of CI at all eight common modes took 843 s, 874 s and 806 s at tt, ss_cold and ff_hot in the CI run of revision cc918f2 (design notes, section 12).
 
 | Corner | 200 samples | The first 20 of them | Mean | Processor time |
 |---|---|---|---|---|
@@ -163,19 +163,19 @@ The current of each block is averaged over the same window of the whole-circuit 
 
 | Block | Supply | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| HI core | VDD | 41.7 uA | 37.3 uA | 47.2 uA |
-| LO core | VDD | 42.1 uA | 37.1 uA | 48.6 uA |
+| HI core | VDD | 41.7 uA | 37.3 uA | 47.1 uA |
+| LO core | VDD | 42.1 uA | 37.1 uA | 48.4 uA |
 | String | VREF | 20.0 uA | 18.4 uA | 21.9 uA |
-| Selectors | VDD | 0.001 uA | 0.000 uA | 0.025 uA |
+| Selectors | VDD | 0.000 uA | 0.000 uA | 0.025 uA |
 | Bias mirror | IBIAS | 5.0 uA | 5.0 uA | 5.0 uA |
 | Bias mirror | VDD | 0.000 uA | 0.000 uA | 0.000 uA |
-| Total of the specification's row | | 108.8 uA | 97.8 uA | 122.8 uA |
-| Debounce on transistors, steady in-window stretch | VDD | 1.6 uA | 1.3 uA | 4.6 uA |
-| Whole IP | | 110.4 uA | 99.2 uA | 127.4 uA |
+| Total of the specification's row | | 108.8 uA | 97.8 uA | 122.5 uA |
+| Debounce on transistors, steady dark stretch | VDD | 1.5 uA | 1.3 uA | 4.7 uA |
+| Whole IP | | 110.3 uA | 99.1 uA | 127.1 uA |
 
-The specification limits the row's total to 150 uA at tt, and the figures at ss_cold and ff_hot are given for information. The debounce runs in Icarus in the bench's transient, and the bench adds the current of its routed netlist on the kit's transistor cells through 23 in-window decisions at the same corner. The power budget gives the whole IP about 100 uA, and the row of the project's own that holds it there at tt stays open at 110.4 uA (design notes, section 2.27). Each channel draws 10 uA in stage 1, 10 uA in stage 2 and 2.5 uA in its mirror reference, and about 19 uA in the switching of its latch, SR stage and clock buffer.
+The specification limits the row's total to 150 uA at tt, and the figures at ss_cold and ff_hot are given for information. The debounce runs in Icarus in the bench's transient, and the bench adds the current of its routed netlist on the kit's transistor cells in a steady stretch of 16 dark decisions at the same corner, which differs from a steady stretch inside the window by under 0.5 % (section 12). The power budget gives the whole IP about 100 uA, and the row of the project's own that holds it there at tt stays open at 110.3 uA (design notes, section 2.27). Each channel draws 10 uA in stage 1, 10 uA in stage 2 and 2.5 uA in its mirror reference, and about 19 uA in the switching of its latch, SR stage and clock buffer.
 
-A decision of one channel costs 1.00 pJ from VDD at tt (41.9 uA x 1.2 V / 50 MHz, the mean of the two cores), 0.81 pJ at ss_cold (37.2 uA x 1.08 V) and 1.26 pJ at ff_hot (47.9 uA x 1.32 V). The string adds 0.40 pJ from VREF at tt for each rising edge, shared by both channels. Most of the energy is the static current of the two preamp stages, so it does not fall with the clock rate.
+A decision of one channel costs 1.01 pJ from VDD at tt (41.9 uA x 1.2 V / 50 MHz, the mean of the two cores), 0.80 pJ at ss_cold (37.2 uA x 1.08 V) and 1.26 pJ at ff_hot (47.8 uA x 1.32 V). The string adds 0.40 pJ from VREF at tt for each rising edge, shared by both channels. Most of the energy is the static current of the two preamp stages, so it does not fall with the clock rate.
 
 ![Supply current by block](supply_current.png)
 

@@ -130,7 +130,7 @@ The first loads had no source resistor, a cross device of 14/16 of the diode and
 
 ### 2.27 Supply current of the whole IP
 
-The whole IP drew 138.6 uA at tt without the debounce, and the routed debounce about 55 uA more (section 7.4), against about 100 uA in the power budget. Three attempts were made on the channels. Stage 1 at 10 uA with longer loads and stage 2 at 10 uA on the loads of section 2.26 brought the top bench to 108.8 uA at tt, and the clock gate of the debounce brought its steady current to 1.6 uA, so the whole IP draws 110.4 uA (top bench, extracted, CI run of revision cc918f2). A latch input pair of half the width saved 2.5 uA a channel on the schematic and was not kept, because the offset at ff_hot rose to 5.51 mV against 5.11 mV with the full pair (40 samples, schematic). Stage 2 at 5 uA was not kept, because its output common mode at the decision edge followed IBIAS (section 2.26). The stretch row ip_current stays open at 110.4 uA.
+The whole IP drew 138.6 uA at tt without the debounce, and the routed debounce about 55 uA more (section 7.4), against about 100 uA in the power budget. Three attempts were made on the channels. Stage 1 at 10 uA with longer loads and stage 2 at 10 uA on the loads of section 2.26 brought the top bench to 108.8 uA at tt, and the clock gate of the debounce brought its steady current to 1.6 uA, so the whole IP draws 110.4 uA (top bench, extracted, CI run of revision cc918f2), and 110.3 uA with the top bench of section 2.30 (CI run of revision f3de47b). A latch input pair of half the width saved 2.5 uA a channel on the schematic and was not kept, because the offset at ff_hot rose to 5.51 mV against 5.11 mV with the full pair (40 samples, schematic). Stage 2 at 5 uA was not kept, because its output common mode at the decision edge followed IBIAS (section 2.26). The stretch row ip_current stays open at 110.3 uA.
 
 ### 2.28 Clock gate of the debounce
 
@@ -139,6 +139,10 @@ The first gated debounce read 7.9 uA in a steady stretch, because the measured w
 ### 2.29 KLU and the cross-coupled loads
 
 With the new stage-2 loads the top bench took 12 minutes at tt against about 2 minutes before. Over the first 150 ns KLU needed 15,358 Newton iterations for 885 time points, the Sparse solver 2,551, and the count moved between 2,700 and 29,600 with small changes to the deck, such as the current probes. The top deck now uses the Sparse solver, and the whole bench took 330 s at ss_cold, the transistor run of the debounce included.
+
+### 2.30 Processor time of the top bench
+
+With the flow and the transistor run of the debounce added to its post-processing, one run of the top bench took 340 s of processor time at ss_cold when run alone (`time signoff sim signoff/tetrel_window.toml top --corner ss_cold`), over the 300 s that one bench run may take: 185 s in the transient, about 52 s in the flow and 85 s in the 23 in-window decisions of the debounce. A relative tolerance of 2e-3 in the transient took it to 149 s, and the supply current moved by 0.02 % at tt and 0.22 % at ff_hot, with the same wrong decisions (none) and wake-ups. A steady dark stretch settles seven decisions sooner than one inside the window, because the first counted dark decision hands a LOS that PD set to the input and nothing moves after it, so the debounce now runs 16 dark decisions (70 s). Its current differs from the in-window one by 0.4 % to 0.5 % (section 7.4). Three runs at once then took 303 s of processor time at ss_cold.
 
 ## 3. Offset and wake-up of the second build
 
@@ -494,7 +498,7 @@ OpenSTA estimates the power of the routed debounce with `flow/power.tcl` (typica
 
 ### 7.4 Debounce on transistors
 
-The debounce_power bench (`python/twbench/debounce_power.py`) runs the flow into its own folder at each corner, types the routed Verilog as SPICE instances of the kit's standard-cell transistor netlists, and adds each net's wiring capacitance from the flow's SPEF (0.32 pF in all). CLK has 100 ps edges through 200 Ohm, and HI and LO move 2 ns after each rising edge, as a core's outputs do. The record is PD for four edges, 16 dark decisions, 13 in-window decisions and a fade of 24 decisions into LOS and back out, 1.15 us in all. LOS is read before every rising edge against the debounce's table, and a wrong read or a failed simulation voids the run. Each steady stretch is measured over its last three decisions, once LOS and the count have settled, and the fade over all of its decisions. The top bench runs the same netlist through 23 in-window decisions for its figure of the whole IP.
+The debounce_power bench (`python/twbench/debounce_power.py`) runs the flow into its own folder at each corner, types the routed Verilog as SPICE instances of the kit's standard-cell transistor netlists, and adds each net's wiring capacitance from the flow's SPEF (0.32 pF in all). CLK has 100 ps edges through 200 Ohm, and HI and LO move 2 ns after each rising edge, as a core's outputs do. The record is PD for four edges, 16 dark decisions, 13 in-window decisions and a fade of 24 decisions into LOS and back out, 1.15 us in all. LOS is read before every rising edge against the debounce's table, and a wrong read or a failed simulation voids the run. Each steady stretch is measured over its last three decisions, once LOS and the count have settled, and the fade over all of its decisions. The top bench runs the same netlist through 16 dark decisions for its figure of the whole IP, measured over the last three (section 2.30).
 
 The table below gives the mean supply current of each stretch, before and after the clock gate (runs of the bench by `signoff sim signoff/tetrel_window.toml debounce_power --corner C` on the RTL before and after revision bbf96c3).
 
@@ -604,7 +608,7 @@ The table below gives the time of one run of each bench in the CI run of revisio
 | reset | Icarus on the RTL and on the synthesised netlist, with the synthesis, no corner | 4 s | | |
 | flow | the stock OpenROAD flow on 2 cores, timing at two corners and the reset test of the routed netlist, no corner | 54 s (wall) | | |
 
-The top bench's transient took about 180 s of its time at ss_cold, the flow about 60 s and the transistor run of the debounce about 90 s. The debounce_power bench runs at tt alone in CI, because its one row is at tt, and at ss_cold and ff_hot it took 262 s and 250 s outside CI (section 7.4).
+The top bench's transient took about 180 s of its time at ss_cold, the flow about 60 s and the transistor run of the debounce about 90 s. In the CI run of revision f3de47b, with the changes of section 2.30, one top run took 309 s at tt, 354 s at ss_cold and 296 s at ff_hot, and one ripple run 220 s to 258 s, on a machine about 15 % slower for every bench than in the run of revision cc918f2. That run took 1,221 s of wall time and 7,172 s of processor time (7,036 s user and 137 s system). The debounce_power bench runs at tt alone in CI, because its one row is at tt, and at ss_cold and ff_hot it took 262 s and 250 s outside CI (section 7.4).
 
 The eight select-change benches (`select_lo_below`, `select_lo_above`, `select_hi_below`, `select_hi_above` and the same with `_jumps` after `select_lo` or `select_hi`) have no row, so CI does not run them. Eight of them at one corner took 1,047 s to 1,372 s in all (datasheet, section 11).
 
