@@ -357,3 +357,8 @@ The loads of stage 2 changed from rppd resistors to NMOS devices (design notes, 
      - low
      - Run as before.
      - low_supply row at three corners (exists)
+   * - M1
+     - A step to 5 mV at the falling edge of CLK kept the previous decision at every corner.
+     - low
+     - None. VIN must settle 18 ns before its edge (datasheet, section 4).
+     - one-off extracted runs, outside CI

@@ -6,16 +6,16 @@
 
 module tw_window_model #(
     // tt fit of the model bench, signoff sim on the extracted core
-    parameter real T_NS           = 0.11296,
-    parameter real VA_V           = 2349.1,
-    parameter real FLOOR_NS       = 1.0431,
+    parameter real T_NS           = 0.0973,
+    parameter real VA_V           = 2447.0,
+    parameter real FLOOR_NS       = 0.985,
     parameter real HALF_PERIOD_NS = 10.0,
     parameter real CM_LOW_V       = 0.05,
     parameter real CM_MID_V       = 0.6,
     parameter real CM_HIGH_V      = 1.15,
-    parameter real OFFSET_LOW_V   = 0.6055e-3,
-    parameter real OFFSET_MID_V   = 0.5664e-3,
-    parameter real OFFSET_HIGH_V  = 0.5273e-3
+    parameter real OFFSET_LOW_V   = -0.254e-3,
+    parameter real OFFSET_MID_V   = -0.176e-3,
+    parameter real OFFSET_HIGH_V  = -0.176e-3
 ) (
     input  real        vin,
     input  real        vref,

@@ -125,8 +125,9 @@ module tw_debounce (
             // count
             // The first SETTLE_SKIP falling edges after the synchronised
             // release clear the count while the bias settles, so the eleventh
-            // decision after the release is the first counted. An ignored
-            // decision after a select change leaves the count as it is.
+            // decision after the release is the first counted, or the twelfth
+            // when PD falls while CLK is low. An ignored decision after a
+            // select change leaves the count as it is.
             if (!released) begin
                 count <= '0;
             end else if (settle != SETTLE_BITS'(SETTLE_SKIP)) begin

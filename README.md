@@ -28,11 +28,11 @@ The pins of the IP are listed in the table below. The two channels, the threshol
 | PD | input | power-down, high active. It turns off the tails, the string and the bias, holds the latches in reset, clears HI and LO, resets the debounce and sets LOS. It must be high for at least two periods of CLK at start-up, and CLK should be stopped while it is high |
 | SEL_HI[2:0] | input | HI threshold VREF x (9 + code) / 16, asynchronous, held for at least two periods of CLK between changes |
 | SEL_LO[2:0] | input | LO threshold VREF x (1 + code) / 16, asynchronous, held for at least two periods of CLK between changes |
-| HI | output | high while VIN lay above the HI threshold at the last rising edge of CLK |
-| LO | output | high while VIN lay below the LO threshold at the last rising edge of CLK |
+| HI | output | high while VIN lay above the HI threshold at the last rising edge of CLK, with VIN settled 18 ns before it (datasheet, section 4) |
+| LO | output | high while VIN lay below the LO threshold at the last rising edge of CLK, with VIN settled 18 ns before it (datasheet, section 4) |
 | LOS | output | set after eight consecutive decisions below LO, cleared after eight decisions inside the window. A decision above HI restarts the count, and HI with LO counts as above HI. A LOS that PD set is also cleared by eight decisions above HI, until a decision below LO hands it to the input |
 
-VREF stays 50 mV below the supply, so that the top HI threshold lies below VDD and an input at the supply is still seen as an overload. After PD falls, the debounce synchronises the release in two periods of CLK and holds its count cleared while the bias settles, so that the eleventh decision after the release is the first that it counts. After a change of either select, the first two decisions of both channels are not valid, wherever the change falls against the clock, and the debounce ignores the decision in progress and the three after it, neither counting nor clearing them.
+VREF stays 50 mV below the supply, so that the top HI threshold lies below VDD and an input at the supply is still seen as an overload. After PD falls, the debounce synchronises the release in two periods of CLK and holds its count cleared while the bias settles, so that the eleventh decision after the release, or the twelfth when PD falls while CLK is low, is the first that it counts. After a change of either select, the first two decisions of both channels are not valid, wherever the change falls against the clock, and the debounce ignores the decision in progress and the three after it, neither counting nor clearing them.
 
 ## 2. Results
 
@@ -77,7 +77,7 @@ The offset sigma at each common mode, from the same run, is given below. With 20
 | ss_cold (mV) | 1.90 | 2.01 | 2.08 | 2.18 | 2.36 | 2.61 | 2.79 | 2.85 |
 | ff_hot (mV) | 3.91 | 3.98 | 4.11 | 4.25 | 4.51 | 4.90 | 5.17 | 5.51 |
 
-The top bench also prints the wake-up after PD falls, for three inputs at the release: dark, 5 mV above the HI threshold and 5 mV below the LO threshold. The first decision after the release is number 1, and the debounce counts from number 11. The wake-up is the later of the first decision from which HI and LO stay right and the first from which both tail mirror gates stay within 5 mV of their final value, and the table gives the worst of the three inputs.
+The top bench also prints the wake-up after PD falls, for three inputs at the release: dark, 5 mV above the HI threshold and 5 mV below the LO threshold. The first decision after the release is number 1, and the debounce counts from number 11, because the bench releases PD while CLK is high. The wake-up is the later of the first decision from which HI and LO stay right and the first from which both tail mirror gates stay within 5 mV of their final value, and the table gives the worst of the three inputs.
 
 | Corner | HI and LO right from | Tail mirror gates settled from | Wake-up | Margin |
 |---|---|---|---|---|

@@ -36,8 +36,8 @@ The pins of the IP are listed in the table below.
 | PD | digital input | power-down, active high, asynchronous. It must be high for at least two periods of CLK at start-up, after the supply has settled and with the selects driven |
 | SEL_HI[2:0] | digital input | HI threshold code, asynchronous to CLK, held for at least two periods of CLK between changes. The first two decisions of both channels after a change are not valid (section 11) |
 | SEL_LO[2:0] | digital input | LO threshold code, asynchronous to CLK, held for at least two periods of CLK between changes. The first two decisions of both channels after a change are not valid (section 11) |
-| HI | digital output | VIN lay above the HI threshold at the last rising edge |
-| LO | digital output | VIN lay below the LO threshold at the last rising edge |
+| HI | digital output | VIN lay above the HI threshold at the last rising edge, with VIN settled 18 ns before it (section 4) |
+| LO | digital output | VIN lay below the LO threshold at the last rising edge, with VIN settled 18 ns before it (section 4) |
 | LOS | digital output | loss of signal, debounced (section 12). It follows the eighth decision of a run 50 ns after that decision's rising edge, plus the clock-to-output delay of the debounce |
 
 ## 3. Operating range
@@ -56,7 +56,7 @@ The IP is specified over the conditions below.
 
 Every row holds with IBIAS anywhere from 4 uA to 6 uA where it was run there: the bias row over that range, and the delay at both ends (section 4). The offset, ripple and wake-up rows were run at 5 uA only.
 
-VIN may be driven up to 0.3 V beyond either rail through the 2 kOhm source impedance, and decisions are right again from the first rising edge after VIN has returned to the range 0 V to VDD. At -0.3 V and ff_hot 1.48 uA flows out of VIN in simulation. The n-well to substrate diodes of the four input wells are not in the extracted netlist, which carries only their capacitance, and by the kit's diode model they add about 0.42 uA at -0.3 V and ff_hot. These figures come from the design review's runs on the extracted core (design review, F6) and were not run again on the drawn blocks.
+VIN may be driven up to 0.3 V beyond either rail through the 2 kOhm source impedance, and decisions are right again from the first rising edge that comes 18 ns or more after VIN has returned to the range 0 V to VDD. A return at the falling edge of CLK to 5 mV inside a threshold was decided wrong at the first edge (extracted blocks, one-off runs outside CI that are not kept in the project). At -0.3 V and ff_hot 1.48 uA flows out of VIN in simulation. The n-well to substrate diodes of the four input wells are not in the extracted netlist, which carries only their capacitance, and by the kit's diode model they add about 0.42 uA at -0.3 V and ff_hot. These figures come from the design review's runs on the extracted core (design review, F6) and were not run again on the drawn blocks.
 
 The thresholds follow from the codes as given below.
 
@@ -105,7 +105,7 @@ The same bench runs with IBIAS at both ends of its range (delay_ibias_range row,
 | 5 uA | 4 ns | 1.42 ns | 2.59 ns | 1.11 ns |
 | 6 uA | 4 ns | 1.43 ns | 2.74 ns | 1.10 ns |
 
-An input that steps from full overdrive to 5 mV is resolved at a rising edge 10 ns or more after the step at every corner, and the delay row steps 18 ns before its edge (a sweep of the step from 20 ns to 6 ns before the edge, extracted, the circuit of revision c2bdf54, outside CI).
+VIN must settle 18 ns before the rising edge that decides on it, as in every bench, which moves VIN 2 ns after the edge before. After a step that lands later, for example at the falling edge of CLK, the next decision can keep its previous value. The delay bench with its eight steps moved to the falling edge of CLK gave a wrong or missing decision in every case at tt (extracted core, revision 02f6ba5, one run outside CI).
 
 The model bench measures the delay of one extracted core with the input settled, both directions, at five common modes. The table below gives the mean of the two directions at mid supply (VDD/2), for the transistors and for the model fitted at the same corner (model bench, CI run).
 
@@ -217,7 +217,7 @@ The current in power-down is given below for each pin, with VIN at 0 V through 2
 
 The project holds VDD and VREF of the analog blocks together to 1 uA with the clock stopped, and that row is met. With the clock running both cores draw 0.62 uA (ss_cold) to 0.89 uA (ff_hot) each in their clock input gates, and the row at 1 uA stays open (design notes, section 2.17). At ff_hot the debounce leaks 2.3 uA through its standard cells whatever the clock does, which no row counts yet (debounce_leakage in the list of open items).
 
-After PD falls, the debounce synchronises the release in two periods of CLK and holds its count cleared for eleven more falling edges, and HI and LO reach it two periods late, so the eleventh decision after the release is the first that it counts. HI and LO are valid from the tenth decision. A LOS that PD has set is cleared by eight consecutive decisions that are not below LO, so an input in the window or above HI at the release clears it. The first counted decision below LO hands it to the input, whose LOS only in-window decisions clear.
+After PD falls, the debounce synchronises the release in two periods of CLK and holds its count cleared for eleven more falling edges, and HI and LO reach it two periods late, so the eleventh decision after the release, or the twelfth when PD falls while CLK is low, is the first that it counts. HI and LO are valid from the tenth decision. A LOS that PD has set is cleared by eight consecutive decisions that are not below LO, so an input in the window or above HI at the release clears it. The first counted decision below LO hands it to the input, whose LOS only in-window decisions clear.
 
 The wake-up below is the first decision after the release from which HI and LO stay right and both tail mirror gates stay within 5 mV of their final value, for the worst of three inputs at the release: dark, 5 mV above the HI threshold and 5 mV below the LO threshold (top bench, extracted, CI run). The project holds it to 7 decisions.
 

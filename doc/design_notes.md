@@ -358,7 +358,7 @@ The delays and trip points of every point are written to `model_delays.csv` and 
 
 ### 6.4 Figures
 
-The figures below come from the extracted core (with the bias schematic) through `signoff sim signoff/tetrel_window.toml model --corner CORNER`. The parameter defaults of both model modules are the tt fit.
+The figures below come from the extracted core (with the bias schematic) through `signoff sim signoff/tetrel_window.toml model --corner CORNER`.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
