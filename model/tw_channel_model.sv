@@ -10,18 +10,18 @@ module tw_channel_model #(
     // delay of the clock buffer and the SR stage.
 
     // regeneration
-    parameter real T_NS           = 0.0973,     // delay per neper of overdrive
-    parameter real VA_V           = 2447.0,     // overdrive of zero delay
-    parameter real FLOOR_NS       = 0.985,      // delay with the latch input fully steered
+    parameter real T_NS           = 0.09730,    // delay per neper of overdrive
+    parameter real VA_V           = 2446.9,     // overdrive of zero delay
+    parameter real FLOOR_NS       = 0.9854,     // delay with the latch input fully steered
     parameter real HALF_PERIOD_NS = 10.0,
 
     // trip offset against common mode, linear between the three points
     parameter real CM_LOW_V       = 0.05,
     parameter real CM_MID_V       = 0.6,
     parameter real CM_HIGH_V      = 1.15,
-    parameter real OFFSET_LOW_V   = -0.254e-3,
-    parameter real OFFSET_MID_V   = -0.176e-3,
-    parameter real OFFSET_HIGH_V  = -0.176e-3
+    parameter real OFFSET_LOW_V   = -0.2539e-3,
+    parameter real OFFSET_MID_V   = -0.1758e-3,
+    parameter real OFFSET_HIGH_V  = -0.1758e-3
 ) (
     input  real  inp,
     input  real  inn,

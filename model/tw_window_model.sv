@@ -6,16 +6,16 @@
 
 module tw_window_model #(
     // tt fit of the model bench, signoff sim on the extracted core
-    parameter real T_NS           = 0.0973,
-    parameter real VA_V           = 2447.0,
-    parameter real FLOOR_NS       = 0.985,
+    parameter real T_NS           = 0.09730,
+    parameter real VA_V           = 2446.9,
+    parameter real FLOOR_NS       = 0.9854,
     parameter real HALF_PERIOD_NS = 10.0,
     parameter real CM_LOW_V       = 0.05,
     parameter real CM_MID_V       = 0.6,
     parameter real CM_HIGH_V      = 1.15,
-    parameter real OFFSET_LOW_V   = -0.254e-3,
-    parameter real OFFSET_MID_V   = -0.176e-3,
-    parameter real OFFSET_HIGH_V  = -0.176e-3
+    parameter real OFFSET_LOW_V   = -0.2539e-3,
+    parameter real OFFSET_MID_V   = -0.1758e-3,
+    parameter real OFFSET_HIGH_V  = -0.1758e-3
 ) (
     input  real        vin,
     input  real        vref,

@@ -608,7 +608,7 @@ The table below gives the time of one run of each bench in the CI run of revisio
 | reset | Icarus on the RTL and on the synthesised netlist, with the synthesis, no corner | 4 s | | |
 | flow | the stock OpenROAD flow on 2 cores, timing at two corners and the reset test of the routed netlist, no corner | 54 s (wall) | | |
 
-The top bench's transient took about 180 s of its time at ss_cold, the flow about 60 s and the transistor run of the debounce about 90 s. In the CI run of revision f3de47b, with the changes of section 2.30, one top run took 309 s at tt, 354 s at ss_cold and 296 s at ff_hot, and one ripple run 220 s to 258 s, on a machine about 15 % slower for every bench than in the run of revision cc918f2. That run took 1,221 s of wall time and 7,172 s of processor time (7,036 s user and 137 s system). The CI run of revision 4dfbcb5 gave the same figures in 1,148 s and 6,579 s, with top runs of 272 s, 311 s and 257 s and ripple runs of 196 s to 227 s. The debounce_power bench runs at tt alone in CI, because its one row is at tt, and at ss_cold and ff_hot it took 262 s and 250 s outside CI (section 7.4).
+The top bench's transient took about 180 s of its time at ss_cold, the flow about 60 s and the transistor run of the debounce about 90 s. In the CI run of revision f3de47b, with the changes of section 2.30, one top run took 309 s at tt, 354 s at ss_cold and 296 s at ff_hot, and one ripple run 220 s to 258 s, on a machine about 15 % slower for every bench than in the run of revision cc918f2. That run took 1,221 s of wall time and 7,172 s of processor time (7,036 s user and 137 s system). The CI run of revision 4dfbcb5 gave the same figures in 1,148 s and 6,579 s, with top runs of 272 s, 311 s and 257 s and ripple runs of 196 s to 227 s. The CI run of revision 082fc52 gave the same worst figure in every row in 1,961 s of wall time and 11,850 s of processor time (11,705 s user and 146 s system), on a machine with 8 cores on which every bench ran about 1.75 times slower. One delay transient took 69 s to 86 s, one ripple run 321 s to 384 s, one top run 426 s, 511 s and 435 s, one model run 173 s to 176 s, one offset search 7 s to 13 s and the debounce_power run 358 s. The delay bench at tt alone, with five cores idle, took 227 s for its three transients, so the machine and not the load of CI made the difference. The debounce_power bench runs at tt alone in CI, because its one row is at tt, and at ss_cold and ff_hot it took 262 s and 250 s outside CI (section 7.4).
 
 The eight select-change benches (`select_lo_below`, `select_lo_above`, `select_hi_below`, `select_hi_above` and the same with `_jumps` after `select_lo` or `select_hi`) have no row, so CI does not run them. Eight of them at one corner took 1,047 s to 1,372 s in all (datasheet, section 11).
 
