@@ -36,7 +36,7 @@ VREF stays 50 mV below the supply, so that the top HI threshold lies below VDD a
 
 ## 2. Results
 
-Every row figure below comes from the CI run of revision f3de47b on a clean clone (`.ci/run`, which runs `signoff run` on all four configurations), and every configuration ended in SIGNOFF PASS. The run took 1,221 s of wall time and 7,172 s of processor time on 8 cores, against 8,000 s, and the CI run of revision 4dfbcb5, which changed documents and the list of open items, gave the same figure in every row in 1,148 s and 6,579 s. The CI run of revision 082fc52, which changed documents and the model's parameter defaults, gave the same worst figure in every row, every configuration again ended in SIGNOFF PASS, and it took 1,961 s and 11,850 s on a machine that ran every bench about 1.75 times slower, over the 8,000 s aimed at (ci_cpu in `signoff/pending`). The CI runs of revisions cc918f2 and 7f311a1 took 6,568 s and 6,556 s, with the top bench's transient at a tighter tolerance, and gave the same figure in every row but the supply current. One run of the top bench takes more than the 300 s aimed at for one run, and one ripple run up to 258 s (design notes, section 12; `signoff/pending`). In every bench of the whole IP the three leaf blocks are their extractions (Magic's capacitance of the drawn core with the junctions of its input wells added, and of the drawn threshold block and bias, design notes, sections 9 and 10), joined by the estimated wiring of tw_top, and the debounce runs as RTL in Icarus. The debounce's current comes from its routed netlist on the kit's transistor cells. Offset is the sigma of 20 fixed-seed mismatch samples at each of the eight staircase common modes, the hysteresis row takes 20 samples at each corner, and every other figure uses nominal devices. The model rows compare the real-number model, fitted at each corner, with fresh runs of the extracted core. The datasheet (`doc/datasheet.md`) gives the curves behind these rows.
+Every row figure below comes from the CI run of revision f3de47b on a clean clone (`.ci/run`, which runs `signoff run` on all four configurations), and every configuration ended in SIGNOFF PASS. The run took 1,221 s of wall time and 7,172 s of processor time on 8 cores, against 8,000 s, and the CI run of revision 4dfbcb5, which changed documents and the list of open items, gave the same figure in every row in 1,148 s and 6,579 s. The CI run of revision 082fc52, which changed documents and the model's parameter defaults, gave the same worst figure in every row, every configuration again ended in SIGNOFF PASS, and it took 1,961 s and 11,850 s on a machine that ran every bench about 1.75 times slower, over the 8,000 s aimed at (ci_cpu in `signoff/pending`). The CI runs of revisions cc918f2 and 7f311a1 took 6,568 s and 6,556 s, with the top bench's transient at a tighter tolerance, and gave the same figure in every row but the supply current. In the run of revision f3de47b one run of the top bench took more than the 300 s aimed at for one run, and one ripple run up to 258 s. In that of revision 082fc52 one ripple run took up to 384 s, one top run up to 511 s and the debounce_power run 358 s (design notes, section 12; `signoff/pending`). In every bench of the whole IP the three leaf blocks are their extractions (Magic's capacitance of the drawn core with the junctions of its input wells added, and of the drawn threshold block and bias, design notes, sections 9 and 10), joined by the estimated wiring of tw_top, and the debounce runs as RTL in Icarus. The debounce's current comes from its routed netlist on the kit's transistor cells. Offset is the sigma of 20 fixed-seed mismatch samples at each of the eight staircase common modes, the hysteresis row takes 20 samples at each corner, and every other figure uses nominal devices. The model rows compare the real-number model, fitted at each corner, with fresh runs of the extracted core. The datasheet (`doc/datasheet.md`) gives the curves behind these rows.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Status |
 |---|---|---|---|---|---|---|
